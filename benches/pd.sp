@@ -1,0 +1,33 @@
+KURO power-down supply current with the clock running
+
+.include $ROOT/spice/kuro.spice
+.include $ROOT/spice/kuro_sar_cosim.spice
+.model kuro_sar_logic d_cosim simulation="$ROOT/build/cosim/kuro_sar_cosim.so" delay=300p
+
+* SUPPLY AND REFERENCE
+Vsupply VDD 0 {vdd}
+* the radio's bias block keeps IREF off while EN is low
+Iref VDD IREF 0
+
+* ENABLE LOW, CLOCK RUNNING
+Ven en_src 0 0
+Ren en_src EN 100
+Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
+Rclk clk_src CLK 100
+
+* RF PORTS TERMINATED
+Rsrc RFIN 0 50
+Rref CALREF 0 25
+Rload RFOUT 0 50
+
+Xdut RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD 0 kuro
+
+.options num_threads=1
+.control
+save i(vsupply)
+tran 0.1n 2u 0 1n
+meas tran idd avg i(vsupply) from=1u to=2u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kuro import cal, rf, spice  # noqa: E402
+
+env = spice.environment()
+folder = env["folder"]
+
+# CODE FROM THE CALIBRATION TRANSIENT
+deck = (spice.ROOT / "benches" / "cal.sp").read_text()
+spice.run(folder / "cal", spice.with_models(deck, env))
+code = cal.analyse(folder / "cal" / "cal.txt", env["vdd"])["code"]
+
+# SMALL SIGNAL AFTER DONE, AND AT CODES 0 AND 31 OF THE SEARCH
+calibrated = rf.small_signal(code, True, env, folder / "calibrated")
+lowest = rf.small_signal(0, False, env, folder / "code0")
+highest = rf.small_signal(31, False, env, folder / "code31")
+nf = rf.noise_figure(code, True, env, folder / "noise")
+
+figures = {
+    "code": code,
+    "gain_db": calibrated["gain_db"],
+    "s11_db": calibrated["s11_db"],
+    "nf_db": nf,
+    "mu_min": min(calibrated["mu_min"], lowest["mu_min"], highest["mu_min"]),
+    "gain_code0_db": lowest["gain_db"],
+    "gain_code31_db": highest["gain_db"],
+    "supply_code0_ma": lowest["supply_ma"],
+    "supply_code31_ma": highest["supply_ma"],
+    "supply_ma": calibrated["supply_ma"],
+}
+for name, value in figures.items():
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,108 @@
+import numpy as np
+import skrf
+
+from kuro import measure, spice
+
+BAND = (2.40e9, 2.48e9)
+CENTRE = 2.44e9
+
+
+def analog_deck(title, code, half, env, analyses):
+    """kuro_analog held at a code with the detectors off, ports at RFIN and RFOUT."""
+    bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
+    return spice.with_models(f"""{title}
+.include $ROOT/spice/kuro.spice
+
+* SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
+Vsupply VDD 0 {{vdd}}
+Iref VDD IREF 10u
+Ven EN 0 {{vdd}}
+Vhalf HALF 0 {env['vdd'] if half else 0}
+Vdeten DET_EN 0 0
+Vstrobe STROBE 0 0
+{bits}
+
+* CALIBRATION REFERENCE PORT, IDLE
+Rref CALREF 0 25
+
+{analyses}
+
+Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
+
+.end
+""", env)
+
+
+def sp_analyses(sweeps):
+    """Port sources and one .sp sweep per (name, spec) written as Touchstone."""
+    lines = ["V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
+             ".options num_threads=1", ".control", "op", "print -i(Vsupply)"]
+    # wrs2p wants the reference resistance as a vector of the sp plot itself
+    for name, spec in sweeps:
+        lines += [f"sp {spec}", "let Rbase = 50", f"wrs2p {name}.s2p"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def noise_analyses():
+    """A 50 ohm source at the corner temperature and a noiseless 50 ohm load."""
+    return "\n".join([
+        "Vsrc src 0 dc 0 ac 1",
+        "Rsrc src RFIN 50",
+        "Rload RFOUT 0 50 noisy=0",
+        ".options num_threads=1 sparse",
+        ".control",
+        f"noise v(RFOUT) Vsrc lin 1 {CENTRE} {CENTRE}",
+        "print inoise_spectrum",
+        ".endc",
+    ])
+
+
+def read_network(path):
+    try:
+        return skrf.Network(str(path))
+    except Exception as error:  # skrf raises many kinds on a bad file
+        raise measure.MeasureError(f"{path}: {error}") from error
+
+
+def band_figures(network):
+    frequency = network.f
+    s = network.s
+    return {
+        "gain_db": measure.at_frequency(frequency, measure.db20(s[:, 1, 0]), CENTRE),
+        "s11_db": measure.worst_in_band(frequency, measure.db20(s[:, 0, 0]), *BAND),
+    }
+
+
+def mu_min(network):
+    return float(np.min(measure.mu_factor(network.s)))
+
+
+def small_signal(code, half, env, folder):
+    """Gain and worst S11 in band, and least mu from 0.1 to 10 GHz, at one code."""
+    deck = analog_deck(f"KURO small-signal at code {code}", code, half, env,
+                       sp_analyses([("band", "lin 161 2.3e9 2.7e9"), ("wide", "dec 100 0.1e9 10e9")]))
+    log = spice.run(folder, deck)
+    figures = band_figures(read_network(folder / "band.s2p"))
+    figures["mu_min"] = mu_min(read_network(folder / "wide.s2p"))
+    figures["supply_ma"] = printed(log, "-i(vsupply)", folder) * 1e3
+    return figures
+
+
+def noise_figure(code, half, env, folder):
+    deck = analog_deck(f"KURO noise at code {code}", code, half, env, noise_analyses())
+    log = spice.run(folder, deck)
+    density = printed(log, "inoise_spectrum", folder)
+    return measure.noise_figure_db(density, source_kelvin=env["temp"] + 273.15)
+
+
+def printed(log, name, folder):
+    """The value of a 'print name' line of an ngspice log."""
+    for line in log.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip().lower() == name:
+            try:
+                return float(fields[1].split()[0])
+            except (ValueError, IndexError) as error:
+                raise measure.MeasureError(f"{folder}/run.log: {line.strip()}") from error
+    raise measure.MeasureError(f"no {name} in {folder}/run.log")

@@ -1,0 +1,36 @@
+.subckt kuro_analog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP
++ VDD VSS
+
+* LNA
+* L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = 10
+XLB RFIN X ind_q10 l=7.0n
+Xpass X G VB VCAS D2 RFOUT VDD VSS lna_pass
+Xcore G S D1 S2 D2 VCAS VSS lna_core
+XLE S VSS ind_q10 l=0.68n
+XLM D1 S2 ind_q10 l=1.7n
+XLC VDD D2 ind_q10 l=7.68n
+
+* BIAS AND DAC
+Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD VSS lna_bias
+
+* LEVEL DETECTION
+Xdetout RFOUT HOLD_OUT TAIL_OUT DET_EN VDD VSS det_rect
+Xdetref CALREF HOLD_REF TAIL_REF DET_EN VDD VSS det_rect
+Xcmp HOLD_OUT HOLD_REF STROBE CMP VDD VSS sa_comp
+
+.ends kuro_analog
+
+
+.subckt kuro RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS
+
+Xanalog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD VSS
++ kuro_analog
+
+* PORT CLOCK GATE
+* gating ahead of the synchroniser keeps every flop still in power-down
+Xclkgate CLK EN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2_1
+
+* SAR
+Xsar CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS kuro_sar_cosim
+
+.ends kuro

@@ -1,0 +1,30 @@
+.subckt lna_pass X G VB VCAS D2 RFOUT VDD VSS
+
+* INPUT COUPLING AND GATE BIAS
+* 1.9 pF is part of the input resonance with L_B and Cgs1
+XCB X G sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+* 5 kohm keeps R_B C under 16 ns at ss_cold, far above the source at the gate
+XRB VB G VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
+* replica noise shorted at RF
+XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* CASCODE GATE
+XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* OUTPUT MATCH
+* damps the L_C tank for gain and bandwidth across corners
+XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.14
+* series arm of the L-match to 50 ohm
+XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* DC bleed, keeps mu above 1 where C_B and C_O block both ports
+XROB RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2.1
+
+* SUPPLY DECOUPLING
+XCDD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* WIRE LOADS
+Cw1 X VSS 10f
+Cw2 RFOUT VSS 10f
+Cw3 VB VSS 5f
+
+.ends lna_pass

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import argparse
+from pathlib import Path
+
+SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
+             half_length=5.3, tail_units=26, feed_width=5.0, sum_width=20.0, out_width=49.5,
+             pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
+             cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)
+
+MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
+          "plvt": "sky130_fd_pr__pfet_01v8_lvt", "phvt": "sky130_fd_pr__pfet_01v8_hvt"}
+
+SWITCHES = {0: (0.5, 1), 1: (1, 1), 2: (2, 1), 3: (4, 2), 4: (8, 4)}  # width, fingers
+
+WIRE_LOADS = [("IREF", 15), ("SUM", 10), ("VDD_SWITCHED", 10), ("FEED", 3), ("VB", 5), ("VCAS", 5),
+              ("REPLICA_MID", 2), ("CASCODE_MID", 2), ("EN_B", 5), ("LEG_BASE", 2), ("LEG0", 1),
+              ("LEG1", 1), ("LEG2", 1), ("LEG3", 2), ("LEG4", 3), ("LEG_HALF", 1),
+              ("TAIL_OUT_SOURCE", 2), ("TAIL_REF_SOURCE", 2), ("ITAIL_OUT", 3), ("ITAIL_REF", 3)]
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def junctions(width, fingers):
+    """Drain and source areas and perimeters, with shared diffusion between fingers."""
+    finger = width / fingers
+    if fingers == 1:
+        drains = sources = 1
+    else:
+        drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2
+        sources = fingers + 1 - drains
+    return (number(drains * finger * 0.29), number(sources * finger * 0.29),
+            number(drains * 2 * (finger + 0.29)), number(sources * 2 * (finger + 0.29)))
+
+
+class Netlist:
+    def __init__(self):
+        self.lines = []
+
+    def section(self, title):
+        if self.lines:
+            self.lines.append("")
+        self.lines.append(f"* {title}")
+
+    def comment(self, text):
+        self.lines.append(f"* {text}")
+
+    def fet(self, name, drain, gate, source, body, kind, width, length, fingers=1, note=None):
+        drain_area, source_area, drain_perimeter, source_perimeter = junctions(width, fingers)
+        if note:
+            self.comment(note)
+        finger_text = f" nf={fingers}" if fingers > 1 else ""
+        self.lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={number(width)} "
+                          f"l={number(length)}{finger_text} ad={drain_area} as={source_area} "
+                          f"pd={drain_perimeter} ps={source_perimeter}")
+
+
+def build(sizes):
+    net = Netlist()
+    net.comment("Written by tools/lna_bias_netlist.py; change the sizes there.")
+    net.lines.append(".subckt lna_bias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS "
+                     "ITAIL_OUT ITAIL_REF VDD VSS")
+    unit_width, unit_length = sizes["unit_width"], sizes["unit_length"]
+
+    net.section("ENABLE")
+    net.fet("MENN", "EN_B", "EN", "VSS", "VSS", "n", 1, 0.15)
+    net.fet("MENP", "EN_B", "EN", "VDD", "VDD", "p", 2, 0.15)
+    net.fet("MHEAD", "VDD_SWITCHED", "EN_B", "VDD", "VDD", "phvt", sizes["header_width"], 0.15, fingers=5,
+            note="hvt header, because the lvt mirrors leak up to 1 nA/um at ff_hot")
+
+    net.section("POWER-DOWN CLAMPS")
+    net.fet("MOFFIREF", "IREF", "EN_B", "VSS", "VSS", "n", 1, 0.15)
+    net.fet("MOFFVB", "VB", "EN_B", "VSS", "VSS", "n", 2, 0.15)
+    net.fet("MOFFVCAS", "VCAS", "EN_B", "VSS", "VSS", "n", 4, 0.15)
+    net.fet("MOFFSUM", "SUM", "EN", "VDD", "VDD", "phvt", 1, 0.15)
+    net.fet("MOFFFEED", "FEED", "EN", "VDD", "VDD", "phvt", 1, 0.15)
+
+    net.section("REFERENCE")
+    net.comment("The reference, the base and the DAC legs are all built from one 1 um unit,")
+    net.comment("because the current of a 1 um device against a wide one moves by 15% over the corners.")
+    for index in range(sizes["reference_units"]):
+        net.fet(f"MREF{index + 1}", "IREF", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+
+    net.section("DAC BASE")
+    for index in range(sizes["base_units"]):
+        net.fet(f"MBASE{index + 1}", "LEG_BASE", "IREF", "VSS", "VSS", "n", unit_width, sizes["base_length"])
+    net.fet("MSWBASE", "SUM", "EN", "LEG_BASE", "VSS", "n", 8, 0.15, fingers=4)
+
+    for bit, weight in enumerate([1, 2, 4, 8, 16]):
+        net.section(f"DAC BIT {bit}")
+        if bit == 0:
+            net.comment("2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry")
+        for index in range(weight):
+            net.fet(f"MU{bit}_{index + 1}", f"LEG{bit}", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+        width, fingers = SWITCHES[bit]
+        net.fet(f"MSW{bit}", "SUM", f"CODE{bit}", f"LEG{bit}", "VSS", "n", width, 0.15, fingers=fingers)
+
+    net.section("DAC HALF LSB")
+    net.fet("MUHALF", "LEG_HALF", "IREF", "VSS", "VSS", "n", unit_width, sizes["half_length"],
+            note="about twice the unit length for half its current")
+    net.fet("MSWHALF", "SUM", "HALF", "LEG_HALF", "VSS", "n", 0.42, 0.15)
+
+    net.section("PMOS MIRROR")
+    net.fet("MPSUM", "SUM", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["sum_width"], sizes["pmos_length"], fingers=2,
+            note="lvt for headroom over VB at ss_cold, the output to diode ratio scales I0 and I_LSB")
+    net.fet("MPOUT", "VB", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["out_width"], sizes["pmos_length"], fingers=4)
+
+    net.section("REPLICA")
+    net.fet("MR1", "REPLICA_MID", "VB", "VSS", "VSS", "n", 16, 0.15, fingers=4, note="M1 and M2 over 32")
+    net.fet("MR2", "VB", "VCAS", "REPLICA_MID", "VSS", "n", sizes["replica_cascode_width"], 0.15, fingers=3)
+
+    net.section("CASCODE BIAS")
+    net.fet("MFEED", "FEED", "IREF", "VSS", "VSS", "n", sizes["feed_width"], unit_length)
+    net.fet("MPFEED", "FEED", "FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["feed_diode_width"], sizes["pmos_length"])
+    net.fet("MPCAS", "VCAS", "FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["feed_out_width"], sizes["pmos_length"],
+            fingers=4, note="100 uA brings 3.5 pF to 1.25 V in 45 ns")
+    net.fet("MCTOP", "VCAS", "VCAS", "CASCODE_MID", "VSS", "n", sizes["cascode_top_width"], 0.15, fingers=4,
+            note="M2 fingers and density at code 0 over a triode device at about 0.45 V")
+    net.fet("MCBOT", "CASCODE_MID", "VCAS", "VSS", "VSS", "n", sizes["cascode_bottom_width"],
+            sizes["cascode_bottom_length"])
+
+    net.section("DETECTOR TAILS")
+    net.comment("26 units of 2 uA each, 65 um2 a tail for 0.6% ratio sigma, saturated down to 0.3 V;")
+    net.comment("units like the reference keep the tail, and so the detector gain, steady over the corners")
+    for side in ("OUT", "REF"):
+        for index in range(sizes["tail_units"]):
+            net.fet(f"MT{side}{index + 1}", f"ITAIL_{side}", "IREF", f"TAIL_{side}_SOURCE", "VSS", "n",
+                    unit_width, unit_length)
+    net.fet("MSWTOUT", "TAIL_OUT_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
+    net.fet("MSWTREF", "TAIL_REF_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
+
+    net.section("WIRE LOADS")
+    for node, femtofarads in WIRE_LOADS:
+        net.lines.append(f"Cw{node.replace('_', '')} {node} VSS {femtofarads}f")
+    net.lines += ["", ".ends lna_bias"]
+    return "\n".join(net.lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write spice/lna_bias.spice from the sizes above.")
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "spice" / "lna_bias.spice"))
+    args = parser.parse_args()
+    Path(args.out).write_text(build(SIZES))
+
+
+if __name__ == "__main__":
+    main()

@@ -29,8 +29,8 @@ The plan was reviewed before any design work, and later cases were added from a 
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
      - tails as two arrays of 26 identical 1 um units (65 um2 each), R_D of 150 um2, pair devices of 110 um2
-     - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot, outside CI)
-     - The pair offset refers to the amplitude 2.1 times, not 1.4 times, so the chain's random offset is 2.2 mV sigma at tt (8 seeds), above the 1.5 mV budget. cal_gain met at every corner in CI. The 200-seed run is on the pending list until it has run whole
+     - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot, outside CI, recorded)
+     - The pair offset refers to the amplitude 2.1 times, not 1.4 times, so the chain's random offset was 2.2 mV sigma at tt in 8 seeds of a scratch det run, above the 1.5 mV budget. The 200-seed run at ff_hot gives 2.35 mV sigma (0.66 dB at 3 sigma), recorded in doc/recorded_runs.md and listed as pending. cal_gain is met in CI: 24 seeds from 13.50 to 14.14 dB, mean 13.87 dB, sigma 0.18 dB
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium

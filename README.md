@@ -3,16 +3,17 @@
 KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetooth Low Energy receiver in SKY130. An inductively degenerated nfet_01v8 cascode drives 50 ohms, and a series inductor with a MIM shunt capacitor between the common-source drain and the cascode source matches the first stage to the cascode, which raises the gain at the same current. At every wake-up a 5-bit SAR searches the bias DAC so that the power gain is 14 dB, with a -25 dBm loopback tone at RFIN, two matched rectifiers and a StrongARM comparator against an 89 mV reference at CALREF.
 
 ```
-          L_B    C_B                    L_M                          VDD
- RFIN ---LLLL----||---+-- M1 gate   M1 drain --LLLL-- M2 source        |  L_C || R_C
-                      |              |                                 |
-                 R_B  +-- VB     C_M === VSS        M2 drain ----------+----||---- RFOUT --+-- 50 ohm load
-                                     M1 source --L_E-- VSS                  C_O     |     |
-                                                                            R_bleed ===   +--> det_rect (OUT) --+
- IREF ---> lna_bias: cascoded replica of M1 and M2, affine 5-bit DAC and half-LSB leg,                           +--> sa_comp --> CMP
-           VCAS, detector tails, power-down                                                                      |
- CALREF --+-- 50 ohm outside the IP ---------------------------------------------------> det_rect (REF) --------+
- CLK --AND-- EN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
+          L_B    C_B                  L_M                       VDD
+ RFIN ---LLLL----||---+-- M1 gate  M1 drain --LLLL-- M2 source    |  L_C || R_C
+                      |            |                              |
+                R_B --+-- VB      C_M to VSS       M2 drain ------+----||----+---- RFOUT -- 50 ohm load
+                                   M1 source --L_E-- VSS               C_O   |
+                                                                    R_bleed to VSS, det_rect (OUT)
+ IREF ---> lna_bias: cascoded replica of M1 and M2, affine 5-bit DAC, half-LSB leg,
+           VCAS, detector tails, power-down ---> VB, VCAS, tails
+ CALREF (50 ohm to VSS outside the IP) ---> det_rect (REF)
+ det_rect (OUT), det_rect (REF) ---> sa_comp ---> CMP
+ CLK AND EN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
 ```
 
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Every other part is a kit device.
@@ -24,6 +25,7 @@ Schematic figures, from `signoff sim signoff/kuro.toml BENCH` on this checkout a
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Calibrated gain, small signal after DONE (dB) | 13 to 15 | 13.96 | 13.77 | 13.96 | cal |
+| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.59 to 14.09 | 13.50 to 14.05 | 13.70 to 14.14 | cal, CI |
 | Calibrated code | | 9 | 4 | 22 | cal |
 | Enable to gain within 0.5 dB of final (us) | at most 2 | 1.39 | 1.30 | 1.38 | cal |
 | Supply power while active (mW) | at most 12 at tt | 6.05 | 4.00 | 11.16 | cal |
@@ -39,7 +41,7 @@ Schematic figures, from `signoff sim signoff/kuro.toml BENCH` on this checkout a
 
 The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. gain_cal, nf and s11 are binding on the extracted layout, which does not exist yet. Everything not met or not built is in signoff/pending, which CI prints.
 
-One cal run at typical takes 190 s of CPU on one thread (2.5 us of transient, about 125k steps of at most 20 ps), against the plan's 3 minutes.
+One cal run at typical takes 190 s of CPU on one thread (2.5 us of transient, 129k time points of at most 20 ps), against the plan's 3 minutes. A whole CI run took about 25 minutes on 8 cores, 21 of them in the spec check.
 
 ## Blocks
 
@@ -73,7 +75,7 @@ The project needs the `signoff` command, which is its sign-off: only a last line
     make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
     make check    # unit tests, then signoff run on each configuration in signoff/
 
-Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first. `make det-mismatch` is a long record outside CI: 200 mismatch seeds of the det bench at ff_hot.
+Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first. `make det-mismatch` is a long record outside CI: 200 mismatch seeds of the det bench at ff_hot, kept in doc/recorded_runs.md.
 
 The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/. tools/gmid.py writes gm/ID tables of kit devices.
 

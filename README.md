@@ -41,7 +41,7 @@ Schematic figures, from `signoff sim signoff/kuro.toml BENCH` on this checkout a
 
 The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. gain_cal, nf and s11 are binding on the extracted layout, which does not exist yet. Everything not met or not built is in signoff/pending, which CI prints.
 
-One cal run at typical takes 190 s of CPU on one thread (2.5 us of transient, 129k time points of at most 20 ps), against the plan's 3 minutes. A whole CI run took about 25 minutes on 8 cores, 21 of them in the spec check.
+One cal run at typical takes 190 s of CPU on one thread (2.5 us of transient, 129k time points of at most 20 ps), against the plan's 3 minutes. A whole CI run took 20 to 25 minutes on 8 cores, 17 to 21 of them in the spec check (two runs of this checkout).
 
 ## Blocks
 

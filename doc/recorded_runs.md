@@ -8,7 +8,7 @@ Runs too long for CI are made by make targets and their results are kept here.
 
 | Figure | Nominal | 200 seeds |
 |---|---|---|
-| Offset referred to the amplitude (mV) | -0.005 | mean -0.03, sigma 2.34, -6.57 to +5.43 |
+| Offset referred to the amplitude (mV) | -0.005 | mean -0.03, sigma 2.35, -6.57 to +5.43 |
 | Hold difference at equal amplitudes, over the gain (mV) | 0.001 | sigma 2.22, -6.39 to +6.12 |
 | Conversion gain at 89 mV (mV/mV) | 2.13 | 2.07 to 2.19 |
 | Hold ripple (mV peak to peak) | 0.127 | 0.120 to 0.140 |

@@ -165,26 +165,4 @@ XMTREF26 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad
 XMSWTOUT TAIL_OUT_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMSWTREF TAIL_REF_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* WIRE LOADS
-CwIREF IREF VSS 15f
-CwSUM SUM VSS 10f
-CwVDDSWITCHED VDD_SWITCHED VSS 10f
-CwFEED FEED VSS 3f
-CwVB VB VSS 5f
-CwVCAS VCAS VSS 5f
-CwREPLICAMID REPLICA_MID VSS 2f
-CwCASCODEMID CASCODE_MID VSS 2f
-CwENB EN_B VSS 5f
-CwLEGBASE LEG_BASE VSS 2f
-CwLEG0 LEG0 VSS 1f
-CwLEG1 LEG1 VSS 1f
-CwLEG2 LEG2 VSS 1f
-CwLEG3 LEG3 VSS 2f
-CwLEG4 LEG4 VSS 3f
-CwLEGHALF LEG_HALF VSS 1f
-CwTAILOUTSOURCE TAIL_OUT_SOURCE VSS 2f
-CwTAILREFSOURCE TAIL_REF_SOURCE VSS 2f
-CwITAILOUT ITAIL_OUT VSS 3f
-CwITAILREF ITAIL_REF VSS 3f
-
 .ends lna_bias

@@ -15,12 +15,4 @@ XM2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=352 l=0.15 nf=88
 * with L_M, transforms the M1 output resistance down to 1/gm2
 XCM D1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 
-* WIRE LOADS
-Cw1 G VSS 15f
-Cw2 S VSS 10f
-Cw3 D1 VSS 15f
-Cw4 S2 VSS 10f
-Cw5 D2 VSS 15f
-Cw6 VCAS VSS 5f
-
 .ends lna_core

@@ -12,11 +12,6 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
 
 SWITCHES = {0: (0.5, 1), 1: (1, 1), 2: (2, 1), 3: (4, 2), 4: (8, 4)}  # width, fingers
 
-WIRE_LOADS = [("IREF", 15), ("SUM", 10), ("VDD_SWITCHED", 10), ("FEED", 3), ("VB", 5), ("VCAS", 5),
-              ("REPLICA_MID", 2), ("CASCODE_MID", 2), ("EN_B", 5), ("LEG_BASE", 2), ("LEG0", 1),
-              ("LEG1", 1), ("LEG2", 1), ("LEG3", 2), ("LEG4", 3), ("LEG_HALF", 1),
-              ("TAIL_OUT_SOURCE", 2), ("TAIL_REF_SOURCE", 2), ("ITAIL_OUT", 3), ("ITAIL_REF", 3)]
-
 
 def number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
@@ -130,9 +125,6 @@ def build(sizes):
     net.fet("MSWTOUT", "TAIL_OUT_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
     net.fet("MSWTREF", "TAIL_REF_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
 
-    net.section("WIRE LOADS")
-    for node, femtofarads in WIRE_LOADS:
-        net.lines.append(f"Cw{node.replace('_', '')} {node} VSS {femtofarads}f")
     net.lines += ["", ".ends lna_bias"]
     return "\n".join(net.lines) + "\n"
 

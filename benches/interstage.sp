@@ -1,4 +1,4 @@
-KURO gain with and without the interstage match at the same bias
+KURO gain and noise figure with and without the interstage match at the same bias
 
 .include $ROOT/spice/kuro.spice
 
@@ -16,37 +16,55 @@ Vcode3 CODE3 0 {vdd}
 Vcode4 CODE4 0 0
 Rref CALREF 0 25
 
-* PORTS
-V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
-V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+* 50 OHM SOURCE AND LOAD
+* Both are noiseless, so the input-referred noise is what the LNA adds, and the noise
+* figure takes the source at 290 K whatever the corner temperature.
+Vsrc src 0 dc 0 ac 1
+Rsrc src RFIN 50 noisy=0
+Rload RFOUT 0 50 noisy=0
 
 Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
 
-.options num_threads=1
+.options num_threads=1 sparse
 .control
-op
-let m1_ma = -i(vsupply) * 1e3
-set current = "$&m1_ma"
-sp lin 1 2.44e9 2.44e9
-let gain = db(s_2_1)
-set with_match = "$&gain"
+set source_value = 8.00776e-19
 
+* WITH THE MATCH
+op
+let supply = -i(vsupply) * 1e3
+set supply_with = "$&supply"
+ac lin 1 2.44e9 2.44e9
+let gain = db(2 * v(rfout))
+set gain_with = "$&gain"
+noise v(rfout) vsrc lin 1 2.44e9 2.44e9
+let nf = 10 * log10(1 + inoise_spectrum^2 / $source_value)
+set nf_with = "$&nf"
+
+* WITHOUT IT
 * C_M out and L_M shorted; L_M carries only DC, so the bias is unchanged
 alter c.xdut.xcore.xcm.c1 = 1e-18
 alter l.xdut.xlm.l1 = 1e-15
 alter r.xdut.xlm.r1 = 1e-6
 op
-let check_ma = -i(vsupply) * 1e3
-set current_without = "$&check_ma"
-sp lin 1 2.44e9 2.44e9
-let gain = db(s_2_1)
-set without_match = "$&gain"
+let supply = -i(vsupply) * 1e3
+set supply_without = "$&supply"
+ac lin 1 2.44e9 2.44e9
+let gain = db(2 * v(rfout))
+set gain_without = "$&gain"
+noise v(rfout) vsrc lin 1 2.44e9 2.44e9
+let nf = 10 * log10(1 + inoise_spectrum^2 / $source_value)
+set nf_without = "$&nf"
 
-echo "supply_ma = $current"
-echo "supply_without_ma = $current_without"
-echo "gain_with_db = $with_match"
-echo "gain_without_db = $without_match"
-let step = $with_match - $without_match
-echo "match_gain_db = $&step"
+* FIGURES
+echo "supply_ma = $supply_with"
+echo "supply_without_ma = $supply_without"
+echo "gain_with_db = $gain_with"
+echo "gain_without_db = $gain_without"
+echo "nf_with_db = $nf_with"
+echo "nf_without_db = $nf_without"
+let gain_step = $gain_with - $gain_without
+let nf_step = $nf_with - $nf_without
+echo "match_gain_db = $&gain_step"
+echo "match_nf_db = $&nf_step"
 .endc
 .end

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,9 +10,12 @@ env = spice.environment()
 folder = env["folder"]
 
 # CODE FROM THE CALIBRATION TRANSIENT
-deck = (spice.ROOT / "benches" / "cal.sp").read_text()
+# The search ends by 1.5 us after EN, so the cal deck is cut at 1.6 us.
+deck, count = re.subn(r"^tran 20p \S+ ", "tran 20p 1.6u ", (spice.ROOT / "benches" / "cal.sp").read_text(), flags=re.M)
+if count != 1:
+    sys.exit("benches/cal.sp has no single tran line to cut")
 spice.run(folder / "cal", spice.with_models(deck, env))
-code = cal.analyse(folder / "cal" / "cal.txt", env["vdd"])["code"]
+code = cal.code_at_end(folder / "cal" / "cal.txt", env["vdd"])
 
 # SMALL SIGNAL AFTER DONE, AND AT CODES 0 AND 31 OF THE SEARCH
 calibrated = rf.small_signal(code, True, env, folder / "calibrated")

@@ -4,13 +4,13 @@ from kuro import measure
 
 FREQUENCY = 2.44e9
 EN_TIME = 100e-9
-TONE_STEP = 1.9e-6
+TONE_STEP = 1.65e-6
 CODE_BITS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"]
 VECTORS = (["v(emf)", "v(rfout)", "i(vsupply)", "v(done)"] + CODE_BITS
            + ["v(xdut.strobe)", "v(xdut.xanalog.vcas)", "v(xdut.xanalog.vb)",
               "v(xdut.xanalog.hold_out)", "v(xdut.xanalog.hold_ref)"])
-SMALL_PERIODS = 1000   # at -45 dBm, ending with the run
-CAL_PERIODS = 400      # at -25 dBm, ending at the tone step
+SMALL_PERIODS = 200    # at -45 dBm, ending with the run
+CAL_PERIODS = 100      # at -25 dBm, ending at the tone step
 SETTLE_DB = 0.5
 
 
@@ -64,6 +64,14 @@ def analyse(path, vdd):
         worst = max(worst, abs(np.interp(edge - 0.2e-9, time, difference) - np.interp(edge + 95e-9, time, difference)))
     figures["hold_settle_mv"] = worst * 1e3
     return figures
+
+
+def code_at_end(path, vdd):
+    """The code that the search found, from a run that stops soon after DONE."""
+    _, v = measure.read_wrdata(path, VECTORS)
+    if v["v(done)"][-1] < 0.7 * vdd:
+        raise measure.MeasureError(f"{path}: DONE is not high at the end of the run")
+    return measure.logic_word([v[bit][-1] for bit in CODE_BITS], vdd)
 
 
 def print_figures(figures):

@@ -17,70 +17,32 @@ XMOFFFEED FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29
 * REFERENCE
 * The reference, the base and the DAC legs are all built from one 1 um unit,
 * because the current of a 1 um device against a wide one moves by 15% over the corners.
-XMREF1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREF2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREF3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREF4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREF5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each group of parallel units is one instance here, and one device a unit in the layout.
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC BASE
-XMBASE1 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE2 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE3 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE4 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE5 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE6 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE7 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE8 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE9 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBASE10 LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWBASE SUM EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * DAC BIT 0
 * 2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry
-XMU0_1 LEG0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU0 LEG0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW0 SUM CODE0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC BIT 1
-XMU1_1 LEG1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1_2 LEG1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1 LEG1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW1 SUM CODE1 LEG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC BIT 2
-XMU2_1 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_2 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_3 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_4 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW2 SUM CODE2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC BIT 3
-XMU3_1 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_2 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_3 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_4 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_5 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_6 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_7 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_8 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW3 SUM CODE3 LEG3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * DAC BIT 4
-XMU4_1 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_2 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_3 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_4 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_5 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_6 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_7 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_8 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_9 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_10 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_11 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_12 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_13 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_14 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_15 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_16 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW4 SUM CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * DAC HALF LSB
@@ -110,58 +72,8 @@ XMCBOT CASCODE_MID VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.5
 * DETECTOR TAILS
 * 26 units of 2 uA each, 65 um2 a tail for 0.6% ratio sigma, saturated down to 0.3 V;
 * units like the reference keep the tail, and so the detector gain, steady over the corners
-XMTOUT1 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT2 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT3 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT4 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT5 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT6 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT7 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT8 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT9 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT10 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT11 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT12 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT13 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT14 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT15 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT16 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT17 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT18 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT19 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT20 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT21 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT22 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT23 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT24 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT25 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTOUT26 ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF1 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF2 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF3 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF4 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF5 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF6 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF7 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF8 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF9 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF10 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF11 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF12 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF13 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF14 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF15 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF16 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF17 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF18 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF19 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF20 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF21 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF22 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF23 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF24 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF25 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF26 ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTOUT ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTREF ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWTOUT TAIL_OUT_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMSWTREF TAIL_REF_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

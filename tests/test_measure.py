@@ -227,3 +227,33 @@ def test_printed_value_missing_or_garbled_fails(tmp_path, log):
     from kuro import rf
     with pytest.raises(MeasureError):
         rf.printed(log, "inoise_spectrum", tmp_path)
+
+
+# CALIBRATION READ-BACK
+
+def write_cal_table(path, done, bits):
+    from kuro import cal
+    names = cal.VECTORS
+    rows = []
+    for time in (0.0, 1e-9):
+        values = {name: 0.0 for name in names}
+        values["v(done)"] = done
+        for bit, level in zip(cal.CODE_BITS, bits):
+            values[bit] = level
+        rows.append(" ".join(f"{x:g}" for x in [time] + [values[name] for name in names]))
+    path.write_text(" time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_code_at_end_reads_the_word_lsb_first(tmp_path):
+    from kuro import cal
+    write_cal_table(tmp_path / "cal.txt", 1.8, [1.8, 0, 0, 1.8, 0])
+    assert cal.code_at_end(tmp_path / "cal.txt", 1.8) == 9
+    write_cal_table(tmp_path / "cal.txt", 1.8, [0, 1.8, 1.8, 0, 1.8])
+    assert cal.code_at_end(tmp_path / "cal.txt", 1.8) == 22
+
+
+def test_code_at_end_before_done_fails(tmp_path):
+    from kuro import cal
+    write_cal_table(tmp_path / "cal.txt", 0.0, [1.8, 0, 0, 1.8, 0])
+    with pytest.raises(MeasureError):
+        cal.code_at_end(tmp_path / "cal.txt", 1.8)

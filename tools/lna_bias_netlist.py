@@ -41,13 +41,15 @@ class Netlist:
     def comment(self, text):
         self.lines.append(f"* {text}")
 
-    def fet(self, name, drain, gate, source, body, kind, width, length, fingers=1, note=None):
+    def fet(self, name, drain, gate, source, body, kind, width, length, fingers=1, units=1, note=None):
         drain_area, source_area, drain_perimeter, source_perimeter = junctions(width, fingers)
         if note:
             self.comment(note)
         finger_text = f" nf={fingers}" if fingers > 1 else ""
+        # m multiplies the current, and the kit's mult scales the mismatch draw to the whole leg
+        unit_text = f" m={units} mult={units}" if units > 1 else ""
         self.lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={number(width)} "
-                          f"l={number(length)}{finger_text} ad={drain_area} as={source_area} "
+                          f"l={number(length)}{finger_text}{unit_text} ad={drain_area} as={source_area} "
                           f"pd={drain_perimeter} ps={source_perimeter}")
 
 
@@ -74,20 +76,18 @@ def build(sizes):
     net.section("REFERENCE")
     net.comment("The reference, the base and the DAC legs are all built from one 1 um unit,")
     net.comment("because the current of a 1 um device against a wide one moves by 15% over the corners.")
-    for index in range(sizes["reference_units"]):
-        net.fet(f"MREF{index + 1}", "IREF", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+    net.comment("Each group of parallel units is one instance here, and one device a unit in the layout.")
+    net.fet("MREF", "IREF", "IREF", "VSS", "VSS", "n", unit_width, unit_length, units=sizes["reference_units"])
 
     net.section("DAC BASE")
-    for index in range(sizes["base_units"]):
-        net.fet(f"MBASE{index + 1}", "LEG_BASE", "IREF", "VSS", "VSS", "n", unit_width, sizes["base_length"])
+    net.fet("MBASE", "LEG_BASE", "IREF", "VSS", "VSS", "n", unit_width, sizes["base_length"], units=sizes["base_units"])
     net.fet("MSWBASE", "SUM", "EN", "LEG_BASE", "VSS", "n", 8, 0.15, fingers=4)
 
     for bit, weight in enumerate([1, 2, 4, 8, 16]):
         net.section(f"DAC BIT {bit}")
         if bit == 0:
             net.comment("2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry")
-        for index in range(weight):
-            net.fet(f"MU{bit}_{index + 1}", f"LEG{bit}", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+        net.fet(f"MU{bit}", f"LEG{bit}", "IREF", "VSS", "VSS", "n", unit_width, unit_length, units=weight)
         width, fingers = SWITCHES[bit]
         net.fet(f"MSW{bit}", "SUM", f"CODE{bit}", f"LEG{bit}", "VSS", "n", width, 0.15, fingers=fingers)
 
@@ -119,9 +119,8 @@ def build(sizes):
     net.comment("26 units of 2 uA each, 65 um2 a tail for 0.6% ratio sigma, saturated down to 0.3 V;")
     net.comment("units like the reference keep the tail, and so the detector gain, steady over the corners")
     for side in ("OUT", "REF"):
-        for index in range(sizes["tail_units"]):
-            net.fet(f"MT{side}{index + 1}", f"ITAIL_{side}", "IREF", f"TAIL_{side}_SOURCE", "VSS", "n",
-                    unit_width, unit_length)
+        net.fet(f"MT{side}", f"ITAIL_{side}", "IREF", f"TAIL_{side}_SOURCE", "VSS", "n",
+                unit_width, unit_length, units=sizes["tail_units"])
     net.fet("MSWTOUT", "TAIL_OUT_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
     net.fet("MSWTREF", "TAIL_REF_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
 

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv test check cal det-mismatch clean
+.PHONY: all cosim venv layout test check cal det-mismatch clean
 
 all: cosim
 
@@ -28,6 +28,18 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# DRAWN CORE
+layout: build/gds/lna_core.gds build/merged/lna_core.spice
+
+build/gds/lna_core.gds: tools/draw_lna_core.py $(VENV)/done
+	python3 tools/draw_lna_core.py $@
+
+# With the cell's extracted key set, signoff extract would copy the merged netlist itself,
+# so the key is emptied here. It refuses a layout that fails LVS.
+build/merged/lna_core.spice: build/gds/lna_core.gds spice/lna_core.spice tools/merge_fingers.py
+	signoff extract signoff/kuro_core.toml lna_core -D core_netlist=
+	python3 tools/merge_fingers.py lna_core
+
 # MAIN JOB
 cal: venv cosim
 	signoff sim signoff/kuro.toml cal --corner tt
@@ -36,7 +48,7 @@ cal: venv cosim
 test: venv
 	python3 -m pytest -q tests
 
-check: test cosim
+check: test cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI

@@ -1,0 +1,207 @@
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+DIFF, TAP = (65, 20), (65, 44)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1 = (68, 20), (68, 44)
+MET2, VIA2 = (69, 20), (69, 44)
+MET3, VIA3 = (70, 20), (70, 44)
+MET4, CAPM = (71, 20), (89, 44)
+PIN, TEXT = 16, 5  # datatypes of pin shapes and labels on every metal
+
+# CUTS (size, space)
+LICON_CUT = (170, 170)
+MCON_CUT = (170, 190)
+VIA1_CUT = (150, 170)
+VIA2_CUT = (200, 200)
+VIA3_CUT = (200, 200)
+
+# TRANSISTOR ARRAYS (nm)
+FINGER = 4000  # finger width
+LENGTH = 150
+CONTACTED = 280  # source or drain diffusion between two gates
+PITCH = LENGTH + CONTACTED
+GAP = 550  # diffusion to diffusion across a shared gate bar
+ROW = FINGER + GAP
+ROWS = 4
+SETBACK = 600  # source and drain metal from the diffusion edge
+SPINE = 2400  # source and drain collectors, met2 to met4, sized for 7 mA
+GATE_SPINE = 700
+CLEAR = 400  # spine to spine, and gate spine to diffusion
+
+# RING AND CAPACITOR
+RING = 600
+BOTTOM = 2000  # ring to the first diffusion row
+CAP_SIDE = 14400
+CAP_PLATE = 140  # met3 beyond capm
+CAP_CLEAR = 1600  # capm to met3 of another net
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, cut, x0, y0, x1, y1):
+    """Fills a window with a centred array of square cuts and returns the array's extent."""
+    size, space = cut
+    columns = (x1 - x0 - size) // (size + space) + 1
+    rows = (y1 - y0 - size) // (size + space) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no cut of layer {layer} fits in {x1 - x0} x {y1 - y0} nm")
+    left = x0 + (x1 - x0 - columns * size - (columns - 1) * space) // 10 * 5
+    bottom = y0 + (y1 - y0 - rows * size - (rows - 1) * space) // 10 * 5
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * (size + space), bottom + row * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+    return left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space
+
+
+def port(cell, layer, name, x0, y0, x1, y1):
+    box(cell, (layer[0], PIN), x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=layer[0], texttype=TEXT))
+
+
+def transistor(cell, left, fingers, source, gate, drain):
+    """Draws a device from its source spine on the left, through its gate spine and ROWS rows of
+    fingers, to its drain spine on the right. Returns the drain spine and the top of the metal."""
+    source_spine = (left, left + SPINE)
+    gate_spine = (source_spine[1] + CLEAR, source_spine[1] + CLEAR + GATE_SPINE)
+    x0 = gate_spine[1] + CLEAR
+    x1 = x0 + fingers * PITCH + CONTACTED
+    drain_spine = (x1 + CLEAR + 60, x1 + CLEAR + 60 + SPINE)
+    y0 = BOTTOM
+    top = y0 + (ROWS - 1) * ROW + FINGER
+
+    # ROWS
+    for row in range(ROWS):
+        bottom = y0 + row * ROW
+        box(cell, DIFF, x0, bottom, x1, bottom + FINGER)
+        for finger in range(fingers):
+            poly = x0 + CONTACTED + finger * PITCH
+            box(cell, POLY, poly, bottom - 410, poly + LENGTH, bottom + FINGER + 410)
+
+        # Source metal covers only the upper half of its finger and drain metal only the lower
+        # half, so that they never run side by side, and both stop short of the gate bars.
+        # Local interconnect carries the rest of the finger.
+        upper = (bottom + FINGER // 2 + 100, bottom + FINGER - SETBACK)
+        lower = (bottom + SETBACK, bottom + FINGER // 2 - 100)
+        for region in range(fingers + 1):
+            centre = x0 + region * PITCH + CONTACTED // 2
+            low, high = upper if region % 2 == 0 else lower
+            contacts = cuts(cell, LICON, LICON_CUT, centre - 85, bottom + 60, centre + 85, bottom + FINGER - 60)
+            box(cell, LI, centre - 85, contacts[1] - 80, centre + 85, contacts[3] + 80)
+            cuts(cell, MCON, MCON_CUT, centre - 85, low + 60, centre + 85, high - 60)
+            box(cell, MET1, centre - 130, low, centre + 130, high)
+            cuts(cell, VIA1, VIA1_CUT, centre - 75, low + 85, centre + 75, high - 85)
+
+        # STRAPS
+        # A row carries a quarter of up to 7 mA. met2 alone takes about 0.65 mA/um, so met3
+        # (1.5 mA/um) doubles each strap over the part nearer its spine, where the current has
+        # gathered. The met3 of source and drain then meet only in the middle of the row.
+        last_source = x0 + fingers // 2 * 2 * PITCH + CONTACTED // 2 + 130
+        first_drain = x0 + PITCH + CONTACTED // 2 - 130
+        halfway = (x0 + x1) // 2
+        share = (x1 - x0) // 20 // 5 * 5
+        box(cell, MET2, source_spine[0], upper[0], last_source, upper[1])
+        box(cell, MET2, first_drain, lower[0], drain_spine[1], lower[1])
+        box(cell, MET3, source_spine[0], upper[0] + 50, halfway + share, upper[1])
+        box(cell, MET3, halfway - share, lower[0], drain_spine[1], lower[1] - 50)
+        cuts(cell, VIA2, VIA2_CUT, source_spine[1] + 285, upper[0] + 135, halfway + share - 85, upper[1] - 85)
+        cuts(cell, VIA2, VIA2_CUT, halfway - share + 85, lower[0] + 85, drain_spine[0] - 285, lower[1] - 135)
+
+    # GATE BARS
+    for bar in range(ROWS + 1):
+        centre = y0 + bar * ROW - GAP // 2
+        box(cell, POLY, x0 - 200, centre - 135, x1 + 200, centre + 135)
+        contacts = cuts(cell, LICON, LICON_CUT, x0 - 120, centre - 85, x1 + 120, centre + 85)
+        box(cell, NPC, contacts[0] - 100, centre - 185, contacts[2] + 100, centre + 185)
+        box(cell, LI, contacts[0] - 80, centre - 85, contacts[2] + 80, centre + 85)
+        cuts(cell, MCON, MCON_CUT, contacts[0] - 80, centre - 85, contacts[2] + 80, centre + 85)
+        box(cell, MET1, gate_spine[0], centre - 370, contacts[2] + 80, centre + 370)
+
+    # SPINES
+    low, high = y0 - GAP // 2 - 370, top + GAP // 2 + 370
+    box(cell, MET1, gate_spine[0], low, gate_spine[1], high)
+    for spine in (source_spine, drain_spine):
+        for layer in (MET2, MET3, MET4):
+            box(cell, layer, spine[0], low, spine[1], high)
+        cuts(cell, VIA2, VIA2_CUT, spine[0] + 85, low + 85, spine[1] - 85, high - 85)
+        cuts(cell, VIA3, VIA3_CUT, spine[0] + 90, low + 90, spine[1] - 90, high - 90)
+    box(cell, NSDM, x0 - 125, y0 - 125, x1 + 125, top + 125)
+
+    middle = (low + high) // 2
+    port(cell, MET1, gate, gate_spine[0], middle - 500, gate_spine[1], middle + 500)
+    port(cell, MET4, source, source_spine[0], middle - 500, source_spine[1], middle + 500)
+    if drain:
+        port(cell, MET4, drain, drain_spine[0], middle - 500, drain_spine[1], middle + 500)
+    return drain_spine, high
+
+
+def capacitor(cell, x0, drain_spine):
+    """Draws C_M beside the M1 drain spine, with its top plate (met4) on D1 and its bottom plate
+    (met3) taken down to the ring. Returns its right edge."""
+    middle = BOTTOM + ((ROWS - 1) * ROW + FINGER) // 2
+    y0 = middle - CAP_SIDE // 2
+    x1, y1 = x0 + CAP_SIDE, y0 + CAP_SIDE
+    box(cell, CAPM, x0, y0, x1, y1)
+    box(cell, MET3, x0 - CAP_PLATE, 800, x1 + CAP_PLATE, y1 + CAP_PLATE)
+    cuts(cell, VIA3, VIA3_CUT, x0 + 200, y0 + 200, x1 - 200, y1 - 200)
+    box(cell, MET4, x0 + 60, y0 + 60, x1 - 60, y1 - 60)
+
+    # BOTTOM PLATE TO RING
+    box(cell, MET2, x0 - CAP_PLATE, 0, x1 + CAP_PLATE, 1500)
+    cuts(cell, VIA1, VIA1_CUT, x0, 85, x1, RING - 85)
+    cuts(cell, VIA2, VIA2_CUT, x0, 900, x1, 1400)
+
+    # TOP PLATE TO D1
+    low, high = middle - 2000, middle + 2000
+    box(cell, MET4, drain_spine[0], low, x0 + 600, high)
+    port(cell, MET4, "D1", drain_spine[0], low, drain_spine[1], high)
+    return x1 + CAP_PLATE
+
+
+def ring(cell, width, height):
+    sides = [(0, 0, width, RING), (0, height - RING, width, height),
+             (0, 0, RING, height), (width - RING, 0, width, height)]
+    for x0, y0, x1, y1 in sides:
+        for layer in (TAP, LI, MET1):
+            box(cell, layer, x0, y0, x1, y1)
+        box(cell, PSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+
+    # The upright sides leave out the corners, where the lying sides already hold cuts.
+    for x0, y0, x1, y1 in sides[:2]:
+        cuts(cell, LICON, LICON_CUT, x0 + 60, y0 + 60, x1 - 60, y1 - 60)
+        cuts(cell, MCON, MCON_CUT, x0 + 60, y0 + 60, x1 - 60, y1 - 60)
+    for x0, y0, x1, y1 in sides[2:]:
+        cuts(cell, LICON, LICON_CUT, x0 + 60, RING + 300, x1 - 60, height - RING - 300)
+        cuts(cell, MCON, MCON_CUT, x0 + 60, RING + 300, x1 - 60, height - RING - 300)
+    port(cell, MET1, "VSS", 0, 0, width, RING)
+
+
+def lna_core():
+    cell = gdstk.Cell("lna_core")
+    d1, _ = transistor(cell, RING + 800, 128 // ROWS, "S", "G", None)
+    right = capacitor(cell, d1[1] + CAP_CLEAR, d1)
+    d2, top = transistor(cell, right + 1400, 88 // ROWS, "S2", "VCAS", "D2")
+    ring(cell, d2[1] + 800 + RING, top + 400 + RING)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the lna_core layout.")
+    parser.add_argument("gds", nargs="?", default="build/gds/lna_core.gds")
+    path = Path(parser.parse_args().gds)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
+    library.add(lna_core())
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main()

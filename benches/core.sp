@@ -32,6 +32,7 @@ V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 .control
 op
 let supply_ma = -i(vsupply) * 1e3
+echo "supply_ma = $&supply_ma"
 sp lin 81 2.40e9 2.48e9
 let s11 = db(s_1_1)
 let s21 = db(s_2_1)
@@ -39,6 +40,5 @@ let s11_db = vecmax(s11)
 let gain_db = s21[40]
 echo "s11_db = $&s11_db"
 echo "gain_db = $&gain_db"
-echo "supply_ma = $&supply_ma"
 .endc
 .end

@@ -1,4 +1,4 @@
-KURO gain and noise figure against L_M and C_M at the current of code 01001
+KURO gain, noise figure and input match against L_M and C_M at the current of code 01001
 
 .include $ROOT/spice/kuro.spice
 
@@ -32,8 +32,8 @@ echo "supply_ma = $&supply"
 
 * GRID
 * L_M keeps Q = 10, and neither element carries a different DC current, so the bias is the same at every point
-foreach inductance 1.0n 1.7n 2.4n 3.0n 3.6n 4.5n 6n
-  foreach capacitance 1e-18 0.1p 0.2p 0.3p 0.43p 0.7p
+foreach inductance 1.0n 1.35n 1.7n 2.05n 2.4n 3.0n 3.6n
+  foreach capacitance 1e-18 0.1p 0.2p 0.3p 0.43p
     let loss = 2 * pi * 2.44e9 * $inductance / 10
     alter l.xdut.xlm.l1 = $inductance
     alter r.xdut.xlm.r1 = $&loss
@@ -41,9 +41,12 @@ foreach inductance 1.0n 1.7n 2.4n 3.0n 3.6n 4.5n 6n
     ac lin 1 2.44e9 2.44e9
     let gain = db(2 * v(rfout))
     set gain_value = "$&gain"
+    let impedance = v(rfin) * 50 / (v(src) - v(rfin))
+    let s11 = db((impedance - 50) / (impedance + 50))
+    set s11_value = "$&s11"
     noise v(rfout) vsrc lin 1 2.44e9 2.44e9
     let nf = 10 * log10(1 + inoise_spectrum^2 / $source_value)
-    echo "point l_m $inductance c_m $capacitance gain_db $gain_value nf_db $&nf"
+    echo "point l_m $inductance c_m $capacitance gain_db $gain_value nf_db $&nf s11_db $s11_value"
   end
 end
 .endc

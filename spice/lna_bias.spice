@@ -5,7 +5,7 @@
 XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hvt header, because the lvt mirrors leak up to 1 nA/um at ff_hot
-XMHEAD VDD_SWITCHED EN_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMHEAD VDD_SWITCHED EN_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=5 mult=5 ad=1.74 as=1.74 pd=12.348 ps=12.348
 
 * POWER-DOWN CLAMPS
 XMOFFIREF IREF EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,8 +21,8 @@ XMOFFFEED FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC BASE
-XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSWBASE SUM EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSWBASE SUM EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC BIT 0
 * 2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry
@@ -39,11 +39,11 @@ XMSW2 SUM CODE2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * DAC BIT 3
 XMU3 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW3 SUM CODE3 LEG3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMSW3 SUM CODE3 LEG3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * DAC BIT 4
 XMU4 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW4 SUM CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMSW4 SUM CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC HALF LSB
 * about twice the unit length for half its current
@@ -52,21 +52,21 @@ XMSWHALF SUM HALF LEG_HALF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 
 * PMOS MIRROR
 * lvt for headroom over VB at ss_cold, the output to diode ratio scales I0 and I_LSB
-XMPSUM SUM SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMPOUT VB SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=49.5 l=1.5 nf=4 ad=7.177 as=10.766 pd=50.66 ps=75.99
+XMPSUM SUM SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XMPOUT VB SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=7.425 l=1.5 m=4 mult=4 ad=1.077 as=1.615 pd=7.715 ps=11.572
 
 * REPLICA
 * M1 and M2 over 32
-XMR1 REPLICA_MID VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMR2 VB VCAS REPLICA_MID VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.827 ps=15.827
+XMR1 REPLICA_MID VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+XMR2 VB VCAS REPLICA_MID VSS sky130_fd_pr__nfet_01v8 w=3.667 l=0.15 m=3 mult=3 ad=0.709 as=0.709 pd=5.276 ps=5.276
 
 * CASCODE BIAS
 XMFEED FEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPFEED FEED FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * 100 uA brings 3.5 pF to 1.25 V in 45 ns
-XMPCAS VCAS FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMPCAS VCAS FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5 m=4 mult=4 ad=2.175 as=3.262 pd=15.29 ps=22.935
 * M2 fingers and density at code 0 over a triode device at about 0.45 V
-XMCTOP VCAS VCAS CASCODE_MID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMCTOP VCAS VCAS CASCODE_MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 XMCBOT CASCODE_MID VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DETECTOR TAILS
@@ -74,7 +74,7 @@ XMCBOT CASCODE_MID VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.5
 * units like the reference keep the tail, and so the detector gain, steady over the corners
 XMTOUT ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTREF ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSWTOUT TAIL_OUT_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMSWTREF TAIL_REF_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMSWTOUT TAIL_OUT_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XMSWTREF TAIL_REF_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 .ends lna_bias

@@ -12,10 +12,11 @@ XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * OUTPUT MATCH
-* damps the L_C tank for gain and bandwidth across corners
-XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.14
-* series arm of the L-match to 50 ohm
-XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* About 740 ohm damps the L_C tank. A higher load lifts the gain where it saturates with current
+* (ff, hot, res and cap low), and the damping keeps the match tolerant of the MIM spread.
+XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.21
+* series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners
+XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * DC bleed, keeps mu above 1 where C_B and C_O block both ports
 XROB RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2.1
 

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools/merge_fingers.py"
 CASE = ROOT / "tests/cases/fingers.spice"
+SCHEMATIC = ROOT / "tests/cases/fingers_schematic.spice"
 
 specification = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
 merge_fingers = importlib.util.module_from_spec(specification)
@@ -101,6 +102,24 @@ def test_missing_input_fails(tmp_path):
 
 def test_command_writes_the_merged_netlist(tmp_path):
     target = tmp_path / "pair.spice"
-    subprocess.run([sys.executable, SCRIPT, "pair", "--extracted", CASE, "--merged", target], check=True,
-                   capture_output=True)
+    subprocess.run([sys.executable, SCRIPT, "pair", "--extracted", CASE, "--merged", target,
+                    "--schematic", SCHEMATIC], check=True, capture_output=True)
     assert target.read_text().startswith("* pair, parallel fingers merged by tools/merge_fingers.py")
+
+
+# SCHEMATIC NAMES
+
+def test_elements_take_the_schematic_name_where_their_nets_are_unique():
+    text, _ = merge_fingers.merge(CASE.read_text(), merge_fingers.schematic_names(SCHEMATIC.read_text()))
+    found = instances(text)
+    assert found["XCOUT"][0] == ["OUT", "VSS", "sky130_fd_pr__cap_mim_m3_1"]
+    assert found["XMB"][1]["m"] == "1"
+    # three groups share the nets and model of XMA, whatever their sizes, so none of them is renamed
+    assert {"X0", "X4", "X5"} <= set(found) and not {"XMA", "XMLONG", "XMNARROW"} & set(found)
+    # two schematic instances share the tail's key, so the merged tail keeps its extracted name
+    assert "X6" in found and "XMTAIL1" not in found
+
+
+def test_no_schematic_keeps_the_extracted_names():
+    text, _ = merge_fingers.merge(CASE.read_text())
+    assert set(instances(text)) >= {"X0", "X3", "X6", "X8"}

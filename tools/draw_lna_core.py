@@ -37,7 +37,7 @@ CLEAR = 400  # spine to spine, and gate spine to diffusion
 # RING AND CAPACITOR
 RING = 600
 BOTTOM = 2000  # ring to the first diffusion row
-CAP_SIDE = 14400
+CAP_SIDE = 7000
 CAP_PLATE = 140  # met3 beyond capm
 CAP_CLEAR = 1600  # capm to met3 of another net
 

@@ -2,8 +2,8 @@
 import argparse
 from pathlib import Path
 
-SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
-             half_length=5.3, tail_units=26, feed_width=5.0, sum_width=20.0, out_width=49.5,
+SIZES = dict(reference_units=5, base_units=11, base_length=2.5, unit_width=1.0, unit_length=2.5,
+             half_length=5.3, tail_units=26, feed_width=5.0, sum_width=20.0, out_width=29.7,
              pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
              cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)
 
@@ -18,15 +18,15 @@ def number(value):
 
 
 def junctions(width, fingers):
-    """Drain and source areas and perimeters, with shared diffusion between fingers."""
+    """Drain and source areas and perimeters of one finger, with shared diffusion between fingers."""
     finger = width / fingers
     if fingers == 1:
         drains = sources = 1
     else:
         drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2
         sources = fingers + 1 - drains
-    return (number(drains * finger * 0.29), number(sources * finger * 0.29),
-            number(drains * 2 * (finger + 0.29)), number(sources * 2 * (finger + 0.29)))
+    return (number(drains * finger * 0.29 / fingers), number(sources * finger * 0.29 / fingers),
+            number(drains * 2 * (finger + 0.29) / fingers), number(sources * 2 * (finger + 0.29) / fingers))
 
 
 class Netlist:
@@ -42,14 +42,16 @@ class Netlist:
         self.lines.append(f"* {text}")
 
     def fet(self, name, drain, gate, source, body, kind, width, length, fingers=1, units=1, note=None):
+        # Fingers and units are both written as one finger with m, which multiplies the current,
+        # and the kit's mult, which scales the mismatch draw. The kit scales its corner threshold
+        # shift with the instance width, so a summed width with nf would not be the drawn device.
         drain_area, source_area, drain_perimeter, source_perimeter = junctions(width, fingers)
+        count = fingers * units
         if note:
             self.comment(note)
-        finger_text = f" nf={fingers}" if fingers > 1 else ""
-        # m multiplies the current, and the kit's mult scales the mismatch draw to the whole leg
-        unit_text = f" m={units} mult={units}" if units > 1 else ""
-        self.lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={number(width)} "
-                          f"l={number(length)}{finger_text}{unit_text} ad={drain_area} as={source_area} "
+        unit_text = f" m={count} mult={count}" if count > 1 else ""
+        self.lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={number(width / fingers)} "
+                          f"l={number(length)}{unit_text} ad={drain_area} as={source_area} "
                           f"pd={drain_perimeter} ps={source_perimeter}")
 
 

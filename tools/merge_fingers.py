@@ -59,8 +59,39 @@ def transistor(line, where):
     return words[0], positional[:4], positional[4], parameters
 
 
-def merge(text):
-    """Returns the netlist with every group of parallel MOSFETs written as one instance."""
+def element_key(words):
+    """Model and nets of an instance line, drain and source in either order, or None for a non-instance."""
+    if not words or words[0][0].lower() != "x":
+        return None
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        return None
+    nets, model = positional[:-1], positional[-1].lower()
+    if len(nets) == 4 and "fet" in model:
+        return model, nets[1], nets[3], tuple(sorted((nets[0], nets[2])))
+    return model, tuple(nets)
+
+
+def schematic_names(text):
+    """{element key: instance name} of the schematic's instances that no other instance shares a key with."""
+    names, shared = {}, set()
+    for _, line in logical_lines(text):
+        key = element_key(line.split())
+        if key is None:
+            continue
+        if key in names:
+            shared.add(key)
+        names[key] = line.split()[0]
+    return {key: name for key, name in names.items() if key not in shared}
+
+
+def merge(text, names=None):
+    """Returns the netlist with every group of parallel MOSFETs written as one instance.
+
+    names maps element keys to schematic instance names; an element of the result that has the key
+    of exactly one element of the result takes that name, so that probes and alters of the schematic
+    reach the extracted netlist too.
+    """
     lines, groups, order = [], {}, []
     inside = False
     for where, line in ((f"line {index}", line) for index, line in logical_lines(text)):
@@ -107,17 +138,27 @@ def merge(text):
     if not any(isinstance(line, str) and line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
 
+    # SCHEMATIC NAMES
+    keys = [element_key(line.split()) if isinstance(line, str) else element_key([groups[line]["name"], *groups[line]["nets"], groups[line]["model"]])
+            for line in lines]
+    renamed = {}
+    for key in set(keys):
+        if key is not None and keys.count(key) == 1 and key in (names or {}):
+            renamed[key] = names[key]
+
     # WRITE
     written = []
-    for line in lines:
+    for line, key in zip(lines, keys):
         if isinstance(line, str):
+            if key in renamed:
+                line = " ".join([renamed[key]] + line.split()[1:])
             written.append(line)
             continue
         group = groups[line]
         count = group["count"]
         if count != int(count):
             raise NetlistError(f"{group['name']}: fractional device count {count}")
-        words = [group["name"], *group["nets"], group["model"]]
+        words = [renamed.get(key, group["name"]), *group["nets"], group["model"]]
         words += [f"{key}={value}" for key, value in group["parameters"].items() if key not in JUNCTIONS + COUNTS]
         words += [f"{junction}={group['junctions'][junction] / count:.6g}" for junction in JUNCTIONS
                   if junction in group["parameters"]]
@@ -131,12 +172,14 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("--extracted", help="default build/extracted/CELL.spice")
     parser.add_argument("--merged", help="default build/merged/CELL.spice")
+    parser.add_argument("--schematic", help="default spice/CELL.spice, for instance names")
     arguments = parser.parse_args()
     source = Path(arguments.extracted or f"build/extracted/{arguments.cell}.spice")
     target = Path(arguments.merged or f"build/merged/{arguments.cell}.spice")
+    schematic = Path(arguments.schematic or f"spice/{arguments.cell}.spice")
     try:
         text = source.read_text()
-        merged, groups = merge(text)
+        merged, groups = merge(text, schematic_names(schematic.read_text()))
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_fingers: {source}: {error}")
     target.parent.mkdir(parents=True, exist_ok=True)

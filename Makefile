@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv layout test check cal det-mismatch clean
+.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings clean
 
 all: cosim
 
@@ -52,8 +52,41 @@ check: test cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI
+# Each writes its log under build/records/, and doc/recorded_runs.md keeps the results.
+RECORDS := build/records
+CROSSINGS := ss_cold ff_hot_1v62 ss_rclow_hot ss_rclow_cold ff_rchigh_hot ff_rchigh_cold
+CROSSING_BENCHES := sweep det pd interstage cal rf
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(RECORDS)/crossings/$(corner).$(bench).txt))
+
 det-mismatch: venv cosim
-	signoff sim tools/det_mismatch.toml det --corner ff_hot --out build/det_mismatch | tee build/det_mismatch.txt
+	mkdir -p $(RECORDS)
+	for corner in ff_hot ss_cold; do \
+	  signoff sim tools/det_mismatch.toml det --corner $$corner --out $(RECORDS)/det_mismatch_$$corner \
+	    | tee $(RECORDS)/det_mismatch_$$corner.txt || exit 1; done
+
+sweep: venv
+	mkdir -p $(RECORDS)
+	signoff sim signoff/kuro.toml sweep --corner tt --out $(RECORDS)/sweep | tee $(RECORDS)/sweep.txt
+
+interstage-sweep: venv layout
+	mkdir -p $(RECORDS)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/records.toml interstage_sweep --corner $$corner --out $(RECORDS)/interstage_$$corner \
+	    > $(RECORDS)/interstage_$$corner.txt || exit 1; \
+	  grep -h "^point\|^supply" $(RECORDS)/interstage_$$corner/spec/interstage_sweep/*/run.log \
+	    > $(RECORDS)/interstage_$$corner.points; done
+
+leg-mismatch: venv
+	mkdir -p $(RECORDS)
+	python3 tools/merged_leg_mismatch.py | tee $(RECORDS)/leg_mismatch.txt
+
+# one run a corner and bench, so that make -j spreads them over the cores
+crossings: $(CROSSING_RUNS)
+
+$(RECORDS)/crossings/%.txt: venv cosim layout
+	mkdir -p $(RECORDS)/crossings
+	signoff sim tools/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 \
+	  --out $(RECORDS)/crossings/$* > $@
 
 clean:
 	rm -rf build

@@ -12,9 +12,9 @@ XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * OUTPUT MATCH
-* About 740 ohm damps the L_C tank. A higher load lifts the gain where it saturates with current
-* (ff, hot, res and cap low), and the damping keeps the match tolerant of the MIM spread.
-XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.21
+* 4.6 squares, about 1.4 kohm, damp the L_C tank. The high load lifts the gain where it saturates
+* with current (ff, hot, res and cap low), so that code 31 reaches 15 dB there.
+XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.42
 * series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners
 XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * DC bleed, keeps mu above 1 where C_B and C_O block both ports

@@ -28,6 +28,10 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# DRAWN BIAS
+build/gds/lna_bias.gds: tools/draw_lna_bias.py tools/lna_bias_netlist.py | $(VENV)/done
+	python3 tools/draw_lna_bias.py $@
+
 # MAIN JOB
 cal: venv cosim
 	signoff sim signoff/kuro.toml cal --corner tt
@@ -36,7 +40,7 @@ cal: venv cosim
 test: venv
 	python3 -m pytest -q tests
 
-check: test cosim
+check: test cosim build/gds/lna_bias.gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI

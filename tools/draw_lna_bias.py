@@ -331,9 +331,10 @@ def common_centroid(counts, columns):
         for level in (0, 1):
             pairs.append(((centre - offset, level), (centre + offset, 1 - level)))
     odd = sorted(net for net, count in counts.items() if count % 2)
-    if len(odd) % 2:
-        odd.append("VSS")
     placed = {}
+    if len(odd) % 2:  # its twin is a dummy, so it goes to the row end
+        one, other = pairs.pop()
+        placed[one], placed[other] = odd.pop(), "VSS"
     for index in range(0, len(odd), 2):
         one, other = pairs.pop(0)
         placed[one], placed[other] = odd[index], odd[index + 1]

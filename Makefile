@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings clean
+.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings layout-plots clean
 
 all: cosim
 
@@ -29,16 +29,21 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # DRAWN CORE
-layout: build/gds/lna_core.gds build/merged/lna_core.spice
+DRAWN := lna_core lna_bias
 
-build/gds/lna_core.gds: tools/draw_lna_core.py $(VENV)/done
-	python3 tools/draw_lna_core.py $@
+layout: $(DRAWN:%=build/merged/%.spice)
 
-# With the cell's extracted key set, signoff extract would copy the merged netlist itself,
-# so the key is emptied here. It refuses a layout that fails LVS.
-build/merged/lna_core.spice: build/gds/lna_core.gds spice/lna_core.spice tools/merge_fingers.py
-	signoff extract signoff/kuro_core.toml lna_core -D core_netlist=
-	python3 tools/merge_fingers.py lna_core
+build/gds/%.gds: tools/draw_%.py tools/lna_bias_netlist.py | $(VENV)/done
+	python3 tools/draw_$*.py $@
+
+# With a cell's extracted key set, signoff extract would copy the merged netlist itself,
+# so the keys are emptied here. It refuses a layout that fails LVS.
+build/merged/%.spice: build/gds/%.gds spice/%.spice tools/merge_fingers.py
+	signoff extract signoff/kuro_core.toml $* -D core_netlist= -D bias_netlist=
+	python3 tools/merge_fingers.py $*
+
+layout-plots: $(DRAWN:%=build/gds/%.gds)
+	for cell in $(DRAWN); do python3 tools/plot_layout.py $$cell; done
 
 # MAIN JOB
 cal: venv cosim

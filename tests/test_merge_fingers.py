@@ -123,3 +123,9 @@ def test_elements_take_the_schematic_name_where_their_nets_are_unique():
 def test_no_schematic_keeps_the_extracted_names():
     text, _ = merge_fingers.merge(CASE.read_text())
     assert set(instances(text)) >= {"X0", "X3", "X6", "X8"}
+
+
+def test_shorted_dummies_are_dropped(merged):
+    found, _ = merged
+    assert "X9" not in found
+    assert all(nets[:3] != ["VSS", "VSS", "VSS"] for nets, _ in found.values())

@@ -116,7 +116,10 @@ def merge(text, names=None):
             raise NetlistError(f"{where}: MOSFET outside a subcircuit")
 
         # GROUP KEY
+        # a dummy with drain, gate and source on one net carries nothing, and LVS drops it too
         name, (drain, gate, source, body), model, parameters = device
+        if drain == gate == source:
+            continue
         shape = tuple(sorted((key, number(value, where)) for key, value in parameters.items()
                              if key not in JUNCTIONS + COUNTS))
         key = (scope, model.lower(), gate, body, tuple(sorted((drain, source))), shape)

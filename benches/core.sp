@@ -21,7 +21,7 @@ Xpass X G VB VCAS D2 RFOUT VDD 0 lna_pass
 Xcore G S D1 S2 D2 VCAS 0 lna_core
 XLE S 0 ind_q10 l=0.68n
 XLM D1 S2 ind_q10 l=1.7n
-XLC VDD D2 ind_q10 l=7.68n
+XLC VDD D2 ind_q10 l=7.0n
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD 0 lna_bias
 
 * PORTS

@@ -8,7 +8,7 @@ Xpass X G VB VCAS D2 RFOUT VDD VSS lna_pass
 Xcore G S D1 S2 D2 VCAS VSS lna_core
 XLE S VSS ind_q10 l=0.68n
 XLM D1 S2 ind_q10 l=1.7n
-XLC VDD D2 ind_q10 l=7.68n
+XLC VDD D2 ind_q10 l=7.0n
 
 * BIAS AND DAC
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD VSS lna_bias

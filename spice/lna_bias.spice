@@ -21,7 +21,7 @@ XMOFFFEED FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC BASE
-XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWBASE SUM EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC BIT 0

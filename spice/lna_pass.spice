@@ -16,7 +16,7 @@ XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * with current (ff, hot, res and cap low), so that code 31 reaches 15 dB there.
 XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.42
 * series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners
-XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * DC bleed, keeps mu above 1 where C_B and C_O block both ports
 XROB RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2.1
 

@@ -2,7 +2,7 @@
 import argparse
 from pathlib import Path
 
-SIZES = dict(reference_units=5, base_units=11, base_length=2.5, unit_width=1.0, unit_length=2.5,
+SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
              half_length=5.3, tail_units=26, feed_width=5.0, sum_width=20.0, out_width=29.7,
              pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
              cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)

@@ -15,9 +15,9 @@ Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src CLK 100
 
 * RF SOURCE
-* the -25 dBm calibration tone until 1.7 us, then two tones of -20 dBm each at 2.43 and 2.45 GHz
-Brf emf 0 v = pwl(time, 0, 35.57m, 1.7u, 35.57m, 1.7001u, 0, 1, 0) * sin(2 * pi * 2.44e9 * time)
-+ + pwl(time, 0, 0, 1.7u, 0, 1.7001u, 63.25m, 1, 63.25m) * (sin(2 * pi * 2.43e9 * time) + sin(2 * pi * 2.45e9 * time))
+* the -25 dBm calibration tone until 1.55 us, then two tones of -20 dBm each at 2.43 and 2.45 GHz
+Brf emf 0 v = pwl(time, 0, 35.57m, 1.55u, 35.57m, 1.5501u, 0, 1, 0) * sin(2 * pi * 2.44e9 * time)
++ + pwl(time, 0, 0, 1.55u, 0, 1.5501u, 63.25m, 1, 63.25m) * (sin(2 * pi * 2.43e9 * time) + sin(2 * pi * 2.45e9 * time))
 Rsrc emf RFIN 50
 
 * CALIBRATION REFERENCE
@@ -35,7 +35,7 @@ Xdut RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD 0 kuro
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(done)
-tran 20p 2.1u 0 20p
+tran 20p 1.8u 0 20p
 wrdata iip3.txt v(rfout) v(done)
 .endc
 .end

@@ -3,8 +3,8 @@
 * INPUT COUPLING AND GATE BIAS
 * 1.9 pF is part of the input resonance with L_B and Cgs1
 XCB X G sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-* 5 kohm keeps R_B C under 16 ns at ss_cold, far above the source at the gate
-XRB VB G VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
+* 3.5 kohm keeps R_B C near 13 ns at ss_cold, because the low codes make the gain steep in VB
+XRB VB G VSS sky130_fd_pr__res_high_po w=0.35 l=2.84
 * replica noise shorted at RF
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

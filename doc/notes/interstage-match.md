@@ -1,10 +1,20 @@
-# Gain of the interstage match
+# Interstage match
 
-The LC match between the M1 drain and the M2 source (L_M = 1.7 nH in series, C_M = 0.43 pF from the M1 drain to VSS) raises the gain at the same bias current. The interstage bench runs the whole analog part at code 01001 with the half-LSB leg on, takes S21 at 2.44 GHz, then removes C_M and shorts L_M with `alter` and takes it again. L_M carries only DC, so the bias stays the same.
+The LC match between the M1 drain and the M2 source is L_M = 1.7 nH in series (off the drawn core, Q = 10) and C_M = 0.1 pF of cap_mim_m3_1 from the M1 drain to VSS. The interstage bench runs the whole analog part at code 01001 with the half-LSB leg on, takes the gain and the noise figure at 2.44 GHz from a noiseless 50 ohm source and load, then removes C_M and shorts L_M with `alter` and takes both again. L_M carries only DC, so the bias moves by less than 1%.
 
-| Case | Supply current | S21 at 2.44 GHz |
-|---|---|---|
-| With the match | 3.36 mA | 13.98 dB |
-| Without it | 3.39 mA | 13.16 dB |
+| Corner | Supply (mA) | Gain with / without (dB) | NF with / without (dB) |
+|---|---|---|---|
+| tt | 2.13 | 14.28 / 13.40 | 2.55 / 2.57 |
+| ss_cold | 2.00 | 14.94 / 13.89 | 2.01 / 2.04 |
+| ff_hot | 2.33 | 13.09 / 12.39 | 3.00 / 3.02 |
 
-The match adds 0.82 dB at typical (`signoff sim signoff/kuro.toml interstage --corner tt`, schematic). That is far less than the 5.5 dB of the HBT amplifier in Meng and Zhong (Experimental Results), because the M1 output resistance at 2.44 GHz is only a few times 1/gm2 here and the Q = 10 loss of L_M takes part of the gain back. A scratch run of the same core with an ideal bias gave 0.9 to 1.1 dB from 1.8 to 3.4 mA, and 0.1 dB more noise figure with the match.
+The match adds 0.7 to 1.0 dB and takes 0.02 to 0.03 dB off the noise figure (`signoff sim signoff/kuro.toml interstage --corner C --samples 0`, drawn core extracted). That is far below the 5.5 dB of the HBT amplifier in Meng and Zhong (Experimental Results), because the M1 output resistance at 2.44 GHz is only a few times 1/gm2 here and the Q = 10 loss of L_M takes part of the gain back.
+
+## Choice of L_M and C_M
+
+The first core had C_M = 0.43 pF. `make interstage-sweep` runs L_M from 1.0 to 3.6 nH and C_M from 0 to 0.43 pF at the current of code 01001 on the extracted core and prints gain, noise figure and S11 at each point (results in doc/recorded_runs.md). It showed:
+
+- Gain rises and noise figure falls as C_M shrinks, at every L_M. The drain of the 128-finger M1 and its wiring (about 90 fF from D1 to S, G and VSS in the drawn cell) already give more than the shunt arm that the match needs, so added capacitance only detunes it. 0.43 pF cost 0.5 dB against 0.1 pF at tt.
+- Gain keeps rising with L_M up to 3.6 nH, but S11 degrades quickly, because the higher interstage impedance raises the Miller capacitance of M1 (Cgd and the 15 fF of D1 to G wiring). At ff_hot, S11 passes -10 dB at about 2 nH and -8 dB at about 3 nH.
+
+We keep a 0.1 pF C_M and 1.7 nH, 0.2 dB below the best gain that still leaves S11 at -10 dB at ff_hot. The input match, not r_o of M1 or the Q of L_M, limits the interstage gain here.

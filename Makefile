@@ -85,7 +85,8 @@ leg-mismatch: venv
 	mkdir -p $(RECORDS)
 	python3 tools/merged_leg_mismatch.py | tee $(RECORDS)/leg_mismatch.txt
 
-# One run a corner and bench, so that make -j spreads them over the cores. The sweep's only row
+# One run a corner and bench, so that make -j spreads them over the cores. A missed row makes
+# signoff sim exit non-zero; the record keeps that line and goes on. The sweep's only row
 # sets vdd = 1.62, so its supply is given here; pd runs at 85 C, as its row asks.
 VDD_ss_cold := 1.62
 VDD_ff_hot_1v62 := 1.62
@@ -100,7 +101,8 @@ $(RECORDS)/crossings/%.txt: venv cosim layout
 	mkdir -p $(RECORDS)/crossings
 	signoff sim tools/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 \
 	  $(if $(filter sweep,$(word 2,$(subst ., ,$*))),--at vdd=$(VDD_$(word 1,$(subst ., ,$*)))) \
-	  --out $(RECORDS)/crossings/$* > $@
+	  --out $(RECORDS)/crossings/$* > $@.part || echo "signoff sim exited $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

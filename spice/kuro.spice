@@ -14,7 +14,11 @@ XLC VDD D2 ind_q10 l=7.0n
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD VSS lna_bias
 
 * LEVEL DETECTION
-Xdetout RFOUT HOLD_OUT TAIL_OUT DET_EN VDD VSS det_rect
+* 25 ohm ahead of the OUT rectifier copies the source resistance of CALREF (50 ohm from the bench
+* and 50 ohm to VSS), so that the loop balances with RFOUT at the reference EMF whatever the
+* rectifiers' own load. Without it, the load of the REF rectifier left the gain 0.25 dB low.
+XRT RFOUT RFOUT_TAP sky130_fd_pr__res_generic_po w=2 l=1
+Xdetout RFOUT_TAP HOLD_OUT TAIL_OUT DET_EN VDD VSS det_rect
 Xdetref CALREF HOLD_REF TAIL_REF DET_EN VDD VSS det_rect
 Xcmp HOLD_OUT HOLD_REF STROBE CMP VDD VSS sa_comp
 

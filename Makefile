@@ -66,12 +66,13 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 det-mismatch: venv cosim
 	mkdir -p $(RECORDS)
 	for corner in ff_hot ss_cold; do \
-	  signoff sim tools/det_mismatch.toml det --corner $$corner --out $(RECORDS)/det_mismatch_$$corner \
+	  signoff sim tools/det_mismatch.toml det_offset --corner $$corner --out $(RECORDS)/det_mismatch_$$corner \
 	    | tee $(RECORDS)/det_mismatch_$$corner.txt || exit 1; done
 
-sweep: venv
+# the sweep bench's only row sets vdd = 1.62, so the typical supply is given here
+sweep: venv layout
 	mkdir -p $(RECORDS)
-	signoff sim signoff/kuro.toml sweep --corner tt --out $(RECORDS)/sweep | tee $(RECORDS)/sweep.txt
+	signoff sim signoff/kuro.toml sweep --corner tt --at vdd=1.8 --out $(RECORDS)/sweep | tee $(RECORDS)/sweep.txt
 
 interstage-sweep: venv layout
 	mkdir -p $(RECORDS)

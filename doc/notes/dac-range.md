@@ -1,10 +1,33 @@
-# DAC range against the corner spread
+# DAC reach against the corner spread
 
-The plan placed the typical calibrated code near 8 with I(0) about 0.3 and I(31) about 3 times the current there. With the first LNA netlist, a scratch sweep of gain against M1 current at the three corners (ideal replica bias, kit passives) showed two things the plan had not assumed.
+The search holds 14 dB only if the gain at code 0 is below it and the gain at code 31 above it at every corner and crossing, with margin for the detector offset and the passives. We hold 1 dB each way: the gain at code 0 at most 13 dB and at code 31 at least 15 dB (project rows reach_code0 and reach_code31 on rf at the three corners, and reach_code31_low_supply on the sweep bench at ff_hot and 1.62 V).
 
-- The gain falls steeply at low current, about 6 dB per neper of current near 0.6 times the typical current, so a range down to 0.3 times gives steps of 0.8 dB or more at the low codes, over the 0.5 dB budget.
-- The spread between corners at a fixed current is about 2.3 dB (ss_cold high, ff_hot low). Half of it is the kit's passives: res_high_po moves R_C by -15 to +14% and the MIM moves by +-11%, which shifts the output tank. The rest is gm/ID with temperature.
+## What the first DAC missed
 
-Cause: the plan's DAC range followed an estimate of the gain curve, not the curves of this circuit at every corner.
+The first DAC (ten base units, a 49.5 um output PMOS, R_C of 1.5 squares, C_O 13 um, L_C 7.68 nH) gave 14.4 dB at code 31 at ff_hot. The sweep bench (S21 at 2.44 GHz at all 32 codes, drawn core on schematic) at the crossings showed 14.2 dB at code 31 fast and hot at 1.62 V, and 14.2 dB at code 0 fast with res and cap high at -40 C. The spread between those two corners was 3.9 dB at code 31 and 5 dB at code 0.
 
-Fix: I0 and I_LSB were set from the curves of all three corners (generator sizes in tools/lna_bias_netlist.py: ten base units, a 49.5 um output PMOS). At typical the supply current is 1.87 mA at code 0 and 6.49 mA at code 31, about 0.15 mA a step (`signoff sim signoff/kuro.toml rf --corner tt`, schematic), and ss_cold calibrates at code 4, typical at 9 and ff_hot at 22. The rf bench prints the gains at codes 0 and 31 at every corner (10.6 and 16.2 dB at tt, 11.8 and 17.2 dB at ss_cold, 8.9 and 14.4 dB at ff_hot, schematic). Code 31 at ff_hot is 0.44 dB above 14 dB, short of the plan's 0.5 dB, because the gain saturates at high current there. The crossings of the ranges (ff, hot and 1.62 V above all) have not been run yet and are on the pending list.
+- At ff and 85 C the gain saturates with current, so code 31 added 0.05 dB a step there, and more current would not have helped.
+- At a fixed current, res low against res high moved the gain by 0.8 dB, and cap low against cap high by 1.35 dB at ff_hot. The output match was tuned below its peak, so the MIM spread moved the gain at first order.
+- Temperature moved the gain at code 0 by 2.5 dB between -40 and 85 C, since gm/ID of M1 at low current follows the thermal voltage.
+
+## Fix
+
+- The output load is the lever where the gain saturates. R_C is 4.6 squares of res_high_po (about 1.4 kohm), and L_C (7.0 nH) and C_O (15 um) are tuned for the best S22 at tt (-22 dB in the core bench), which also puts the gain at its peak against the MIM spread.
+- The DAC is rescaled for a smaller LSB: ten base units and a 29.7 um output PMOS, so I(0) is 0.6 of the first design's and I_LSB the same fraction. The calibrated codes now run from 3 to 17 over the corners and crossings, where the steps are 0.14 to 0.37 dB.
+- Extraction of the drawn core takes about 0.6 dB from every code (the wiring at D1 and G), so the reach was set with the drawn core in place.
+
+## Result
+
+Figures from the sweep bench on the extracted core (`make sweep` at tt, `make crossings` for the rest):
+
+| Corner | Code 0 (dB) | Code 31 (dB) | Code where 14 dB is crossed | Step there (dB) | Largest step (dB) |
+|---|---|---|---|---|---|
+| tt | 10.13 | 17.04 | 8 | 0.28 | 0.65 |
+| ss_cold | 10.80 | 17.65 | 6 | 0.33 | 0.65 |
+| ff_hot, 1.62 V | 8.46 | 15.26 | 17 | 0.14 | 0.66 |
+| ss, res and cap low, 85 C | 8.08 | 16.29 | 14 | 0.21 | 0.76 |
+| ss, res and cap low, -40 C | 10.28 | 16.94 | 8 | 0.27 | 0.64 |
+| ff, res and cap high, 85 C | 9.77 | 16.68 | 10 | 0.24 | 0.65 |
+| ff, res and cap high, -40 C | 12.51 | 18.00 | 3 | 0.37 | 0.55 |
+
+At tt the gain spans 6.9 dB, 3.6 dB below and 3.3 dB above the calibrated code, with a step of 0.28 dB there. The largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and later cases were added from a second reading of the plan and the specification. Each finding has a fix or a stated reason for none, and the run that covers it. Figures below come from schematic runs of this checkout with ``signoff sim signoff/kuro.toml BENCH`` at the three locked corners (no mismatch unless stated), and from ``signoff run`` in CI, which repeats them.
+The plan was reviewed before any design work, and later cases were added from a second reading of the plan and the specification, and from a review of the first circuit. Each finding has a fix or a stated reason for none, and the run that covers it. Unless a row says otherwise, figures come from ``signoff run signoff/kuro.toml`` on this checkout with lna_core and lna_bias drawn and extracted, at the three locked corners without mismatch, and CI repeats them. Crossings are the six extra corners of tools/crossings.toml, run by ``make crossings`` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,64 +18,136 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - 4 pF MIM on the common source, pair in weak inversion, 0.3 pF from the common source to the undriven gate
      - det bench, project row ``det_gain`` (at least 2 mV/mV); cal
-     - 2.94 (tt), 3.83 (ss_cold), 2.13 (ff_hot) mV/mV
+     - 2.94 (tt), 3.83 (ss_cold), 2.13 (ff_hot) mV/mV; 2.01 to 4.04 mV/mV at the crossings
    * - R2
      - ff_hot, 85 C, EN low, CLK running: synchroniser and clock gate draw 0.65 to 1 uA; pd with d_cosim is blind to the logic; IREF undefined in power-down
      - high
      - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN is EN AND NOT DONE
-     - pd at every corner at 85 C, row ``idd_pd``
-     - 4 nA (tt), 2 nA (ss_cold), 13 nA (ff_hot). The SAR still runs in d_cosim here, so its leakage is not in the figure; the gate-level SAR in pd is on the pending list
+     - pd at every corner at 85 C, row ``idd_pd``; pd at the six crossings
+     - 5 nA (tt), 3 nA (ss_cold), 14 nA (ff_hot); at most 14 nA at the crossings. The SAR still runs in d_cosim here, so its leakage is not in the figure; the gate-level SAR in pd is on the pending list
    * - R3
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
      - tails as two arrays of 26 identical 1 um units (65 um2 each), R_D of 150 um2, pair devices of 110 um2
-     - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot, outside CI, recorded)
-     - The pair offset refers to the amplitude 2.1 times, not 1.4 times, so the chain's random offset was 2.2 mV sigma at tt in 8 seeds of a scratch det run, above the 1.5 mV budget. The 200-seed run at ff_hot gives 2.35 mV sigma (0.66 dB at 3 sigma), recorded in doc/recorded_runs.md and listed as pending. cal_gain is met in CI: 24 seeds from 13.50 to 14.14 dB, mean 13.87 dB, sigma 0.18 dB
+     - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot and ss_cold, outside CI, recorded)
+     - 200 seeds of the det_offset bench give 2.17 mV sigma of the offset at ff_hot and 1.61 mV at ss_cold, above the 1.5 mV budget; the rectifier pairs give almost all of it (finding D3). cal_gain is met: 24 seeds from 13.76 to 14.49 dB
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium
      - ripple under 0.3 mV on each hold; the 4 pF hold and the 0.3 pF source-to-gate capacitor cancel the source ripple
      - det bench, project row ``det_ripple`` (at most 0.3 mV)
-     - 0.058 (tt), 0.070 (ss_cold), 0.127 (ff_hot) mV peak to peak
+     - 0.058 (tt), 0.070 (ss_cold), 0.127 (ff_hot) mV peak to peak; up to 0.290 mV at the crossings (ss, res and cap low, -40 C)
    * - R5
      - VCAS from 10 uA reaches 1.2 V after 0.43 us, after the first strobe; M1 in triode, wrong MSB
      - medium
      - VCAS fed with 100 uA from MPCAS, so 3.2 pF charges in about 45 ns
      - cal, whose EN rises 1 ns before CLK falls so that the short first gated pulse can start the synchroniser; project row ``vcas_wake`` (at most 1%)
-     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot); VCAS within 0.06% of its settled value there
+     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot); VCAS within 0.04% of its settled value there
    * - R6
      - I(0) = 0.35, I(16) = 1, I(31) = 1.9 cannot hold for a base plus binary legs; a weak corner ends below 13 dB
      - medium
-     - affine DAC, base and legs from one 1 um unit; I0 and I_LSB set from the gain-against-current curves of the three corners (see the note on the DAC range)
-     - rf prints the gains at codes 0 and 31 at every corner; cal prints the code
-     - code 0 / code 31: 10.6 / 16.2 dB (tt), 11.8 / 17.2 dB (ss_cold), 8.9 / 14.4 dB (ff_hot). Calibrated codes 9, 4 and 22
+     - affine DAC, base and legs from one 1 um unit; I0 and I_LSB set from the gain against code at every corner and crossing (finding D1)
+     - rows ``reach_code0`` and ``reach_code31`` on rf; cal prints the code
+     - see D1
    * - R7
      - extracted rows would run on the schematic in a configuration of kind models
      - medium
-     - lna_core and lna_bias get a layout key once drawn, and a kind analog configuration with its own locked file
-     - not yet: the layout is on the pending list
-     - gain_cal, nf and s11 are met on the schematic only
+     - lna_core and lna_bias drawn by tools/draw_lna_core.py and tools/draw_lna_bias.py; both have their layout and extracted keys in signoff/kuro.toml; signoff/kuro_core.toml (kind analog) has its own locked row core_s11
+     - ``signoff run signoff/kuro.toml`` notes only lna_pass, det_rect, sa_comp, ind_q10 and the kit cells as simulated from SPICE; ``signoff run signoff/kuro_core.toml``
+     - every locked row of kuro.toml met with both cells extracted; kuro_core: Magic DRC and the KLayout deck clean, LVS match (3 and 36 devices after merging), core_s11 -12.3 (tt), -13.2 (ss_cold), -10.5 (ff_hot) dB, and the open DAC unit of tests/faults/dac_unit_open.patch refused by LVS
    * - R8
      - 0.2 pF rectifier inputs, driven from 25 ohm at RFOUT and 50 ohm at a bare CALREF: 0.08 dB
      - medium
-     - CALREF has an accurate 50 ohm termination outside the IP (case S2), so both rectifiers see 25 ohm
-     - det bench drives both inputs through 25 ohm; project row ``det_offset`` (within 1 mV)
-     - offset of the chain -0.005 mV at every corner, with no mismatch. The inputs load 0.42 pF with 2 kohm, twice the planned capacitance, the same on both sides
+     - CALREF has an accurate 50 ohm termination outside the IP (case S2), so both rectifiers see 25 ohm; a 25 ohm res_generic_po ahead of the OUT rectifier copies that source resistance (finding D6)
+     - det bench drives both inputs through 25 ohm; project row ``det_offset`` (within 1 mV); cal
+     - offset of the chain -0.0003 to -0.0125 mV at the three corners with no mismatch; calibrated gain 14.11 to 14.21 dB at the corners and 13.93 to 14.17 dB at the crossings
    * - R9
      - bias pole 20 ns and hold 10 ns in cascade at ss_cold leave 3.9% of an 8-LSB step at the strobe
      - low
-     - R_B cut from 6 to 5 kohm after a scratch run of the bias block gave R_B C of 18.4 ns at ss_cold; R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect
+     - R_B of 3.5 kohm (finding D7); R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect
      - cal at ss_cold, project row ``hold_settling`` (at most 1 mV at the hold)
-     - 0.55 mV at ss_cold, 0.14 mV at tt; 1 mV at the hold is under 0.05 dB
+     - 0.07 (tt), 0.35 (ss_cold), 0.15 (ff_hot) mV; at most 0.71 mV at the crossings (ff, res and cap high, -40 C)
    * - S1
      - the loop sets and cal measures the gain at the compressing -25 dBm tone, so small-signal gain could pass 15 dB unseen
      - medium
-     - cal drops the tone to -45 dBm at 1.9 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
+     - cal drops the tone to -45 dBm at 1.65 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.04 (tt), 0.01 (ss_cold), 0.05 (ff_hot) dB; IIP3 -2.0 dBm at tt, so the case held for the plan but not for this design
+     - compression at -25 dBm 0.02 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.085 dB at the crossings; IIP3 +2.1 dBm at tt
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium
      - no on-chip termination; the bench places an accurate 50 ohm at CALREF like the RFOUT load, with a fixed 178.2 mV EMF behind 50 ohm at every corner
      - cal, det
      - the case held for the plan; the fix was made before lna_pass was written
+   * - M1
+     - a planted C_M fault cannot reach a simulation once lna_core is drawn
+     - medium
+     - the model's planted fault is a slip in a schematic block that the model reads (L_M or the detector coupling capacitor at a tenth)
+     - not yet: the model and its fault are on the pending list
+     - not run
+   * - M2
+     - a Cgs-only input network tunes near 2.7 GHz, so the modelled gain comes out about 1 dB high
+     - medium
+     - the model takes the extracted core's two-port at each code
+     - not yet: the model is on the pending list
+     - not run
+   * - M3
+     - CI judged on 8 cores, while a machine may have 2; the first circuit's CI took 445 core-minutes
+     - high
+     - cal ends 200 periods after the tone step and rf cuts its transient at 1.6 us; legs of identical units and fingers are one instance with m and mult; the extracted core goes through tools/merge_fingers.py; iip3 ends at 1.8 us
+     - one cal run at tt of this checkout and of the first circuit side by side; the whole .ci/run on a clean clone
+     - cal at tt 119.0 s against 253.2 s of user CPU beside it, a ratio of 0.47; ``make check`` 72 core-minutes on this checkout (README, section CPU)
+   * - M4
+     - the calibration budget as built sums to about 1 dB, compression included
+     - high
+     - every term measured at each corner and crossing; see D3 for the offset
+     - doc/recorded_runs.md, section Calibration budget
+     - worst total 0.76 to 0.83 dB at the three corners and 0.76 to 0.94 dB at the crossings; 0.94 dB at ff, res and cap high, -40 C is over 0.9 dB and stands on signoff/pending
+   * - M5
+     - DAC reach at the crossings shown on the schematic only, while extraction takes gain from the M1 drain and gate
+     - medium
+     - the crossings run on the drawn core; the miss at ff_hot and 1.62 V is a project row
+     - ``make crossings``, row ``reach_code31_low_supply``
+     - extraction took about 0.6 dB from every code, and the reach was set with it (D1)
+   * - D1
+     - DAC reach: code 31 gave 14.4 dB at ff_hot and 14.2 dB at ff_hot and 1.62 V; code 0 gave 14.2 dB at ff, res and cap high, -40 C
+     - high
+     - R_C of 4.6 squares (about 1.4 kohm), L_C 7.0 nH and C_O 15 um for the best S22 at tt, ten base units and a 29.7 um output PMOS (doc/notes/dac-range.md)
+     - rows ``reach_code0``, ``reach_code31`` (rf, three corners) and ``reach_code31_low_supply`` (sweep, ff_hot at 1.62 V); ``make sweep``; ``make crossings``
+     - code 0 at most 10.80 dB and code 31 at least 15.77 dB at the corners; 12.51 dB and 15.26 dB at the worst crossings; calibrated steps 0.14 to 0.42 dB
+   * - D2
+     - interstage match: the specification claims gain without added noise figure, and the bench printed only gain
+     - medium
+     - the interstage bench prints NF with and without the match at every corner; C_M cut to 0.1 pF after the L_M and C_M sweep (doc/notes/interstage-match.md)
+     - rows ``interstage_gain`` (at least 0.5 dB) and ``interstage_noise`` (at most 0 dB); ``make interstage-sweep``
+     - the match adds 0.88 (tt), 1.05 (ss_cold), 0.71 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.54 dB more gain and 0.18 dB less NF than 0.43 pF at tt; the input match limits L_M
+   * - D3
+     - detector offset at ss_cold had not been measured, and the ff_hot record gave 2.35 mV sigma against 1.5 mV
+     - high
+     - measured at ss_cold; larger rectifier pairs not done yet, so the budget stands on signoff/pending
+     - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold)
+     - 2.17 mV sigma at ff_hot and 1.61 mV at ss_cold (doc/recorded_runs.md, section Detector mismatch)
+   * - D4
+     - crossings of the specification's ranges had not been run
+     - medium
+     - ``make crossings``: sweep, det, pd, interstage, cal and rf at ss_cold and five crossings (fast and hot at 1.62 V; ss with res and cap low and ff with res and cap high, each at 85 C and -40 C)
+     - doc/recorded_runs.md, section Crossings
+     - every block works and every row these benches feed is met at every crossing; the two reach misses of the first DAC were mended (D1)
+   * - D5
+     - CI cost: 31 whole-circuit transients of 190 to 370 s in every run
+     - high
+     - as M3
+     - as M3
+     - as M3
+   * - D6
+     - the REF rectifier's own load lowered the CALREF amplitude by 2.8%, so the loop balanced 0.25 dB low
+     - medium
+     - 25 ohm res_generic_po ahead of the OUT rectifier, the source resistance of CALREF, so RFOUT balances at the reference EMF whatever the rectifiers' load
+     - cal at every corner and crossing
+     - the loop balanced 0.25 to 0.35 dB low before; after the tap 14.11 to 14.21 dB at the corners (doc/notes/calibration-tap.md)
+   * - D7
+     - after the DAC change, the gate node settled with 19 ns at ss_cold and the hold moved 1.05 mV after the strobe
+     - medium
+     - R_B from 5 to 3.5 kohm (doc/notes/hold-settling-at-ss-cold.md)
+     - row ``hold_settling``
+     - 0.07 (tt), 0.35 (ss_cold), 0.15 (ff_hot) mV; at most 0.71 mV at the crossings (ff, res and cap high, -40 C)

@@ -8,7 +8,7 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
                       |            |                              |
                 R_B --+-- VB      C_M to VSS       M2 drain ------+----||----+---- RFOUT -- 50 ohm load
                                    M1 source --L_E-- VSS               C_O   |
-                                                                    R_bleed to VSS, det_rect (OUT)
+                                                            R_bleed to VSS, 25 ohm, det_rect (OUT)
  IREF ---> lna_bias: cascoded replica of M1 and M2, affine 5-bit DAC, half-LSB leg,
            VCAS, detector tails, power-down ---> VB, VCAS, tails
  CALREF (50 ohm to VSS outside the IP) ---> det_rect (REF)
@@ -16,40 +16,42 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
  CLK AND EN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
 ```
 
-L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Every other part is a kit device.
+L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
 ## Results
 
-Schematic figures, from `signoff sim signoff/kuro.toml BENCH` on this checkout at the three locked corners without mismatch, and from `signoff run signoff/kuro.toml` in CI, which also runs eight mismatch seeds of cal at every corner. No figure here comes from an extracted layout or from a model yet.
+Figures from `signoff run signoff/kuro.toml` and `signoff run signoff/kuro_core.toml` (through `make check`) on this checkout, at the three locked corners without mismatch unless a row says otherwise. lna_core and lna_bias are simulated from their extracted layout in every bench, and lna_pass, the inductors, det_rect, sa_comp and the kit logic cells from their schematics. No figure comes from a model yet. CI repeats these runs.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Calibrated gain, small signal after DONE (dB) | 13 to 15 | 13.96 | 13.77 | 13.96 | cal |
-| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.59 to 14.09 | 13.50 to 14.05 | 13.70 to 14.14 | cal, CI |
-| Calibrated code | | 9 | 4 | 22 | cal |
-| Enable to gain within 0.5 dB of final (us) | at most 2 | 1.39 | 1.30 | 1.38 | cal |
-| Supply power while active (mW) | at most 12 at tt | 6.05 | 4.00 | 11.16 | cal |
-| S21 at 2.44 GHz after calibration (dB) | at least 12 | 13.98 | 13.83 | 13.94 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 | -16.5 | -17.4 | -14.1 | rf |
-| Noise figure at 2.44 GHz, 290 K source (dB) | at most 4.5 | 2.31 | 2.05 | 2.36 | rf |
+| Calibrated gain, small signal after DONE (dB) | 13 to 15 | 14.11 | 14.13 | 14.21 | cal |
+| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.85 to 14.36 | 13.76 to 14.39 | 13.76 to 14.49 | cal |
+| Calibrated code | | 9 | 7 | 15 | cal |
+| Enable to gain within 0.5 dB of final (us) | at most 2 | 1.40 | 1.30 | 1.40 | cal |
+| Supply power while active (mW) | at most 12 at tt | 3.84 | 2.95 | 5.80 | cal |
+| S21 at 2.44 GHz after calibration (dB) | at least 12 | 14.14 | 14.21 | 14.17 | rf |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.0 | -12.9 | -10.3 | rf |
+| Noise figure at 2.44 GHz, 290 K source (dB) | at most 4.5 | 2.60 | 2.15 | 2.76 | rf |
 | Least mu, 0.1 to 10 GHz, codes 0, 31 and calibrated | at least 1 | 1.104 | 1.099 | 1.110 | rf |
-| Gain at code 0 / code 31 (dB) | | 10.6 / 16.2 | 11.8 / 17.2 | 8.9 / 14.4 | rf |
-| Power-down supply current at 85 C (uA) | at most 1 | 0.004 | 0.002 | 0.013 | pd |
-| IIP3 (dBm) | at least -10, stretch | -2.0 | | | iip3 |
+| Gain at code 0 (dB) | at most 13 (project) | 10.13 | 10.80 | 9.05 | rf |
+| Gain at code 31 (dB) | at least 15 (project) | 17.04 | 17.65 | 15.77 | rf |
+| Gain at code 31, 1.62 V (dB) | at least 15 (project) | | | 15.26 | sweep |
+| Gain and NF added by the interstage match (dB) | at least 0.5, at most 0 (project) | 0.88, -0.03 | 1.05, -0.03 | 0.71, -0.02 | interstage |
+| Power-down supply current at 85 C (uA) | at most 1 | 0.005 | 0.003 | 0.014 | pd |
+| IIP3 (dBm) | at least -10, stretch | 2.1 | | | iip3 |
 | Detector conversion gain at 89 mV (mV/mV) | at least 2 (project) | 2.94 | 3.83 | 2.13 | det |
 | Hold ripple (mV peak to peak) | at most 0.3 (project) | 0.058 | 0.070 | 0.127 | det |
+| Worst S11 of the LNA alone at code 16 (dB) | at most -8 | -12.3 | -13.2 | -10.5 | core (kuro_core) |
 
-The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. gain_cal, nf and s11 are binding on the extracted layout, which does not exist yet. Everything not met or not built is in signoff/pending, which CI prints.
-
-One cal run at typical takes 190 s of CPU on one thread (2.5 us of transient, 129k time points of at most 20 ps), against the plan's 3 minutes. A whole CI run took 20 to 25 minutes on 8 cores, 17 to 21 of them in the spec check (two runs of this checkout).
+The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. The calibrated-gain budget, the crossings of the supply, temperature and passives ranges and the long detector mismatch records are in doc/recorded_runs.md. Everything not met or not built is in signoff/pending, which CI prints: the model, the logic bench and reset test, the flow, the gate-level SAR in pd, two planted faults, the datasheet, and the detector offset, whose calibrated-gain budget sums to 0.94 dB at one crossing against 0.9 dB.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| lna_core | spice/lna_core.spice | G S D1 S2 D2 VCAS VSS |
+| lna_core | spice/lna_core.spice, drawn by tools/draw_lna_core.py | G S D1 S2 D2 VCAS VSS |
 | lna_pass | spice/lna_pass.spice | X G VB VCAS D2 RFOUT VDD VSS |
-| lna_bias | spice/lna_bias.spice, written by tools/lna_bias_netlist.py | IREF EN CODE0..CODE4 HALF DET_EN VB VCAS ITAIL_OUT ITAIL_REF VDD VSS |
+| lna_bias | spice/lna_bias.spice, written by tools/lna_bias_netlist.py, drawn by tools/draw_lna_bias.py | IREF EN CODE0..CODE4 HALF DET_EN VB VCAS ITAIL_OUT ITAIL_REF VDD VSS |
 | det_rect | spice/det_rect.spice | IN OUT ITAIL DET_EN VDD VSS |
 | sa_comp | spice/sa_comp.spice | INP INN CLK Q VDD VSS |
 | ind_q10 | spice/ind_q10.spice | A B |
@@ -61,22 +63,44 @@ Top-level pins:
 | Pin | Use |
 |---|---|
 | RFIN, RFOUT | RF input and output, 50 ohm |
-| CALREF | 89 mV peak at 2.44 GHz during calibration, with 50 ohm to ground outside the IP |
+| CALREF | 89 mV peak at 2.44 GHz during calibration, from 178.2 mV EMF behind 50 ohm, with 50 ohm to ground outside the IP |
 | IREF | 10 uA sourced from VDD, off while EN is low |
 | EN | enable, high for active; low is power-down |
 | CLK | 10 MHz |
 | DONE, CODE[4:0] | end of calibration and the code found |
 | VDD, VSS | 1.62 to 1.98 V |
 
+## Layout
+
+| Cell | Size (um) | Devices drawn | Wiring capacitance (fF) | Picture |
+|---|---|---|---|---|
+| lna_core | 50.5 x 21.5 | M1 (128 fingers), M2 (88 fingers), C_M, p-tap ring | 199 | doc/layout_lna_core.png |
+| lna_bias | 121.6 x 54.0 | common-centroid array of the reference, base, DAC and half-LSB units with dummies, interleaved detector tails, interdigitated PMOS mirrors | 459 | doc/layout_lna_bias.png |
+
+Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.
+
 ## Running it
 
-The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with d_cosim, Verilator and Python 3.
+The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout and Python 3.
 
     make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
-    make check    # unit tests, then signoff run on each configuration in signoff/
+    make check    # unit tests, the drawn core, then signoff run on each configuration in signoff/
 
-Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first. `make det-mismatch` is a long record outside CI: 200 mismatch seeds of the det bench at ff_hot, kept in doc/recorded_runs.md.
+Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first, and `make check` builds the layout. Records outside CI, with their results in doc/recorded_runs.md:
 
-The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/. tools/gmid.py writes gm/ID tables of kit devices.
+| Target | What it runs |
+|---|---|
+| make sweep | S21 at 2.44 GHz at all 32 codes at tt, with span and steps |
+| make crossings | sweep, det, pd, interstage, cal and rf at ss_cold and the five crossings of tools/crossings.toml (make -j spreads them) |
+| make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
+| make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
+| make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
+| make layout-plots | doc/layout_lna_core.png and doc/layout_lna_bias.png from the GDS |
+
+The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/ with tools/merge_fingers.py. tools/gmid.py writes gm/ID tables of kit devices.
+
+## CPU
+
+One cal run at tt takes 119 s of CPU on one thread, 0.47 of the 253 s that the first circuit's cal took beside it on the same machine (both run once side by side, each on its own core, with the rest of the machine busy). The cal transient now ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. A whole `make check` on this checkout took 72 core-minutes of user CPU (4,326 s) and 20 minutes of wall time on 6 cores of an 8-core machine that was running other jobs, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

@@ -1,10 +1,10 @@
 # Layout of the LNA core
 
-tools/draw_lna_core.py draws lna_core in 57.9 x 21.5 um (1247 um²), and `make layout` builds it with the merged netlist that the benches simulate. From left to right the cell holds M1, C_M and M2 inside one contacted p-tap ring on VSS:
+tools/draw_lna_core.py draws lna_core in 50.5 x 21.5 um (1088 um²), and `make layout` builds it with the merged netlist that the benches simulate. From left to right the cell holds M1, C_M and M2 inside one contacted p-tap ring on VSS:
 
 - M1 is four rows of 32 fingers and M2 four rows of 22, all 4 um wide at L = 0.15 um on shared diffusion. A contacted poly bar runs above and below every row, so that each finger is fed from both ends, and the bars between rows are shared. The bars join a met1 gate spine on the left.
 - Each device has a source spine on its left and a drain spine on its right, both 2.4 um of met2, met3 and met4.
-- C_M (14.4 x 14.4 um) sits 1.6 um from the M1 drain spine, with its top plate on D1. Its bottom plate is taken down to the ring on VSS.
+- C_M (7 x 7 um, 0.1 pF) sits 1.6 um from the M1 drain spine, with its top plate on D1. Its bottom plate is taken down to the ring on VSS.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -22,30 +22,20 @@ SkyWater gives no electromigration rules, so we use the usual estimates for its 
 
 ## Wiring capacitance
 
-In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. Magic's figures for the cell as drawn, 213 fF in all:
-
-| Nets | fF | Nets | fF |
-|---|---|---|---|
-| D1 - S | 52.3 | G - VSS | 15.2 |
-| D2 - S2 | 36.5 | S2 - VCAS | 13.1 |
-| D1 - VSS | 24.4 | VCAS - VSS | 11.3 |
-| G - S | 17.4 | D2 - VCAS | 10.4 |
-| D1 - G | 14.7 | others | 18.2 |
-
-D1 to VSS adds 6% to C_M. The Miller capacitance D1 to G moves the input match most, so it costs about 2 dB of S11 alone.
+In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. With the first C_M of 14.4 um Magic found 213 fF in all, with D1 to S 52 fF, D2 to S2 37 fF, D1 to VSS 24 fF and D1 to G 15 fF; with the 7 um C_M of the interstage retune it finds 199 fF. The Miller capacitance D1 to G moves the input match most.
 
 ## Input match with the drawn core
 
-The core bench (`signoff sim signoff/kuro_core.toml core --corner tt,ss_cold,ff_hot --samples 0`, lna_bias from its schematic) gives:
+The core bench (`signoff sim signoff/kuro_core.toml core --corner C --samples 0`, code 16, lna_pass and the inductors from their schematics) on the final design:
 
 | Corner | S11 schematic (dB) | S11 drawn (dB) | Gain schematic (dB) | Gain drawn (dB) | Supply schematic (mA) | Supply drawn (mA) |
 |---|---|---|---|---|---|---|
-| tt | -17.4 | -15.0 | 15.60 | 15.57 | 4.33 | 4.33 |
-| ss_cold | -20.3 | -15.8 | 16.66 | 16.62 | 4.12 | 3.93 |
-| ff_hot | -13.4 | -12.9 | 13.93 | 13.88 | 4.63 | 4.80 |
+| tt | -12.1 | -12.3 | 16.15 | 15.72 | 2.744 | 2.744 |
+| ss_cold | -13.6 | -13.2 | 16.75 | 16.23 | 2.574 | 2.574 |
+| ff_hot | -10.0 | -10.5 | 14.96 | 14.69 | 2.972 | 2.972 |
 
-Without the wiring capacitors the drawn core gives -16.6, -19.8 and -12.6 dB, so most of the change at tt and ss_cold comes from the wiring. The supply currents differ at ss_cold and ff_hot because the kit scales its corner threshold shift with 7/w, which is 4 um for a drawn finger and 512 um for the schematic's one instance with nf = 128.
+The drawn core loses 0.3 to 0.5 dB of gain to its wiring, which the DAC reach allows for (doc/notes/dac-range.md). The supply currents agree since the schematic gives M1 and M2 as 4 um fingers with m, as drawn (doc/notes/merged-legs-and-finger-width.md).
 
 ## Merged fingers
 
-Magic extracts every finger as its own device. tools/merge_fingers.py writes each group of parallel fingers as one instance with the finger's w, m and mult equal to the count, and the junction areas and perimeters of one finger, and keeps every capacitor. The two netlists gave the same figures to every printed digit at all three corners, and one core bench at tt took about 0.5 s of ngspice CPU with the merged netlist against 1.1 s with Magic's 216 transistors.
+Magic extracts every finger as its own device. tools/merge_fingers.py writes each group of parallel fingers as one instance with the finger's w, m and mult equal to the count, and the junction areas and perimeters of one finger, and keeps every capacitor. Where an element's model and nets match exactly one instance of the schematic, it takes that instance's name, so the interstage benches can alter C_M on the drawn core too. The two netlists gave the same figures to every printed digit at all three corners, and one core bench at tt took about 0.5 s of ngspice CPU with the merged netlist against 1.1 s with Magic's 216 transistors.

@@ -1,3 +1,7 @@
+# a recipe that pipes into tee fails with its first command
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 COSIM_DIR := build/cosim
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -5,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings layout-plots clean
+.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings tables layout-plots clean
 
 all: cosim
 
@@ -33,7 +37,7 @@ DRAWN := lna_core lna_bias
 
 layout: $(DRAWN:%=build/merged/%.spice)
 
-build/gds/%.gds: tools/draw_%.py tools/lna_bias_netlist.py | $(VENV)/done
+build/gds/%.gds: tools/draw_%.py tools/cut_array.py tools/lna_bias_netlist.py | $(VENV)/done
 	python3 tools/draw_$*.py $@
 
 # With a cell's extracted key set, signoff extract would copy the merged netlist itself,
@@ -59,7 +63,7 @@ check: test cosim layout
 # RECORDED RUNS OUTSIDE CI
 # Each writes its log under build/records/, and doc/recorded_runs.md keeps the results.
 RECORDS := build/records
-CROSSINGS := ss_cold ff_hot_1v62 ss_rclow_hot ss_rclow_cold ff_rchigh_hot ff_rchigh_cold
+CROSSINGS := tt ff_hot ss_cold ff_hot_1v62 ss_rclow_hot ss_rclow_cold ff_rchigh_hot ff_rchigh_cold
 CROSSING_BENCHES := sweep det pd interstage cal rf
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(RECORDS)/crossings/$(corner).$(bench).txt))
 
@@ -72,7 +76,7 @@ det-mismatch: venv cosim
 # the sweep bench's only row sets vdd = 1.62, so the typical supply is given here
 sweep: venv layout
 	mkdir -p $(RECORDS)
-	signoff sim signoff/kuro.toml sweep --corner tt --at vdd=1.8 --out $(RECORDS)/sweep | tee $(RECORDS)/sweep.txt
+	signoff sim signoff/kuro.toml sweep --corner tt --at vdd=$$(python3 tools/corner_supply.py signoff/kuro.toml tt) --out $(RECORDS)/sweep | tee $(RECORDS)/sweep.txt
 
 interstage-sweep: venv layout
 	mkdir -p $(RECORDS)
@@ -88,22 +92,22 @@ leg-mismatch: venv
 
 # One run a corner and bench, so that make -j spreads them over the cores. A missed row makes
 # signoff sim exit non-zero; the record keeps that line and goes on. The sweep's only row
-# sets vdd = 1.62, so its supply is given here; pd runs at 85 C, as its row asks.
-VDD_ss_cold := 1.62
-VDD_ff_hot_1v62 := 1.62
-VDD_ss_rclow_hot := 1.62
-VDD_ss_rclow_cold := 1.62
-VDD_ff_rchigh_hot := 1.98
-VDD_ff_rchigh_cold := 1.98
-
+# sets vdd = 1.62, so the corner's own supply is given here; pd runs at 85 C, as its row asks.
 crossings: $(CROSSING_RUNS)
 
 $(RECORDS)/crossings/%.txt: venv cosim layout
 	mkdir -p $(RECORDS)/crossings
 	signoff sim tools/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 \
-	  $(if $(filter sweep,$(word 2,$(subst ., ,$*))),--at vdd=$(VDD_$(word 1,$(subst ., ,$*)))) \
+	  $(if $(filter sweep,$(word 2,$(subst ., ,$*))),--at vdd=$$(python3 tools/corner_supply.py tools/crossings.toml $(word 1,$(subst ., ,$*)))) \
 	  --out $(RECORDS)/crossings/$* > $@.part || echo "signoff sim exited $$?" >> $@.part
 	mv $@.part $@
+
+# The tables of doc/recorded_runs.md, from the records of crossings and det-mismatch, which are not rerun here
+tables:
+	python3 tools/crossing_tables.py > $(RECORDS)/tables.md
+	echo >> $(RECORDS)/tables.md
+	python3 tools/calibration_budget.py >> $(RECORDS)/tables.md
+	cat $(RECORDS)/tables.md
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ Vsupply VDD 0 {vdd}
 Iref VDD IREF 10u
 Ven EN 0 {vdd}
 Vhalf HALF 0 0
-Vdeten DET_EN 0 0
+Vdeten DET_EN 0 {vdd}
 Vstrobe STROBE 0 0
 Vcode0 CODE0 0 0
 Vcode1 CODE1 0 0

@@ -16,27 +16,27 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - R1
      - det_rect with no capacitor on the common source: 0.33 mV/mV instead of 2 mV/mV, offsets near 1.5 dB sigma
      - high
-     - 4 pF MIM on the common source, pair in weak inversion, 0.3 pF from the common source to the undriven gate
+     - 4 pF MIM on the common source, pair in weak inversion; the undriven device behind its own 250 ohm and 2.5 pF source filter, with 1 pF from that node to its gate
      - det bench, project row ``det_gain`` (at least 2 mV/mV); cal
-     - 2.94 (tt), 3.83 (ss_cold), 2.13 (ff_hot) mV/mV; 2.01 to 4.04 mV/mV at the crossings
+     - 2.85 (tt), 3.66 (ss_cold), 2.14 (ff_hot) mV/mV; 2.09 to 3.65 mV/mV at the crossings
    * - R2
      - ff_hot, 85 C, EN low, CLK running: synchroniser and clock gate draw 0.65 to 1 uA; pd with d_cosim is blind to the logic; IREF undefined in power-down
      - high
-     - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN is EN AND NOT DONE
+     - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN follows EN (finding D8)
      - pd at every corner at 85 C, row ``idd_pd``; pd at the six crossings
      - 5 nA (tt), 3 nA (ss_cold), 14 nA (ff_hot); at most 14 nA at the crossings. The SAR still runs in d_cosim here, so its leakage is not in the figure; the gate-level SAR in pd is on the pending list
    * - R3
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
-     - tails as two arrays of 26 identical 1 um units (65 um2 each), R_D of 150 um2, pair devices of 110 um2
+     - tails as two arrays of 26 identical 1 um units (65 um2 each), R_D of 150 um2, driven device of 110 um2, undriven device of 220 um2 at L = 1 um, 7.2 pF coupling (finding D3)
      - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot and ss_cold, outside CI, recorded)
-     - 200 seeds of the det_offset bench give 2.17 mV sigma of the offset at ff_hot and 1.61 mV at ss_cold, above the 1.5 mV budget; the rectifier pairs give almost all of it (finding D3). cal_gain is met: 24 seeds from 13.76 to 14.49 dB
+     - 200 seeds of the det_offset bench give 1.68 mV sigma of the offset at ff_hot, above the 1.5 mV budget, and 1.31 mV at ss_cold. cal_gain over 8 seeds a corner in ``make check``: 13.56 to 14.25 dB (tt), 13.84 to 14.27 dB (ss_cold), 13.53 to 14.20 dB (ff_hot)
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium
-     - ripple under 0.3 mV on each hold; the 4 pF hold and the 0.3 pF source-to-gate capacitor cancel the source ripple
+     - ripple under 0.3 mV on each hold; the 4 pF common-source hold, and the source filter of the undriven device with 1 pF to its gate, keep the source ripple off the hold
      - det bench, project row ``det_ripple`` (at most 0.3 mV)
-     - 0.058 (tt), 0.070 (ss_cold), 0.127 (ff_hot) mV peak to peak; up to 0.290 mV at the crossings (ss, res and cap low, -40 C)
+     - 0.143 (tt), 0.119 (ss_cold), 0.194 (ff_hot) mV peak to peak; up to 0.269 mV at the crossings (ss, res and cap low, -40 C)
    * - R5
      - VCAS from 10 uA reaches 1.2 V after 0.43 us, after the first strobe; M1 in triode, wrong MSB
      - medium
@@ -60,19 +60,19 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - CALREF has an accurate 50 ohm termination outside the IP (case S2), so both rectifiers see 25 ohm; a 25 ohm res_generic_po ahead of the OUT rectifier copies that source resistance (finding D6)
      - det bench drives both inputs through 25 ohm; project row ``det_offset`` (within 1 mV); cal
-     - offset of the chain -0.0003 to -0.0125 mV at the three corners with no mismatch; calibrated gain 14.11 to 14.21 dB at the corners and 13.93 to 14.17 dB at the crossings
+     - offset of the chain -0.008 to -0.010 mV at the three corners with no mismatch; calibrated gain 14.05 to 14.16 dB at the corners and 13.82 to 14.15 dB at the crossings
    * - R9
      - bias pole 20 ns and hold 10 ns in cascade at ss_cold leave 3.9% of an 8-LSB step at the strobe
      - low
      - R_B of 3.5 kohm (finding D7); R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect
      - cal at ss_cold, project row ``hold_settling`` (at most 1 mV at the hold)
-     - 0.07 (tt), 0.35 (ss_cold), 0.15 (ff_hot) mV; at most 0.71 mV at the crossings (ff, res and cap high, -40 C)
+     - 0.12 (tt), 0.52 (ss_cold), 0.05 (ff_hot) mV; at most 0.80 mV at the crossings (ff, res and cap high, -40 C)
    * - S1
      - the loop sets and cal measures the gain at the compressing -25 dBm tone, so small-signal gain could pass 15 dB unseen
      - medium
      - cal drops the tone to -45 dBm at 1.65 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.02 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.085 dB at the crossings; IIP3 +2.1 dBm at tt
+     - compression at -25 dBm 0.03 (tt), 0.01 (ss_cold), 0.05 (ff_hot) dB, at most 0.085 dB at the crossings; IIP3 -0.58 dBm at tt with the detectors on
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium
@@ -102,7 +102,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - every term measured at each corner and crossing; see D3 for the offset
      - doc/recorded_runs.md, section Calibration budget
-     - worst total 0.76 to 0.83 dB at the three corners and 0.76 to 0.94 dB at the crossings; 0.94 dB at ff, res and cap high, -40 C is over 0.9 dB and stands on signoff/pending
+     - worst total 0.63 to 0.66 dB at the three corners and 0.62 to 0.79 dB at the crossings, all under 0.9 dB, after the detector change (D3) and with the detectors on after DONE (D8)
    * - M5
      - DAC reach at the crossings shown on the schematic only, while extraction takes gain from the M1 drain and gate
      - medium
@@ -112,27 +112,27 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - D1
      - DAC reach: code 31 gave 14.4 dB at ff_hot and 14.2 dB at ff_hot and 1.62 V; code 0 gave 14.2 dB at ff, res and cap high, -40 C
      - high
-     - R_C of 4.6 squares (about 1.4 kohm), L_C 7.0 nH and C_O 15 um for the best S22 at tt, ten base units and a 29.7 um output PMOS (doc/notes/dac-range.md)
+     - R_C of 4.6 squares (about 1.4 kohm), L_C 7.0 nH, ten base units and a 29.7 um output PMOS; C_O 16 um, with the OUT rectifier's load on RFOUT (doc/notes/dac-range.md)
      - rows ``reach_code0``, ``reach_code31`` (rf, three corners) and ``reach_code31_low_supply`` (sweep, ff_hot at 1.62 V); ``make sweep``; ``make crossings``
-     - code 0 at most 10.80 dB and code 31 at least 15.77 dB at the corners; 12.51 dB and 15.26 dB at the worst crossings; calibrated steps 0.14 to 0.42 dB
+     - code 0 at most 10.28 dB and code 31 at least 15.87 dB at the corners; 12.10 dB and 15.32 dB at the worst crossings; steps used 0.14 to 0.38 dB
    * - D2
      - interstage match: the specification claims gain without added noise figure, and the bench printed only gain
      - medium
      - the interstage bench prints NF with and without the match at every corner; C_M cut to 0.1 pF after the L_M and C_M sweep (doc/notes/interstage-match.md)
      - rows ``interstage_gain`` (at least 0.5 dB) and ``interstage_noise`` (at most 0 dB); ``make interstage-sweep``
-     - the match adds 0.88 (tt), 1.05 (ss_cold), 0.71 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.54 dB more gain and 0.18 dB less NF than 0.43 pF at tt; the input match limits L_M
+     - the match adds 0.96 (tt), 1.14 (ss_cold), 0.76 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.49 dB more gain and 0.19 dB less NF than 0.43 pF at tt; the input match limits L_M
    * - D3
      - detector offset at ss_cold had not been measured, and the ff_hot record gave 2.35 mV sigma against 1.5 mV
      - high
-     - measured at ss_cold; larger rectifier pairs not done yet, so the budget stands on signoff/pending
-     - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold)
-     - 2.17 mV sigma at ff_hot and 1.61 mV at ss_cold (doc/recorded_runs.md, section Detector mismatch)
+     - measured at ss_cold; 7.2 pF coupling, the undriven device at L = 1 um (220 um2) behind its own source filter, a 20 pF gate-bias step capacitor and a 48 um TOP driver (doc/notes/detector-offset-spread.md)
+     - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold); ``make tables``
+     - 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before; 1.5 mV is still missed at ff_hot (signoff/pending, det_offset_spread), and the budget it feeds is under 0.9 dB everywhere (M4)
    * - D4
      - crossings of the specification's ranges had not been run
      - medium
-     - ``make crossings``: sweep, det, pd, interstage, cal and rf at ss_cold and five crossings (fast and hot at 1.62 V; ss with res and cap low and ff with res and cap high, each at 85 C and -40 C)
+     - ``make crossings``: sweep, det, pd, interstage, cal and rf at the three corners and five crossings (fast and hot at 1.62 V; ss with res and cap low and ff with res and cap high, each at 85 C and -40 C)
      - doc/recorded_runs.md, section Crossings
-     - every block works and every row these benches feed is met at every crossing; the two reach misses of the first DAC were mended (D1)
+     - every block works and every row these benches feed is met at every crossing; the two reach misses of the first DAC were mended (D1), and so was the miss of code 31 at ff_hot and 1.62 V that the detector load caused (D8)
    * - D5
      - CI cost: 31 whole-circuit transients of 190 to 370 s in every run
      - high
@@ -150,4 +150,10 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - R_B from 5 to 3.5 kohm (doc/notes/hold-settling-at-ss-cold.md)
      - row ``hold_settling``
-     - 0.07 (tt), 0.35 (ss_cold), 0.15 (ff_hot) mV; at most 0.71 mV at the crossings (ff, res and cap high, -40 C)
+     - 0.12 (tt), 0.52 (ss_cold), 0.05 (ff_hot) mV; at most 0.80 mV at the crossings (ff, res and cap high, -40 C)
+   * - D8
+     - DET_EN fell at DONE, and the OUT rectifier's input capacitance fell from 0.48 to 0.31 pF with it, so the gain after DONE was 0.15 to 0.3 dB above the level the search had balanced (14.34 dB at ff, res and cap high, 85 C)
+     - medium
+     - the SAR drives det_en from EN alone, so the detectors stay on after DONE; C_O from 15 to 16 um for the reach with that load (doc/notes/detector-load-after-done.md)
+     - cal and rf at every corner and crossing; rows ``reach_code31`` and ``reach_code31_low_supply``
+     - calibrated gain 13.82 to 14.16 dB over the corners and crossings; gain settled 0.76 to 0.95 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -0.58 dBm with the rectifier on RFOUT

@@ -8,7 +8,7 @@ CENTRE = 2.44e9
 
 
 def analog_deck(title, code, half, env, analyses):
-    """kuro_analog held at a code with the detectors off, ports at RFIN and RFOUT."""
+    """kuro_analog held at a code with the detectors on, as after DONE, ports at RFIN and RFOUT."""
     bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
     return spice.with_models(f"""{title}
 .include $ROOT/spice/kuro.spice
@@ -18,7 +18,7 @@ Vsupply VDD 0 {{vdd}}
 Iref VDD IREF 10u
 Ven EN 0 {{vdd}}
 Vhalf HALF 0 {env['vdd'] if half else 0}
-Vdeten DET_EN 0 0
+Vdeten DET_EN 0 {env['vdd']}
 Vstrobe STROBE 0 0
 {bits}
 

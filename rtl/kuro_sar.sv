@@ -55,7 +55,8 @@ module kuro_sar (
   assign strobe = strobe_q;
   assign done   = decided[0];
   assign half   = decided[0];
-  // gated with EN so that the detector bias is off in power-down
-  assign det_en = en & ~decided[0];
+  // The detectors stay on after DONE, so that RFOUT keeps the load under which the search
+  // balanced. EN still turns them off in power-down.
+  assign det_en = en;
 
 endmodule

@@ -15,8 +15,9 @@ XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 4.6 squares, about 1.4 kohm, damp the L_C tank. The high load lifts the gain where it saturates
 * with current (ff, hot, res and cap low), so that code 31 reaches 15 dB there.
 XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.42
-* series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners
-XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners with the
+* OUT rectifier's 0.48 pF on RFOUT, since the detectors stay on after DONE
+XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * DC bleed, keeps mu above 1 where C_B and C_O block both ports
 XROB RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2.1
 

@@ -8,6 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lna_bias_netlist  # noqa: E402
+from cut_array import cut_array  # noqa: E402
 
 # GDS LAYERS (sky130A.lyp)
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
@@ -60,18 +61,11 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
 
     def cuts(self, layer, x0, y0, x1, y1):
-        """Centred array of cuts in the window; returns its extent."""
         size, space = CUT[layer]
-        columns, rows = (x1 - x0 - size) // (size + space) + 1, (y1 - y0 - size) // (size + space) + 1
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no cut of layer {layer} fits in {x1 - x0} x {y1 - y0} nm at ({x0}, {y0})")
-        left = x0 + (x1 - x0 - columns * size - (columns - 1) * space) // 10 * 5
-        bottom = y0 + (y1 - y0 - rows * size - (rows - 1) * space) // 10 * 5
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * (size + space), bottom + row * (size + space)
-                self.box(layer, x, y, x + size, y + size)
-        return left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space
+        corners, extent = cut_array(size, space, x0, y0, x1, y1)
+        for x, y in corners:
+            self.box(layer, x, y, x + size, y + size)
+        return extent
 
     def via1(self, x, y):
         self.box(VIA1, x - 75, y - 75, x + 75, y + 75)

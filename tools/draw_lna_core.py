@@ -1,7 +1,11 @@
 import argparse
+import sys
 from pathlib import Path
 
 import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cut_array import cut_array  # noqa: E402
 
 # LAYERS
 DIFF, TAP = (65, 20), (65, 44)
@@ -47,19 +51,11 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, cut, x0, y0, x1, y1):
-    """Fills a window with a centred array of square cuts and returns the array's extent."""
-    size, space = cut
-    columns = (x1 - x0 - size) // (size + space) + 1
-    rows = (y1 - y0 - size) // (size + space) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no cut of layer {layer} fits in {x1 - x0} x {y1 - y0} nm")
-    left = x0 + (x1 - x0 - columns * size - (columns - 1) * space) // 10 * 5
-    bottom = y0 + (y1 - y0 - rows * size - (rows - 1) * space) // 10 * 5
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * (size + space), bottom + row * (size + space)
-            box(cell, layer, x, y, x + size, y + size)
-    return left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space
+    size, _ = cut
+    corners, extent = cut_array(*cut, x0, y0, x1, y1)
+    for x, y in corners:
+        box(cell, layer, x, y, x + size, y + size)
+    return extent
 
 
 def port(cell, layer, name, x0, y0, x1, y1):

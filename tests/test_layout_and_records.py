@@ -1,0 +1,78 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from cut_array import cut_array  # noqa: E402
+
+
+def run(*args):
+    return subprocess.run([sys.executable, *args], cwd=ROOT, capture_output=True, text=True)
+
+
+# CUT ARRAY
+def test_cuts_centred_in_window():
+    # 1000 nm holds three 170 nm cuts at 170 nm space (850 nm), 75 nm left on each side
+    corners, extent = cut_array(170, 170, 0, 0, 1000, 170)
+    assert corners == [(75, 0), (415, 0), (755, 0)]
+    assert extent == (75, 0, 925, 170)
+
+
+def test_no_cut_fits():
+    with pytest.raises(ValueError):
+        cut_array(170, 170, 0, 0, 160, 400)
+
+
+# CORNER SUPPLY
+@pytest.mark.parametrize("config, corner, supply", [
+    ("signoff/kuro.toml", "tt", "1.8"),
+    ("tools/crossings.toml", "ss_cold", "1.62"),
+    ("tools/crossings.toml", "ff_rchigh_cold", "1.98"),
+])
+def test_supply_found_through_includes(config, corner, supply):
+    result = run("tools/corner_supply.py", config, corner)
+    assert result.returncode == 0
+    assert result.stdout.strip() == supply
+
+
+def test_unknown_corner_fails():
+    result = run("tools/corner_supply.py", "tools/crossings.toml", "no_such_corner")
+    assert result.returncode != 0
+
+
+# CALIBRATION BUDGET
+def test_budget_fails_without_records(tmp_path):
+    result = run("tools/calibration_budget.py", "--records", str(tmp_path))
+    assert result.returncode != 0
+    assert "det_mismatch_ff_hot" in result.stderr
+
+
+def test_budget_sums_its_terms(tmp_path):
+    # sigma 1.5 mV (the larger), 0.3 dB steps, 0.2 mV residual at 2 mV/mV, 0.02 dB compression
+    for corner, sigma in (("ff_hot", 1.5), ("ss_cold", 1.0)):
+        (tmp_path / f"det_mismatch_{corner}.txt").write_text(
+            f"row det_offset_spread, missed on the schematic: {sigma} mV (at most 1.5) at {corner}\n")
+    corners = ["tt", "ff_hot", "ss_cold", "ff_hot_1v62", "ss_rclow_hot", "ss_rclow_cold", "ff_rchigh_hot",
+               "ff_rchigh_cold"]
+    for corner in corners:
+        sweep = tmp_path / f"crossings/{corner}.sweep/spec/sweep/{corner}"
+        sweep.mkdir(parents=True)
+        (sweep / "run.log").write_text("".join(f"gain_code{code} = {10 + 0.3 * code}\n" for code in range(32)))
+        cal = tmp_path / f"crossings/{corner}.cal/spec/cal/{corner}"
+        cal.mkdir(parents=True)
+        (cal / "post.log").write_text("code = 8\nhold_settle_mv = 0.2\ncompression_db = -0.02\ngain_db = 14.0\n")
+        (tmp_path / f"crossings/{corner}.det.txt").write_text(f"det {corner}: gain_mv_mv=2.0, ripple_mv=0.1\n")
+    result = run("tools/calibration_budget.py", "--records", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    rows = [line for line in result.stdout.splitlines() if line.startswith("| ") and line[2:4] in ("tt", "ff", "ss")]
+    assert len(rows) == 8
+    assert rows[0] == "| tt | 8 | 0.44 | 0.15 | 0.010 | 0.020 | 0.62 | 14.00 |"
+
+
+def test_crossing_tables_fail_without_records(tmp_path):
+    result = run("tools/crossing_tables.py", "--records", str(tmp_path))
+    assert result.returncode != 0
+    assert "missing" in result.stderr or "expected one" in result.stderr

@@ -16,6 +16,8 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
  CLK AND EN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
 ```
 
+After DONE the code holds, the half-LSB leg turns on and STROBE stops. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced (doc/notes/detector-load-after-done.md).
+
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
 ## Results
@@ -24,26 +26,26 @@ Figures from `signoff run signoff/kuro.toml` and `signoff run signoff/kuro_core.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Calibrated gain, small signal after DONE (dB) | 13 to 15 | 14.11 | 14.13 | 14.21 | cal |
-| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.85 to 14.36 | 13.76 to 14.39 | 13.76 to 14.49 | cal |
-| Calibrated code | | 9 | 7 | 15 | cal |
-| Enable to gain within 0.5 dB of final (us) | at most 2 | 1.40 | 1.30 | 1.40 | cal |
-| Supply power while active (mW) | at most 12 at tt | 3.84 | 2.95 | 5.80 | cal |
-| S21 at 2.44 GHz after calibration (dB) | at least 12 | 14.14 | 14.21 | 14.17 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.0 | -12.9 | -10.3 | rf |
-| Noise figure at 2.44 GHz, 290 K source (dB) | at most 4.5 | 2.60 | 2.15 | 2.76 | rf |
-| Least mu, 0.1 to 10 GHz, codes 0, 31 and calibrated | at least 1 | 1.104 | 1.099 | 1.110 | rf |
-| Gain at code 0 (dB) | at most 13 (project) | 10.13 | 10.80 | 9.05 | rf |
-| Gain at code 31 (dB) | at least 15 (project) | 17.04 | 17.65 | 15.77 | rf |
-| Gain at code 31, 1.62 V (dB) | at least 15 (project) | | | 15.26 | sweep |
-| Gain and NF added by the interstage match (dB) | at least 0.5, at most 0 (project) | 0.88, -0.03 | 1.05, -0.03 | 0.71, -0.02 | interstage |
+| Calibrated gain, small signal after DONE (dB) | 13 to 15 | 14.05 | 14.16 | 14.06 | cal |
+| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.56 to 14.25 | 13.84 to 14.27 | 13.53 to 14.20 | cal |
+| Calibrated code | | 10 | 9 | 14 | cal |
+| Enable to gain within 0.5 dB of final (us) | at most 2 | 0.76 | 0.86 | 0.95 | cal |
+| Supply power while active (mW) | at most 12 at tt | 4.19 | 3.40 | 5.78 | cal |
+| S21 at 2.44 GHz after calibration (dB) | at least 12 | 14.13 | 14.28 | 14.08 | rf |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.4 | -13.2 | -10.9 | rf |
+| Noise figure at 2.44 GHz, 290 K source (dB) | at most 4.5 | 2.55 | 2.06 | 2.81 | rf |
+| Least mu, 0.1 to 10 GHz, codes 0, 31 and calibrated | at least 1 | 1.124 | 1.112 | 1.138 | rf |
+| Gain at code 0 (dB) | at most 13 (project) | 9.85 | 10.28 | 9.13 | rf |
+| Gain at code 31 (dB) | at least 15 (project) | 16.84 | 17.23 | 15.87 | rf |
+| Gain at code 31, 1.62 V (dB) | at least 15 (project) | | | 15.32 | sweep |
+| Gain and NF added by the interstage match (dB) | at least 0.5, at most 0 (project) | 0.96, -0.03 | 1.14, -0.03 | 0.76, -0.02 | interstage |
 | Power-down supply current at 85 C (uA) | at most 1 | 0.005 | 0.003 | 0.014 | pd |
-| IIP3 (dBm) | at least -10, stretch | 2.1 | | | iip3 |
-| Detector conversion gain at 89 mV (mV/mV) | at least 2 (project) | 2.94 | 3.83 | 2.13 | det |
-| Hold ripple (mV peak to peak) | at most 0.3 (project) | 0.058 | 0.070 | 0.127 | det |
-| Worst S11 of the LNA alone at code 16 (dB) | at most -8 | -12.3 | -13.2 | -10.5 | core (kuro_core) |
+| IIP3 (dBm) | at least -10, stretch | -0.58 | | | iip3 |
+| Detector conversion gain at 89 mV (mV/mV) | at least 2 (project) | 2.85 | 3.66 | 2.14 | det |
+| Hold ripple (mV peak to peak) | at most 0.3 (project) | 0.143 | 0.119 | 0.194 | det |
+| Worst S11 of the LNA alone at code 16 (dB) | at most -8 | -12.5 | -13.1 | -11.0 | core (kuro_core) |
 
-The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. The calibrated-gain budget, the crossings of the supply, temperature and passives ranges and the long detector mismatch records are in doc/recorded_runs.md. Everything not met or not built is in signoff/pending, which CI prints: the model, the logic bench and reset test, the flow, the gate-level SAR in pd, two planted faults, the datasheet, and the detector offset, whose calibrated-gain budget sums to 0.94 dB at one crossing against 0.9 dB.
+The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. The calibrated-gain budget, the crossings of the supply, temperature and passives ranges and the long detector mismatch records are in doc/recorded_runs.md. Everything not met or not built is in signoff/pending, which CI prints: the model, the logic bench and reset test, the flow, the gate-level SAR in pd, two planted faults, the datasheet, and the detector offset, whose 200-seed spread at ff_hot (1.68 mV) is above the plan's random budget of 1.5 mV, while the calibrated-gain budget that it feeds stays at or under 0.79 dB at every corner and crossing.
 
 ## Blocks
 
@@ -91,13 +93,14 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 | Target | What it runs |
 |---|---|
 | make sweep | S21 at 2.44 GHz at all 32 codes at tt, with span and steps |
-| make crossings | sweep, det, pd, interstage, cal and rf at ss_cold and the five crossings of tools/crossings.toml (make -j spreads them) |
+| make crossings | sweep, det, pd, interstage, cal and rf at the three corners and the five crossings of tools/crossings.toml (make -j spreads them) |
+| make tables | the crossing and calibration-budget tables of doc/recorded_runs.md, from the records of crossings and det-mismatch |
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make layout-plots | doc/layout_lna_core.png and doc/layout_lna_bias.png from the GDS |
 
-The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/ with tools/merge_fingers.py. tools/gmid.py writes gm/ID tables of kit devices.
+The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/ with tools/merge_fingers.py and the record and layout helpers. tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 

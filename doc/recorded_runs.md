@@ -1,13 +1,15 @@
 # Recorded runs outside CI
 
-Runs too long for CI are made by make targets, and their results are kept here, misses too. Each writes its logs under build/records/. All of them simulate lna_core and lna_bias from their extracted layout (merged netlists of `make layout`) and the other blocks from their schematics, on this checkout.
+Runs too long for CI are made by make targets, and their results are kept here, misses too. Each writes its logs under build/records/. All of them simulate lna_core and lna_bias from their extracted layout (merged netlists of `make layout`) and the other blocks from their schematics, on this checkout unless a section says otherwise.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (sweep for the LNA and the DAC, det for the rectifiers and the comparator, pd for power-down, interstage for the match) and the whole loop (cal, and rf with its own search) once at ss_cold and at five crossings defined in tools/crossings.toml, without mismatch. pd runs at 85 C at every crossing, as its row asks.
+`make crossings` runs the shortest bench of each block (sweep for the LNA and the DAC, det for the rectifiers and the comparator, pd for power-down, interstage for the match) and the whole loop (cal, and rf with its own search) once at the three locked corners and at the five crossings defined in tools/crossings.toml, without mismatch. pd runs at 85 C at every corner, as its row asks. `make tables` writes the tables below from those records (tools/crossing_tables.py and tools/calibration_budget.py).
 
 | Corner | Process | Supply (V) | Temperature (C) | Res and cap |
 |---|---|---|---|---|
+| tt | tt | 1.80 | 25 | typical |
+| ff_hot | ff | 1.98 | 85 | low |
 | ss_cold | ss | 1.62 | -40 | high |
 | ff_hot_1v62 | ff | 1.62 | 85 | low |
 | ss_rclow_hot | ss | 1.62 | 85 | low |
@@ -15,52 +17,55 @@ Runs too long for CI are made by make targets, and their results are kept here, 
 | ff_rchigh_hot | ff | 1.98 | 85 | high |
 | ff_rchigh_cold | ff | 1.98 | -40 | high |
 
-LNA and loop (cal and rf each run their own search):
+LNA and loop (cal and rf each run their own search; the detectors stay on after DONE, so S21, S11 and NF are taken with them on):
 
 | Corner | Code 0 / 31 (dB) | Code found | Calibrated gain (dB) | Settle (us) | Power (mW) | S21 / S11 / NF (dB) | Least mu |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 10.80 / 17.65 | 7 | 14.13 | 1.30 | 2.95 | 14.21 / -12.9 / 2.15 | 1.099 |
-| ff_hot_1v62 | 8.46 / 15.26 | 18 | 14.11 | 1.39 | 5.00 | 14.08 / -10.9 / 2.74 | 1.110 |
-| ss_rclow_hot | 8.08 / 16.29 | 14 | 14.06 | 1.30 | 4.06 | 14.04 / -12.2 / 3.18 | 1.112 |
-| ss_rclow_cold | 10.28 / 16.94 | 8 | 13.93 | 1.29 | 3.10 | 13.92 / -12.0 / 2.19 | 1.118 |
-| ff_rchigh_hot | 9.77 / 16.68 | 11 | 14.17 | 1.40 | 4.99 | 14.22 / -11.5 / 2.82 | 1.093 |
-| ff_rchigh_cold | 12.51 / 18.00 | 3 | 14.10 | 1.40 | 3.28 | 14.16 / -10.7 / 2.02 | 1.098 |
+| tt | 9.85 / 16.84 | 10 | 14.05 | 0.76 | 4.19 | 14.13 / -12.4 / 2.55 | 1.124 |
+| ff_hot | 9.13 / 15.87 | 14 | 14.06 | 0.95 | 5.78 | 14.08 / -10.9 / 2.81 | 1.138 |
+| ss_cold | 10.28 / 17.23 | 9 | 14.16 | 0.86 | 3.40 | 14.28 / -13.2 / 2.06 | 1.112 |
+| ff_hot_1v62 | 8.49 / 15.32 | 17 | 13.95 | 0.77 | 4.99 | 13.98 / -11.6 / 2.78 | 1.136 |
+| ss_rclow_hot | 8.00 / 16.24 | 14 | 13.92 | 0.86 | 4.21 | 13.97 / -12.7 / 3.18 | 1.139 |
+| ss_rclow_cold | 10.23 / 16.91 | 8 | 13.82 | 0.87 | 3.26 | 13.87 / -12.5 / 2.19 | 1.144 |
+| ff_rchigh_hot | 9.33 / 16.35 | 13 | 14.15 | 0.78 | 5.58 | 14.25 / -11.8 / 2.74 | 1.107 |
+| ff_rchigh_cold | 12.10 / 17.70 | 4 | 14.01 | 0.77 | 3.68 | 14.11 / -11.0 / 1.97 | 1.111 |
 
-Blocks:
+Blocks (interstage holds the detectors off, because it judges the LNA alone):
 
 | Corner | Hold residual at the strobes (mV) | Detector gain (mV/mV) | Hold ripple (mV) | Offset, no mismatch (mV) | Power-down at 85 C (uA) | Match gain / NF (dB) |
 |---|---|---|---|---|---|---|
-| ss_cold | 0.35 | 3.83 | 0.070 | -0.011 | 0.003 | 1.05 / -0.025 |
-| ff_hot_1v62 | 0.04 | 2.04 | 0.052 | -0.001 | 0.013 | 0.64 / -0.026 |
-| ss_rclow_hot | 0.27 | 2.01 | 0.181 | -0.001 | 0.003 | 0.89 / -0.057 |
-| ss_rclow_cold | 0.36 | 2.76 | 0.290 | -0.002 | 0.003 | 0.95 / -0.035 |
-| ff_rchigh_hot | 0.65 | 3.00 | 0.279 | -0.011 | 0.014 | 0.79 / -0.009 |
-| ff_rchigh_cold | 0.71 | 4.04 | 0.242 | -0.012 | 0.014 | 0.92 / -0.005 |
+| tt | 0.12 | 2.85 | 0.143 | -0.010 | 0.005 | 0.87 / -0.026 |
+| ff_hot | 0.05 | 2.14 | 0.194 | -0.010 | 0.014 | 0.70 / -0.023 |
+| ss_cold | 0.52 | 3.66 | 0.119 | -0.008 | 0.003 | 1.05 / -0.025 |
+| ff_hot_1v62 | 0.25 | 2.09 | 0.223 | -0.010 | 0.013 | 0.63 / -0.026 |
+| ss_rclow_hot | 0.18 | 2.09 | 0.209 | -0.010 | 0.003 | 0.88 / -0.057 |
+| ss_rclow_cold | 0.13 | 2.78 | 0.269 | -0.011 | 0.003 | 0.94 / -0.035 |
+| ff_rchigh_hot | 0.78 | 2.85 | 0.082 | -0.004 | 0.014 | 0.79 / -0.009 |
+| ff_rchigh_cold | 0.80 | 3.65 | 0.106 | -0.007 | 0.014 | 0.92 / -0.005 |
 
-Every block works and every row of signoff/kuro.toml that these benches feed is met at every crossing, so no crossing is kept as a row beyond reach_code31_low_supply. The misses met on the way, each mended at the cause:
+Every block works and every row of signoff/kuro.toml that these benches feed is met at every corner and crossing, so no crossing is kept as a row beyond reach_code31_low_supply. The misses met on the way, each mended at the cause:
 
 - Before the DAC and output load were changed (doc/notes/dac-range.md), code 31 gave 14.2 dB fast and hot at 1.62 V and code 0 gave 14.2 dB at ff with res and cap high at -40 C. The first is now the project row reach_code31_low_supply (sweep at ff_hot and 1.62 V). The second involves the passives' corner, which signoff's `at` cannot set (it only sets parameters), so it is held by this record.
 - After that change, cal at ss_cold missed hold_settling with 1.05 mV (doc/notes/hold-settling-at-ss-cold.md); R_B was cut to 3.5 kohm.
-- The hold ripple comes within 0.01 to 0.06 mV of its 0.3 mV row at ss_rclow_cold, ff_rchigh_hot and ff_rchigh_cold, against 0.13 mV at the worst locked corner.
+- With the larger detector coupling capacitor, the loop calibrated 14.06 to 14.34 dB, because the gain rose when the detectors turned off at DONE (doc/notes/detector-load-after-done.md). With the detectors kept on and C_O still at 15 um, code 31 gave 14.96 dB at ff_hot and 1.62 V, which missed reach_code31 and reach_code31_low_supply. C_O went to 16 um, which gives 15.32 dB there.
+- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.19 mV at the worst locked corner. The hold residual at the strobes is at most 0.80 mV, against 1 mV, at ff with res and cap high.
 
 ## Calibration budget
 
-The whole worst error of the calibrated gain at each corner and crossing is the sum of four terms: 3 sigma of the detector chain's offset referred to the amplitude, times 0.0975 dB/mV at 89.1 mV; half the largest DAC step within one code of the calibrated code, which the half-LSB leg leaves at most; the residual settling of the holds at the strobes (cal's hold_settle_mv over the detector's conversion gain); and the compression between the -25 dBm balance and the -45 dBm figure that cal measures. The offset sigma is the larger of the ff_hot and ss_cold records below, since no other corner has a long mismatch record. The calibrated code, residual and compression come from the cal runs (crossings from `make crossings`, tt and ff_hot from `signoff sim signoff/kuro.toml cal --samples 0`), and the steps from the sweep bench (`make sweep`, `make crossings`).
+The whole worst error of the calibrated gain at each corner and crossing is the sum of four terms: 3 sigma of the detector chain's offset referred to the amplitude, times 0.0975 dB/mV at 89.1 mV; half the largest DAC step within one code of the code found, which the half-LSB leg leaves at most; the residual settling of the holds at the strobes (cal's hold_settle_mv over the detector's conversion gain); and the compression between the -25 dBm balance and the -45 dBm figure that cal measures. The offset sigma is the larger of the ff_hot and ss_cold records below, since no other corner has a long mismatch record. The code, residual and compression come from the cal runs of `make crossings`, and the steps from its sweep runs.
 
 | Corner | Code found | 3 sigma of the offset (dB) | Half the largest step used (dB) | Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 9 | 0.63 | 0.14 | 0.002 | 0.020 | 0.79 | 14.11 |
-| ff_hot | 15 | 0.63 | 0.08 | 0.007 | 0.046 | 0.77 | 14.21 |
-| ss_cold | 7 | 0.63 | 0.16 | 0.009 | 0.020 | 0.83 | 14.13 |
-| ff_hot_1v62 | 18 | 0.63 | 0.07 | 0.002 | 0.050 | 0.76 | 14.11 |
-| ss_rclow_hot | 14 | 0.63 | 0.11 | 0.013 | 0.016 | 0.78 | 14.06 |
-| ss_rclow_cold | 8 | 0.63 | 0.15 | 0.013 | 0.029 | 0.82 | 13.93 |
-| ff_rchigh_hot | 11 | 0.63 | 0.12 | 0.021 | 0.033 | 0.81 | 14.17 |
-| ff_rchigh_cold | 3 | 0.63 | 0.21 | 0.017 | 0.085 | 0.94 | 14.10 |
+| tt | 10 | 0.49 | 0.13 | 0.004 | 0.026 | 0.65 | 14.05 |
+| ff_hot | 14 | 0.49 | 0.09 | 0.002 | 0.045 | 0.63 | 14.06 |
+| ss_cold | 9 | 0.49 | 0.14 | 0.014 | 0.013 | 0.66 | 14.16 |
+| ff_hot_1v62 | 17 | 0.49 | 0.08 | 0.012 | 0.047 | 0.63 | 13.95 |
+| ss_rclow_hot | 14 | 0.49 | 0.11 | 0.008 | 0.014 | 0.63 | 13.92 |
+| ss_rclow_cold | 8 | 0.49 | 0.15 | 0.004 | 0.019 | 0.66 | 13.82 |
+| ff_rchigh_hot | 13 | 0.49 | 0.10 | 0.027 | 0.027 | 0.65 | 14.15 |
+| ff_rchigh_cold | 4 | 0.49 | 0.19 | 0.021 | 0.085 | 0.79 | 14.01 |
 
-The total stays under the 0.9 dB that the review set at every corner and crossing but ff_rchigh_cold, where it is 0.94 dB: the largest step used there (0.42 dB from code 2 to 3) and the compression (0.085 dB) add to an offset term of 0.63 dB. The offset term uses 2.17 mV, the ff_hot sigma; with the ss_cold sigma of 1.61 mV it would be 0.47 dB at that cold corner, but no record at ff_rchigh_cold exists. The remedy the review names, larger rectifier pairs with the RFOUT load and the hold time constant kept equal on both sides, is not done yet, so the budget stands on signoff/pending as det_offset_budget. The calibrated gain itself, with its 24 mismatch seeds in CI, stayed from 13.76 to 14.49 dB.
-
-The nominal calibrated gains lie 0.07 dB below to 0.21 dB above 14 dB, within the quantisation and the half-LSB leg, since the calibration tap (doc/notes/calibration-tap.md) took out the 0.25 dB that the REF rectifier's load had cost.
+The worst total is 0.79 dB, at ff with res and cap high at -40 C, where the largest step used (0.38 dB from code 3 to 4) and the compression (0.085 dB) add to the offset term of 0.49 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.18 dB below to 0.16 dB above 14 dB, within the quantisation and the half-LSB leg.
 
 ## Detector mismatch
 
@@ -68,26 +73,32 @@ The nominal calibrated gains lie 0.07 dB below to 0.21 dB above 14 dB, within th
 
 | Figure | ff_hot (ff, 1.98 V, 85 C, res and cap low) | ss_cold (ss, 1.62 V, -40 C, res and cap high) |
 |---|---|---|
-| Offset referred to the amplitude (mV) | mean -0.27, sigma 2.17, -6.03 to +5.84 | mean -0.19, sigma 1.61, -4.19 to +4.40 |
-| Hold difference at equal amplitudes over the gain (mV) | mean -0.23, sigma 2.14, -5.35 to +5.96 | mean -0.17, sigma 1.61, -3.89 to +4.51 |
-| Conversion gain at 89 mV (mV/mV) | 2.08 to 2.18 | 3.71 to 3.95 |
+| Offset referred to the amplitude (mV) | mean 0.00, sigma 1.68, -5.24 to +4.60 | mean -0.02, sigma 1.31, -4.12 to +3.78 |
+| Hold difference at equal amplitudes over the gain (mV) | mean -0.07, sigma 1.58, -4.89 to +4.39 | mean -0.06, sigma 1.26, -3.96 to +3.62 |
+| Conversion gain at 89 mV (mV/mV) | 2.08 to 2.20 | 3.55 to 3.79 |
 
-The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is missed at both corners. The rectifier pairs give almost all of it (the hold difference alone has nearly the whole sigma), and the comparator little. In dB at 89 mV, 3 sigma is 0.63 dB at ff_hot and 0.47 dB at ss_cold.
+The detector is the one with 7.2 pF coupling and the longer undriven device (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at ss_cold and missed at ff_hot with 1.68 mV. In dB at 89 mV, 3 sigma is 0.49 dB at ff_hot and 0.38 dB at ss_cold. The means are those of the 200 run logs; signoff prints the sigma and the range.
 
-The earlier record of the first circuit (full det bench, 200 seeds at ff_hot) gave 2.35 mV sigma of the offset, -6.57 to +5.43 mV.
+Records of the earlier detectors, 200 seeds each:
+
+| Detector | Offset sigma at ff_hot (mV) | At ss_cold (mV) |
+|---|---|---|
+| First circuit, full det bench, bias block on the schematic | 2.35 | not run |
+| 2.4 pF coupling, both pair devices at L = 0.5 um, extracted bias block | 2.17 | 1.61 |
+| 7.2 pF coupling, undriven device at L = 1 um behind its source filter (this checkout) | 1.68 | 1.31 |
 
 ## S21 against code
 
-`make sweep` at tt (1.8 V, 25 C):
+`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE:
 
 | Codes | Gain (dB) |
 |---|---|
-| 0 to 7 | 10.13, 10.79, 11.36, 11.87, 12.32, 12.73, 13.09, 13.43 |
-| 8 to 15 | 13.73, 14.01, 14.26, 14.50, 14.71, 14.92, 15.10, 15.28 |
-| 16 to 23 | 15.44, 15.60, 15.74, 15.88, 16.01, 16.13, 16.24, 16.35 |
-| 24 to 31 | 16.45, 16.55, 16.64, 16.73, 16.81, 16.89, 16.97, 17.04 |
+| 0 to 7 | 9.85, 10.51, 11.09, 11.60, 12.05, 12.46, 12.83, 13.16 |
+| 8 to 15 | 13.47, 13.75, 14.01, 14.25, 14.47, 14.67, 14.86, 15.04 |
+| 16 to 23 | 15.21, 15.36, 15.51, 15.65, 15.78, 15.90, 16.02, 16.13 |
+| 24 to 31 | 16.23, 16.33, 16.43, 16.52, 16.60, 16.69, 16.76, 16.84 |
 
-The gain spans 6.91 dB. The search ends at code 8 (13.73 dB, 14.01 dB at code 9), so the DAC reaches 3.60 dB below and 3.31 dB above the calibrated code, against about 4 dB either side in the specification's description. The step there is 0.28 dB, near its 0.25 dB. Steps run from 0.65 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it.
+The gain spans 6.99 dB. The largest code at or under 14 dB is 9 (13.75 dB, 14.01 dB at code 10), so the DAC reaches 3.90 dB below and 3.09 dB above it, against about 4 dB either side in the specification's description. The step there is 0.26 dB, near its 0.25 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt finds code 10, because it balances at -25 dBm, where the gain is 0.03 dB lower.
 
 ## Interstage match against L_M and C_M
 
@@ -97,12 +108,12 @@ At every corner the gain rises as C_M falls, and NF falls with it; gain rises wi
 
 | Point | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| first core: 1.7 nH, 0.43 pF | 13.60, 2.78, -15.9 | 14.36, 2.19, -16.2 | 12.39, 3.28, -14.5 |
-| chosen: 1.7 nH, 0.1 pF | 14.14, 2.60, -12.3 | 14.78, 2.05, -13.1 | 12.96, 3.06, -10.9 |
-| best with S11 at most -10 dB: 3.0 nH, 0.2 pF | 14.46, 2.59, -10.7 | 15.26, 2.04, -10.5 | 13.11, 3.06, -10.2 |
-| best gain: 3.6 nH, no C_M | 14.79, 2.49, -7.8 | 15.54, 1.96, -7.8 | 13.40, 2.95, -7.4 |
+| first core: 1.7 nH, 0.43 pF | 13.48, 2.79, -15.8 | 14.03, 2.20, -15.9 | 12.59, 3.28, -14.7 |
+| chosen: 1.7 nH, 0.1 pF | 13.97, 2.60, -12.6 | 14.39, 2.05, -13.1 | 13.16, 3.06, -11.4 |
+| 3.0 nH, 0.2 pF, best with S11 at most -10 dB at tt and ss_cold | 14.41, 2.59, -10.7 | 14.97, 2.04, -10.3 | 13.40, 3.06, -10.6 |
+| best gain: 3.6 nH, no C_M | 14.72, 2.49, -7.9 | 15.22, 1.96, -7.7 | 13.71, 2.95, -7.7 |
 
-doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot.
+The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot.
 
 ## Merged DAC legs
 
@@ -118,4 +129,4 @@ The form with m and mult keeps the sigma of the units; the form with nf is 26% l
 
 ## CPU of one cal run
 
-One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of this checkout and of the first circuit (the last commit before this work, in a second clone) were run once side by side, each on its own core with the other six cores busy. The first circuit took 253.2 s of user CPU, this checkout 119.0 s, a ratio of 0.47. This checkout's run includes the extracted lna_core and lna_bias through their merged netlists.
+One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of this checkout and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, this checkout 103.3 s, a ratio of 0.46. This checkout's run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47.

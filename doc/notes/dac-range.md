@@ -12,22 +12,24 @@ The first DAC (ten base units, a 49.5 um output PMOS, R_C of 1.5 squares, C_O 13
 
 ## Fix
 
-- The output load is the lever where the gain saturates. R_C is 4.6 squares of res_high_po (about 1.4 kohm), and L_C (7.0 nH) and C_O (15 um) are tuned for the best S22 at tt (-22 dB in the core bench), which also puts the gain at its peak against the MIM spread.
-- The DAC is rescaled for a smaller LSB: ten base units and a 29.7 um output PMOS, so I(0) is 0.6 of the first design's and I_LSB the same fraction. The calibrated codes now run from 3 to 17 over the corners and crossings, where the steps are 0.14 to 0.37 dB.
+- The output load is the lever where the gain saturates. R_C is 4.6 squares of res_high_po (about 1.4 kohm), and L_C (7.0 nH) and C_O (15 um, 16 um since the change below) were tuned for the best S22 at tt (-22 dB in the core bench), which also puts the gain at its peak against the MIM spread.
+- The DAC is rescaled for a smaller LSB: ten base units and a 29.7 um output PMOS, so I(0) is 0.6 of the first design's and I_LSB the same fraction. The codes found now run from 4 to 17 over the corners and crossings, where the steps are 0.14 to 0.38 dB.
+- When the detectors were kept on after DONE (doc/notes/detector-load-after-done.md), the OUT rectifier's load took about 0.15 dB from every code and code 31 fell to 14.96 dB at ff_hot and 1.62 V. C_O went from 15 to 16 um, which gave 15.32 dB there, 16.84 dB at tt, and 12.10 dB at code 0 at ff with res and cap high at -40 C. In a scratch sweep of C_O (14 to 17 um) and L_C (6.6 to 7.4 nH) at four corners, 17 um gave 0.08 dB more at code 31 at ff_hot and 1.62 V but 0.17 dB less at tt, further from the best S22 there, and L_C away from 7.0 nH gave no more than 0.05 dB. We kept 16 um.
 - Extraction of the drawn core takes about 0.6 dB from every code (the wiring at D1 and G), so the reach was set with the drawn core in place.
 
 ## Result
 
-Figures from the sweep bench on the extracted core (`make sweep` at tt, `make crossings` for the rest):
+Figures from the sweep bench on the extracted core with the detectors on, as after DONE (`make crossings`). The column of the code where 14 dB is crossed gives the largest code at or under 14 dB.
 
 | Corner | Code 0 (dB) | Code 31 (dB) | Code where 14 dB is crossed | Step there (dB) | Largest step (dB) |
 |---|---|---|---|---|---|
-| tt | 10.13 | 17.04 | 8 | 0.28 | 0.65 |
-| ss_cold | 10.80 | 17.65 | 6 | 0.33 | 0.65 |
-| ff_hot, 1.62 V | 8.46 | 15.26 | 17 | 0.14 | 0.66 |
-| ss, res and cap low, 85 C | 8.08 | 16.29 | 14 | 0.21 | 0.76 |
-| ss, res and cap low, -40 C | 10.28 | 16.94 | 8 | 0.27 | 0.64 |
-| ff, res and cap high, 85 C | 9.77 | 16.68 | 10 | 0.24 | 0.65 |
-| ff, res and cap high, -40 C | 12.51 | 18.00 | 3 | 0.37 | 0.55 |
+| tt | 9.85 | 16.84 | 9 | 0.26 | 0.66 |
+| ss_cold | 10.28 | 17.23 | 8 | 0.28 | 0.65 |
+| ff_hot | 9.13 | 15.87 | 14 | 0.17 | 0.64 |
+| ff_hot, 1.62 V | 8.49 | 15.32 | 17 | 0.14 | 0.65 |
+| ss, res and cap low, 85 C | 8.00 | 16.24 | 14 | 0.21 | 0.76 |
+| ss, res and cap low, -40 C | 10.23 | 16.91 | 9 | 0.25 | 0.64 |
+| ff, res and cap high, 85 C | 9.33 | 16.35 | 12 | 0.21 | 0.65 |
+| ff, res and cap high, -40 C | 12.10 | 17.70 | 4 | 0.33 | 0.55 |
 
-At tt the gain spans 6.9 dB, 3.6 dB below and 3.3 dB above the calibrated code, with a step of 0.28 dB there. The largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.
+At tt the gain spans 7.0 dB, 3.9 dB below and 3.1 dB above the code where 14 dB is crossed, with a step of 0.26 dB there. The largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.

@@ -1,0 +1,32 @@
+# Detector offset spread
+
+The 200-seed det_offset record gave 2.17 mV sigma of the offset referred to the amplitude at ff_hot, which put the calibrated-gain budget at 0.94 dB at ff with res and cap high at -40 C, against 0.9 dB. The random budget of the plan is 1.5 mV (row det_offset_spread of tools/det_mismatch.toml).
+
+## Cause
+
+The plan referred a threshold step of a rectifier device to the amplitude 1.4 times. Scratch runs of the det bench circuit with one threshold stepped by 1 mV gave 2.42 times at ff_hot, because the pair runs at a gm/Id of 21 /V there (nVt of 48 mV) and the 89 mV tone is only 1.6 nVt at the gate. The 2.4 pF coupling capacitor also passed only 86% of the amplitude to the gate. A tail or R_D ratio error moves the hold by the drop across R_D, so it refers to the amplitude as I_B over dI_B/dA whatever R_D is, about 1.9 mV for each 1% at ff_hot.
+
+The kit's continuous models vary only the threshold of nfet_01v8 (3.36 mV um over the root of the area) and the sheet resistance of res_high_po. The same scratch runs, each term times the kit's sigma, split the old detector's 2.20 mV at ff_hot into 1.67 mV from the four rectifier devices, 1.25 mV from the tail ratio (26 units a tail in lna_bias), 0.44 mV from R_D and 0.52 mV from the comparator. Those runs are not committed.
+
+## Fix
+
+- XCC from 2.4 to 7.2 pF, so 95% of the amplitude reaches the gate and every term refers to the amplitude less.
+- XMB at L = 1 um (220 um2). At 89 mV it carries 29% of the tail current instead of 40%, so a tail or R_D ratio error refers to the amplitude about 10% less.
+- XMB's source is fed through 250 ohm with its own 2.5 pF, and XCB (now 1 pF) ties the undriven gate to that node. Without the filter, the channel charge of the longer XMB put about 1.9 mV pp of RF on the hold at ff_hot. The filter degenerates XMB a little, so the conversion gain at ff_hot stays where it was (2.14 against 2.13 mV/mV).
+- XC1 from 7.4 to 20 pF, because XCC is most of the load that XC1 steps VB against, and the TOP driver from 24 to 48 um.
+
+XMA keeps 110 um2. A wider XMA loads RFOUT more and lowers the coupling and the gain, which cancels what its area gains.
+
+## Result
+
+The det bench on the schematic detector with the extracted bias block (`signoff sim signoff/kuro.toml det --corner C --samples 0`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Conversion gain at 89 mV (mV/mV) | 2.85 | 3.66 | 2.14 |
+| Hold ripple (mV pp) | 0.143 | 0.119 | 0.194 |
+| Offset, no mismatch (mV) | -0.010 | -0.008 | -0.010 |
+
+A scratch AC run of one rectifier at tt gave an input load of 0.48 pF in parallel with 1.6 kohm at 2.44 GHz, against 0.42 pF with 2.0 kohm before. Both rectifiers carry the same load, and the calibration tap makes the loop balance independent of it. cal at tt calibrated code 9 with 14.06 dB and a residual settling of 0.14 mV at the hold.
+
+The 200-seed records (`make det-mismatch`, doc/recorded_runs.md) gave 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before. The calibrated-gain budget is now at most 0.79 dB at every corner and crossing (`make tables`), with the detectors kept on after DONE (doc/notes/detector-load-after-done.md). The 1.5 mV of the plan is still missed at ff_hot. By the split above, what is left there is mostly the tail ratio, which lies in the drawn lna_bias. Tails of twice the area at the same current would need stacked units in the common-centroid array, and they are not drawn.

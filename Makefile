@@ -57,7 +57,9 @@ cal: venv cosim
 test: venv
 	python3 -m pytest -q tests
 
+# signoff prints the rows of signoff/pending that fail; the whole list, with the project's own keys, is printed here
 check: test cosim layout
+	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI

@@ -86,7 +86,7 @@ Magic extracts every finger and unit as its own device. `make layout` builds bot
 The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout and Python 3.
 
     make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
-    make check    # unit tests, the drawn core, then signoff run on each configuration in signoff/
+    make check    # unit tests, the drawn core, signoff/pending printed, then signoff run on each configuration in signoff/
 
 Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first, and `make check` builds the layout. Records outside CI, with their results in doc/recorded_runs.md:
 
@@ -104,6 +104,6 @@ The Python in kuro/ turns ngspice output into figures (gain over whole periods, 
 
 ## CPU
 
-One cal run at tt takes 119 s of CPU on one thread, 0.47 of the 253 s that the first circuit's cal took beside it on the same machine (both run once side by side, each on its own core, with the rest of the machine busy). The cal transient now ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. A whole `make check` on this checkout took 72 core-minutes of user CPU (4,326 s) and 20 minutes of wall time on 6 cores of an 8-core machine that was running other jobs, and `.ci/run` on a clean clone of this checkout with an empty HOME took 64 core-minutes of user CPU and 14.6 minutes of wall time on 8 cores (two of them running another job), against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. Both ended with SIGNOFF OPEN for kuro and SIGNOFF PASS for kuro_core.
+One cal run at tt takes 103 s of CPU on one thread, 0.46 of the 222.5 s that the first circuit's cal took beside it on the same machine (both run once side by side, each on its own core, with the rest of the machine idle; doc/recorded_runs.md, section CPU). The cal transient now ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of the commit before the one that wrote this paragraph (the same circuit and benches), with an empty HOME, took 46 core-minutes of user CPU (2,781 s) and 9.0 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. It ended with SIGNOFF OPEN for kuro and SIGNOFF PASS for kuro_core.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

@@ -29,4 +29,20 @@ The det bench on the schematic detector with the extracted bias block (`signoff 
 
 A scratch AC run of one rectifier at tt gave an input load of 0.48 pF in parallel with 1.6 kohm at 2.44 GHz, against 0.42 pF with 2.0 kohm before. Both rectifiers carry the same load, and the calibration tap makes the loop balance independent of it. cal at tt calibrated code 9 with 14.06 dB and a residual settling of 0.14 mV at the hold.
 
-The 200-seed records (`make det-mismatch`, doc/recorded_runs.md) gave 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before. The calibrated-gain budget is now at most 0.79 dB at every corner and crossing (`make tables`), with the detectors kept on after DONE (doc/notes/detector-load-after-done.md). The 1.5 mV of the plan is still missed at ff_hot. By the split above, what is left there is mostly the tail ratio, which lies in the drawn lna_bias. Tails of twice the area at the same current would need stacked units in the common-centroid array, and they are not drawn.
+The 200-seed records (`make det-mismatch`, doc/recorded_runs.md) gave 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before. The calibrated-gain budget is now at most 0.79 dB at every corner and crossing (`make tables`), with the detectors kept on after DONE (doc/notes/detector-load-after-done.md). The 1.5 mV of the plan is still missed at ff_hot.
+
+## Split after the fix
+
+Scratch runs of the det_offset deck at ff_hot (extracted bias block, `signoff sim tools/det_mismatch.toml det_offset --corner ff_hot --samples 0` with one change on the OUT side at a time) gave the offset's shift for a 1 mV threshold step of one device or a 1% step of R_D. Each is multiplied by the kit's sigma, 3.36 mV um over the root of the area times the kit's own width and length factor on the draw (1.26 for the 1 um tail units, 1.08 for XMA, 1.03 for XMB), and by the root of 2 for the two sides. The runs are not committed.
+
+| Term | Shift | Sigma of one side | Pair, referred to the amplitude (mV) | Share of the variance |
+|---|---|---|---|---|
+| XMA, 110 um2 | 2.02 mV/mV | 0.35 mV | 0.99 | 40% |
+| Tail, 26 units of 1 x 2.5 um | 1.15 mV/mV | 0.52 mV | 0.85 | 29% |
+| XMB, 220 um2 | 1.99 mV/mV | 0.23 mV | 0.65 | 17% |
+| Comparator | | | 0.47 | 9% |
+| R_D, 150 um2 | 1.37 mV/% | 0.17% | 0.32 | 4% |
+
+The comparator's term is the sigma of the offset less the hold offset over 40 seeds of the same deck (`--samples 40`), which gave 1.65 mV for the offset and 1.60 mV for the hold offset alone. The sum of the table is 1.56 mV, 7% under the 200-seed 1.68 mV.
+
+XMA is the largest term, and it is also the RF load on RFOUT and CALREF. Tail units of 2 x 5 um (four times the area at the same W/L, where the kit's width factor falls to 1.09) would take the tail term to 0.37 mV and the sum to about 1.38 mV, or about 1.48 mV scaled by the 7% above, which would leave no margin. Neither that nor a larger XMA has been drawn or run.

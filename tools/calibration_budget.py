@@ -5,42 +5,17 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossing_records import CORNERS, fail, figure, logged, one_file  # noqa: E402
+
 # One dB of amplitude at the 89.1 mV balance point
 DB_PER_MV = 20 / math.log(10) / 89.1
-CORNERS = ["tt", "ff_hot", "ss_cold", "ff_hot_1v62", "ss_rclow_hot", "ss_rclow_cold", "ff_rchigh_hot", "ff_rchigh_cold"]
 SIGMA_CORNERS = ["ff_hot", "ss_cold"]
 
 
-def fail(message):
-    sys.exit(f"calibration_budget: {message}")
-
-
-def one_file(pattern, records):
-    found = sorted(records.glob(pattern))
-    if len(found) != 1:
-        fail(f"expected one file {records / pattern}, found {len(found)}")
-    return found[0]
-
-
-def figures(path):
-    """The name = value lines of a post script's log."""
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def figure(values, name, path):
-    if name not in values:
-        fail(f"{path} has no {name}")
-    return values[name]
-
-
 def sweep_gains(path):
-    values = figures(path)
-    return [figure(values, f"gain_code{code}", path) for code in range(32)]
+    sweep = logged(path)
+    return [figure(sweep, f"gain_code{code}") for code in range(32)]
 
 
 def det_gain(path):
@@ -72,19 +47,18 @@ def main():
           "| Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |")
     print("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
-        gains = sweep_gains(one_file(f"crossings/{corner}.sweep/spec/sweep/*/run.log", records))
-        cal_log = one_file(f"crossings/{corner}.cal/spec/cal/*/post.log", records)
-        cal = figures(cal_log)
+        gains = sweep_gains(one_file(records, f"crossings/{corner}.sweep/spec/sweep/*/run.log"))
+        cal = logged(one_file(records, f"crossings/{corner}.cal/spec/cal/*/post.log"))
         conversion = det_gain(records / f"crossings/{corner}.det.txt")
-        code = int(figure(cal, "code", cal_log))
+        code = int(figure(cal, "code"))
 
         # The offset can move the search by a code either way, so the steps next to the code found count too.
         steps = [gains[k + 1] - gains[k] for k in range(max(code - 1, 0), min(code + 1, 30) + 1)]
         terms = [3 * sigma * DB_PER_MV, max(steps) / 2,
-                 figure(cal, "hold_settle_mv", cal_log) / conversion * DB_PER_MV,
-                 abs(figure(cal, "compression_db", cal_log))]
+                 figure(cal, "hold_settle_mv") / conversion * DB_PER_MV,
+                 abs(figure(cal, "compression_db"))]
         print(f"| {corner} | {code} | {terms[0]:.2f} | {terms[1]:.2f} | {terms[2]:.3f} | {terms[3]:.3f} "
-              f"| {sum(terms):.2f} | {figure(cal, 'gain_db', cal_log):.2f} |")
+              f"| {sum(terms):.2f} | {figure(cal, 'gain_db'):.2f} |")
 
 
 if __name__ == "__main__":

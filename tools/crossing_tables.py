@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ff_hot", "ss_cold", "ff_hot_1v62", "ss_rclow_hot", "ss_rclow_cold", "ff_rchigh_hot", "ff_rchigh_cold"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossing_records import CORNERS, fail, figure, logged, one_file  # noqa: E402
 
 
 class Records:
@@ -15,29 +16,19 @@ class Records:
         """Figures of the line that signoff sim prints for the bench, name=value with commas between."""
         path = self.folder / f"{self.corner}.{bench}.txt"
         if not path.exists():
-            sys.exit(f"crossing_tables: {path} is missing")
+            fail(f"{path} is missing")
         for line in path.read_text().splitlines():
             match = re.match(rf"{bench} {self.corner}(?: \S+)?: (.*)$", line)
             if match:
                 return dict(item.split("=", 1) for item in match.group(1).split(", ") if "=" in item), path
-        sys.exit(f"crossing_tables: {path} has no figures of {bench}")
+        fail(f"{path} has no figures of {bench}")
 
     def logged(self, bench, log):
-        paths = list((self.folder / f"{self.corner}.{bench}").glob(f"spec/{bench}/*/{log}"))
-        if len(paths) != 1:
-            sys.exit(f"crossing_tables: expected one {log} of {bench} at {self.corner}, found {len(paths)}")
-        found = {}
-        for line in paths[0].read_text().splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                found[match.group(1)] = match.group(2)
-        return found, paths[0]
+        return logged(one_file(self.folder, f"{self.corner}.{bench}/spec/{bench}/*/{log}"))
 
-    def figure(self, source, name, digits):
-        values, path = source
-        if name not in values:
-            sys.exit(f"crossing_tables: {path} has no {name}")
-        return f"{float(values[name]):.{digits}f}"
+    @staticmethod
+    def figure(source, name, digits):
+        return f"{figure(source, name):.{digits}f}"
 
 
 def main():

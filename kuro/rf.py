@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import skrf
 
@@ -44,16 +46,23 @@ def sp_analyses(sweeps):
     return "\n".join(lines)
 
 
+NOISE_SWEEP = (41, 2.3e9, 2.7e9)  # 10 MHz steps over the band plot, the centre is a point
+
+
 def noise_analyses():
     """A 50 ohm source at the corner temperature and a noiseless 50 ohm load."""
+    points, low, high = NOISE_SWEEP
     return "\n".join([
         "Vsrc src 0 dc 0 ac 1",
         "Rsrc src RFIN 50",
         "Rload RFOUT 0 50 noisy=0",
         ".options num_threads=1 sparse",
         ".control",
-        f"noise v(RFOUT) Vsrc lin 1 {CENTRE} {CENTRE}",
-        "print inoise_spectrum",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"noise v(RFOUT) Vsrc lin {points} {low} {high}",
+        "setplot noise1",
+        "wrdata noise.txt inoise_spectrum",
         ".endc",
     ])
 
@@ -89,11 +98,19 @@ def small_signal(code, half, env, folder):
     return figures
 
 
+def noise_spectrum(path, source_kelvin):
+    """Frequencies and IEEE noise figure of a noise.txt written by noise_analyses."""
+    frequency, vectors = measure.read_wrdata(path, ["inoise_spectrum"])
+    figure = [measure.noise_figure_db(density, source_kelvin=source_kelvin) for density in vectors["inoise_spectrum"]]
+    return frequency, np.array(figure)
+
+
 def noise_figure(code, half, env, folder):
+    """Noise figure at the centre of the band, from a sweep across it."""
     deck = analog_deck(f"KURO noise at code {code}", code, half, env, noise_analyses())
-    log = spice.run(folder, deck)
-    density = printed(log, "inoise_spectrum", folder)
-    return measure.noise_figure_db(density, source_kelvin=env["temp"] + 273.15)
+    spice.run(folder, deck)
+    frequency, figure = noise_spectrum(Path(folder) / "noise.txt", env["temp"] + 273.15)
+    return measure.at_frequency(frequency, figure, CENTRE)
 
 
 def printed(log, name, folder):

@@ -257,3 +257,29 @@ def test_code_at_end_before_done_fails(tmp_path):
     write_cal_table(tmp_path / "cal.txt", 0.0, [1.8, 0, 0, 1.8, 0])
     with pytest.raises(MeasureError):
         cal.code_at_end(tmp_path / "cal.txt", 1.8)
+
+
+# NOISE SWEEP
+
+def test_noise_spectrum_reads_each_point(tmp_path):
+    from kuro import rf
+    reference = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    path = tmp_path / "noise.txt"
+    # 3 dB at the low end, 6 dB at the high end, noiseless source
+    path.write_text("frequency inoise_spectrum\n"
+                    f"2.34e9 {reference * math.sqrt(10 ** 0.3 - 1)}\n"
+                    f"2.54e9 {reference * math.sqrt(10 ** 0.6 - 1)}\n")
+    frequency, figure = rf.noise_spectrum(path, None)
+    assert list(frequency) == [2.34e9, 2.54e9]
+    assert figure == pytest.approx([3.0, 6.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "frequency inoise_spectrum\n2.34e9 1e-9\n",
+                                  "frequency onoise_spectrum\n2.34e9 1e-9\n2.54e9 1e-9\n",
+                                  "frequency inoise_spectrum\n2.34e9 x\n2.54e9 1e-9\n"])
+def test_noise_spectrum_missing_or_garbled_fails(tmp_path, text):
+    from kuro import rf
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        rf.noise_spectrum(path, None)

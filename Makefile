@@ -3,15 +3,16 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 COSIM_DIR := build/cosim
+SAR_GATES := build/sar/kuro_sar_gates.spice
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv layout test check cal det-mismatch sweep interstage-sweep leg-mismatch crossings tables layout-plots clean
+.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables layout-plots clean
 
-all: cosim
+all: cosim gates
 
 # SAR IN D_COSIM
 cosim: $(COSIM_DIR)/kuro_sar_cosim.so
@@ -23,6 +24,13 @@ $(COSIM_DIR)/kuro_sar_cosim.so: cosim/kuro_sar_cosim.v rtl/kuro_sar.sv
 	rm -rf $@ $(COSIM_DIR)/kuro_sar_cosim_obj_dir
 	cd $(COSIM_DIR) && ngspice vlnggen $(CURDIR)/cosim/kuro_sar_cosim.v $(CURDIR)/rtl/kuro_sar.sv
 	test -f $@
+
+# SAR AS KIT CELLS
+gates: $(SAR_GATES)
+
+$(SAR_GATES): flow/gates.tcl rtl/kuro_sar.sv
+	mkdir -p $(dir $@)
+	yosys -q -l $(dir $@)gates.log -c flow/gates.tcl
 
 # PYTHON
 venv: $(VENV)/done
@@ -58,7 +66,7 @@ test: venv
 	python3 -m pytest -q tests
 
 # signoff prints the rows of signoff/pending that fail; the whole list, with the project's own keys, is printed here
-check: test cosim layout
+check: test cosim gates layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -88,6 +96,11 @@ interstage-sweep: venv layout
 	  grep -h "^point\|^supply" $(RECORDS)/interstage_$$corner/spec/interstage_sweep/*/run.log \
 	    > $(RECORDS)/interstage_$$corner.points; done
 
+# the cal bench once at tt with the synthesised SAR in place of d_cosim
+cal-gates: venv gates layout
+	mkdir -p $(RECORDS)
+	signoff sim tools/gates.toml cal_gates --corner tt --out $(RECORDS)/cal_gates | tee $(RECORDS)/cal_gates.txt
+
 leg-mismatch: venv
 	mkdir -p $(RECORDS)
 	python3 tools/merged_leg_mismatch.py | tee $(RECORDS)/leg_mismatch.txt
@@ -97,7 +110,7 @@ leg-mismatch: venv
 # sets vdd = 1.62, so the corner's own supply is given here; pd runs at 85 C, as its row asks.
 crossings: $(CROSSING_RUNS)
 
-$(RECORDS)/crossings/%.txt: venv cosim layout
+$(RECORDS)/crossings/%.txt: venv cosim gates layout
 	mkdir -p $(RECORDS)/crossings
 	signoff sim tools/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 \
 	  $(if $(filter sweep,$(word 2,$(subst ., ,$*))),--at vdd=$$(python3 tools/corner_supply.py tools/crossings.toml $(word 1,$(subst ., ,$*)))) \

@@ -1,8 +1,9 @@
 KURO power-down supply current with the clock running
 
 .include $ROOT/spice/kuro.spice
-.include $ROOT/spice/kuro_sar_cosim.spice
-.model kuro_sar_logic d_cosim simulation="$ROOT/build/cosim/kuro_sar_cosim.so" delay=300p
+* the SAR as kit cells, so that its leakage is in the supply current
+.include $ROOT/spice/kuro_sar_gates.spice
+.include $ROOT/build/sar/kuro_sar_gates.spice
 
 * SUPPLY AND REFERENCE
 Vsupply VDD 0 {vdd}

@@ -1,0 +1,50 @@
+KURO calibration at wake-up, whole circuit, SAR as kit cells
+
+.include $ROOT/spice/kuro.spice
+.include $ROOT/spice/kuro_sar_gates.spice
+.include $ROOT/build/sar/kuro_sar_gates.spice
+
+* SUPPLY AND REFERENCE
+Vsupply VDD 0 {vdd}
+* the radio's bias block sources IREF from VDD and turns it off with EN
+Iref VDD IREF pwl(0 0 100n 0 101n 10u)
+
+* ENABLE AND CLOCK
+* EN rises 1 ns before CLK falls, so the short first pulse of the gated clock can reach the
+* first synchroniser flop: the earliest first strobe, the worst case for the bias settling
+Ven en_src 0 pwl(0 0 99.5n 0 100.5n {vdd})
+Ren en_src EN 100
+Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
+Rclk clk_src CLK 100
+
+* RF SOURCE
+* -25 dBm available (35.6 mV EMF) during the search, then -45 dBm for the small-signal
+* gain; the step lands on a zero crossing at 1.65 us
+Brf emf 0 v = pwl(time, 0, 35.57m, 1.65u, 35.57m, 1.6501u, 3.557m, 1, 3.557m) * sin(2 * pi * 2.44e9 * time)
+Rsrc emf RFIN 50
+
+* CALIBRATION REFERENCE
+* fixed 178.2 mV EMF behind 50 ohm into an external 50 ohm gives 89.1 mV at CALREF
+Vref refemf 0 sin(0 178.2m 2.44e9)
+Rref refemf CALREF 50
+Rterm CALREF 0 50
+
+* LOAD
+Rload RFOUT 0 50
+
+Xdut RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD 0 kuro
+
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+save v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
++ v(xdut.xanalog.hold_ref)
+* the run ends 200 periods after the bias has settled from the tone step
+tran 20p 1.79u 0 20p
+wrdata cal.txt v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
++ v(xdut.xanalog.hold_ref)
+.endc
+.end

@@ -64,7 +64,7 @@ for corner in ("SLOW", "FAST"):
         fail(f"timing at the {corner.lower()} corner failed, see {log}")
     text = run.stdout
     # check_setup prints nothing for a fully constrained design
-    complaint = re.search(r"^(Warning|Error|\[WARNING|\[ERROR).*", run.stdout + run.stderr, re.M)
+    complaint = re.search(r"^(Warning|Error|\[WARNING|\[ERROR).*", text + run.stderr, re.M)
     if complaint:
         fail(f"{complaint.group(0)} (in {log})")
     values = {}
@@ -76,6 +76,9 @@ for corner in ("SLOW", "FAST"):
             values[name] = float(match.group(1))
         except ValueError:
             fail(f"{name} in {log} is '{match.group(1)}'")
+        # OpenSTA gives a slack of about 1e30 where no path is timed
+        if abs(values[name]) > 1e3:
+            fail(f"{name} in {log} is {values[name]:g}, so no path was timed")
     setup.append(values["setup_slack"])
     hold.append(values["hold_slack"])
 
@@ -84,7 +87,7 @@ route_log = (logs / "5_2_route.log").read_text()
 if "DRT-0198" not in route_log:
     fail("the detailed route did not complete")
 drc = last_count(route_log, r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", "violation count")
-listed = (reports / "5_route_drc.rpt").read_text().count("violation type")
+listed = len(re.findall(r"^violation type: ", (reports / "5_route_drc.rpt").read_text(), re.M))
 if listed != drc:
     fail(f"the route log counts {drc} violations and 5_route_drc.rpt lists {listed}")
 antenna_nets = last_count(route_log, r"\[INFO ANT-0002\] Found (\d+) net violations", "antenna check")

@@ -11,7 +11,8 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 override export LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# The two views enclose the IP's own range of 1.62 to 1.98 V and -40 to 85 C.
+# The kit's slowest and fastest views. The slow one lies outside the IP's 1.62 V and 85 C, while the
+# fast one stops at 1.95 V, 30 mV short of the IP's highest supply, because the kit has none higher.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

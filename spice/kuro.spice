@@ -35,6 +35,7 @@ Xanalog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STRO
 Xclkgate CLK EN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2_1
 
 * SAR
-Xsar CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS kuro_sar_cosim
+* kuro_logic is the SAR with its output buffers, in d_cosim or as kit cells, whichever file the deck includes
+Xsar CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS kuro_logic
 
 .ends kuro

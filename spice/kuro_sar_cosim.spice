@@ -1,4 +1,4 @@
-.subckt kuro_sar_cosim CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
+.subckt kuro_logic CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
 
 * INPUT BRIDGE
 Ain [%vd(CLKG VSS) %vd(EN VSS) %vd(CMP VSS)] [clk_d en_d cmp_d] kuro_sar_in
@@ -26,4 +26,4 @@ Xstrobe strobe_a VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
 Xdet_en det_en_a VSS VSS VDD VDD DET_EN sky130_fd_sc_hd__buf_2
 Xdone done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 
-.ends kuro_sar_cosim
+.ends kuro_logic

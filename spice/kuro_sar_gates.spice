@@ -1,7 +1,7 @@
-* The top instantiates the SAR as kuro_sar_cosim, so this file defines the synthesised SAR under
-* that name, with the same ports. A deck includes it in place of spice/kuro_sar_cosim.spice, and
-* includes the netlist that make builds in build/sar/kuro_sar_gates.spice.
-.subckt kuro_sar_cosim CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
+* The top instantiates the SAR and its output buffers as kuro_logic. A deck includes this file,
+* with the netlist that make builds in build/sar/kuro_sar_gates.spice, in place of
+* spice/kuro_sar_cosim.spice, to run the synthesised SAR as kit cells instead of d_cosim.
+.subckt kuro_logic CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
 
 * SAR LOGIC
 Xlogic CLKG EN CMP code4_l code3_l code2_l code1_l code0_l half_l strobe_l det_en_l done_l VDD VSS
@@ -18,4 +18,4 @@ Xstrobe strobe_l VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
 Xdet_en det_en_l VSS VSS VDD VDD DET_EN sky130_fd_sc_hd__buf_2
 Xdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 
-.ends kuro_sar_cosim
+.ends kuro_logic

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables layout-plots clean
+.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables model-record datasheet-plots layout-plots clean
 
 all: cosim gates
 
@@ -123,6 +123,21 @@ tables:
 	echo >> $(RECORDS)/tables.md
 	python3 tools/calibration_budget.py >> $(RECORDS)/tables.md
 	cat $(RECORDS)/tables.md
+
+# The model bench and the compression deck at the three corners, then the model's long records:
+# calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code
+model-record: venv layout
+	mkdir -p $(RECORDS)/model
+	signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/runs > $(RECORDS)/model/runs.txt
+	signoff sim tools/records.toml compression --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/compression \
+	  > $(RECORDS)/model/compression.txt
+	python3 tools/model_record.py | tee $(RECORDS)/model/record.txt
+
+# The datasheet's plots and table, from the last make check and make model-record
+datasheet-plots: venv
+	mkdir -p $(RECORDS)
+	python3 tools/datasheet_plots.py
+	python3 tools/datasheet_table.py > $(RECORDS)/datasheet_table.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import csv
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from kuro import measure, model, spice  # noqa: E402
 FREQUENCY = model.FREQUENCY
 STATES = 2 * model.CODES     # every code with HALF low, then with HALF high
 PROBE_OHM = 1e9
+GATE_STEPS = [step * 0.02 for step in range(-4, 5)]   # V on the M1 gate for its cubic term
 # bench nodes, in the order of model.CORE_NODES and model.PASSIVE_NODES
 CORE_PORTS = ["G", "S", "D1", "S2", "D2", "CAS", "VB", "VCAS"]
 PASSIVE_PORTS = ["QX", "QG", "QVB", "QVCAS", "QD2", "QRFOUT", "QTAP", "DIN"]
@@ -59,9 +61,16 @@ def blocks_deck(env):
     passive_i = " ".join(f"i(vq{k})" for k in range(1, 9))
     noise = ("onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8", "onoise_rprobe1",
              "onoise.m.xcore.xm2.msky130_fd_pr__nfet_01v8", "onoise_rprobe2")
+    steps = []
+    for k, step in enumerate(GATE_STEPS):
+        steps += [f"  alter vstep dc = {step:.6g}", "  op", f'  set step{k} = "$&lfeedc#branch"']
+    steps += ["  alter vstep dc = 0"] + [f"  let step{k} = $step{k}" for k in range(len(GATE_STEPS))]
+    steps += ["  wrdata steps.txt " + " ".join(f"step{k}" for k in range(len(GATE_STEPS)))]
+    gate_steps = "\n".join(steps)
     body = f"""  op
   let drain = lfeedc#branch
-  wrdata bias.txt drain
+  let source2 = v(S2)
+  wrdata bias.txt drain source2
   sp lin 1 {FREQUENCY} {FREQUENCY}
   wrdata core.txt {core_y}
   noise v(D1) vp1 lin 1 {FREQUENCY} {FREQUENCY} 1
@@ -72,6 +81,7 @@ def blocks_deck(env):
   let m2 = {noise[2]}
   let probe2 = {noise[3]}
   wrdata noise_m2.txt m2 probe2
+{gate_steps}
   destroy all"""
     passive_columns = "\n".join(
         f"alter vq{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nwrdata passives.txt {passive_i}\nalter vq{k} ac = 0"
@@ -90,7 +100,9 @@ Rref CALREF 0 25
 * CORE
 * Bias tees set the DC of the circuit, with the series resistance of each inductor in its feed.
 Xcore G S D1 S2 D2 CAS 0 lna_core
-LfeedG VB G 1m
+* Vstep moves the M1 gate alone at DC, for the cubic term of the drain current
+Vstep VB VBSTEP dc 0
+LfeedG VBSTEP G 1m
 LfeedS S FS 1m
 RfeedS FS 0 {losses['L_E']:.6g}
 LfeedM D1 FM 1m
@@ -235,14 +247,19 @@ def channel_noise(device, probe, kelvin):
     return 4 * model.BOLTZMANN * kelvin / PROBE_OHM * (device / probe) ** 2
 
 
-def block_model(folder, kelvin, detector_log):
+def block_model(folder, kelvin, vdd, detector_log):
     core_names = [f"y_{row}_{column}" for row in range(1, 9) for column in range(1, 9)]
     core = model.read_appended(folder / "core.txt", core_names, STATES, complex_values=True)
-    drain = model.read_appended(folder / "bias.txt", ["drain"], STATES)[:, 0]
+    bias = model.read_appended(folder / "bias.txt", ["drain", "source2"], STATES)
+    drain = bias[:, 0]
+    # M2 leaves saturation once D2 swings down to its source plus about 0.1 V
+    headroom = vdd - bias[:, 1] - model.CASCODE_SATURATION
     noise_m1 = model.read_appended(folder / "noise_m1.txt", ["m1", "probe1"], STATES)
     noise_m2 = model.read_appended(folder / "noise_m2.txt", ["m2", "probe2"], STATES)
-    points = [model.Point.from_admittance(drain[k], core[k].reshape(8, 8),
-                                          channel_noise(*noise_m1[k], kelvin), channel_noise(*noise_m2[k], kelvin))
+    steps = model.read_appended(folder / "steps.txt", [f"step{k}" for k in range(len(GATE_STEPS))], STATES)
+    points = [replace(model.Point.from_admittance(drain[k], core[k].reshape(8, 8),
+                                                  channel_noise(*noise_m1[k], kelvin), channel_noise(*noise_m2[k], kelvin)),
+                      cubic=model.cubic_coefficient(GATE_STEPS, steps[k]), headroom=headroom[k])
               for k in range(STATES)]
 
     # each run drives one node, and the currents into the circuit give one column of Y
@@ -281,7 +298,7 @@ def main():
     detector_log = spice.run(folder / "detector", detector_deck(env))
     spice.run(folder / "analog", analog_deck(env))
 
-    kuro = block_model(folder / "blocks", kelvin, detector_log)
+    kuro = block_model(folder / "blocks", kelvin, env["vdd"], detector_log)
     transistor = transistor_runs(folder / "analog")
 
     # GAIN AGAINST THE TRANSISTORS
@@ -290,6 +307,7 @@ def main():
     # CALIBRATION AND NOISE
     calibration = kuro.calibrate()
     code = calibration.code
+    linear = kuro.linearity(code)
     state = model.CODES + code
     stages = kuro.stages(code, True)
     terms = kuro.noise_terms(code, True)
@@ -311,6 +329,10 @@ def main():
         "transistor_cal_db": transistor["gain"][1][code],
         "cal_error_db": calibration.error_db,
         "balance_db": calibration.threshold_db,
+        "code_small_signal": kuro.calibrate(compression=0.0).code,
+        "compression_db": linear.compression_db,
+        "iip3_dbm": linear.iip3_dbm,
+        "p1db_dbm": linear.p1db_dbm,
         "nf_db": model.noise_figure_db(terms),
         "transistor_nf_db": transistor["nf"][state],
         "s11_db": stages.s11_db,

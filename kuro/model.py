@@ -13,6 +13,7 @@ Q_DESIGN = 10
 CODES = 32
 TARGET_DB = 14.0
 TONE_DBM = -25.0          # loopback tone at RFIN during the search
+CASCODE_SATURATION = 0.1  # V, drain-source voltage that M2 keeps at the bottom of the D2 swing
 REFERENCE_EMF = 0.1782    # V peak at CALREF, behind 50 ohm and with 50 ohm to VSS
 
 # The design's inductors, kept here and not read from spice/kuro.spice, so that a slip
@@ -120,6 +121,8 @@ class Point:
     m2: Device
     bias_vb: Shunt      # lna_bias output at VB
     bias_vcas: Shunt
+    cubic: float = 0.0  # third-order coefficient of the drain current in the M1 gate voltage, A/V^3
+    headroom: float = 0.0   # amplitude at D2 that keeps M2 in saturation, V
 
     @classmethod
     def from_admittance(cls, current, y, noise_m1, noise_m2):
@@ -319,53 +322,75 @@ def gain_error_db(model_db, transistor_db):
 
 # NOISE
 
-def noise_terms(point, passives, detector, temperature, q=Q_DESIGN):
-    """Noise factor terms, each source's output noise over that of the 50 ohm source at 290 K.
+class Network:
+    """The circuit at its five RF nodes (G, D1, S2, D2, RFOUT), with M1's source folded into L_E
+    and the M2 gate into the cascode, as in small_signal. The source drives G through its Norton
+    current."""
 
-    The circuit is solved at its five RF nodes (G, D1, S2, D2, RFOUT), with S folded into
-    the input stage and the M2 gate into the cascode, as in small_signal. Every loss is
-    thermal at the corner temperature, and the detector input counts as a resistor. The
-    channel noise of M1 and M2 is the drain noise of the block run, all the device's
-    generators taken as one source from drain to source. The bias block's own noise at VB
-    and VCAS is left out. The 50 ohm load is noiseless, as in the rf bench.
-    """
-    jw = 1j * OMEGA
-    kt = 4 * BOLTZMANN * temperature
     G, D1, S2, D2, RFOUT = range(5)
 
-    # NODES
-    y_rfout, z_co = output_network(passives, detector)
-    y_tank = 1 / inductor("L_C", q) + passives.d2.admittance()
-    norton, y_source = source_norton(point, passives, q)
-    full = replace(point.m1, cdb=0.0).matrix()
-    y_e = 1 / inductor("L_E", q)
-    stage = fold(full, SOURCE, y_e)
-    cascode = cascode_stage(point, passives)
-    y_lm = 1 / inductor("L_M", q)
+    def __init__(self, point, passives, detector, q=Q_DESIGN):
+        jw = 1j * OMEGA
+        G, D1, S2, D2, RFOUT = range(5)
+        self.y_rfout, z_co = output_network(passives, detector)
+        self.y_tank = 1 / inductor("L_C", q) + passives.d2.admittance()
+        self.norton, y_source = source_norton(point, passives, q)
+        self.m1 = replace(point.m1, cdb=0.0).matrix()
+        self.y_e = 1 / inductor("L_E", q)
+        self.y_lm = 1 / inductor("L_M", q)
 
-    matrix = np.zeros((5, 5), dtype=complex)
-    matrix[np.ix_([G, D1], [G, D1])] += stage
-    matrix[G, G] += y_source
-    matrix[D1, D1] += jw * point.m1.cdb
-    matrix[np.ix_([D1, S2], [D1, S2])] += y_lm * np.array([[1, -1], [-1, 1]])
-    matrix[np.ix_([S2, D2], [S2, D2])] += cascode
-    matrix[D2, D2] += y_tank
-    matrix[np.ix_([D2, RFOUT], [D2, RFOUT])] += np.array([[1, -1], [-1, 1]]) / z_co
-    matrix[RFOUT, RFOUT] += y_rfout
+        matrix = np.zeros((5, 5), dtype=complex)
+        matrix[np.ix_([G, D1], [G, D1])] += fold(self.m1, SOURCE, self.y_e)
+        matrix[G, G] += y_source
+        matrix[D1, D1] += jw * point.m1.cdb
+        matrix[np.ix_([D1, S2], [D1, S2])] += self.y_lm * np.array([[1, -1], [-1, 1]])
+        matrix[np.ix_([S2, D2], [S2, D2])] += cascode_stage(point, passives)
+        matrix[D2, D2] += self.y_tank
+        matrix[np.ix_([D2, RFOUT], [D2, RFOUT])] += np.array([[1, -1], [-1, 1]]) / z_co
+        matrix[RFOUT, RFOUT] += self.y_rfout
+        self.matrix = matrix
 
-    def at_output(currents):
-        return np.linalg.solve(matrix, currents)[RFOUT]
+    def solve(self, currents):
+        return np.linalg.solve(self.matrix, currents)
 
-    def injected(pairs):
+    def injected(self, pairs):
         currents = np.zeros(5, dtype=complex)
         for node, value in pairs:
             currents[node] += value
         return currents
 
-    def through_source_node(currents_gsd):
+    def through_source_node(self, currents_gsd):
         """Currents at M1's gate, source and drain, with the source folded into L_E."""
-        _, left = fold(full, SOURCE, y_e, currents_gsd)
-        return injected([(G, left[0]), (D1, left[1])])
+        _, left = fold(self.m1, SOURCE, self.y_e, currents_gsd)
+        return self.injected([(self.G, left[0]), (self.D1, left[1])])
+
+    def gate_source(self, voltages, currents_gsd=(0, 0, 0)):
+        """M1's gate-source voltage, from the node voltages and any current injected at M1."""
+        v_gate, v_drain = voltages[self.G], voltages[self.D1]
+        v_source = (currents_gsd[SOURCE] - self.m1[SOURCE, GATE] * v_gate - self.m1[SOURCE, DRAIN] * v_drain) / (
+            self.m1[SOURCE, SOURCE] + self.y_e)
+        return v_gate - v_source
+
+    def channel(self):
+        """Currents of a unit source from M1's drain to its source."""
+        return self.through_source_node([0, 1, -1])
+
+    def source(self):
+        """Currents of one volt of source EMF."""
+        return self.injected([(self.G, self.norton)])
+
+
+def noise_terms(point, passives, detector, temperature, q=Q_DESIGN):
+    """Noise factor terms, each source's output noise over that of the 50 ohm source at 290 K.
+
+    Every loss is thermal at the corner temperature, and the detector input counts as a
+    resistor. The channel noise of M1 and M2 is the drain noise of the block run, all the
+    device's generators taken as one source from drain to source. The bias block's own noise
+    at VB and VCAS is left out. The 50 ohm load is noiseless, as in the rf bench.
+    """
+    kt = 4 * BOLTZMANN * temperature
+    net = Network(point, passives, detector, q)
+    G, D1, S2, D2, RFOUT = range(5)
 
     # SOURCES AND DENSITIES
     r_lb = series_resistance(INDUCTORS["L_B"], q)
@@ -373,23 +398,99 @@ def noise_terms(point, passives, detector, temperature, q=Q_DESIGN):
     r_lm = series_resistance(INDUCTORS["L_M"], q)
     z_vb = 1 / (passives.vb.admittance() + point.bias_vb.admittance())
     sources = {
-        "source": (injected([(G, norton)]), 4 * BOLTZMANN * T0 * SOURCE_OHM),
-        "L_B": (injected([(G, norton)]), kt * r_lb),
-        "R_B": (injected([(G, 1 / (passives.r_b + z_vb))]), kt * passives.r_b),
-        "L_E": (through_source_node([0, y_e, 0]), kt * r_le),
-        "M1": (through_source_node([0, 1, -1]), point.m1.noise),
-        "L_M": (injected([(D1, -y_lm), (S2, y_lm)]), kt * r_lm),
-        "M2": (injected([(S2, 1), (D2, -1)]), point.m2.noise),
-        "tank": (injected([(D2, 1)]), kt * y_tank.real),
-        "output": (injected([(RFOUT, 1)]), kt * (y_rfout.real - 1 / LOAD_OHM)),
+        "source": (net.source(), 4 * BOLTZMANN * T0 * SOURCE_OHM),
+        "L_B": (net.source(), kt * r_lb),
+        "R_B": (net.injected([(G, 1 / (passives.r_b + z_vb))]), kt * passives.r_b),
+        "L_E": (net.through_source_node([0, net.y_e, 0]), kt * r_le),
+        "M1": (net.channel(), point.m1.noise),
+        "L_M": (net.injected([(D1, -net.y_lm), (S2, net.y_lm)]), kt * r_lm),
+        "M2": (net.injected([(S2, 1), (D2, -1)]), point.m2.noise),
+        "tank": (net.injected([(D2, 1)]), kt * net.y_tank.real),
+        "output": (net.injected([(RFOUT, 1)]), kt * (net.y_rfout.real - 1 / LOAD_OHM)),
     }
-    power = {name: abs(at_output(currents)) ** 2 * density for name, (currents, density) in sources.items()}
+    power = {name: abs(net.solve(currents)[RFOUT]) ** 2 * density for name, (currents, density) in sources.items()}
     reference = power.pop("source")
     return {name: value / reference for name, value in power.items()}
 
 
 def noise_figure_db(terms):
     return 10 * math.log10(1 + sum(terms.values()))
+
+
+# LINEARITY
+
+@dataclass(frozen=True)
+class Linearity:
+    iip3_dbm: float
+    cubic_p1db_dbm: float   # input power, from the cubic term alone; nan where it only expands
+    swing_dbm: float        # input power at which D2 swings down to M2's saturation
+    compression_db: float   # small-signal gain less the gain at the loopback tone, as cal prints it
+
+    @property
+    def p1db_dbm(self):
+        """The lower of the two limits, taking the headroom as a hard clip."""
+        return self.swing_dbm if math.isnan(self.cubic_p1db_dbm) else min(self.cubic_p1db_dbm, self.swing_dbm)
+
+
+def cubic_coefficient(voltages, currents):
+    """a3 of i(v) = a0 + a1 v + a2 v^2 + a3 v^3 + ..., from a sixth-order fit around v = 0.
+
+    The drain current's sign does not matter: the coefficient is taken relative to a1, and
+    returned with the sign that a1 has when it is positive.
+    """
+    voltages, currents = np.asarray(voltages, dtype=float), np.asarray(currents, dtype=float)
+    if voltages.shape != currents.shape or voltages.size < 7:
+        raise ModelError(f"{currents.size} currents at {voltages.size} gate steps, expected at least 7 of each")
+    finite(currents, "a drain current")
+    coefficients = np.polynomial.polynomial.polyfit(voltages, currents, 6)
+    if coefficients[1] == 0:
+        raise ModelError("the drain current does not move with the gate")
+    return float(coefficients[3] * np.sign(coefficients[1]))
+
+
+def emf_dbm(emf):
+    """Available power of a source EMF amplitude into 50 ohm."""
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def linearity(point, passives, detector, q=Q_DESIGN):
+    """Intercept, 1 dB compression and compression at the tone, from M1's cubic term.
+
+    M1's drain current carries a3 v^3 of its gate-source voltage v. At a tone of EMF E the
+    gate sees v = H E, and the cubic term adds (3/4) a3 |v|^2 v at the fundamental, a current
+    from drain to source that the network carries to RFOUT like the channel noise. The two-tone
+    product at 2 f1 - f2 is (3/4) a3 |v|^2 v of each tone's amplitude, so IIP3 is where it
+    would equal the fundamental. M2's own distortion, the second-order products and the
+    rectifier's own load are left out; M2's headroom is given apart, as the input power at
+    which the D2 swing reaches it.
+    """
+    if point.cubic == 0:
+        raise ModelError("no cubic coefficient for this point")
+    net = Network(point, passives, detector, q)
+    RFOUT = net.RFOUT
+    source, channel = net.source(), net.channel()
+    through = net.solve(source)[RFOUT]
+    gate = net.gate_source(net.solve(source))
+    # the distortion current's own effect on v is of fifth order and left out
+    distortion = net.solve(channel)[RFOUT] * 0.75 * point.cubic * abs(gate) ** 2 * gate
+
+    def compression(emf):
+        return -db(1 + distortion * emf ** 2 / through)
+
+    iip3_emf = math.sqrt(abs(through / distortion))
+    # the cubic term alone, so the 1 dB point lies below the intercept where the sign compresses
+    low, high = 0.0, iip3_emf
+    if compression(high) < 1:
+        p1db = math.nan
+    else:
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if compression(middle) < 1 else (low, middle)
+        p1db = emf_dbm(low)
+    if point.headroom <= 0:
+        raise ModelError("no headroom for M2 at this point")
+    swing = point.headroom / abs(net.solve(source)[net.D2])
+    return Linearity(emf_dbm(iip3_emf), p1db, emf_dbm(swing), compression(tone_emf()))
 
 
 # CALIBRATION
@@ -470,9 +571,23 @@ class Model:
     def noise_figure_db(self, code, half=False, q=Q_DESIGN):
         return noise_figure_db(self.noise_terms(code, half, q))
 
-    def calibrate(self, comparator_offset=0.0, q=Q_DESIGN):
+    def linearity(self, code, half=False, q=Q_DESIGN):
+        return linearity(self.points[half][code], self.passives, self.detector, q)
+
+    def tone_gains_db(self, q=Q_DESIGN):
+        """Gain at the loopback tone, which the search compares, with M1's compression at each code."""
+        return np.array([self.gain_db(code, False, q) - self.linearity(code, False, q).compression_db
+                         for code in range(CODES)])
+
+    def calibrate(self, comparator_offset=0.0, q=Q_DESIGN, compression=None):
+        """The search at the tone and the gain after DONE.
+
+        compression gives the small-signal less tone gain at each code (HALF low), for example
+        from a transient run; None takes M1's cubic term, and zero the small-signal gains.
+        """
         threshold = balance_gain_db(self.passives, self.detector, comparator_offset)
-        code = sar_search(self.gains_db(False, q), threshold)
+        gains = self.tone_gains_db(q) if compression is None else self.gains_db(False, q) - compression
+        code = sar_search(gains, threshold)
         gain = self.gain_db(code, True, q)
         return Calibration(code, gain, gain - TARGET_DB, threshold)
 

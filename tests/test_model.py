@@ -200,7 +200,7 @@ def test_calibrated_gain_takes_the_half_lsb_point():
     points = [replace(POINT, m1=replace(M1, gm=M1.gm * (0.5 + 0.05 * code))) for code in range(model.CODES)]
     half = [replace(POINT, m1=replace(M1, gm=M1.gm * (0.525 + 0.05 * code))) for code in range(model.CODES)]
     kuro = model.Model(points, half, PASSIVES, DETECTOR, 300.0)
-    result = kuro.calibrate()
+    result = kuro.calibrate(compression=0.0)
     low = kuro.gains_db(False)
     assert low[result.code] <= result.threshold_db < low[result.code + 1]
     assert result.gain_db == pytest.approx(kuro.gain_db(result.code, True))
@@ -268,3 +268,38 @@ def test_garbled_admittance_raises():
     y = np.full((8, 8), np.nan, dtype=complex)
     with pytest.raises(ModelError):
         Point.from_admittance(1e-3, y, 0.0, 0.0)
+
+
+# LINEARITY
+
+def test_gate_source_voltage_drives_the_gate_capacitance():
+    point, passives = bare_input(30e-3, 400e-15)
+    net = model.Network(point, passives, DETECTOR, LOSSLESS)
+    voltages = net.solve(net.source())
+    gate_current = (model.fold(net.m1, model.SOURCE, net.y_e) @ voltages[[net.G, net.D1]])[0]
+    assert gate_current == pytest.approx(1j * W * 400e-15 * net.gate_source(voltages), rel=1e-9)
+
+
+def test_cubic_coefficient_of_a_known_polynomial_in_either_sign():
+    voltages = np.linspace(-0.08, 0.08, 9)
+    currents = 1e-3 + 0.03 * voltages + 0.1 * voltages ** 2 + 0.5 * voltages ** 3
+    assert model.cubic_coefficient(voltages, currents) == pytest.approx(0.5, rel=1e-6)
+    assert model.cubic_coefficient(-voltages, currents) == pytest.approx(0.5, rel=1e-6)
+    assert model.cubic_coefficient(voltages, -currents) == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [np.ones(5), np.array([1, 2, 3, np.nan, 5, 6, 7, 8, 9.0])])
+def test_cubic_coefficient_short_or_garbled_fails(currents):
+    with pytest.raises(ModelError):
+        model.cubic_coefficient(np.linspace(-0.08, 0.08, currents.size), currents)
+
+
+def test_intercept_falls_6_db_for_four_times_the_cubic():
+    one = model.linearity(replace(POINT, cubic=-0.4, headroom=0.8), PASSIVES, DETECTOR)
+    four = model.linearity(replace(POINT, cubic=-1.6, headroom=0.8), PASSIVES, DETECTOR)
+    assert one.iip3_dbm - four.iip3_dbm == pytest.approx(10 * math.log10(4), abs=1e-9)
+
+
+def test_linearity_without_a_cubic_fails():
+    with pytest.raises(ModelError):
+        model.linearity(POINT, PASSIVES, DETECTOR)

@@ -1,0 +1,159 @@
+import argparse
+import importlib.util
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kuro import model  # noqa: E402
+
+CORNERS = {"tt": (25.0, 1.8), "ss_cold": (-40.0, 1.62), "ff_hot": (85.0, 1.98)}  # temperature and supply
+DRAWS = 10000
+SEED = 20261224
+
+# Offset of the detector chain referred to the amplitude, sigma in mV, from the 200-seed det_offset
+# records (doc/recorded_runs.md, section Detector mismatch). tt has no record, so it takes ff_hot's.
+DETECTOR_SIGMA_MV = {"tt": 1.68, "ss_cold": 1.31, "ff_hot": 1.68}
+
+# One DAC unit of 1 x 2.5 um: 0.693% for a leg of 16 separate units in make leg-mismatch, so 2.77% a unit.
+# The half-LSB leg is one unit of 1 x 5.3 um, with the sigma scaled by the root of the area.
+UNIT_SIGMA = 0.00693 * 4
+HALF_SIGMA = UNIT_SIGMA * math.sqrt(2.5 / 5.3)
+BASE_UNITS = 10
+Q_RANGE = range(5, 21)
+
+
+def fail(message):
+    sys.exit(f"model record: {message}")
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def load_model(runs, corner, bench):
+    folder = runs / "spec" / "model" / corner
+    log = folder / "detector" / "run.log"
+    if not log.is_file():
+        fail(f"missing {log}; run make model-record")
+    try:
+        temperature, vdd = CORNERS[corner]
+        return bench.block_model(folder / "blocks", temperature + 273.15, vdd, log.read_text())
+    except model.ModelError as error:
+        fail(str(error))
+
+
+def transistor_compression(compression, corner):
+    """Small-signal less tone gain at each code, from the compression deck's transient pairs."""
+    log = compression / "spec" / "compression" / corner / "run.log"
+    if not log.is_file():
+        fail(f"missing {log}; run make model-record")
+    values = {}
+    for match in re.finditer(r"^(tone|small)_code(\d+) = (\S+)$", log.read_text(), re.M):
+        try:
+            values[(match[1], int(match[2]))] = float(match[3])
+        except ValueError:
+            fail(f"{log}: {match[0]}")
+    missing = [(kind, code) for kind in ("tone", "small") for code in range(model.CODES) if (kind, code) not in values]
+    if missing:
+        fail(f"{log}: no {missing[0][0]}_code{missing[0][1]}")
+    return np.array([values[("small", code)] - values[("tone", code)] for code in range(model.CODES)])
+
+
+# CALIBRATED GAIN WITH MISMATCH
+
+def leg_currents(rng, draws):
+    """Units of current of the base, the five bits and the half leg, for each draw."""
+    base = BASE_UNITS + rng.normal(0, UNIT_SIGMA * math.sqrt(BASE_UNITS), draws)
+    bits = np.stack([2 ** bit + rng.normal(0, UNIT_SIGMA * math.sqrt(2 ** bit), draws) for bit in range(5)], axis=1)
+    half = 0.5 * (1 + rng.normal(0, HALF_SIGMA, draws))
+    return base, bits, half
+
+
+def calibrated_gains(kuro, compression, sigma_mv, rng, draws=DRAWS):
+    """The search and the gain after DONE for each draw of the detector offset and the DAC units.
+
+    The reference and the PMOS mirror scale every code alike, which the search absorbs, so only
+    the legs' own errors are drawn. A leg error moves M1's current by the same fraction as the
+    DAC's, and the gain is read off the model's gain against M1's current.
+    """
+    currents = np.array([point.current for half in (False, True) for point in kuro.points[half]])
+    gains = np.concatenate([kuro.gains_db(False), kuro.gains_db(True)])
+    order = np.argsort(currents)
+    if np.any(np.diff(currents[order]) <= 0):
+        fail("M1's current does not rise with the code")
+    nominal_dac = np.array([BASE_UNITS + code for code in range(model.CODES)])
+
+    base, bits, half = leg_currents(rng, draws)
+    offsets = rng.normal(0, sigma_mv * 1e-3, draws)
+    results = np.empty(draws)
+    for k in range(draws):
+        dac = base[k] + np.array([sum(bits[k, bit] for bit in range(5) if code >> bit & 1) for code in range(model.CODES)])
+        m1 = np.array([kuro.points[False][code].current for code in range(model.CODES)]) * dac / nominal_dac
+        tone = np.interp(m1, currents[order], gains[order]) - compression
+        threshold = model.balance_gain_db(kuro.passives, kuro.detector, offsets[k] * kuro.detector.gain)
+        code = model.sar_search(tone, threshold)
+        done = kuro.points[False][code].current * (dac[code] + half[k]) / nominal_dac[code]
+        results[k] = np.interp(done, currents[order], gains[order])
+    return results
+
+
+def summary(gains):
+    inside = np.mean((gains >= 13) & (gains <= 15)) * 100
+    return (f"{len(gains)} draws, mean {gains.mean():.3f} dB, sigma {gains.std():.3f} dB, "
+            f"{gains.min():.3f} to {gains.max():.3f} dB, {inside:.2f}% within 13 to 15 dB")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Long records of the model: calibrated gain, Q and linearity")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "records" / "model" / "runs")
+    parser.add_argument("--compression", type=Path, default=ROOT / "build" / "records" / "model" / "compression")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "records" / "model")
+    arguments = parser.parse_args()
+    bench = bench_module()
+    rng = np.random.default_rng(SEED)
+
+    for corner in CORNERS:
+        kuro = load_model(arguments.runs, corner, bench)
+        compression = transistor_compression(arguments.compression, corner)
+        nominal = kuro.calibrate(compression=compression)
+        print(f"## {corner}")
+        print(f"calibrated code {nominal.code}, {nominal.gain_db:.3f} dB with no mismatch, "
+              f"balance at {nominal.threshold_db:.3f} dB")
+
+        # CALIBRATED GAIN
+        gains = calibrated_gains(kuro, compression, DETECTOR_SIGMA_MV[corner], rng)
+        np.savetxt(arguments.out / f"calibrated_gain_{corner}.txt", gains, fmt="%.4f")
+        print(f"calibrated gain, detector offset {DETECTOR_SIGMA_MV[corner]} mV and DAC units {UNIT_SIGMA * 100:.2f}% "
+              f"sigma: {summary(gains)}")
+
+        # GAIN AND NOISE FIGURE AGAINST INDUCTOR Q
+        print("| Q | Code | Calibrated gain (dB) | NF (dB) | Gain at the Q = 10 code (dB) | NF there (dB) |")
+        print("|---|---|---|---|---|---|")
+        for q in Q_RANGE:
+            calibration = kuro.calibrate(q=q, compression=compression)
+            print(f"| {q} | {calibration.code} | {calibration.gain_db:.2f} | "
+                  f"{kuro.noise_figure_db(calibration.code, True, q):.2f} | {kuro.gain_db(nominal.code, True, q):.2f} | "
+                  f"{kuro.noise_figure_db(nominal.code, True, q):.2f} |")
+
+        # LINEARITY AGAINST CODE
+        print("| Code | Gain (dB) | IIP3, M1's cubic term (dBm) | P1dB, same (dBm) | Input at M2's headroom (dBm) | "
+              "Compression at -25 dBm, model (dB) | Same, transistors (dB) |")
+        print("|---|---|---|---|---|---|---|")
+        for code in range(model.CODES):
+            linear = kuro.linearity(code)
+            print(f"| {code} | {kuro.gain_db(code):.2f} | {linear.iip3_dbm:.1f} | {linear.cubic_p1db_dbm:.1f} | {linear.swing_dbm:.1f} | "
+                  f"{linear.compression_db:.3f} | {compression[code]:.3f} |")
+        print()
+
+
+if __name__ == "__main__":
+    main()

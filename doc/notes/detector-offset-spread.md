@@ -46,3 +46,16 @@ Scratch runs of the det_offset deck at ff_hot (extracted bias block, `signoff si
 The comparator's term is the sigma of the offset less the hold offset over 40 seeds of the same deck (`--samples 40`), which gave 1.65 mV for the offset and 1.60 mV for the hold offset alone. The sum of the table is 1.56 mV, 7% under the 200-seed 1.68 mV.
 
 XMA is the largest term, and it is also the RF load on RFOUT and CALREF. Tail units of 2 x 5 um (four times the area at the same W/L, where the kit's width factor falls to 1.09) would take the tail term to 0.37 mV and the sum to about 1.38 mV, or about 1.48 mV scaled by the 7% above, which would leave no margin. Neither that nor a larger XMA has been drawn or run.
+
+## Larger rectifier devices
+
+Three more changes to the pair were run with the det bench (`signoff sim signoff/kuro.toml det`, no mismatch, extracted bias block), each against the rows det_gain (at least 2 mV/mV) and det_ripple (at most 0.3 mV). None was kept.
+
+| Change | Conversion gain (mV/mV) | Hold ripple (mV pp) |
+|---|---|---|
+| This checkout | 2.85 (tt), 3.66 (ss_cold), 2.14 (ff_hot) | 0.143, 0.119, 0.194 |
+| XMA at L = 1 um, 220 um2 | 2.46, 3.13, 1.83 | 0.280, 0.231, 0.376 |
+| XMA 440 um wide at L = 0.5 um, 220 um2 | 1.84 (tt), 1.34 (ff_hot) | 0.228, 0.301 |
+| Both devices twice as wide (XMA 220 um2, XMB 440 um2) | 2.57 (tt), 1.87 (ff_hot) | 0.336, 0.451 |
+
+A larger XMA takes a larger share of the tail at the same gate drive, so less of the tail's change reaches XMB's drain, and its channel charge carries more RF to the common source. Widening XMB as well restores the current split, but the hold then carries twice the drain capacitance and the source filter twice the current. The pair therefore stays at 110 and 220 um2, and the tail ratio is the term left to reduce.

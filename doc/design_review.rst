@@ -23,8 +23,8 @@ The plan was reviewed before any design work, and later cases were added from a 
      - ff_hot, 85 C, EN low, CLK running: synchroniser and clock gate draw 0.65 to 1 uA; pd with d_cosim is blind to the logic; IREF undefined in power-down
      - high
      - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN follows EN (finding D8)
-     - pd at every corner at 85 C, row ``idd_pd``; pd at the six crossings
-     - 5 nA (tt), 3 nA (ss_cold), 14 nA (ff_hot); at most 14 nA at the crossings. The SAR still runs in d_cosim here, so its leakage is not in the figure; the gate-level SAR in pd is on the pending list
+     - pd at every corner at 85 C with the SAR as 45 kit cells (Yosys ``write_spice`` of rtl/kuro_sar.sv), row ``idd_pd``; pd at the six crossings with the SAR in d_cosim
+     - 5.0 nA (tt), 2.7 nA (ss_cold), 22 nA (ff_hot) with the logic's leakage, of which the SAR gives 0.4 nA at tt and 8.3 nA at ff_hot; at most 14 nA at the crossings without it
    * - R3
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
@@ -42,7 +42,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - VCAS fed with 100 uA from MPCAS, so 3.2 pF charges in about 45 ns
      - cal, whose EN rises 1 ns before CLK falls so that the short first gated pulse can start the synchroniser; project row ``vcas_wake`` (at most 1%)
-     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot); VCAS within 0.04% of its settled value there
+     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot, where d_cosim misses the short first pulse); VCAS within 0.03% of its settled value there. With the SAR as kit cells (``make cal-gates``, finding F1) the first strobe at tt comes 0.35 us after EN, with VCAS within 0.0095%
    * - R6
      - I(0) = 0.35, I(16) = 1, I(31) = 1.9 cannot hold for a base plus binary legs; a weak corner ends below 13 dB
      - medium
@@ -83,14 +83,14 @@ The plan was reviewed before any design work, and later cases were added from a 
      - a planted C_M fault cannot reach a simulation once lna_core is drawn
      - medium
      - the model's planted fault is a slip in a schematic block that the model reads (L_M or the detector coupling capacitor at a tenth)
-     - not yet: the model and its fault are on the pending list
-     - not run
+     - tests/faults/model_lm_tenth.patch (L_M at 0.17 nH in spice/kuro.spice) against row ``model_gain``; the model keeps the design's inductors in its own table
+     - model gain error 1.03 dB at tt under the fault, against 0.027 dB without it; caught by ``signoff run`` (faults)
    * - M2
      - a Cgs-only input network tunes near 2.7 GHz, so the modelled gain comes out about 1 dB high
      - medium
      - the model takes the extracted core's two-port at each code
-     - not yet: the model is on the pending list
-     - not run
+     - model bench, row ``model_gain`` (tt) and the stretch row ``model_gain_corners``
+     - largest gain error over the 32 codes 0.027 (tt), 0.035 (ss_cold), 0.016 (ff_hot) dB; Cgd1 141 fF and Cgb1 127 fF beside Cgs1 381 fF at code 9, tt
    * - M3
      - CI judged on 8 cores, while a machine may have 2; the first circuit's CI took 445 core-minutes
      - high
@@ -101,8 +101,8 @@ The plan was reviewed before any design work, and later cases were added from a 
      - the calibration budget as built sums to about 1 dB, compression included
      - high
      - every term measured at each corner and crossing; see D3 for the offset
-     - doc/recorded_runs.md, section Calibration budget
-     - worst total 0.63 to 0.66 dB at the three corners and 0.62 to 0.79 dB at the crossings, all under 0.9 dB, after the detector change (D3) and with the detectors on after DONE (D8)
+     - doc/recorded_runs.md, sections Calibration budget and Model records
+     - worst total 0.63 to 0.66 dB at the three corners and 0.62 to 0.79 dB at the crossings, all under 0.9 dB, after the detector change (D3) and with the detectors on after DONE (D8); the model's 10,000 draws a corner, with the transistors' compression at each code, give 13.31 to 14.73 dB, every draw within 13 to 15 dB
    * - M5
      - DAC reach at the crossings shown on the schematic only, while extraction takes gain from the M1 drain and gate
      - medium
@@ -126,7 +126,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - measured at ss_cold; 7.2 pF coupling, the undriven device at L = 1 um (220 um2) behind its own source filter, a 20 pF gate-bias step capacitor and a 48 um TOP driver (doc/notes/detector-offset-spread.md)
      - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold); ``make tables``
-     - 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before; 1.5 mV is still missed at ff_hot (signoff/pending, det_offset_spread), and the budget it feeds is under 0.9 dB everywhere (M4)
+     - 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before; 1.5 mV is still missed at ff_hot (signoff/pending, det_offset_spread), and the budget it feeds is under 0.9 dB everywhere (M4). Four more attempts, none kept: three larger rectifier devices broke ``det_gain`` or ``det_ripple``, and tails of four times the area cut the tail term from 0.86 to 0.37 mV but broke ``hold_settling`` at ss_cold (8.37 mV) through their gate load on IREF
    * - D4
      - crossings of the specification's ranges had not been run
      - medium
@@ -157,3 +157,27 @@ The plan was reviewed before any design work, and later cases were added from a 
      - the SAR drives det_en from EN alone, so the detectors stay on after DONE; C_O from 15 to 16 um for the reach with that load (doc/notes/detector-load-after-done.md)
      - cal and rf at every corner and crossing; rows ``reach_code31`` and ``reach_code31_low_supply``
      - calibrated gain 13.82 to 14.16 dB over the corners and crossings; gain settled 0.76 to 0.95 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -0.58 dBm with the rectifier on RFOUT
+   * - F1
+     - the cal bench raises EN 1 ns before CLK falls for the earliest first strobe, but the SAR in d_cosim takes no edge from that short gated pulse at tt and ff_hot, so row ``vcas_wake`` saw the strobe one clock later than kit cells would
+     - low
+     - none in the bench, which keeps d_cosim for its speed; the earliest strobe at tt is covered by a record with the SAR as kit cells (doc/notes/first-clock-pulse-in-d-cosim.md)
+     - ``make cal-gates`` (outside CI)
+     - kit cells: code 10, 14.04 dB, first strobe 0.35 us after EN, VCAS within 0.0095%; d_cosim: code 10, 14.05 dB, first strobe 0.45 us
+   * - F2
+     - M1's cubic term alone expands the gain at every code, while the whole circuit compresses by up to 0.04 dB at the tone above code 7, so a model search at the tone with the cubic term ends one code low
+     - low
+     - the model's calibrated-gain record takes the compression at each code from a transistor run of kuro_analog (benches/compression.sp); the model's own figure is printed beside it
+     - ``make model-record``
+     - the model's search ends at codes 9, 8 and 13 against cal's 10, 9 and 14; the model misses 0.02 to 0.07 dB of compression at the tone above code 7 (doc/recorded_runs.md, section Model records)
+   * - F3
+     - Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known outputs, which would count unknowns that are not there
+     - low
+     - the reset test checks each output on its own, and first checks that ``$isunknown`` flags an x and a z
+     - logic bench, row ``logic_reset``
+     - 0 unknowns over 390 checks; the SAR fault (tests/faults/sar_wrong_decision.patch) gives 288 failed checks of 15,142 in the Verilator bench
+   * - F4
+     - the kit's fastest sky130_fd_sc_hd Liberty view is at 1.95 V, 30 mV below the IP's highest supply, so the flow's fast corner does not reach 1.98 V
+     - low
+     - none possible within the kit; the hold slack at the fast corner is 0.158 ns with a 0.1 ns hold margin in the flow
+     - flow bench, rows ``flow_setup``, ``flow_hold``, ``flow_violations``
+     - setup 8.82 ns (slow), hold 0.158 ns (fast), no routing, DRC or antenna violation; the SAR's own leakage at 1.98 V and 85 C is in pd (R2)

@@ -21,6 +21,9 @@ SOURCES = {
 }
 
 
+NO_CORNERS = {"logic", "flow"}
+
+
 def rows_of(config):
     """Every [[spec]] row of a configuration and the files that it includes, in order."""
     text = tomllib.loads(config.read_text())
@@ -56,7 +59,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 100 else f"{value:.0f}"
 
 
 def table(rows, values):
@@ -73,6 +76,8 @@ def table(rows, values):
         corners = list(dict.fromkeys(where.split()[0] for where, _ in found))
         samples = sum("sample" in where for where, _ in found)
         runs = ", ".join(corners) + (f", {samples // len(corners)} seeds each" if samples else "")
+        if bench in NO_CORNERS:
+            runs = "once, no analog corner"
         typical = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         lines.append(f"| {row['about']} | {row.get('unit', '')} | {limit_text(row)} | {number(min(numbers))} | "
                      f"{number(typical[0]) if typical else ''} | {number(max(numbers))} | {runs} | "

@@ -22,30 +22,44 @@ L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q1
 
 ## Results
 
-Figures from `signoff run signoff/kuro.toml` and `signoff run signoff/kuro_core.toml` (through `make check`) on this checkout, at the three locked corners without mismatch unless a row says otherwise. lna_core and lna_bias are simulated from their extracted layout in every bench, and lna_pass, the inductors, det_rect, sa_comp and the kit logic cells from their schematics. No figure comes from a model yet. CI repeats these runs.
+Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Calibrated gain, small signal after DONE (dB) | 13 to 15 | 14.05 | 14.16 | 14.06 | cal |
-| Calibrated gain, 8 mismatch seeds a corner (dB) | 13 to 15 | 13.56 to 14.25 | 13.84 to 14.27 | 13.53 to 14.20 | cal |
-| Calibrated code | | 10 | 9 | 14 | cal |
-| Enable to gain within 0.5 dB of final (us) | at most 2 | 0.76 | 0.86 | 0.95 | cal |
-| Supply power while active (mW) | at most 12 at tt | 4.19 | 3.40 | 5.78 | cal |
-| S21 at 2.44 GHz after calibration (dB) | at least 12 | 14.13 | 14.28 | 14.08 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.4 | -13.2 | -10.9 | rf |
-| Noise figure at 2.44 GHz, 290 K source (dB) | at most 4.5 | 2.55 | 2.06 | 2.81 | rf |
-| Least mu, 0.1 to 10 GHz, codes 0, 31 and calibrated | at least 1 | 1.124 | 1.112 | 1.138 | rf |
-| Gain at code 0 (dB) | at most 13 (project) | 9.85 | 10.28 | 9.13 | rf |
-| Gain at code 31 (dB) | at least 15 (project) | 16.84 | 17.23 | 15.87 | rf |
-| Gain at code 31, 1.62 V (dB) | at least 15 (project) | | | 15.32 | sweep |
-| Gain and NF added by the interstage match (dB) | at least 0.5, at most 0 (project) | 0.96, -0.03 | 1.14, -0.03 | 0.76, -0.02 | interstage |
-| Power-down supply current at 85 C (uA) | at most 1 | 0.005 | 0.003 | 0.014 | pd |
-| IIP3 (dBm) | at least -10, stretch | -0.58 | | | iip3 |
-| Detector conversion gain at 89 mV (mV/mV) | at least 2 (project) | 2.85 | 3.66 | 2.14 | det |
-| Hold ripple (mV peak to peak) | at most 0.3 (project) | 0.143 | 0.119 | 0.194 | det |
-| Worst S11 of the LNA alone at code 16 (dB) | at most -8 | -12.5 | -13.1 | -11.0 | core (kuro_core) |
+| Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.063 | 2.551 | 2.805 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.112 | 1.124 | 1.138 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.53 |  | 14.27 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.05 | 14.05 | 14.05 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.05 | 14.05 | 14.16 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.187 | 4.187 | 4.187 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002665 | 0.005031 | 0.02227 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.0265 | 0.0265 | 0.0265 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.5752 | -0.5752 | -0.5752 | tt | extracted core, whole circuit | iip3 |
+| Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
+| Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
+| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
+| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
+| Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.128 | 9.852 | 10.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.87 | 16.84 | 17.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.32 |  | 15.32 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7556 | 0.9568 | 1.137 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02746 | -0.02746 | -0.02337 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01613 | 0.0265 | 0.03537 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.136 | 2.845 | 3.663 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.119 | 0.1428 | 0.1939 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0098 | -0.0098 | -0.0078 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002093 | 0.009427 | 0.02843 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.05132 | 0.1152 | 0.5185 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim there. The calibrated-gain budget, the crossings of the supply, temperature and passives ranges and the long detector mismatch records are in doc/recorded_runs.md. Everything not met or not built is in signoff/pending, which CI prints: the model, the logic bench and reset test, the flow, the gate-level SAR in pd, two planted faults, the datasheet, and the detector offset, whose 200-seed spread at ff_hot (1.68 mV) is above the plan's random budget of 1.5 mV, while the calibrated-gain budget that it feeds stays at or under 0.79 dB at every corner and crossing.
+The three planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), and L_M at a tenth in the top netlist (model_gain). The fourth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
+
+One figure of the design's own budget is still missed and stands in signoff/pending, which CI prints: the detector chain's offset spread is 1.68 mV sigma at ff_hot over 200 seeds against the 1.5 mV allocated to it. The calibrated-gain rows hold with it, and doc/notes/detector-offset-spread.md keeps the five attempts made so far.
 
 ## Blocks
 
@@ -57,7 +71,7 @@ The pd figure leaves out the SAR's own leakage, because the SAR runs in d_cosim 
 | det_rect | spice/det_rect.spice | IN OUT ITAIL DET_EN VDD VSS |
 | sa_comp | spice/sa_comp.spice | INP INN CLK Q VDD VSS |
 | ind_q10 | spice/ind_q10.spice | A B |
-| kuro_sar | rtl/kuro_sar.sv, cosim/kuro_sar_cosim.v, spice/kuro_sar_cosim.spice | clk en cmp code[4:0] half strobe det_en done |
+| kuro_sar | rtl/kuro_sar.sv; in d_cosim through cosim/kuro_sar_cosim.v and spice/kuro_sar_cosim.spice, or as kit cells through spice/kuro_sar_gates.spice and the Yosys netlist of flow/gates.tcl | clk en cmp code[4:0] half strobe det_en done |
 | top | spice/kuro.spice (kuro_analog and kuro) | RFIN RFOUT CALREF IREF EN CLK DONE CODE0..CODE4 VDD VSS |
 
 Top-level pins:
@@ -83,12 +97,12 @@ Magic extracts every finger and unit as its own device. `make layout` builds bot
 
 ## Running it
 
-The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout and Python 3.
+The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No locked row stands there on this checkout, and the project's own rows that do are printed by `make check`. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
 
     make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
     make check    # unit tests, the drawn core, signoff/pending printed, then signoff run on each configuration in signoff/
 
-Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first, and `make check` builds the layout. Records outside CI, with their results in doc/recorded_runs.md:
+Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first, and `make check` also builds the layout and the gate-level SAR (`make gates`). Records outside CI, with their results in doc/recorded_runs.md:
 
 | Target | What it runs |
 |---|---|
@@ -98,9 +112,20 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
+| make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code |
+| make cal-gates | the cal bench at tt with the SAR as kit cells |
+| make datasheet-plots | the PNGs of doc/plots/ and the datasheet's table, from the last make check and make model-record |
 | make layout-plots | doc/layout_lna_core.png and doc/layout_lna_bias.png from the GDS |
 
-The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and is tested in tests/ with tools/merge_fingers.py and the record and layout helpers. tools/gmid.py writes gm/ID tables of kit devices.
+The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and holds the model (kuro/model.py). It is tested in tests/ with tools/merge_fingers.py, the record, datasheet and layout helpers, and the logic bench's reader.
+
+Besides the circuit benches, three command benches judge the parts around the circuit:
+
+| Bench | What it runs |
+|---|---|
+| model | the core, bias, passives and detector at every code as block runs, the model built from them, and kuro_analog's S21 at all 32 codes for its gain error |
+| logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, EN dropped at every edge of the search, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up |
+| flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate | tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 

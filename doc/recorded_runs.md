@@ -77,7 +77,7 @@ The worst total is 0.79 dB, at ff with res and cap high at -40 C, where the larg
 | Hold difference at equal amplitudes over the gain (mV) | mean -0.07, sigma 1.58, -4.89 to +4.39 | mean -0.06, sigma 1.26, -3.96 to +3.62 |
 | Conversion gain at 89 mV (mV/mV) | 2.08 to 2.20 | 3.55 to 3.79 |
 
-The detector is the one with 7.2 pF coupling and the longer undriven device (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at ss_cold and missed at ff_hot with 1.68 mV. In dB at 89 mV, 3 sigma is 0.49 dB at ff_hot and 0.38 dB at ss_cold. The means are those of the 200 run logs; signoff prints the sigma and the range.
+The detector is the one with 7.2 pF coupling and the longer undriven device (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at ss_cold and missed at ff_hot with 1.68 mV. In dB at 89 mV, 3 sigma is 0.49 dB at ff_hot and 0.38 dB at ss_cold. Five attempts to bring ff_hot under 1.5 mV, none kept beyond the first, are in doc/notes/detector-offset-spread.md. The means are those of the 200 run logs; signoff prints the sigma and the range.
 
 Records of the earlier detectors, 200 seeds each:
 
@@ -130,3 +130,74 @@ The form with m and mult keeps the sigma of the units; the form with nf is 26% l
 ## CPU of one cal run
 
 One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of this checkout and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, this checkout 103.3 s, a ratio of 0.46. This checkout's run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47.
+
+## Model records
+
+`make model-record` runs the model bench (`signoff sim signoff/kuro.toml model`) and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The model (kuro/model.py) takes every device, passive and detector value from the block runs of its bench at the corner, and the inductors from its own table at Q = 10 unless a row says otherwise. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. These records were made on this checkout.
+
+The model bench at the three corners (from `make check`, transistor figures after the slash):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
+| Gain at code 0 (dB) | 9.87 / 9.85 | 10.31 / 10.28 | 9.14 / 9.13 |
+| Gain at code 31 (dB) | 16.86 / 16.84 | 17.26 / 17.23 | 15.89 / 15.87 |
+| Code found, M1's cubic term at the tone | 9 | 8 | 13 |
+| Calibrated gain, HALF on (dB) | 13.91 / 13.88 | 14.05 / 14.02 | 13.92 / 13.91 |
+| NF at that code (dB) | 2.60 / 2.60 | 2.10 / 2.11 | 2.84 / 2.85 |
+| S11 at that code (dB) | -12.7 / -12.7 | -13.3 / -13.3 | -11.5 / -11.5 |
+
+The model's search ends one code below cal's at every corner (cal found 10, 9 and 14). The balance lies within 0.04 dB of the gain at cal's code there, and the model takes the rectifiers' load at small signal. A scratch run of the detector at large signal raised the balance by 0.02 to 0.04 dB, which is about what the code needs.
+
+Calibrated gain over 10,000 draws a corner. Each draw takes the detector chain's offset referred to the amplitude (sigma 1.68 mV at tt and ff_hot, 1.31 mV at ss_cold, from the det-mismatch records; tt has no record of its own) and each DAC leg's error (2.77% a unit of 1 x 2.5 um, from the leg-mismatch record). The search compares the gains at the tone, which are the model's small-signal gains less the compression deck's compression at each code:
+
+| Corner | Code with no mismatch | Mean (dB) | Sigma (dB) | Range (dB) | Within 13 to 15 dB |
+|---|---|---|---|---|---|
+| tt | 9 | 14.02 | 0.19 | 13.31 to 14.62 | 100% |
+| ss_cold | 8 | 14.05 | 0.16 | 13.46 to 14.59 | 100% |
+| ff_hot | 13 | 14.01 | 0.18 | 13.33 to 14.73 | 100% |
+
+Gain and NF against the Q of all four inductors, with the loop searching again at each Q (code found, calibrated gain in dB, NF in dB):
+
+| Q | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5 | 31, 13.87, 2.94 | 27, 14.08, 2.44 | 31, 12.81, 3.41 |
+| 6 | 22, 14.01, 2.80 | 18, 14.01, 2.34 | 31, 13.79, 3.09 |
+| 7 | 17, 14.08, 2.70 | 14, 14.07, 2.25 | 24, 13.95, 2.97 |
+| 8 | 13, 13.97, 2.66 | 11, 14.01, 2.19 | 19, 13.98, 2.91 |
+| 10 | 9, 13.91, 2.60 | 8, 14.05, 2.10 | 13, 13.92, 2.84 |
+| 12 | 7, 13.92, 2.54 | 6, 13.98, 2.05 | 10, 13.90, 2.80 |
+| 15 | 5, 13.85, 2.51 | 5, 14.18, 1.96 | 8, 14.03, 2.73 |
+| 20 | 4, 14.08, 2.42 | 3, 13.94, 1.95 | 6, 14.09, 2.69 |
+
+At ff_hot the DAC runs out of reach below Q = 7: code 31 gives 12.81 dB at Q = 5, under the 13 dB of the calibrated-gain row, and 13.79 dB at Q = 6. The inductors must keep Q of at least 7 there. The full table, every Q from 5 to 20 with the gain and NF at the Q = 10 code as well, is in build/records/model/record.txt.
+
+Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D2 reaches M2's headroom in dBm, compression at -25 dBm from the model and from the compression deck in dB):
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | -6.7 / -8.9 / -0.127 / -0.116 | -7.7 / -9.4 / -0.161 / -0.177 | -5.0 / -8.3 / -0.087 / -0.052 |
+| 4 | -4.8 / -11.0 / -0.081 / -0.025 | -5.5 / -11.5 / -0.097 / -0.051 | -3.3 / -10.3 / -0.057 / 0.008 |
+| 8 | -3.1 / -12.3 / -0.054 / 0.012 | -3.5 / -12.8 / -0.060 / 0.001 | -1.7 / -11.6 / -0.039 / 0.031 |
+| 12 | -1.4 / -13.3 / -0.036 / 0.026 | -1.6 / -13.7 / -0.038 / 0.020 | -0.2 / -12.5 / -0.027 / 0.040 |
+| 16 | 0.3 / -14.0 / -0.024 / 0.030 | 0.4 / -14.4 / -0.024 / 0.025 | 1.2 / -13.2 / -0.020 / 0.041 |
+| 20 | 2.0 / -14.5 / -0.016 / 0.029 | 2.6 / -14.9 / -0.014 / 0.024 | 2.6 / -13.7 / -0.014 / 0.040 |
+| 24 | 3.8 / -14.9 / -0.011 / 0.026 | 5.1 / -15.3 / -0.008 / 0.020 | 4.0 / -14.0 / -0.010 / 0.037 |
+| 28 | 5.8 / -15.2 / -0.007 / 0.022 | 8.4 / -15.6 / -0.004 / 0.015 | 5.4 / -14.3 / -0.007 / 0.034 |
+| 31 | 7.5 / -15.4 / -0.005 / 0.018 | 12.7 / -15.9 / -0.001 / 0.011 | 6.6 / -14.5 / -0.006 / 0.032 |
+
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.12 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (iip3 bench, tt, calibrated code 10): the model gives -2.2 dBm at code 10 and the transistors -0.58 dBm.
+
+## Gate-level SAR in the loop
+
+`make cal-gates` runs the cal bench at tt with the SAR as kit cells (build/sar/kuro_sar_gates.spice, written by Yosys from rtl/kuro_sar.sv with flow/gates.tcl) in place of d_cosim, through tools/gates.toml. One run, on the commit that added the gate-level SAR (the same circuit and benches as this checkout), took 887 s of user CPU with other runs on the machine:
+
+| Figure | Kit cells | d_cosim (make check) |
+|---|---|---|
+| Code found | 10 | 10 |
+| Calibrated gain (dB) | 14.04 | 14.05 |
+| First strobe after EN (us) | 0.35 | 0.45 |
+| DONE after EN (us) | 1.25 | 1.35 |
+| VCAS error at the first strobe (%) | 0.0095 | 0.0094 |
+
+The kit cells take the short first pulse of the gated clock and d_cosim does not (doc/notes/first-clock-pulse-in-d-cosim.md), so the earliest first strobe at tt is the one of this record.

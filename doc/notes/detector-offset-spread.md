@@ -59,3 +59,14 @@ Three more changes to the pair were run with the det bench (`signoff sim signoff
 | Both devices twice as wide (XMA 220 um2, XMB 440 um2) | 2.57 (tt), 1.87 (ff_hot) | 0.336, 0.451 |
 
 A larger XMA takes a larger share of the tail at the same gate drive, so less of the tail's change reaches XMB's drain, and its channel charge carries more RF to the common source. Widening XMB as well restores the current split, but the hold then carries twice the drain capacitance and the source filter twice the current. The pair therefore stays at 110 and 220 um2, and the tail ratio is the term left to reduce.
+
+## Larger tail units
+
+Each tail was then drawn as 26 units of 2 x 5 um, the reference unit's W/L at four times its area (a branch of this checkout, not kept). `make layout` and `signoff run signoff/kuro_core.toml` passed, and the cell grew from 121.6 x 54.0 to 149.6 x 55.0 um.
+
+- The tail term at ff_hot, from a 1 mV threshold step on the OUT tail with the mismatch models off, fell from 0.86 to 0.37 mV. With the other terms of the split above, the sum is about 1.36 mV, or 1.46 mV with the 7% of the table. 40 seeds of the det_offset deck at ff_hot gave 1.30 mV sigma, where 40 seeds are good to about 20%.
+- The det bench stayed within its rows: conversion gain 3.27 (tt), 4.55 (ss_cold) and 2.28 (ff_hot) mV/mV, ripple at most 0.198 mV.
+- The wider unit no longer tracks the 1 x 2.5 um reference, so the tail current moved by +20% (tt), +35% (ss_cold) and +8% (ff_hot).
+- cal at ss_cold missed hold_settling with 8.37 mV against 1 mV. The tails put 653 um2 of gate on IREF instead of 263 um2, and a scratch start-up run of the bias block showed the tails still 13% low 250 ns after IREF turned on.
+
+The change was therefore not kept. Large tails need their own gate bias that settles within the two wait cycles, for example a separate diode fed by a copy of IREF, and that has not been designed. The spread stays at 1.68 mV sigma at ff_hot.

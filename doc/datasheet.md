@@ -1,0 +1,139 @@
+# KURO datasheet
+
+KURO is a 2.4 GHz low-noise amplifier for a duty-cycled Bluetooth Low Energy receiver in SKY130. It is an inductively degenerated nfet_01v8 cascode with an LC match between the two stages, and it sets its own bias at every wake-up: a 5-bit SAR searches the bias DAC until the power gain is 14 dB, measured against an 89 mV reference by two matched rectifiers and a StrongARM comparator. After DONE the code holds and the amplifier runs at 14 dB within the window below, with no trim and no register interface.
+
+L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at 2.44 GHz. lna_core (M1, M2 and C_M) and lna_bias are drawn and extracted. Every figure below says where it comes from.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| RFIN | in | RF input, 50 ohm, through L_B (7.0 nH) to the on-chip C_B |
+| RFOUT | out | RF output, 50 ohm load, with a DC bleed to VSS |
+| CALREF | in | 89.1 mV peak at 2.44 GHz during calibration: 178.2 mV EMF behind 50 ohm, with an accurate 50 ohm to VSS outside the IP |
+| IREF | in | 10 uA sourced from VDD, off while EN is low; the IP pulls the pin to VSS in power-down |
+| EN | in | high for active, low for power-down; low resets the SAR at any time |
+| CLK | in | 10 MHz, gated with EN at the pin |
+| DONE | out | high once the search has ended |
+| CODE[4:0] | out | the code found, for read-back |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 25 | 85 | C |
+| IREF | | 10 | | uA |
+| CLK | | 10 | | MHz |
+| Band | 2.40 | 2.44 | 2.48 | GHz |
+| Loopback tone at RFIN from EN to DONE | | -25 | | dBm available |
+| Reference at CALREF from EN to DONE | | 89.1 | | mV peak |
+| Inductor Q at 2.44 GHz | 7 (see the model records) | 10 | | |
+
+## Calibration sequence
+
+Edges are rising edges of the gated clock counted from EN. If EN rises while CLK is high, the gate passes a first edge at EN itself; otherwise the first edge is the next CLK rise.
+
+| Gated clock edge | What happens |
+|---|---|
+| EN rises | bias, LNA and detectors power up at the first trial code 10000 |
+| 1 and 2 | EN passes the two-flop synchroniser |
+| 3 and 4 | wait for the bias and the rectifier holds to settle |
+| 5, 7, 9, 11, 13 | STROBE high for one cycle, the comparator latches |
+| 6, 8, 10, 12, 14 | the SAR reads the decision and sets the next trial code; a bit is kept where the OUT rectifier is below REF |
+| 14 | DONE rises, the code holds and the half-LSB leg turns on |
+
+DONE therefore comes at most about 1.35 us after EN, and the gain is within 0.5 dB of its final value by 0.95 us at the slowest locked corner. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced. The tone and the reference may be removed after DONE. EN low at any point returns the IP to power-down, and the next rise starts a new search.
+
+## Performance
+
+Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, printed into spec/values.csv and turned into this table by tools/datasheet_table.py), at the three locked corners without mismatch unless the row says otherwise: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Typical is tt. "Extracted core" means lna_core and lna_bias from their extracted layout with the passives, inductors, detectors and comparator from their schematics; "whole circuit" includes the SAR (d_cosim in cal, rf and iip3, kit cells in pd). CI repeats every row and fails when one is missed.
+
+| Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.063 | 2.551 | 2.805 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.112 | 1.124 | 1.138 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.53 |  | 14.27 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.05 | 14.05 | 14.05 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.05 | 14.05 | 14.16 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.187 | 4.187 | 4.187 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002665 | 0.005031 | 0.02227 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.0265 | 0.0265 | 0.0265 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.5752 | -0.5752 | -0.5752 | tt | extracted core, whole circuit | iip3 |
+| Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
+| Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
+| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
+| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
+| Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.128 | 9.852 | 10.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.87 | 16.84 | 17.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.32 |  | 15.32 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7556 | 0.9568 | 1.137 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02746 | -0.02746 | -0.02337 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01613 | 0.0265 | 0.03537 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.136 | 2.845 | 3.663 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.119 | 0.1428 | 0.1939 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0098 | -0.0098 | -0.0078 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002093 | 0.009427 | 0.02843 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.05132 | 0.1152 | 0.5185 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+
+The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-10.9 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on the same analog circuit before the model and logic work, with the SAR in d_cosim in pd, and every row they feed is met there. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.1 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+
+## Model
+
+kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration against code, inductor Q and comparator offset. Its stages are the degenerated input stage with L_B, C_B and R_B, the interstage L-match from the M1 drain to the M2 source, the cascode, and the output tank with its L-match into 50 ohm and the detector tap. The model bench takes every device, passive and detector value from block runs of the extracted core and the schematic blocks at the corner, and keeps the inductors in its own table, so that a slip in the netlist shows as a gain error.
+
+| Figure (model against the transistors) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
+| NF at the model's calibrated code (dB) | 2.60 / 2.60 | 2.10 / 2.11 | 2.84 / 2.85 |
+
+The model's long records (doc/recorded_runs.md, section Model records, from `make model-record`) give:
+
+- Calibrated gain over 10,000 draws a corner of the detector offset and the DAC units: mean 14.02, 14.05 and 14.01 dB, sigma 0.19, 0.16 and 0.18 dB, every draw within 13 to 15 dB (13.31 to 14.73 dB in all).
+- Inductor Q: with no mismatch the loop calibrates to 13.85 to 14.19 dB for every Q from 5 to 20 at tt and ss_cold, and for Q from 7 to 20 at ff_hot. There the DAC runs out of reach at lower Q: code 31 gives 13.79 dB at Q = 6 and 12.81 dB at Q = 5. NF rises from 2.60 to 2.94 dB at tt as Q falls from 10 to 5.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.6 dBm at the model's calibrated code (9). The transistors' IIP3 at tt is -0.58 dBm (iip3 bench), against -2.2 dBm from M1's cubic term in the model.
+
+## Typical curves
+
+Each plot is written by tools/datasheet_plots.py (`make datasheet-plots`) from the runs of `make check` and `make model-record` on this checkout.
+
+![S21 against code](plots/gain_against_code.png)
+
+S21 at 2.44 GHz against code, HALF low, model (lines) and transistors (dots, kuro_analog with the extracted core), from the model bench at three corners.
+
+![S-parameters](plots/s_parameters.png)
+
+S21 and S11 after calibration, from the rf bench at the code that each corner found (extracted core, whole circuit).
+
+![Noise figure](plots/noise_figure.png)
+
+Noise figure after calibration, IEEE (290 K source), from the rf bench's noise sweep (extracted core, whole circuit).
+
+![Calibration](plots/calibration.png)
+
+Transducer gain over each envelope window and the code at the pins during the cal run at tt (extracted core, SAR in d_cosim). The tone steps from -25 to -45 dBm at 1.65 us.
+
+![Calibrated gain](plots/calibrated_gain_histogram.png)
+
+Calibrated gain over 10,000 mismatch draws a corner, from the model's long record.
+
+## Layout
+
+| Cell | Size (um) | Picture |
+|---|---|---|
+| lna_core | 50.5 x 21.5 | ![lna_core](layout_lna_core.png) |
+| lna_bias | 121.6 x 54.0 | ![lna_bias](layout_lna_bias.png) |
+
+The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), routed on a 70 x 70 um die with no violation, at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The kit has no fast view above 1.95 V, 30 mV below the IP's highest supply.
+
+## Not met
+
+- The detector chain's offset spread is 1.68 mV sigma at ff_hot over 200 seeds, above the 1.5 mV of the design's random budget. The calibrated-gain rows are met with it (8 seeds a corner in CI, 10,000 draws in the model), and doc/notes/detector-offset-spread.md keeps the five attempts and the path left.
+- The model's search ends one code below cal's at every corner, because it takes the rectifiers' load at small signal, and its cubic term misses a compression of up to 0.07 dB at the tone above code 7.

@@ -51,6 +51,19 @@ repeat {STATES}
 end"""
 
 
+def loop_control(body):
+    """The start of the control section: an operating point for the supply, then the state loop."""
+    return f""".options num_threads=1 sparse
+.control
+set norefvalue
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+op
+set supply_value = "$&v(vdd)"
+{state_loop(body)}"""
+
+
 def blocks_deck(env):
     """The core, bias and detector input at every code, then the passives once."""
     losses = {name: model.series_resistance(value, model.Q_DESIGN) for name, value in model.INDUCTORS.items()}
@@ -124,15 +137,7 @@ Xpass QX QG QVB QVCAS QD2 QRFOUT VDD 0 lna_pass
 XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 {passive_sources}
 
-.options num_threads=1 sparse
-.control
-set norefvalue
-set wr_vecnames
-set wr_singlescale
-set appendwrite
-op
-set supply_value = "$&v(vdd)"
-{state_loop(body)}
+{loop_control(body)}
 
 * PASSIVES AND DETECTOR INPUT
 alter vp1 ac = 0
@@ -165,15 +170,7 @@ V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
 
-.options num_threads=1 sparse
-.control
-set norefvalue
-set wr_vecnames
-set wr_singlescale
-set appendwrite
-op
-set supply_value = "$&v(vdd)"
-{state_loop(body)}
+{loop_control(body)}
 .endc
 .end
 """, env)

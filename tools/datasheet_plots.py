@@ -70,6 +70,14 @@ def gain_against_code(spec):
 
 # S-PARAMETERS AND NOISE
 
+def band_figure(fig, axis, label, name, columns=1):
+    axis.axvspan(2.40, 2.48, color="0.9")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel(label)
+    axis.legend(fontsize=7, ncol=columns)
+    save(fig, name)
+
+
 def s_parameters(spec):
     fig, axis = figure()
     for corner in CORNERS:
@@ -77,11 +85,7 @@ def s_parameters(spec):
         frequency = network.f / 1e9
         axis.plot(frequency, measure.db20(network.s[:, 1, 0]), color=COLOURS[corner], label=f"S21 {corner}")
         axis.plot(frequency, measure.db20(network.s[:, 0, 0]), "--", color=COLOURS[corner], label=f"S11 {corner}")
-    axis.axvspan(2.40, 2.48, color="0.9")
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.legend(fontsize=7, ncol=2)
-    save(fig, "s_parameters.png")
+    band_figure(fig, axis, "dB", "s_parameters.png", columns=2)
 
 
 def noise_figure(spec):
@@ -90,11 +94,7 @@ def noise_figure(spec):
         frequency, nf = rf.noise_spectrum(need(spec / "rf" / corner / "noise" / "noise.txt"),
                                           TEMPERATURES[corner] + 273.15)
         axis.plot(frequency / 1e9, nf, color=COLOURS[corner], label=corner)
-    axis.axvspan(2.40, 2.48, color="0.9")
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.legend(fontsize=7)
-    save(fig, "noise_figure.png")
+    band_figure(fig, axis, "noise figure (dB)", "noise_figure.png")
 
 
 # CALIBRATION TRANSIENT

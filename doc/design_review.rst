@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and later cases were added from a second reading of the plan and the specification, and from a review of the first circuit. Each finding has a fix or a stated reason for none, and the run that covers it. Unless a row says otherwise, figures come from ``signoff run signoff/kuro.toml`` on this checkout with lna_core and lna_bias drawn and extracted, at the three locked corners without mismatch, and CI repeats them. Crossings are the six extra corners of tools/crossings.toml, run by ``make crossings`` outside CI.
+The plan was reviewed before any design work, and later cases were added from a second reading of the plan and the specification, and from a review of the first circuit. Each finding has a fix or a stated reason for none, and the run that covers it. Unless a row says otherwise, figures come from ``signoff run signoff/kuro.toml`` on this checkout with lna_core and lna_bias drawn and extracted, at the three locked corners without mismatch, and CI repeats them. Crossings are the five extra corners of tools/crossings.toml, run by ``make crossings`` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - 4 pF MIM on the common source, pair in weak inversion; the undriven device behind its own 250 ohm and 2.5 pF source filter, with 1 pF from that node to its gate
      - det bench, project row ``det_gain`` (at least 2 mV/mV); cal
-     - 2.85 (tt), 3.66 (ss_cold), 2.14 (ff_hot) mV/mV; 2.09 to 3.65 mV/mV at the crossings
+     - 2.87 (tt), 3.60 (ss_cold), 2.20 (ff_hot) mV/mV; 2.08 to 3.77 mV/mV at the crossings
    * - R2
      - ff_hot, 85 C, EN low, CLK running: synchroniser and clock gate draw 0.65 to 1 uA; pd with d_cosim is blind to the logic; IREF undefined in power-down
      - high
      - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN follows EN (finding D8)
-     - pd at every corner at 85 C with the SAR as 45 kit cells (Yosys ``write_spice`` of rtl/kuro_sar.sv), row ``idd_pd``; pd at the six crossings with the SAR in d_cosim
-     - 5.0 nA (tt), 2.7 nA (ss_cold), 22 nA (ff_hot) with the logic's leakage, of which the SAR gives 0.4 nA at tt and 8.3 nA at ff_hot; at most 14 nA at the crossings without it
+     - pd at every corner at 85 C with the SAR as 45 kit cells (Yosys ``write_spice`` of rtl/kuro_sar.sv), row ``idd_pd``; pd at the five crossings with the SAR in d_cosim
+     - 5.9 nA (tt), 2.9 nA (ss_cold), 27 nA (ff_hot) with the logic's leakage, of which the SAR gave 0.4 nA at tt and 8.3 nA at ff_hot in the run that added the gate-level SAR; at most 27 nA at the crossings without it
    * - R3
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
-     - tails as two arrays of 26 identical 1 um units (65 um2 each), R_D of 150 um2, driven device of 110 um2, undriven device of 220 um2 at L = 1 um, 7.2 pF coupling (finding D3)
+     - tails as two arrays of 26 units of 2 x 5 um on a gate bias of their own, R_D of 150 um2, driven device of 110 um2, undriven device of 220 um2 at L = 1 um, 7.2 pF coupling (finding D3)
      - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot and ss_cold, outside CI, recorded)
-     - 200 seeds of the det_offset bench give 1.68 mV sigma of the offset at ff_hot, above the 1.5 mV budget, and 1.31 mV at ss_cold. cal_gain over 8 seeds a corner in ``make check``: 13.56 to 14.25 dB (tt), 13.84 to 14.27 dB (ss_cold), 13.53 to 14.20 dB (ff_hot)
+     - 200 seeds of the det_offset bench give 1.37 mV sigma of the offset at ff_hot and 1.05 mV at ss_cold, under the 1.5 mV budget. cal_gain over 8 seeds a corner in ``make check``: 13.87 to 14.36 dB (tt), 13.96 to 14.50 dB (ss_cold), 13.80 to 14.25 dB (ff_hot)
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium
      - ripple under 0.3 mV on each hold; the 4 pF common-source hold, and the source filter of the undriven device with 1 pF to its gate, keep the source ripple off the hold
      - det bench, project row ``det_ripple`` (at most 0.3 mV)
-     - 0.143 (tt), 0.119 (ss_cold), 0.194 (ff_hot) mV peak to peak; up to 0.269 mV at the crossings (ss, res and cap low, -40 C)
+     - 0.146 (tt), 0.112 (ss_cold), 0.219 (ff_hot) mV peak to peak; up to 0.269 mV at the crossings (ss, res and cap low, -40 C)
    * - R5
      - VCAS from 10 uA reaches 1.2 V after 0.43 us, after the first strobe; M1 in triode, wrong MSB
      - medium
      - VCAS fed with 100 uA from MPCAS, so 3.2 pF charges in about 45 ns
      - cal, whose EN rises 1 ns before CLK falls so that the short first gated pulse can start the synchroniser; project row ``vcas_wake`` (at most 1%)
-     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot, where d_cosim misses the short first pulse); VCAS within 0.03% of its settled value there. With the SAR as kit cells (``make cal-gates``, finding F1) the first strobe at tt comes 0.35 us after EN, with VCAS within 0.0095%
+     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot, where d_cosim misses the short first pulse); VCAS within 0.03% of its settled value there. With the SAR as kit cells (``make cal-gates``, finding F1) the first strobe at tt comes 0.35 us after EN, with VCAS within 0.0094%
    * - R6
      - I(0) = 0.35, I(16) = 1, I(31) = 1.9 cannot hold for a base plus binary legs; a weak corner ends below 13 dB
      - medium
@@ -54,25 +54,25 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - lna_core and lna_bias drawn by tools/draw_lna_core.py and tools/draw_lna_bias.py; both have their layout and extracted keys in signoff/kuro.toml; signoff/kuro_core.toml (kind analog) has its own locked row core_s11
      - ``signoff run signoff/kuro.toml`` notes only lna_pass, det_rect, sa_comp, ind_q10 and the kit cells as simulated from SPICE; ``signoff run signoff/kuro_core.toml``
-     - every locked row of kuro.toml met with both cells extracted; kuro_core: Magic DRC and the KLayout deck clean, LVS match (3 and 36 devices after merging), core_s11 -12.3 (tt), -13.2 (ss_cold), -10.5 (ff_hot) dB, and the open DAC unit of tests/faults/dac_unit_open.patch refused by LVS
+     - every locked row of kuro.toml met with both cells extracted; kuro_core: Magic DRC and the KLayout deck clean, LVS match (3 and 42 devices after merging), core_s11 -12.5 (tt), -13.0 (ss_cold), -11.0 (ff_hot) dB, and the open DAC unit of tests/faults/dac_unit_open.patch refused by LVS
    * - R8
      - 0.2 pF rectifier inputs, driven from 25 ohm at RFOUT and 50 ohm at a bare CALREF: 0.08 dB
      - medium
      - CALREF has an accurate 50 ohm termination outside the IP (case S2), so both rectifiers see 25 ohm; a 25 ohm res_generic_po ahead of the OUT rectifier copies that source resistance (finding D6)
      - det bench drives both inputs through 25 ohm; project row ``det_offset`` (within 1 mV); cal
-     - offset of the chain -0.008 to -0.010 mV at the three corners with no mismatch; calibrated gain 14.05 to 14.16 dB at the corners and 13.82 to 14.15 dB at the crossings
+     - offset of the chain -0.012 to -0.013 mV at the three corners with no mismatch; calibrated gain 13.92 to 14.03 dB at the corners and 13.93 to 14.22 dB at the crossings
    * - R9
      - bias pole 20 ns and hold 10 ns in cascade at ss_cold leave 3.9% of an 8-LSB step at the strobe
      - low
-     - R_B of 3.5 kohm (finding D7); R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect
+     - R_B of 3.5 kohm (finding D7); R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect; the rectifiers' gate feed at half its first value (finding D9)
      - cal at ss_cold, project row ``hold_settling`` (at most 1 mV at the hold)
-     - 0.12 (tt), 0.52 (ss_cold), 0.05 (ff_hot) mV; at most 0.80 mV at the crossings (ff, res and cap high, -40 C)
+     - 0.21 (tt), 0.56 (ss_cold), 0.20 (ff_hot) mV; at most 0.87 mV at the crossings (ff, res and cap high, 85 C)
    * - S1
      - the loop sets and cal measures the gain at the compressing -25 dBm tone, so small-signal gain could pass 15 dB unseen
      - medium
      - cal drops the tone to -45 dBm at 1.65 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.03 (tt), 0.01 (ss_cold), 0.05 (ff_hot) dB, at most 0.085 dB at the crossings; IIP3 -0.58 dBm at tt with the detectors on
+     - compression at -25 dBm 0.03 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.094 dB at the crossings; IIP3 -0.32 dBm at tt with the detectors on
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium
@@ -84,7 +84,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - the model's planted fault is a slip in a schematic block that the model reads (L_M or the detector coupling capacitor at a tenth)
      - tests/faults/model_lm_tenth.patch (L_M at 0.17 nH in spice/kuro.spice) against row ``model_gain``; the model keeps the design's inductors in its own table
-     - model gain error 1.03 dB at tt under the fault, against 0.027 dB without it; caught by ``signoff run`` (faults)
+     - model gain error 1.04 dB at tt under the fault, against 0.027 dB without it; caught by ``signoff run`` (faults)
    * - M2
      - a Cgs-only input network tunes near 2.7 GHz, so the modelled gain comes out about 1 dB high
      - medium
@@ -102,7 +102,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - every term measured at each corner and crossing; see D3 for the offset
      - doc/recorded_runs.md, sections Calibration budget and Model records
-     - worst total 0.63 to 0.66 dB at the three corners and 0.62 to 0.79 dB at the crossings, all under 0.9 dB, after the detector change (D3) and with the detectors on after DONE (D8); the model's 10,000 draws a corner, with the transistors' compression at each code, give 13.31 to 14.73 dB, every draw within 13 to 15 dB
+     - worst total 0.55 to 0.57 dB at the three corners and 0.53 to 0.68 dB at the crossings, all under 0.9 dB, after the detector changes (D3) and with the detectors on after DONE (D8); the model's 10,000 draws a corner, with the transistors' compression at each code, give 13.43 to 14.61 dB, every draw within 13 to 15 dB
    * - M5
      - DAC reach at the crossings shown on the schematic only, while extraction takes gain from the M1 drain and gate
      - medium
@@ -114,19 +114,19 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - R_C of 4.6 squares (about 1.4 kohm), L_C 7.0 nH, ten base units and a 29.7 um output PMOS; C_O 16 um, with the OUT rectifier's load on RFOUT (doc/notes/dac-range.md)
      - rows ``reach_code0``, ``reach_code31`` (rf, three corners) and ``reach_code31_low_supply`` (sweep, ff_hot at 1.62 V); ``make sweep``; ``make crossings``
-     - code 0 at most 10.28 dB and code 31 at least 15.87 dB at the corners; 12.10 dB and 15.32 dB at the worst crossings; steps used 0.14 to 0.38 dB
+     - code 0 at most 10.15 dB and code 31 at least 15.75 dB at the corners; 11.97 dB and 15.19 dB at the worst crossings; steps used 0.14 to 0.34 dB
    * - D2
      - interstage match: the specification claims gain without added noise figure, and the bench printed only gain
      - medium
      - the interstage bench prints NF with and without the match at every corner; C_M cut to 0.1 pF after the L_M and C_M sweep (doc/notes/interstage-match.md)
      - rows ``interstage_gain`` (at least 0.5 dB) and ``interstage_noise`` (at most 0 dB); ``make interstage-sweep``
-     - the match adds 0.96 (tt), 1.14 (ss_cold), 0.76 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.49 dB more gain and 0.19 dB less NF than 0.43 pF at tt; the input match limits L_M
+     - the match adds 0.96 (tt), 1.14 (ss_cold), 0.75 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.49 dB more gain and 0.19 dB less NF than 0.43 pF at tt; the input match limits L_M
    * - D3
      - detector offset at ss_cold had not been measured, and the ff_hot record gave 2.35 mV sigma against 1.5 mV
      - high
-     - measured at ss_cold; 7.2 pF coupling, the undriven device at L = 1 um (220 um2) behind its own source filter, a 20 pF gate-bias step capacitor and a 48 um TOP driver (doc/notes/detector-offset-spread.md)
+     - measured at ss_cold; 7.2 pF coupling, the undriven device at L = 1 um (220 um2) behind its own source filter, a 20 pF gate-bias step capacitor and a 48 um TOP driver; tails of 26 units of 2 x 5 um on a gate bias of their own, fed by a copy of IREF through a PMOS mirror (doc/notes/detector-offset-spread.md)
      - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold); ``make tables``
-     - 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before; 1.5 mV is still missed at ff_hot (signoff/pending, det_offset_spread), and the budget it feeds is under 0.9 dB everywhere (M4). Four more attempts, none kept: three larger rectifier devices broke ``det_gain`` or ``det_ripple``, and tails of four times the area cut the tail term from 0.86 to 0.37 mV but broke ``hold_settling`` at ss_cold (8.37 mV) through their gate load on IREF
+     - 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold, so row det_offset_spread is met at both (the first fix gave 1.68 and 1.31 mV, against 2.17 and 1.61 mV before). Of the six attempts, four were not kept: three larger rectifier devices broke ``det_gain`` or ``det_ripple``, and the large tails on IREF broke ``hold_settling`` at ss_cold (8.37 mV) through their gate load. The kept tail bias needed the gate feed fix of D9. CI does not run this row (about 260 core-minutes)
    * - D4
      - crossings of the specification's ranges had not been run
      - medium
@@ -150,25 +150,31 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - R_B from 5 to 3.5 kohm (doc/notes/hold-settling-at-ss-cold.md)
      - row ``hold_settling``
-     - 0.12 (tt), 0.52 (ss_cold), 0.05 (ff_hot) mV; at most 0.80 mV at the crossings (ff, res and cap high, -40 C)
+     - 0.21 (tt), 0.56 (ss_cold), 0.20 (ff_hot) mV; at most 0.87 mV at the crossings (ff, res and cap high, 85 C)
    * - D8
      - DET_EN fell at DONE, and the OUT rectifier's input capacitance fell from 0.48 to 0.31 pF with it, so the gain after DONE was 0.15 to 0.3 dB above the level the search had balanced (14.34 dB at ff, res and cap high, 85 C)
      - medium
      - the SAR drives det_en from EN alone, so the detectors stay on after DONE; C_O from 15 to 16 um for the reach with that load (doc/notes/detector-load-after-done.md)
      - cal and rf at every corner and crossing; rows ``reach_code31`` and ``reach_code31_low_supply``
-     - calibrated gain 13.82 to 14.16 dB over the corners and crossings; gain settled 0.76 to 0.95 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -0.58 dBm with the rectifier on RFOUT
+     - calibrated gain 13.92 to 14.22 dB over the corners and crossings; gain settled 0.76 to 0.96 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -0.32 dBm with the rectifier on RFOUT
+   * - D9
+     - with the detector tails on a gate bias of their own (D3), the hold difference at the second strobe was 1.16 mV short of its settled value at ff with res and cap high and 85 C, and 1.10 mV at -40 C
+     - medium
+     - the rectifiers' gate feed resistors halved, and the TOP capacitor from 3 to 6 pF for the ripple that the lower resistors let through (doc/notes/hold-settling-with-tail-bias.md)
+     - cal at every corner and crossing, project rows ``hold_settling`` and ``det_ripple``
+     - at most 0.87 mV at the crossings and 0.56 mV at the corners; ripple at most 0.219 mV at the corners and 0.269 mV at the crossings
    * - F1
      - the cal bench raises EN 1 ns before CLK falls for the earliest first strobe, but the SAR in d_cosim takes no edge from that short gated pulse at tt and ff_hot, so row ``vcas_wake`` saw the strobe one clock later than kit cells would
      - low
      - none in the bench, which keeps d_cosim for its speed; the earliest strobe at tt is covered by a record with the SAR as kit cells (doc/notes/first-clock-pulse-in-d-cosim.md)
      - ``make cal-gates`` (outside CI)
-     - kit cells: code 10, 14.04 dB, first strobe 0.35 us after EN, VCAS within 0.0095%; d_cosim: code 10, 14.05 dB, first strobe 0.45 us
+     - kit cells: code 10, 13.92 dB, first strobe 0.35 us after EN, VCAS within 0.0094%; d_cosim: code 10, 13.92 dB, first strobe 0.45 us
    * - F2
      - M1's cubic term alone expands the gain at every code, while the whole circuit compresses by up to 0.04 dB at the tone above code 7, so a model search at the tone with the cubic term ends one code low
      - low
      - the model's calibrated-gain record takes the compression at each code from a transistor run of kuro_analog (benches/compression.sp); the model's own figure is printed beside it
      - ``make model-record``
-     - the model's search ends at codes 9, 8 and 13 against cal's 10, 9 and 14; the model misses 0.02 to 0.07 dB of compression at the tone above code 7 (doc/recorded_runs.md, section Model records)
+     - with the cubic term alone the model's search ends at codes 10, 8 and 14 against cal's 10, 9 and 14, and with the transistors' compression at 10, 9 and 14; the model misses 0.02 to 0.07 dB of compression at the tone above code 7 (doc/recorded_runs.md, section Model records)
    * - F3
      - Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known outputs, which would count unknowns that are not there
      - low

@@ -25,7 +25,7 @@ XCB GB SB sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * Logic devices have L = 0.5 um, because at 0.15 um this buffer leaks 0.29 uA at ff and 85 C.
 XMI1N ENB DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI1P ENB DET_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 48 um PMOS charges XC1 and XCT in about 15 ns
+* 48 um PMOS drives TOP, which carries XC1 and XCT
 XMI2N TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2P TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=52.64 ps=52.64
 
@@ -36,12 +36,15 @@ XR2 VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1013
 * The divider alone would settle in microseconds. XC1 steps VB to its final value when TOP rises, and its
 * value allows for the gate loads behind the gate resistors (mostly XCC), so change it when they change.
 XC1 TOP VB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* 3 pF holds TOP at RF, so XC1 keeps the RF from the gate resistors off VB
-XCT TOP VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* 6 pF holds TOP at RF, so XC1 keeps the RF from the gate resistors off VB. With the gate
+* resistors below at half their value, 3 pF left 0.304 mV of ripple at ff_hot.
+XCT TOP VSS sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7
 
 * GATE FEED
-XRGA VB GA VSS sky130_fd_pr__res_high_po w=1.41 l=4.87
-XRGB VB GB VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
+* 1.7 and 3 squares. At twice that, with the tails on their own gate bias, the hold difference was
+* 1.16 mV short of its settled value at the strobe after a code step (ff, res and cap high, hot).
+XRGA VB GA VSS sky130_fd_pr__res_high_po w=2.82 l=4.87
+XRGB VB GB VSS sky130_fd_pr__res_high_po w=1.38 l=4.2
 
 * LOAD
 * 25 kohm and 150 um2 for 0.24% ratio sigma

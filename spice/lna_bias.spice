@@ -13,6 +13,8 @@ XMOFFVB VB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMOFFVCAS VCAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOFFSUM SUM EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFFEED FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFFTFEED TAIL_FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFFVTAIL VTAIL EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE
 * The reference, the base and the DAC legs are all built from one 1 um unit,
@@ -69,11 +71,21 @@ XMPCAS VCAS FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5 m=4 mul
 XMCTOP VCAS VCAS CASCODE_MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 XMCBOT CASCODE_MID VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* DETECTOR TAIL BIAS
+* The tails have a gate of their own, so that their 520 um2 does not slow IREF at wake-up.
+* 13 reference units, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles
+XMFEEDT TAIL_FEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=13 mult=13 ad=0.156 as=0.156 pd=1.389 ps=1.389
+* 1:2, 52 uA into the diode, the current of one tail
+XMPTFEED TAIL_FEED TAIL_FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XMPTAIL VTAIL TAIL_FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.435
+* a copy of one tail, so each tail carries the diode's current at any corner
+XMTDIODE VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * DETECTOR TAILS
-* 26 units of 2 uA each, 65 um2 a tail for 0.6% ratio sigma, saturated down to 0.3 V;
-* units like the reference keep the tail, and so the detector gain, steady over the corners
-XMTOUT ITAIL_OUT IREF TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTREF ITAIL_REF IREF TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 26 units of 2 x 5 um, 260 um2 a tail: 0.3% ratio sigma against 0.6% for
+* 65 um2 tails. The unit has the reference unit's W/L for the same 0.3 V of saturation headroom.
+XMTOUT ITAIL_OUT VTAIL TAIL_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=2 l=5 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTREF ITAIL_REF VTAIL TAIL_REF_SOURCE VSS sky130_fd_pr__nfet_01v8 w=2 l=5 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSWTOUT TAIL_OUT_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XMSWTREF TAIL_REF_SOURCE DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 

@@ -39,7 +39,7 @@ GROUP_GAP = 1500
 FIRST_STRAP = (-1400, -1080)  # met1
 SECOND_STRAP = (-2000, -1680)  # met2
 SECOND_LANDING = -750
-CHANNEL_ORDER = ["REPLICA_MID", "CASCODE_MID", "EN_B", "FEED", "VCAS", "VB", "EN", "SUM", "IREF", "VSS"]
+CHANNEL_ORDER = ["REPLICA_MID", "CASCODE_MID", "EN_B", "FEED", "TAIL_FEED", "VCAS", "VB", "EN", "SUM", "VTAIL", "IREF", "VSS"]
 WIDE_TRACKS = {"VSS"}
 
 
@@ -123,11 +123,11 @@ def schematic_devices():
     return found
 
 
-def unit_counts(devices, unit_width, length, drains):
-    """Units whose gate is IREF, by drain, however the schematic groups them."""
+def unit_counts(devices, unit_width, length, drains, gate="IREF"):
+    """Units on one gate, by drain, however the schematic groups them."""
     counts = defaultdict(int)
     for device in devices.values():
-        if device["gate"] == "IREF" and device["length"] == length and device["drain"] in drains:
+        if device["gate"] == gate and device["length"] == length and device["drain"] in drains:
             units = device["width"] / unit_width
             if abs(units - round(units)) > 1e-6:
                 raise SystemExit(f"a device on {device['drain']} is {device['width']} nm wide, not a number of units")
@@ -390,7 +390,7 @@ def unit_array(drawing, x, y, rows, width, trunk_order):
             drawing.box(DIFF, column_x[column], row_y[row], column_x[column] + width, cursor)
 
     # GATES
-    # A run of IREF gates ends in a contact in the gap to its right, from which met2 runs to the trunk.
+    # A run of gates of a unit net ends in a contact in the gap to its right, from which met2 runs to its trunk.
     # Dummy gates are contacted beside the ring, so every run of them must reach a row end.
     gate_lines = []
     for row in range(len(rows)):
@@ -408,15 +408,15 @@ def unit_array(drawing, x, y, rows, width, trunk_order):
                 for bridge in bridges:
                     drawing.box(POLY, column_x[column] + width, bridge[0], column_x[column + 1], bridge[1])
                 centre = (low + high) // 2
-                if net == "IREF" and not bridges:
+                if net != "VSS" and not bridges:
                     if column == columns - 1:
-                        raise SystemExit("an IREF gate reaches the ring")
+                        raise SystemExit(f"a {net} gate reaches the ring")
                     contact = column_x[column] + width + 275
                     drawing.box(POLY, column_x[column] + width, centre - 165, contact, centre + 165)
                     drawing.poly_contact(contact, centre)
                     drawing.mcon(contact, centre)
                     drawing.via1(contact, centre)
-                    gate_lines.append((contact, centre))
+                    gate_lines.append((contact, centre, net))
                 if net == "VSS" and column in (0, columns - 1):
                     edge, contact, ring_li = ((column_x[0], column_x[0] - 275, left_li[0]) if column == 0
                                               else (right_edge, right_edge + 275, right_li[1]))
@@ -499,15 +499,16 @@ def unit_array(drawing, x, y, rows, width, trunk_order):
             drawing.box(MET1, start, level - PAD // 2, trunk_x[net] + PAD // 2, level + PAD // 2)
             drawing.via1(trunk_x[net], level)
             trunks[net].append(level)
-    for contact, centre in gate_lines:
-        drawing.box(MET2, contact, centre - PAD // 2, trunk_x["IREF"], centre + PAD // 2)
-        trunks["IREF"].append(centre)
+    for contact, centre, net in gate_lines:
+        drawing.box(MET2, contact, centre - PAD // 2, trunk_x[net], centre + PAD // 2)
+        trunks[net].append(centre)
     return (x0, y0, x1, y1), trunk_x, trunks, source_straps
 
 
-def draw_trunks(drawing, trunk_x, trunks, iref_top):
+def draw_trunks(drawing, trunk_x, trunks, gate_top, gate):
+    """The gate's trunk runs up to gate_top, where it meets the channel."""
     for net, levels in trunks.items():
-        high = iref_top if net == "IREF" else max(levels)
+        high = gate_top if net == gate else max(levels)
         drawing.box(MET2, trunk_x[net] - PAD // 2, min(levels) - PAD // 2, trunk_x[net] + PAD // 2, high + PAD // 2)
 
 
@@ -610,7 +611,7 @@ def draw(path):
         else:
             drawing.label(MET1, switch["gate"], *pads[switch["name"]])
     band_top = max(dac_ring[3], switch_top)
-    draw_trunks(drawing, dac_trunk_x, dac_trunks, band_top)
+    draw_trunks(drawing, dac_trunk_x, dac_trunks, band_top, "IREF")
     channel.add(dac_trunk_x["IREF"], band_top, "IREF", False)
     drawing.box(MET2, sum_x - PAD // 2, sum_span[0] - PAD // 2, sum_x + PAD // 2, sum_span[1] + PAD // 2)
     channel.add(sum_x, sum_span[1], "SUM", False)
@@ -625,28 +626,32 @@ def draw(path):
     channel.add(vss_x, min(source_straps), "VSS", False)
 
     # DETECTOR TAILS
-    # Two rows of single units, OUT and REF in the pattern ABBA along the bottom row and mirrored in the top one.
-    tails = unit_counts(devices, unit_width, unit_length, ["ITAIL_OUT", "ITAIL_REF"])
+    # Two rows of single units, OUT and REF in the pattern ABBA along the bottom row and mirrored in the top one,
+    # and above them a row of the units of the tail diode, which sets the common current only.
+    tail_width, tail_length = round(sizes["tail_width"] * 1000), round(sizes["tail_length"] * 1000)
+    tails = unit_counts(devices, tail_width, tail_length, ["ITAIL_OUT", "ITAIL_REF", "VTAIL"], "VTAIL")
     per_side = tails["ITAIL_OUT"]
-    if tails["ITAIL_REF"] != per_side or per_side % 2:
-        raise SystemExit("the tails need an even and equal number of units")
+    if tails["ITAIL_REF"] != per_side or tails["VTAIL"] != per_side or per_side % 2:
+        raise SystemExit("the tails and their diode need an even and equal number of units")
 
     def single(source, drain, gate, flip):
-        island = [("sd", drain, END), ("gate", gate, unit_length), ("sd", source, END)]
+        island = [("sd", drain, END), ("gate", gate, tail_length), ("sd", source, END)]
         return island[::-1] if flip else island
 
     sides = ["OUT" if column % 4 in (0, 3) else "REF" for column in range(per_side)]
     bottom_row, top_row = [single("VSS", "VSS", "VSS", False)], [single("VSS", "VSS", "VSS", True)]
     for column in range(per_side):
         low, high = sides[column], sides[per_side - 1 - column]
-        bottom_row.append(single(f"TAIL_{low}_SOURCE", f"ITAIL_{low}", "IREF", False))
-        top_row.append(single(f"TAIL_{high}_SOURCE", f"ITAIL_{high}", "IREF", True))
+        bottom_row.append(single(f"TAIL_{low}_SOURCE", f"ITAIL_{low}", "VTAIL", False))
+        top_row.append(single(f"TAIL_{high}_SOURCE", f"ITAIL_{high}", "VTAIL", True))
     bottom_row.append(single("VSS", "VSS", "VSS", False))
     top_row.append(single("VSS", "VSS", "VSS", True))
-    dummy_row = (True, [single("VSS", "VSS", "VSS", False)] * (per_side + 2))
+    dummy = single("VSS", "VSS", "VSS", False)
+    diode_row = [dummy] + [single("VSS", "VTAIL", "VTAIL", False)] * per_side + [dummy]
+    dummy_row = (True, [dummy] * (per_side + 2))
     tail_ring, tail_trunk_x, tail_trunks, _ = unit_array(
-        drawing, sum_x + 2500, 0, [dummy_row, (False, bottom_row), (False, top_row), dummy_row], unit_width,
-        ["IREF", "ITAIL_OUT", "ITAIL_REF", "TAIL_OUT_SOURCE", "TAIL_REF_SOURCE"])
+        drawing, sum_x + 2500, 0, [dummy_row, (False, bottom_row), (False, top_row), (False, diode_row), dummy_row],
+        tail_width, ["VTAIL", "ITAIL_OUT", "ITAIL_REF", "TAIL_OUT_SOURCE", "TAIL_REF_SOURCE"])
 
     # TAIL SWITCHES
     tail_switches = switches_of(devices, ["MSWTREF", "MSWTOUT"], "drain")
@@ -661,8 +666,8 @@ def draw(path):
     drawing.box(MET2, low_pad[0] - PAD // 2, low_pad[1], high_pad[0] + PAD // 2, high_pad[1])
     drawing.label(MET1, devices["MSWTREF"]["gate"], *low_pad)
     band_top = max(band_top, tail_ring[3], tail_switch_top)
-    draw_trunks(drawing, tail_trunk_x, tail_trunks, band_top)
-    channel.add(tail_trunk_x["IREF"], band_top, "IREF", False)
+    draw_trunks(drawing, tail_trunk_x, tail_trunks, band_top, "VTAIL")
+    channel.add(tail_trunk_x["VTAIL"], band_top, "VTAIL", False)
     for net in ("ITAIL_OUT", "ITAIL_REF"):
         drawing.label(MET2, net, tail_trunk_x[net], min(tail_trunks[net]))
     drawing.box(MET2, tail_vss_x - PAD // 2, tail_vss_span[0] - PAD // 2, tail_vss_x + PAD // 2, tail_vss_span[1] + PAD // 2)
@@ -681,10 +686,10 @@ def draw(path):
 
     # NMOS ROW
     nmos = [([simple("MENN")], "MENN"),
-            ([simple("MOFFIREF"), simple("MOFFVB", 600), simple("MOFFVCAS", 600)], "MOFFIREF"),
+            ([simple("MOFFIREF"), simple("MOFFVB", 600), simple("MOFFVCAS", 600), simple("MOFFVTAIL", 600)], "MOFFIREF"),
             ([simple("MR1")], "MR1"),
             ([simple("MR2")], "MR2"),
-            ([simple("MFEED")], "MFEED"),
+            ([simple("MFEED"), simple("MFEEDT", 600)], "MFEED"),
             ([simple("MCBOT"), simple("MCTOP", 600)], "MCTOP")]
     tallest = max(island[0] for islands, _ in nmos for island in islands)
     rail = y + tallest + 400
@@ -718,7 +723,9 @@ def draw(path):
     groups = [([simple("MHEAD")], head["gate"], head["drain"]),
               (*mirror("MPSUM", "MPOUT"), devices["MPSUM"]["source"]),
               (*mirror("MPFEED", "MPCAS"), devices["MPFEED"]["source"]),
-              ([simple("MOFFSUM"), simple("MOFFFEED", 600), simple("MENP", 1200)], devices["MENP"]["gate"], "VDD")]
+              (*mirror("MPTFEED", "MPTAIL"), devices["MPTFEED"]["source"]),
+              ([simple("MOFFSUM"), simple("MOFFFEED", 600), simple("MOFFTFEED", 600), simple("MENP", 1200)],
+               devices["MENP"]["gate"], "VDD")]
     tallest = max(island[0] for islands, _, _ in groups for island in islands)
     strap = y + tallest + 300
     ntap = strap + 1400

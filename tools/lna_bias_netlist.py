@@ -3,7 +3,8 @@ import argparse
 from pathlib import Path
 
 SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
-             half_length=5.3, tail_units=26, feed_width=5.0, sum_width=20.0, out_width=29.7,
+             half_length=5.3, tail_units=26, tail_width=2.0, tail_length=5.0, tail_feed_units=13,
+             tail_feed_diode_width=20.0, tail_feed_out_width=40.0, feed_width=5.0, sum_width=20.0, out_width=29.7,
              pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
              cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)
 
@@ -74,6 +75,8 @@ def build(sizes):
     net.fet("MOFFVCAS", "VCAS", "EN_B", "VSS", "VSS", "n", 4, 0.15)
     net.fet("MOFFSUM", "SUM", "EN", "VDD", "VDD", "phvt", 1, 0.15)
     net.fet("MOFFFEED", "FEED", "EN", "VDD", "VDD", "phvt", 1, 0.15)
+    net.fet("MOFFTFEED", "TAIL_FEED", "EN", "VDD", "VDD", "phvt", 1, 0.15)
+    net.fet("MOFFVTAIL", "VTAIL", "EN_B", "VSS", "VSS", "n", 1, 0.15)
 
     net.section("REFERENCE")
     net.comment("The reference, the base and the DAC legs are all built from one 1 um unit,")
@@ -117,12 +120,24 @@ def build(sizes):
     net.fet("MCBOT", "CASCODE_MID", "VCAS", "VSS", "VSS", "n", sizes["cascode_bottom_width"],
             sizes["cascode_bottom_length"])
 
+    net.section("DETECTOR TAIL BIAS")
+    net.comment("The tails have a gate of their own, so that their 520 um2 does not slow IREF at wake-up.")
+    net.fet("MFEEDT", "TAIL_FEED", "IREF", "VSS", "VSS", "n", unit_width * sizes["tail_feed_units"], unit_length,
+            fingers=sizes["tail_feed_units"],
+            note="13 reference units, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles")
+    net.fet("MPTFEED", "TAIL_FEED", "TAIL_FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["tail_feed_diode_width"],
+            sizes["pmos_length"], fingers=2, note="1:2, 52 uA into the diode, the current of one tail")
+    net.fet("MPTAIL", "VTAIL", "TAIL_FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["tail_feed_out_width"],
+            sizes["pmos_length"], fingers=4)
+    net.fet("MTDIODE", "VTAIL", "VTAIL", "VSS", "VSS", "n", sizes["tail_width"], sizes["tail_length"],
+            units=sizes["tail_units"], note="a copy of one tail, so each tail carries the diode's current at any corner")
+
     net.section("DETECTOR TAILS")
-    net.comment("26 units of 2 uA each, 65 um2 a tail for 0.6% ratio sigma, saturated down to 0.3 V;")
-    net.comment("units like the reference keep the tail, and so the detector gain, steady over the corners")
+    net.comment("26 units of 2 x 5 um, 260 um2 a tail: 0.3% ratio sigma against 0.6% for")
+    net.comment("65 um2 tails. The unit has the reference unit's W/L for the same 0.3 V of saturation headroom.")
     for side in ("OUT", "REF"):
-        net.fet(f"MT{side}", f"ITAIL_{side}", "IREF", f"TAIL_{side}_SOURCE", "VSS", "n",
-                unit_width, unit_length, units=sizes["tail_units"])
+        net.fet(f"MT{side}", f"ITAIL_{side}", "VTAIL", f"TAIL_{side}_SOURCE", "VSS", "n",
+                sizes["tail_width"], sizes["tail_length"], units=sizes["tail_units"])
     net.fet("MSWTOUT", "TAIL_OUT_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
     net.fet("MSWTREF", "TAIL_REF_SOURCE", "DET_EN", "VSS", "VSS", "n", 10, 0.15, fingers=2)
 

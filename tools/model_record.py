@@ -18,7 +18,7 @@ SEED = 20261224
 
 # Offset of the detector chain referred to the amplitude, sigma in mV, from the 200-seed det_offset
 # records (doc/recorded_runs.md, section Detector mismatch). tt has no record, so it takes ff_hot's.
-DETECTOR_SIGMA_MV = {"tt": 1.68, "ss_cold": 1.31, "ff_hot": 1.68}
+DETECTOR_SIGMA_MV = {"tt": 1.37, "ss_cold": 1.05, "ff_hot": 1.37}
 
 # One DAC unit of 1 x 2.5 um: 0.693% for a leg of 16 separate units in make leg-mismatch, so 2.77% a unit.
 # The half-LSB leg is one unit of 1 x 5.3 um, with the sigma scaled by the root of the area.

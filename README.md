@@ -26,40 +26,40 @@ Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, 
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.063 | 2.551 | 2.805 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.112 | 1.124 | 1.138 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.53 |  | 14.27 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.05 | 14.05 | 14.05 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.05 | 14.05 | 14.16 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.067 | 2.555 | 2.809 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.8 |  | 14.5 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 13.92 | 13.92 | 13.92 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 13.92 | 13.92 | 14.03 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 | Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.187 | 4.187 | 4.187 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002665 | 0.005031 | 0.02227 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.0265 | 0.0265 | 0.0265 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.5752 | -0.5752 | -0.5752 | tt | extracted core, whole circuit | iip3 |
+| Supply power while active | mW | at most 12 | 4.335 | 4.335 | 4.335 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002892 | 0.005874 | 0.02744 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.02659 | 0.02659 | 0.02659 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.3192 | -0.3192 | -0.3192 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
 | Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.128 | 9.852 | 10.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.87 | 16.84 | 17.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.32 |  | 15.32 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7556 | 0.9568 | 1.137 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02746 | -0.02746 | -0.02337 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01613 | 0.0265 | 0.03537 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.136 | 2.845 | 3.663 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.119 | 0.1428 | 0.1939 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0098 | -0.0098 | -0.0078 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002093 | 0.009427 | 0.02843 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.05132 | 0.1152 | 0.5185 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.004 | 9.724 | 10.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.71 | 17.11 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.19 |  | 15.19 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7537 | 0.9581 | 1.14 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02831 | -0.02831 | -0.02389 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01617 | 0.02659 | 0.03544 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.203 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1118 | 0.1462 | 0.2187 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0126 | -0.0122 | -0.0118 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
 The three planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), and L_M at a tenth in the top netlist (model_gain). The fourth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
-One figure of the design's own budget is still missed and stands in signoff/pending, which CI prints: the detector chain's offset spread is 1.68 mV sigma at ff_hot over 200 seeds against the 1.5 mV allocated to it. The calibrated-gain rows hold with it, and doc/notes/detector-offset-spread.md keeps the five attempts made so far.
+Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
 ## Blocks
 
@@ -91,13 +91,13 @@ Top-level pins:
 | Cell | Size (um) | Devices drawn | Wiring capacitance (fF) | Picture |
 |---|---|---|---|---|
 | lna_core | 50.5 x 21.5 | M1 (128 fingers), M2 (88 fingers), C_M, p-tap ring | 199 | doc/layout_lna_core.png |
-| lna_bias | 121.6 x 54.0 | common-centroid array of the reference, base, DAC and half-LSB units with dummies, interleaved detector tails, interdigitated PMOS mirrors | 459 | doc/layout_lna_bias.png |
+| lna_bias | 149.6 x 62.9 | common-centroid array of the reference, base, DAC and half-LSB units with dummies, interleaved detector tails over a row of their diode's units, interdigitated PMOS mirrors | 664 | doc/layout_lna_bias.png |
 
 Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.
 
 ## Running it
 
-The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No locked row stands there on this checkout, and the project's own rows that do are printed by `make check`. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
+The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No row stands there on this checkout, and `make check` prints the list. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
 
     make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
     make check    # unit tests, the drawn core, signoff/pending printed, then signoff run on each configuration in signoff/

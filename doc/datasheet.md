@@ -52,38 +52,38 @@ Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, pri
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.063 | 2.551 | 2.805 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.112 | 1.124 | 1.138 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.53 |  | 14.27 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.05 | 14.05 | 14.05 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.05 | 14.05 | 14.16 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.067 | 2.555 | 2.809 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.8 |  | 14.5 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 13.92 | 13.92 | 13.92 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 13.92 | 13.92 | 14.03 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 | Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.187 | 4.187 | 4.187 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002665 | 0.005031 | 0.02227 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.0265 | 0.0265 | 0.0265 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.18 | -12.45 | -10.94 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.5752 | -0.5752 | -0.5752 | tt | extracted core, whole circuit | iip3 |
+| Supply power while active | mW | at most 12 | 4.335 | 4.335 | 4.335 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002892 | 0.005874 | 0.02744 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.02659 | 0.02659 | 0.02659 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.3192 | -0.3192 | -0.3192 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
 | Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.08 | 14.13 | 14.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.128 | 9.852 | 10.28 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.87 | 16.84 | 17.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.32 |  | 15.32 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7556 | 0.9568 | 1.137 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02746 | -0.02746 | -0.02337 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01613 | 0.0265 | 0.03537 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.136 | 2.845 | 3.663 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.119 | 0.1428 | 0.1939 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0098 | -0.0098 | -0.0078 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002093 | 0.009427 | 0.02843 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.05132 | 0.1152 | 0.5185 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.004 | 9.724 | 10.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.71 | 17.11 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.19 |  | 15.19 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7537 | 0.9581 | 1.14 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02831 | -0.02831 | -0.02389 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01617 | 0.02659 | 0.03544 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.203 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1118 | 0.1462 | 0.2187 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0126 | -0.0122 | -0.0118 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-10.9 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on the same analog circuit before the model and logic work, with the SAR in d_cosim in pd, and every row they feed is met there. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.1 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-11.0 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on this checkout, with the SAR in d_cosim in pd, and every row they feed is met there. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch`, outside CI), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.0 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
 
 ## Model
 
@@ -92,13 +92,13 @@ kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration agai
 | Figure (model against the transistors) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
-| NF at the model's calibrated code (dB) | 2.60 / 2.60 | 2.10 / 2.11 | 2.84 / 2.85 |
+| NF at the model's calibrated code (dB) | 2.55 / 2.55 | 2.10 / 2.11 | 2.81 / 2.81 |
 
 The model's long records (doc/recorded_runs.md, section Model records, from `make model-record`) give:
 
-- Calibrated gain over 10,000 draws a corner of the detector offset and the DAC units: mean 14.02, 14.05 and 14.01 dB, sigma 0.19, 0.16 and 0.18 dB, every draw within 13 to 15 dB (13.31 to 14.73 dB in all).
-- Inductor Q: with no mismatch the loop calibrates to 13.85 to 14.19 dB for every Q from 5 to 20 at tt and ss_cold, and for Q from 7 to 20 at ff_hot. There the DAC runs out of reach at lower Q: code 31 gives 13.79 dB at Q = 6 and 12.81 dB at Q = 5. NF rises from 2.60 to 2.94 dB at tt as Q falls from 10 to 5.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.6 dBm at the model's calibrated code (9). The transistors' IIP3 at tt is -0.58 dBm (iip3 bench), against -2.2 dBm from M1's cubic term in the model.
+- Calibrated gain over 10,000 draws a corner of the detector offset and the DAC units: mean 14.02, 14.07 and 14.00 dB, sigma 0.16, 0.14 and 0.15 dB, every draw within 13 to 15 dB (13.43 to 14.61 dB in all).
+- Inductor Q: with no mismatch the loop calibrates to 13.75 to 14.19 dB for every Q from 5 to 20 at tt and ss_cold, and for Q from 7 to 20 at ff_hot. There the DAC runs out of reach at lower Q: code 31 gives 13.66 dB at Q = 6 and 12.68 dB at Q = 5. NF rises from 2.55 to 2.94 dB at tt as Q falls from 10 to 5.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.8 dBm at the model's calibrated code (10). The transistors' IIP3 at tt is -0.32 dBm (iip3 bench), against -2.2 dBm from M1's cubic term in the model.
 
 ## Typical curves
 
@@ -129,11 +129,10 @@ Calibrated gain over 10,000 mismatch draws a corner, from the model's long recor
 | Cell | Size (um) | Picture |
 |---|---|---|
 | lna_core | 50.5 x 21.5 | ![lna_core](layout_lna_core.png) |
-| lna_bias | 121.6 x 54.0 | ![lna_bias](layout_lna_bias.png) |
+| lna_bias | 149.6 x 62.9 | ![lna_bias](layout_lna_bias.png) |
 
 The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), routed on a 70 x 70 um die with no violation, at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The kit has no fast view above 1.95 V, 30 mV below the IP's highest supply.
 
-## Not met
+## Limits of the model
 
-- The detector chain's offset spread is 1.68 mV sigma at ff_hot over 200 seeds, above the 1.5 mV of the design's random budget. The calibrated-gain rows are met with it (8 seeds a corner in CI, 10,000 draws in the model), and doc/notes/detector-offset-spread.md keeps the five attempts and the path left.
-- The model's search ends one code below cal's at every corner, because it takes the rectifiers' load at small signal, and its cubic term misses a compression of up to 0.07 dB at the tone above code 7.
+With M1's cubic term alone, the model's search ends one code below cal's at ss_cold (8 against 9) and at cal's code at tt and ff_hot, because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. The calibrated-gain record takes the transistors' compression at each code instead, and it then finds cal's code at all three corners.

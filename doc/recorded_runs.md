@@ -21,34 +21,35 @@ LNA and loop (cal and rf each run their own search; the detectors stay on after 
 
 | Corner | Code 0 / 31 (dB) | Code found | Calibrated gain (dB) | Settle (us) | Power (mW) | S21 / S11 / NF (dB) | Least mu |
 |---|---|---|---|---|---|---|---|
-| tt | 9.85 / 16.84 | 10 | 14.05 | 0.76 | 4.19 | 14.13 / -12.4 / 2.55 | 1.124 |
-| ff_hot | 9.13 / 15.87 | 14 | 14.06 | 0.95 | 5.78 | 14.08 / -10.9 / 2.81 | 1.138 |
-| ss_cold | 10.28 / 17.23 | 9 | 14.16 | 0.86 | 3.40 | 14.28 / -13.2 / 2.06 | 1.112 |
-| ff_hot_1v62 | 8.49 / 15.32 | 17 | 13.95 | 0.77 | 4.99 | 13.98 / -11.6 / 2.78 | 1.136 |
-| ss_rclow_hot | 8.00 / 16.24 | 14 | 13.92 | 0.86 | 4.21 | 13.97 / -12.7 / 3.18 | 1.139 |
-| ss_rclow_cold | 10.23 / 16.91 | 8 | 13.82 | 0.87 | 3.26 | 13.87 / -12.5 / 2.19 | 1.144 |
-| ff_rchigh_hot | 9.33 / 16.35 | 13 | 14.15 | 0.78 | 5.58 | 14.25 / -11.8 / 2.74 | 1.107 |
-| ff_rchigh_cold | 12.10 / 17.70 | 4 | 14.01 | 0.77 | 3.68 | 14.11 / -11.0 / 1.97 | 1.111 |
+| tt | 9.72 / 16.71 | 10 | 13.92 | 0.76 | 4.34 | 14.01 / -12.5 / 2.55 | 1.164 |
+| ff_hot | 9.00 / 15.75 | 14 | 13.94 | 0.95 | 5.96 | 13.96 / -11.0 / 2.81 | 1.177 |
+| ss_cold | 10.15 / 17.11 | 9 | 14.03 | 0.86 | 3.52 | 14.15 / -13.2 / 2.07 | 1.153 |
+| ff_hot_1v62 | 8.36 / 15.19 | 18 | 13.96 | 0.76 | 5.28 | 13.99 / -11.7 / 2.75 | 1.173 |
+| ss_rclow_hot | 7.86 / 16.10 | 15 | 13.99 | 0.86 | 4.48 | 14.04 / -12.8 / 3.14 | 1.175 |
+| ss_rclow_cold | 10.08 / 16.77 | 9 | 13.93 | 0.86 | 3.52 | 13.98 / -12.7 / 2.15 | 1.180 |
+| ff_rchigh_hot | 9.21 / 16.24 | 14 | 14.22 | 0.95 | 5.96 | 14.32 / -11.9 / 2.70 | 1.147 |
+| ff_rchigh_cold | 11.97 / 17.58 | 5 | 14.20 | 0.96 | 4.06 | 14.31 / -11.1 / 1.92 | 1.154 |
 
 Blocks (interstage holds the detectors off, because it judges the LNA alone):
 
 | Corner | Hold residual at the strobes (mV) | Detector gain (mV/mV) | Hold ripple (mV) | Offset, no mismatch (mV) | Power-down at 85 C (uA) | Match gain / NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.12 | 2.85 | 0.143 | -0.010 | 0.005 | 0.87 / -0.026 |
-| ff_hot | 0.05 | 2.14 | 0.194 | -0.010 | 0.014 | 0.70 / -0.023 |
-| ss_cold | 0.52 | 3.66 | 0.119 | -0.008 | 0.003 | 1.05 / -0.025 |
-| ff_hot_1v62 | 0.25 | 2.09 | 0.223 | -0.010 | 0.013 | 0.63 / -0.026 |
-| ss_rclow_hot | 0.18 | 2.09 | 0.209 | -0.010 | 0.003 | 0.88 / -0.057 |
-| ss_rclow_cold | 0.13 | 2.78 | 0.269 | -0.011 | 0.003 | 0.94 / -0.035 |
-| ff_rchigh_hot | 0.78 | 2.85 | 0.082 | -0.004 | 0.014 | 0.79 / -0.009 |
-| ff_rchigh_cold | 0.80 | 3.65 | 0.106 | -0.007 | 0.014 | 0.92 / -0.005 |
+| tt | 0.21 | 2.87 | 0.146 | -0.012 | 0.006 | 0.96 / -0.028 |
+| ff_hot | 0.20 | 2.20 | 0.219 | -0.012 | 0.027 | 0.75 / -0.024 |
+| ss_cold | 0.56 | 3.60 | 0.112 | -0.013 | 0.003 | 1.14 / -0.028 |
+| ff_hot_1v62 | 0.27 | 2.11 | 0.235 | -0.012 | 0.023 | 0.70 / -0.028 |
+| ss_rclow_hot | 0.10 | 2.08 | 0.214 | -0.011 | 0.003 | 0.93 / -0.059 |
+| ss_rclow_cold | 0.19 | 2.72 | 0.269 | -0.012 | 0.003 | 1.01 / -0.036 |
+| ff_rchigh_hot | 0.87 | 2.95 | 0.085 | -0.012 | 0.027 | 0.88 / -0.012 |
+| ff_rchigh_cold | 0.82 | 3.77 | 0.108 | -0.013 | 0.027 | 1.02 / -0.007 |
 
 Every block works and every row of signoff/kuro.toml that these benches feed is met at every corner and crossing, so no crossing is kept as a row beyond reach_code31_low_supply. The misses met on the way, each mended at the cause:
 
 - Before the DAC and output load were changed (doc/notes/dac-range.md), code 31 gave 14.2 dB fast and hot at 1.62 V and code 0 gave 14.2 dB at ff with res and cap high at -40 C. The first is now the project row reach_code31_low_supply (sweep at ff_hot and 1.62 V). The second involves the passives' corner, which signoff's `at` cannot set (it only sets parameters), so it is held by this record.
 - After that change, cal at ss_cold missed hold_settling with 1.05 mV (doc/notes/hold-settling-at-ss-cold.md); R_B was cut to 3.5 kohm.
 - With the larger detector coupling capacitor, the loop calibrated 14.06 to 14.34 dB, because the gain rose when the detectors turned off at DONE (doc/notes/detector-load-after-done.md). With the detectors kept on and C_O still at 15 um, code 31 gave 14.96 dB at ff_hot and 1.62 V, which missed reach_code31 and reach_code31_low_supply. C_O went to 16 um, which gives 15.32 dB there.
-- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.19 mV at the worst locked corner. The hold residual at the strobes is at most 0.80 mV, against 1 mV, at ff with res and cap high.
+- With the detector tails on their own gate bias (doc/notes/detector-offset-spread.md), cal missed hold_settling at ff with res and cap high, with 1.16 mV hot and 1.10 mV cold (doc/notes/hold-settling-with-tail-bias.md). The rectifiers' gate feed resistors were halved and XCT doubled. After both changes the loop balances one code higher there, and the gain at code 31 fast and hot at 1.62 V is 15.19 dB against 15.32 dB before.
+- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.22 mV at the worst locked corner. The hold residual at the strobes is at most 0.87 mV, against 1 mV, at ff with res and cap high and 85 C.
 
 ## Calibration budget
 
@@ -56,16 +57,16 @@ The whole worst error of the calibrated gain at each corner and crossing is the 
 
 | Corner | Code found | 3 sigma of the offset (dB) | Half the largest step used (dB) | Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 0.49 | 0.13 | 0.004 | 0.026 | 0.65 | 14.05 |
-| ff_hot | 14 | 0.49 | 0.09 | 0.002 | 0.045 | 0.63 | 14.06 |
-| ss_cold | 9 | 0.49 | 0.14 | 0.014 | 0.013 | 0.66 | 14.16 |
-| ff_hot_1v62 | 17 | 0.49 | 0.08 | 0.012 | 0.047 | 0.63 | 13.95 |
-| ss_rclow_hot | 14 | 0.49 | 0.11 | 0.008 | 0.014 | 0.63 | 13.92 |
-| ss_rclow_cold | 8 | 0.49 | 0.15 | 0.004 | 0.019 | 0.66 | 13.82 |
-| ff_rchigh_hot | 13 | 0.49 | 0.10 | 0.027 | 0.027 | 0.65 | 14.15 |
-| ff_rchigh_cold | 4 | 0.49 | 0.19 | 0.021 | 0.085 | 0.79 | 14.01 |
+| tt | 10 | 0.40 | 0.13 | 0.007 | 0.030 | 0.57 | 13.92 |
+| ff_hot | 14 | 0.40 | 0.09 | 0.009 | 0.048 | 0.55 | 13.94 |
+| ss_cold | 9 | 0.40 | 0.14 | 0.015 | 0.018 | 0.57 | 14.03 |
+| ff_hot_1v62 | 18 | 0.40 | 0.07 | 0.012 | 0.049 | 0.53 | 13.96 |
+| ss_rclow_hot | 15 | 0.40 | 0.11 | 0.005 | 0.020 | 0.53 | 13.99 |
+| ss_rclow_cold | 9 | 0.40 | 0.13 | 0.007 | 0.028 | 0.57 | 13.93 |
+| ff_rchigh_hot | 14 | 0.40 | 0.10 | 0.029 | 0.032 | 0.56 | 14.22 |
+| ff_rchigh_cold | 5 | 0.40 | 0.17 | 0.021 | 0.094 | 0.68 | 14.20 |
 
-The worst total is 0.79 dB, at ff with res and cap high at -40 C, where the largest step used (0.38 dB from code 3 to 4) and the compression (0.085 dB) add to the offset term of 0.49 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.18 dB below to 0.16 dB above 14 dB, within the quantisation and the half-LSB leg.
+The worst total is 0.68 dB, at ff with res and cap high at -40 C, where the largest step used (0.34 dB from code 4 to 5) and the compression (0.094 dB) add to the offset term of 0.40 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.08 dB below to 0.22 dB above 14 dB, within the quantisation and the half-LSB leg.
 
 ## Detector mismatch
 
@@ -73,11 +74,11 @@ The worst total is 0.79 dB, at ff with res and cap high at -40 C, where the larg
 
 | Figure | ff_hot (ff, 1.98 V, 85 C, res and cap low) | ss_cold (ss, 1.62 V, -40 C, res and cap high) |
 |---|---|---|
-| Offset referred to the amplitude (mV) | mean 0.00, sigma 1.68, -5.24 to +4.60 | mean -0.02, sigma 1.31, -4.12 to +3.78 |
-| Hold difference at equal amplitudes over the gain (mV) | mean -0.07, sigma 1.58, -4.89 to +4.39 | mean -0.06, sigma 1.26, -3.96 to +3.62 |
-| Conversion gain at 89 mV (mV/mV) | 2.08 to 2.20 | 3.55 to 3.79 |
+| Offset referred to the amplitude (mV) | mean 0.14, sigma 1.37, -3.43 to +3.67 | mean 0.12, sigma 1.05, -2.74 to +3.15 |
+| Hold difference at equal amplitudes over the gain (mV) | mean 0.14, sigma 1.25, -3.83 to +4.17 | mean 0.12, sigma 1.00, -3.00 to +3.41 |
+| Conversion gain at 89 mV (mV/mV) | 2.14 to 2.29 | 3.46 to 3.78 |
 
-The detector is the one with 7.2 pF coupling and the longer undriven device (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at ss_cold and missed at ff_hot with 1.68 mV. In dB at 89 mV, 3 sigma is 0.49 dB at ff_hot and 0.38 dB at ss_cold. Five attempts to bring ff_hot under 1.5 mV, none kept beyond the first, are in doc/notes/detector-offset-spread.md. The means are those of the 200 run logs; signoff prints the sigma and the range.
+The detector is the one with 7.2 pF coupling, the longer undriven device, and tails of 26 units of 2 x 5 um on a gate bias of their own (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at both corners. In dB at 89 mV, 3 sigma is 0.40 dB at ff_hot and 0.31 dB at ss_cold. Six attempts are recorded in that note, and the first and the sixth are kept. The means are those of the 200 run logs; signoff prints the sigma and the range. CI does not run this row, because the two records took 33 minutes on eight busy cores, about 260 core-minutes, so a change to the detector, its bias or the comparator needs `make det-mismatch` again.
 
 Records of the earlier detectors, 200 seeds each:
 
@@ -85,7 +86,8 @@ Records of the earlier detectors, 200 seeds each:
 |---|---|---|
 | First circuit, full det bench, bias block on the schematic | 2.35 | not run |
 | 2.4 pF coupling, both pair devices at L = 0.5 um, extracted bias block | 2.17 | 1.61 |
-| 7.2 pF coupling, undriven device at L = 1 um behind its source filter (this checkout) | 1.68 | 1.31 |
+| 7.2 pF coupling, undriven device at L = 1 um behind its source filter, tails of 1 x 2.5 um units on IREF | 1.68 | 1.31 |
+| The same with tails of 2 x 5 um units on their own gate bias (this checkout) | 1.37 | 1.05 |
 
 ## S21 against code
 
@@ -93,12 +95,12 @@ Records of the earlier detectors, 200 seeds each:
 
 | Codes | Gain (dB) |
 |---|---|
-| 0 to 7 | 9.85, 10.51, 11.09, 11.60, 12.05, 12.46, 12.83, 13.16 |
-| 8 to 15 | 13.47, 13.75, 14.01, 14.25, 14.47, 14.67, 14.86, 15.04 |
-| 16 to 23 | 15.21, 15.36, 15.51, 15.65, 15.78, 15.90, 16.02, 16.13 |
-| 24 to 31 | 16.23, 16.33, 16.43, 16.52, 16.60, 16.69, 16.76, 16.84 |
+| 0 to 7 | 9.72, 10.38, 10.96, 11.47, 11.93, 12.33, 12.70, 13.04 |
+| 8 to 15 | 13.34, 13.62, 13.88, 14.12, 14.34, 14.55, 14.74, 14.92 |
+| 16 to 23 | 15.08, 15.24, 15.39, 15.52, 15.65, 15.78, 15.89, 16.00 |
+| 24 to 31 | 16.11, 16.21, 16.30, 16.39, 16.48, 16.56, 16.64, 16.71 |
 
-The gain spans 6.99 dB. The largest code at or under 14 dB is 9 (13.75 dB, 14.01 dB at code 10), so the DAC reaches 3.90 dB below and 3.09 dB above it, against about 4 dB either side in the specification's description. The step there is 0.26 dB, near its 0.25 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt finds code 10, because it balances at -25 dBm, where the gain is 0.03 dB lower.
+The gain spans 6.99 dB. The largest code at or under 14 dB is 10 (13.88 dB, 14.12 dB at code 11), so the DAC reaches 4.16 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB, near its 0.25 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. The whole curve lies about 0.13 dB under the one recorded before the tails got their own bias and the rectifiers' gate feed was halved, and these runs do not separate the two.
 
 ## Interstage match against L_M and C_M
 
@@ -113,7 +115,7 @@ At every corner the gain rises as C_M falls, and NF falls with it; gain rises wi
 | 3.0 nH, 0.2 pF, best with S11 at most -10 dB at tt and ss_cold | 14.41, 2.59, -10.7 | 14.97, 2.04, -10.3 | 13.40, 3.06, -10.6 |
 | best gain: 3.6 nH, no C_M | 14.72, 2.49, -7.9 | 15.22, 1.96, -7.7 | 13.71, 2.95, -7.7 |
 
-The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot.
+The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot. This sweep was made before the detector tails got their own bias and the rectifiers' gate feed was halved, and it was not rerun on this checkout. The interstage rows of `make check` give the match's gain and NF at the chosen point on this checkout (0.96, 1.14 and 0.75 dB).
 
 ## Merged DAC legs
 
@@ -125,79 +127,80 @@ The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 
 | one instance, m = 16, mult = 16 | 26.919 | 0.676 +- 0.028 |
 | one instance, nf = 16, w = 16 | 26.910 | 0.516 +- 0.021 |
 
-The form with m and mult keeps the sigma of the units; the form with nf is 26% low, because the kit scales its mismatch with 7/w.
+The form with m and mult keeps the sigma of the units, while the form with nf is 26% low, because the kit scales its mismatch with 7/w. The script simulates kit units alone, with none of the project's netlists, and was run on an earlier checkout.
 
 ## CPU of one cal run
 
-One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of this checkout and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, this checkout 103.3 s, a ratio of 0.46. This checkout's run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47.
+One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of the commit before the detector tails got their own bias and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, the later commit 103.3 s, a ratio of 0.46. The later run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47. This checkout's cal run alone, on the idle machine, took 93.4 s of user CPU, and it was not run beside the first circuit.
 
 ## Model records
 
 `make model-record` runs the model bench (`signoff sim signoff/kuro.toml model`) and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The model (kuro/model.py) takes every device, passive and detector value from the block runs of its bench at the corner, and the inductors from its own table at Q = 10 unless a row says otherwise. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. These records were made on this checkout.
 
-The model bench at the three corners (from `make check`, transistor figures after the slash):
+The model bench at the three corners (from the runs of `make model-record`, the same bench that `make check` runs; transistor figures after the slash):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
-| Gain at code 0 (dB) | 9.87 / 9.85 | 10.31 / 10.28 | 9.14 / 9.13 |
-| Gain at code 31 (dB) | 16.86 / 16.84 | 17.26 / 17.23 | 15.89 / 15.87 |
-| Code found, M1's cubic term at the tone | 9 | 8 | 13 |
-| Calibrated gain, HALF on (dB) | 13.91 / 13.88 | 14.05 / 14.02 | 13.92 / 13.91 |
-| NF at that code (dB) | 2.60 / 2.60 | 2.10 / 2.11 | 2.84 / 2.85 |
-| S11 at that code (dB) | -12.7 / -12.7 | -13.3 / -13.3 | -11.5 / -11.5 |
+| Gain at code 0 (dB) | 9.74 / 9.72 | 10.18 / 10.15 | 9.01 / 9.00 |
+| Gain at code 31 (dB) | 16.74 / 16.71 | 17.14 / 17.11 | 15.76 / 15.75 |
+| Code found, M1's cubic term at the tone | 10 | 8 | 14 |
+| Calibrated gain, HALF on (dB) | 14.03 / 14.01 | 13.92 / 13.89 | 13.97 / 13.96 |
+| NF at that code (dB) | 2.55 / 2.55 | 2.10 / 2.11 | 2.81 / 2.81 |
+| S11 at that code (dB) | -12.8 / -12.8 | -13.3 / -13.3 | -11.6 / -11.6 |
 
-The model's search ends one code below cal's at every corner (cal found 10, 9 and 14). The balance lies within 0.04 dB of the gain at cal's code there, and the model takes the rectifiers' load at small signal. A scratch run of the detector at large signal raised the balance by 0.02 to 0.04 dB, which is about what the code needs.
+The model's search ends at cal's code at tt and ff_hot (10 and 14) and one code below it at ss_cold, where cal finds 9. There the balance is 14.05 dB, and the gain at the tone at code 9 is 14.10 dB with M1's cubic term and 14.04 dB with the compression deck's figure, so the code turns on the compression that the cubic term misses (see the linearity table below).
 
-Calibrated gain over 10,000 draws a corner. Each draw takes the detector chain's offset referred to the amplitude (sigma 1.68 mV at tt and ff_hot, 1.31 mV at ss_cold, from the det-mismatch records; tt has no record of its own) and each DAC leg's error (2.77% a unit of 1 x 2.5 um, from the leg-mismatch record). The search compares the gains at the tone, which are the model's small-signal gains less the compression deck's compression at each code:
+Calibrated gain over 10,000 draws a corner. Each draw takes the detector chain's offset referred to the amplitude (sigma 1.37 mV at tt and ff_hot, 1.05 mV at ss_cold, from the det-mismatch records; tt has no record of its own) and each DAC leg's error (2.77% a unit of 1 x 2.5 um, from the leg-mismatch record). The search compares the gains at the tone, which are the model's small-signal gains less the compression deck's compression at each code:
 
 | Corner | Code with no mismatch | Mean (dB) | Sigma (dB) | Range (dB) | Within 13 to 15 dB |
 |---|---|---|---|---|---|
-| tt | 9 | 14.02 | 0.19 | 13.31 to 14.62 | 100% |
-| ss_cold | 8 | 14.05 | 0.16 | 13.46 to 14.59 | 100% |
-| ff_hot | 13 | 14.01 | 0.18 | 13.33 to 14.73 | 100% |
+| tt | 10 | 14.02 | 0.16 | 13.46 to 14.50 | 100% |
+| ss_cold | 9 | 14.07 | 0.14 | 13.56 to 14.48 | 100% |
+| ff_hot | 14 | 14.00 | 0.15 | 13.43 to 14.61 | 100% |
 
 Gain and NF against the Q of all four inductors, with the loop searching again at each Q (code found, calibrated gain in dB, NF in dB):
 
 | Q | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 5 | 31, 13.87, 2.94 | 27, 14.08, 2.44 | 31, 12.81, 3.41 |
-| 6 | 22, 14.01, 2.80 | 18, 14.01, 2.34 | 31, 13.79, 3.09 |
-| 7 | 17, 14.08, 2.70 | 14, 14.07, 2.25 | 24, 13.95, 2.97 |
-| 8 | 13, 13.97, 2.66 | 11, 14.01, 2.19 | 19, 13.98, 2.91 |
-| 10 | 9, 13.91, 2.60 | 8, 14.05, 2.10 | 13, 13.92, 2.84 |
-| 12 | 7, 13.92, 2.54 | 6, 13.98, 2.05 | 10, 13.90, 2.80 |
-| 15 | 5, 13.85, 2.51 | 5, 14.18, 1.96 | 8, 14.03, 2.73 |
-| 20 | 4, 14.08, 2.42 | 3, 13.94, 1.95 | 6, 14.09, 2.69 |
+| 5 | 31, 13.75, 2.94 | 28, 14.05, 2.43 | 31, 12.68, 3.41 |
+| 6 | 23, 13.99, 2.78 | 19, 14.02, 2.32 | 31, 13.66, 3.09 |
+| 7 | 17, 13.96, 2.71 | 15, 14.12, 2.22 | 26, 14.01, 2.94 |
+| 8 | 14, 14.03, 2.63 | 12, 14.10, 2.16 | 20, 13.97, 2.88 |
+| 10 | 10, 14.03, 2.55 | 9, 14.19, 2.06 | 14, 13.97, 2.81 |
+| 12 | 8, 14.09, 2.48 | 7, 14.16, 2.00 | 11, 14.00, 2.75 |
+| 15 | 6, 14.07, 2.44 | 5, 14.05, 1.97 | 8, 13.91, 2.74 |
+| 20 | 4, 13.95, 2.42 | 3, 13.80, 1.95 | 6, 13.97, 2.69 |
 
-At ff_hot the DAC runs out of reach below Q = 7: code 31 gives 12.81 dB at Q = 5, under the 13 dB of the calibrated-gain row, and 13.79 dB at Q = 6. The inductors must keep Q of at least 7 there. The full table, every Q from 5 to 20 with the gain and NF at the Q = 10 code as well, is in build/records/model/record.txt.
+At ff_hot the DAC runs out of reach below Q = 7: code 31 gives 12.68 dB at Q = 5, under the 13 dB of the calibrated-gain row, and 13.66 dB at Q = 6. The inductors must keep Q of at least 7 there. The full table, every Q from 5 to 20 with the gain and NF at the Q = 10 code as well, is in build/records/model/record.txt.
 
 Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D2 reaches M2's headroom in dBm, compression at -25 dBm from the model and from the compression deck in dB):
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | -6.7 / -8.9 / -0.127 / -0.116 | -7.7 / -9.4 / -0.161 / -0.177 | -5.0 / -8.3 / -0.087 / -0.052 |
-| 4 | -4.8 / -11.0 / -0.081 / -0.025 | -5.5 / -11.5 / -0.097 / -0.051 | -3.3 / -10.3 / -0.057 / 0.008 |
-| 8 | -3.1 / -12.3 / -0.054 / 0.012 | -3.5 / -12.8 / -0.060 / 0.001 | -1.7 / -11.6 / -0.039 / 0.031 |
-| 12 | -1.4 / -13.3 / -0.036 / 0.026 | -1.6 / -13.7 / -0.038 / 0.020 | -0.2 / -12.5 / -0.027 / 0.040 |
-| 16 | 0.3 / -14.0 / -0.024 / 0.030 | 0.4 / -14.4 / -0.024 / 0.025 | 1.2 / -13.2 / -0.020 / 0.041 |
-| 20 | 2.0 / -14.5 / -0.016 / 0.029 | 2.6 / -14.9 / -0.014 / 0.024 | 2.6 / -13.7 / -0.014 / 0.040 |
-| 24 | 3.8 / -14.9 / -0.011 / 0.026 | 5.1 / -15.3 / -0.008 / 0.020 | 4.0 / -14.0 / -0.010 / 0.037 |
-| 28 | 5.8 / -15.2 / -0.007 / 0.022 | 8.4 / -15.6 / -0.004 / 0.015 | 5.4 / -14.3 / -0.007 / 0.034 |
-| 31 | 7.5 / -15.4 / -0.005 / 0.018 | 12.7 / -15.9 / -0.001 / 0.011 | 6.6 / -14.5 / -0.006 / 0.032 |
+| 0 | -6.7 / -8.9 / -0.127 / -0.114 | -7.7 / -9.3 / -0.161 / -0.175 | -5.0 / -8.3 / -0.087 / -0.050 |
+| 4 | -4.8 / -11.0 / -0.082 / -0.023 | -5.6 / -11.4 / -0.097 / -0.047 | -3.3 / -10.3 / -0.057 / 0.010 |
+| 8 | -3.1 / -12.3 / -0.054 / 0.015 | -3.5 / -12.7 / -0.061 / 0.005 | -1.7 / -11.6 / -0.039 / 0.034 |
+| 12 | -1.4 / -13.3 / -0.036 / 0.029 | -1.6 / -13.7 / -0.038 / 0.026 | -0.2 / -12.5 / -0.027 / 0.042 |
+| 16 | 0.3 / -13.9 / -0.025 / 0.034 | 0.4 / -14.3 / -0.024 / 0.032 | 1.2 / -13.2 / -0.020 / 0.044 |
+| 20 | 2.0 / -14.5 / -0.017 / 0.034 | 2.6 / -14.9 / -0.015 / 0.031 | 2.6 / -13.7 / -0.014 / 0.043 |
+| 24 | 3.8 / -14.9 / -0.011 / 0.031 | 5.0 / -15.3 / -0.008 / 0.028 | 4.0 / -14.1 / -0.010 / 0.041 |
+| 28 | 5.7 / -15.2 / -0.007 / 0.027 | 8.3 / -15.6 / -0.004 / 0.023 | 5.4 / -14.4 / -0.007 / 0.038 |
+| 31 | 7.5 / -15.4 / -0.005 / 0.024 | 12.7 / -15.8 / -0.001 / 0.019 | 6.6 / -14.6 / -0.006 / 0.036 |
 
-M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.12 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (iip3 bench, tt, calibrated code 10): the model gives -2.2 dBm at code 10 and the transistors -0.58 dBm.
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (iip3 bench, tt, calibrated code 10): the model gives -2.2 dBm at code 10 and the transistors -0.32 dBm.
 
 ## Gate-level SAR in the loop
 
-`make cal-gates` runs the cal bench at tt with the SAR as kit cells (build/sar/kuro_sar_gates.spice, written by Yosys from rtl/kuro_sar.sv with flow/gates.tcl) in place of d_cosim, through tools/gates.toml. One run, on the commit that added the gate-level SAR (the same circuit and benches as this checkout), took 887 s of user CPU with other runs on the machine:
+`make cal-gates` runs the cal bench at tt with the SAR as kit cells (build/sar/kuro_sar_gates.spice, written by Yosys from rtl/kuro_sar.sv with flow/gates.tcl) in place of d_cosim, through tools/gates.toml. One run on this checkout:
 
 | Figure | Kit cells | d_cosim (make check) |
 |---|---|---|
 | Code found | 10 | 10 |
-| Calibrated gain (dB) | 14.04 | 14.05 |
+| Calibrated gain (dB) | 13.92 | 13.92 |
 | First strobe after EN (us) | 0.35 | 0.45 |
 | DONE after EN (us) | 1.25 | 1.35 |
-| VCAS error at the first strobe (%) | 0.0095 | 0.0094 |
+| Gain within 0.5 dB of final after EN (us) | 0.66 | 0.76 |
+| VCAS error at the first strobe (%) | 0.0094 | 0.0092 |
 
 The kit cells take the short first pulse of the gated clock and d_cosim does not (doc/notes/first-clock-pulse-in-d-cosim.md), so the earliest first strobe at tt is the one of this record.

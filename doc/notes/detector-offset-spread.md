@@ -29,7 +29,7 @@ The det bench on the schematic detector with the extracted bias block (`signoff 
 
 A scratch AC run of one rectifier at tt gave an input load of 0.48 pF in parallel with 1.6 kohm at 2.44 GHz, against 0.42 pF with 2.0 kohm before. Both rectifiers carry the same load, and the calibration tap makes the loop balance independent of it. cal at tt calibrated code 9 with 14.06 dB and a residual settling of 0.14 mV at the hold.
 
-The 200-seed records (`make det-mismatch`, doc/recorded_runs.md) gave 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before. The calibrated-gain budget is now at most 0.79 dB at every corner and crossing (`make tables`), with the detectors kept on after DONE (doc/notes/detector-load-after-done.md). The 1.5 mV of the plan is still missed at ff_hot.
+The 200-seed records (`make det-mismatch`, doc/recorded_runs.md) gave 1.68 mV sigma at ff_hot and 1.31 mV at ss_cold, against 2.17 and 1.61 mV before. The calibrated-gain budget is now at most 0.79 dB at every corner and crossing (`make tables`), with the detectors kept on after DONE (doc/notes/detector-load-after-done.md). The 1.5 mV of the plan was still missed at ff_hot with that detector.
 
 ## Split after the fix
 
@@ -69,4 +69,13 @@ Each tail was then drawn as 26 units of 2 x 5 um, the reference unit's W/L at fo
 - The wider unit no longer tracks the 1 x 2.5 um reference, so the tail current moved by +20% (tt), +35% (ss_cold) and +8% (ff_hot).
 - cal at ss_cold missed hold_settling with 8.37 mV against 1 mV. The tails put 653 um2 of gate on IREF instead of 263 um2, and a scratch start-up run of the bias block showed the tails still 13% low 250 ns after IREF turned on.
 
-The change was therefore not kept. Large tails need their own gate bias that settles within the two wait cycles, for example a separate diode fed by a copy of IREF, and that has not been designed. The spread stays at 1.68 mV sigma at ff_hot.
+The change was therefore not kept at that point. Large tails need their own gate bias that settles within the two wait cycles.
+
+## Tails on their own gate bias
+
+The sixth attempt keeps the tails of 26 units of 2 x 5 um and gives them a gate of their own, VTAIL. Thirteen reference units on IREF (26 uA) feed a 1:2 PMOS mirror from VDD_SWITCHED into a diode of 26 tail units, so each tail copies the diode at every corner. IREF carries about 165 um2 of gate instead of 263 um2, and both new nodes are clamped in power-down. The cell grew from 121.6 x 54.0 to 149.6 x 62.9 um, and `make layout` and `signoff run signoff/kuro_core.toml` passed.
+
+- 40 seeds of the det_offset deck at ff_hot gave 1.28 mV sigma, against 1.65 mV for the same seeds of the old detector.
+- cal met hold_settling at the three locked corners, but missed it at ff with res and cap high (1.16 mV hot, 1.10 mV cold). doc/notes/hold-settling-with-tail-bias.md gives the runs and the fix in the detector's gate feed, which the figures below include.
+- The tail current is 51.1 uA at tt, 48.0 uA at ss_cold and 53.0 uA at ff_hot (det bench).
+- The 200-seed records (`make det-mismatch`) gave 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold, so det_offset_spread is met at both. The worst calibrated-gain budget over the corners and crossings fell from 0.79 to 0.68 dB (`make tables`).

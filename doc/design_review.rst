@@ -96,7 +96,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - cal ends 200 periods after the tone step and rf cuts its transient at 1.6 us; legs of identical units and fingers are one instance with m and mult; the extracted core goes through tools/merge_fingers.py; iip3 ends at 1.8 us
      - one cal run at tt of this checkout and of the first circuit side by side; the whole .ci/run on a clean clone
-     - cal at tt 103.3 s against 222.5 s of user CPU beside it, a ratio of 0.46; ``.ci/run`` on a clean clone 45 core-minutes and 8.2 minutes on 8 cores with the model, logic and flow benches in (README, section CPU)
+     - cal at tt 103.3 s against 222.5 s of user CPU beside it, a ratio of 0.46, on the commit before the tail bias (93.4 s alone on this checkout); ``.ci/run`` on a clean clone 65 core-minutes and 11.5 minutes on 8 cores with the model, logic and flow benches in (README, section CPU)
    * - M4
      - the calibration budget as built sums to about 1 dB, compression included
      - high

@@ -129,6 +129,6 @@ Besides the circuit benches, three command benches judge the parts around the ci
 
 ## CPU
 
-One cal run at tt takes 103 s of CPU on one thread, 0.46 of the 222.5 s that the first circuit's cal took beside it on the same machine (both run once side by side, each on its own core, with the rest of the machine idle; doc/recorded_runs.md, section CPU). The cal transient now ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of the commit before the one that wrote this paragraph (the same circuit, benches and documents), with an empty HOME, took 45 core-minutes of user CPU (2,706 s) and 8.2 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and three planted faults. It ended with SIGNOFF PASS for kuro and for kuro_core.
+One cal run at tt takes 93 s of CPU on one thread on an idle machine. The commit before the detector tails got their own bias took 103.3 s beside the first circuit's 222.5 s on the same machine, a ratio of 0.46 (doc/recorded_runs.md, section CPU). The cal transient ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of the commit before the one that wrote this paragraph (the same circuit, benches and records), with an empty HOME, took 65 core-minutes of user CPU (3,893 s) and 11.5 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and three planted faults. It ended with SIGNOFF PASS for kuro and for kuro_core. The same run took 45 core-minutes on the commit before the tails got their own bias. The extracted lna_bias has six more merged devices and 205 fF more wiring since, and the two runs do not separate that from other causes.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

@@ -73,7 +73,7 @@ XMCBOT CASCODE_MID VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.5
 
 * DETECTOR TAIL BIAS
 * The tails have a gate of their own, so that their 520 um2 does not slow IREF at wake-up.
-* 13 reference units, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles
+* 13 fingers of the unit's size, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles
 XMFEEDT TAIL_FEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=13 mult=13 ad=0.156 as=0.156 pd=1.389 ps=1.389
 * 1:2, 52 uA into the diode, the current of one tail
 XMPTFEED TAIL_FEED TAIL_FEED VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58

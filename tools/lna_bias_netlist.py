@@ -124,7 +124,7 @@ def build(sizes):
     net.comment("The tails have a gate of their own, so that their 520 um2 does not slow IREF at wake-up.")
     net.fet("MFEEDT", "TAIL_FEED", "IREF", "VSS", "VSS", "n", unit_width * sizes["tail_feed_units"], unit_length,
             fingers=sizes["tail_feed_units"],
-            note="13 reference units, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles")
+            note="13 fingers of the unit's size, 26 uA, so that TAIL_FEED and VTAIL slew in well under the two wait cycles")
     net.fet("MPTFEED", "TAIL_FEED", "TAIL_FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["tail_feed_diode_width"],
             sizes["pmos_length"], fingers=2, note="1:2, 52 uA into the diode, the current of one tail")
     net.fet("MPTAIL", "VTAIL", "TAIL_FEED", "VDD_SWITCHED", "VDD", "plvt", sizes["tail_feed_out_width"],

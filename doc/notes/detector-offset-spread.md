@@ -73,7 +73,7 @@ The change was therefore not kept at that point. Large tails need their own gate
 
 ## Tails on their own gate bias
 
-The sixth attempt keeps the tails of 26 units of 2 x 5 um and gives them a gate of their own, VTAIL. Thirteen reference units on IREF (26 uA) feed a 1:2 PMOS mirror from VDD_SWITCHED into a diode of 26 tail units, so each tail copies the diode at every corner. IREF carries about 165 um2 of gate instead of 263 um2, and both new nodes are clamped in power-down. The cell grew from 121.6 x 54.0 to 149.6 x 62.9 um, and `make layout` and `signoff run signoff/kuro_core.toml` passed.
+The sixth attempt keeps the tails of 26 units of 2 x 5 um and gives them a gate of their own, VTAIL. A 13-finger device of the reference unit's size on IREF (26 uA) feeds a 1:2 PMOS mirror from VDD_SWITCHED into a diode of 26 tail units, so each tail copies the diode at every corner. IREF carries about 165 um2 of gate instead of 263 um2, and both new nodes are clamped in power-down. The cell grew from 121.6 x 54.0 to 149.6 x 62.9 um, and `make layout` and `signoff run signoff/kuro_core.toml` passed.
 
 - 40 seeds of the det_offset deck at ff_hot gave 1.28 mV sigma, against 1.65 mV for the same seeds of the old detector.
 - cal met hold_settling at the three locked corners, but missed it at ff with res and cap high (1.16 mV hot, 1.10 mV cold). doc/notes/hold-settling-with-tail-bias.md gives the runs and the fix in the detector's gate feed, which the figures below include.

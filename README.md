@@ -59,7 +59,7 @@ Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, 
 
 The three planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), and L_M at a tenth in the top netlist (model_gain). The fourth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
-Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
+Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds of `make det-mismatch`, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
 ## Blocks
 

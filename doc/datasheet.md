@@ -83,7 +83,7 @@ Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, pri
 | VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 | Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-11.0 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on this checkout, with the SAR in d_cosim in pd, and every row they feed is met there. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch`, outside CI), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.0 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-11.0 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on this checkout, with the SAR in d_cosim in pd, and every row they feed is met there. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch`, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.0 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
 
 ## Model
 

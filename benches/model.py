@@ -1,6 +1,8 @@
 import csv
+import os
+import re
 import sys
-from dataclasses import replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +15,11 @@ FREQUENCY = model.FREQUENCY
 STATES = 2 * model.CODES     # every code with HALF low, then with HALF high
 PROBE_OHM = 1e9
 GATE_STEPS = [step * 0.02 for step in range(-4, 5)]   # V on the M1 gate for its cubic term
-# bench nodes, in the order of model.CORE_NODES and model.PASSIVE_NODES
-CORE_PORTS = ["G", "S", "D1", "S2", "D2", "CAS", "VB", "VCAS"]
+# bench nodes, in the order of model.PASSIVE_NODES
+CORE_PORTS = ["G", "S", "D1", "S2", "D2", "VCAS", "VSS"]
+DEVICE_NODES = {"XM1": ["D1", "G", "S", "VSS"], "XM2": ["D2", "VCAS", "S2", "VSS"]}
+GEOMETRY = ("w", "l", "m", "nf")
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 PASSIVE_PORTS = ["QX", "QG", "QVB", "QVCAS", "QD2", "QRFOUT", "QTAP", "DIN"]
 DET_LEVELS = {"low": 0.080, "high": 0.098}   # V at the pin, the steps of the det bench
 
@@ -64,13 +69,25 @@ set supply_value = "$&v(vdd)"
 {state_loop(body)}"""
 
 
-def blocks_deck(env):
-    """The core, bias and detector input at every code, then the passives once."""
-    losses = {name: model.series_resistance(value, model.Q_DESIGN) for name, value in model.INDUCTORS.items()}
-    ports = "\n".join(f"Vp{k} P{k} 0 dc 0 ac {1 if k == 1 else 0} portnum {k} z0 50\nCp{k} P{k} {node} 1u"
-                      for k, node in enumerate(CORE_PORTS, start=1))
+def device_vectors(device):
+    instance = f"@m.xcore.x{device}.msky130_fd_pr__nfet_01v8"
+    lines = [f"  let {device}_{name} = {instance}[{name}]" for name in model.OPERATING_POINT]
+    return "\n".join(lines) + f"\n  wrdata {device}.txt " + " ".join(f"{device}_{name}" for name in model.OPERATING_POINT)
+
+
+def card_lines(device):
+    """The model card and size of one core device, printed once."""
+    instance = f"m.xcore.x{device}.msky130_fd_pr__nfet_01v8"
+    size = " ".join(f"$&@{instance}[{name}]" for name in GEOMETRY)
+    return f"""echo card {device}
+showmod {instance} : {' '.join(model.CARD)}
+echo size {device} {size}"""
+
+
+def blocks_deck(env, core, q):
+    """The devices, bias and detector input at every code, then the passives and C_M once."""
+    losses = {name: model.series_resistance(value, q) for name, value in model.INDUCTORS.items()}
     passive_sources = "\n".join(f"Vq{k} {node} 0 dc 0 ac 0" for k, node in enumerate(PASSIVE_PORTS, start=1))
-    core_y = " ".join(f"y_{row}_{column}" for row in range(1, 9) for column in range(1, 9))
     passive_i = " ".join(f"i(vq{k})" for k in range(1, 9))
     noise = ("onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8", "onoise_rprobe1",
              "onoise.m.xcore.xm2.msky130_fd_pr__nfet_01v8", "onoise_rprobe2")
@@ -83,23 +100,41 @@ def blocks_deck(env):
     body = f"""  op
   let drain = lfeedc#branch
   let source2 = v(S2)
-  wrdata bias.txt drain source2
-  sp lin 1 {FREQUENCY} {FREQUENCY}
-  wrdata core.txt {core_y}
-  noise v(D1) vp1 lin 1 {FREQUENCY} {FREQUENCY} 1
+  let gate1 = v(G)
+  let source1 = v(S)
+  let drain1 = v(D1)
+  wrdata bias.txt drain source2 gate1 source1 drain1
+{device_vectors("m1")}
+{device_vectors("m2")}
+  alter vpvb ac = 1
+  ac lin 1 {FREQUENCY} {FREQUENCY}
+  let port = i(vpvb)
+  wrdata bias_vb.txt port
+  alter vpvb ac = 0
+  alter vpvcas ac = 1
+  ac lin 1 {FREQUENCY} {FREQUENCY}
+  let port = i(vpvcas)
+  wrdata bias_vcas.txt port
+  noise v(D1) vpvcas lin 1 {FREQUENCY} {FREQUENCY} 1
   let m1 = {noise[0]}
   let probe1 = {noise[1]}
   wrdata noise_m1.txt m1 probe1
-  noise v(D2) vp1 lin 1 {FREQUENCY} {FREQUENCY} 1
+  noise v(D2) vpvcas lin 1 {FREQUENCY} {FREQUENCY} 1
   let m2 = {noise[2]}
   let probe2 = {noise[3]}
   wrdata noise_m2.txt m2 probe2
+  alter vpvcas ac = 0
 {gate_steps}
   destroy all"""
     passive_columns = "\n".join(
         f"alter vq{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nwrdata passives.txt {passive_i}\nalter vq{k} ac = 0"
         for k in range(1, 9))
-    return spice.with_models(f"""KURO model blocks, the core, bias and detector input at every code and the passives
+    parts = "\n".join(f"{name}_probe QP{k} 0 {text}" for k, (name, text) in enumerate(core.parts))
+    part_sources = "\n".join(f"Vpart{k} QP{k} 0 dc 0 ac 0" for k in range(len(core.parts)))
+    part_columns = "\n".join(
+        f"alter vpart{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nlet part = i(vpart{k})\n"
+        f"wrdata core_parts.txt part\nalter vpart{k} ac = 0" for k in range(len(core.parts)))
+    return spice.with_models(f"""KURO model blocks, the devices, bias and detector input at every code and the passives
 * SUPPLY, REFERENCE AND LOGIC LEVELS
 {LEVELS}
 
@@ -111,24 +146,35 @@ Xdetref CALREF HOLD_REF TAIL_REF DET_EN VDD 0 det_rect
 Rref CALREF 0 25
 
 * CORE
-* Bias tees set the DC of the circuit, with the series resistance of each inductor in its feed.
+* Bias tees set the DC of the circuit, with the series resistance of each inductor and the
+* gate resistors in its feed.
 Xcore G S D1 S2 D2 CAS 0 lna_core
 * Vstep moves the M1 gate alone at DC, for the cubic term of the drain current
 Vstep VB VBSTEP dc 0
-LfeedG VBSTEP G 1m
+LfeedG VBSTEP FG 1m
+RG1 FG G {core.gate_m1:.6g}
 LfeedS S FS 1m
 RfeedS FS 0 {losses['L_E']:.6g}
 LfeedM D1 FM 1m
 RfeedM FM S2 {losses['L_M']:.6g}
 LfeedC VDD FC 1m
 RfeedC FC D2 {losses['L_C']:.6g}
-LfeedCAS VCAS CAS 1m
+LfeedCAS VCAS FCAS 1m
+RG2 FCAS CAS {core.gate_m2:.6g}
+* Gates and sources held at RF, so that each drain noise is the short-circuit one
+CholdG G 0 1u
+CholdS S 0 1u
+CholdCAS CAS 0 1u
+CholdS2 S2 0 1u
 * Probes across the channels, so that their noise has the same transfer as the channel noise
 Rprobe1 D1 S {PROBE_OHM:g}
 Rprobe2 D2 S2 {PROBE_OHM:g}
 
-* PORTS
-{ports}
+* BIAS OUTPUT PORTS
+Vpvb PVB 0 dc 0 ac 0
+Cpvb PVB VB 1u
+Vpvcas PVCAS 0 dc 0 ac 0
+Cpvcas PVCAS VCAS 1u
 
 * PASSIVES
 * each node driven in turn, R_C's end at VDD held at AC ground as in the circuit,
@@ -137,11 +183,25 @@ Xpass QX QG QVB QVCAS QD2 QRFOUT VDD 0 lna_pass
 XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 {passive_sources}
 
-{loop_control(body)}
+* PARTS OF THE CORE OTHER THAN ITS DEVICES AND WIRING, EACH TO VSS
+{parts}
+{part_sources}
 
-* PASSIVES AND DETECTOR INPUT
-alter vp1 ac = 0
+.options num_threads=1 sparse
+.control
+set norefvalue
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+op
+set supply_value = "$&v(vdd)"
+{card_lines("m1")}
+{card_lines("m2")}
+{state_loop(body)}
+
+* PASSIVES, DETECTOR INPUT AND CORE PARTS
 {passive_columns}
+{part_columns}
 .endc
 .end
 """, env)
@@ -244,19 +304,135 @@ def channel_noise(device, probe, kelvin):
     return 4 * model.BOLTZMANN * kelvin / PROBE_OHM * (device / probe) ** 2
 
 
-def block_model(folder, kelvin, vdd, detector_log):
-    core_names = [f"y_{row}_{column}" for row in range(1, 9) for column in range(1, 9)]
-    core = model.read_appended(folder / "core.txt", core_names, STATES, complex_values=True)
-    bias = model.read_appended(folder / "bias.txt", ["drain", "source2"], STATES)
+# CORE NETLIST
+
+@dataclass(frozen=True)
+class CoreNetlist:
+    wiring: dict        # (node, node): farads
+    parts: list         # (name, the instance line after its nodes) of each part to VSS
+    gate_m1: float
+    gate_m2: float
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise model.ModelError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES[match[2] or ""]
+
+
+def subcircuit(path, name):
+    """The lines of one subcircuit, continuations joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise model.ModelError(f"{path}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise model.ModelError(f"{path}: {len(starts)} subcircuits named {name}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return lines[starts[0]].split()[2:], body
+        body.append(line)
+    raise model.ModelError(f"{path}: {name} has no .ends")
+
+
+def core_netlist(path, gate_resistance):
+    """lna_core as signoff gives it: M1 and M2 where their names hold, the wiring capacitors,
+    and any other part, which must go to VSS."""
+    ports, body = subcircuit(path, "lna_core")
+    if ports != CORE_PORTS:
+        raise model.ModelError(f"{path}: lna_core ports {ports}, expected {CORE_PORTS}")
+    wiring, parts, devices = {}, [], {}
+    for line in body:
+        words = line.split()
+        name = words[0].upper()
+        if name.startswith("C") and len(words) == 4:
+            pair = tuple(words[1:3])
+            wiring[pair] = wiring.get(pair, 0.0) + spice_number(words[3])
+        elif name.startswith("X") and len(words) > 5 and "fet" in words[5].lower():
+            devices[name] = words[1:5]
+        elif name.startswith("X") and len(words) > 3 and words[2] == "VSS":
+            parts.append((name, " ".join(words[3:])))
+        else:
+            raise model.ModelError(f"{path}: lna_core line not understood: {line}")
+    for device, nodes in DEVICE_NODES.items():
+        if devices.get(device) != nodes:
+            raise model.ModelError(f"{path}: lna_core has no {device} on {' '.join(nodes)}")
+    if len(devices) != len(DEVICE_NODES):
+        raise model.ModelError(f"{path}: lna_core has {len(devices)} devices, expected {len(DEVICE_NODES)}")
+    unknown = {node for pair in wiring for node in pair} - set(CORE_PORTS)
+    if unknown:
+        raise model.ModelError(f"{path}: wiring on nodes {sorted(unknown)} inside lna_core")
+    if any(name for name, _ in parts if name.upper() != "XCM"):
+        raise model.ModelError(f"{path}: lna_core parts {[name for name, _ in parts]}, expected XCM alone")
+    return CoreNetlist(wiring, parts, gate_resistance["M1"], gate_resistance["M2"])
+
+
+def gate_resistances():
+    """RG1 and RG2 of kuro_analog in spice/kuro.spice, ohms; zero where the top has none."""
+    _, body = subcircuit(spice.ROOT / "spice" / "kuro.spice", "kuro_analog")
+    values = {}
+    for line in body:
+        words = line.split()
+        if words[0].upper() in ("RG1", "RG2"):
+            values[words[0].upper()] = spice_number(words[3])
+    return {"M1": values.get("RG1", 0.0), "M2": values.get("RG2", 0.0)}
+
+
+def model_cards(log):
+    """The model card values and the size of M1 and M2, from the showmod and echo lines of the blocks run."""
+    cards = {}
+    for device in DEVICE_NODES:
+        key = device[1:].lower()
+        match = re.search(rf"^card {key}\n(.*?)^size {key} ([^\n]*)$", log, re.M | re.S)
+        if not match:
+            raise model.ModelError(f"blocks/run.log has no model card of {device}")
+        card = {}
+        for line in match[1].splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0] in model.CARD:
+                card[words[0]] = spice_number(words[1])
+        size = dict(zip(GEOMETRY, [spice_number(word) for word in match[2].split()]))
+        if len(size) != len(GEOMETRY):
+            raise model.ModelError(f"blocks/run.log: size of {device} is {match[2]!r}")
+        if size["nf"] != 1:
+            raise model.ModelError(f"{device} has nf = {size['nf']:g}; the overlaps take one finger an instance")
+        cards[key] = model.Overlap.from_card(card, size["w"], size["l"], size["m"])
+    return cards
+
+
+def block_model(folder, kelvin, vdd, detector_log, netlist, q=model.Q_DESIGN):
+    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+    overlaps = model_cards(log)
+    core_parts = core_netlist(netlist, gate_resistances())
+    bias = model.read_appended(folder / "bias.txt", ["drain", "source2", "gate1", "source1", "drain1"], STATES)
     drain = bias[:, 0]
     # M2 leaves saturation once D2 swings down to its source plus about 0.1 V
     headroom = vdd - bias[:, 1] - model.CASCODE_SATURATION
-    noise_m1 = model.read_appended(folder / "noise_m1.txt", ["m1", "probe1"], STATES)
-    noise_m2 = model.read_appended(folder / "noise_m2.txt", ["m2", "probe2"], STATES)
+    operating = {key: model.read_appended(folder / f"{key}.txt", [f"{key}_{name}" for name in model.OPERATING_POINT],
+                                          STATES) for key in ("m1", "m2")}
+    noise = {"m1": model.read_appended(folder / "noise_m1.txt", ["m1", "probe1"], STATES),
+             "m2": model.read_appended(folder / "noise_m2.txt", ["m2", "probe2"], STATES)}
+    bias_vb = -model.read_appended(folder / "bias_vb.txt", ["port"], STATES, complex_values=True)[:, 0]
+    bias_vcas = -model.read_appended(folder / "bias_vcas.txt", ["port"], STATES, complex_values=True)[:, 0]
     steps = model.read_appended(folder / "steps.txt", [f"step{k}" for k in range(len(GATE_STEPS))], STATES)
-    points = [replace(model.Point.from_admittance(drain[k], core[k].reshape(8, 8),
-                                                  channel_noise(*noise_m1[k], kelvin), channel_noise(*noise_m2[k], kelvin)),
-                      cubic=model.cubic_coefficient(GATE_STEPS, steps[k]), headroom=headroom[k])
+
+    def device(key, k):
+        values = dict(zip(model.OPERATING_POINT, operating[key][k]))
+        return model.Device.from_operating_point(values, overlaps[key], channel_noise(*noise[key][k], kelvin))
+
+    points = [model.Point(current=drain[k], m1=device("m1", k), m2=device("m2", k),
+                          bias_vb=model.Shunt.from_admittance(bias_vb[k]),
+                          bias_vcas=model.Shunt.from_admittance(bias_vcas[k]),
+                          cubic=model.cubic_coefficient(GATE_STEPS, steps[k]), headroom=headroom[k])
               for k in range(STATES)]
 
     # each run drives one node, and the currents into the circuit give one column of Y
@@ -264,6 +440,10 @@ def block_model(folder, kelvin, vdd, detector_log):
                                   complex_values=True)
     passive_y = -columns.T
     passives = model.Passives.from_admittance(passive_y)
+    parts = -model.read_appended(folder / "core_parts.txt", ["part"], len(core_parts.parts),
+                                 complex_values=True)[:, 0]
+    core = model.Core(wiring=core_parts.wiring, c_m=model.Shunt.from_admittance(parts[0]),
+                      gate_m1=core_parts.gate_m1, gate_m2=core_parts.gate_m2)
 
     holds = printed(detector_log, ["low", "mid", "high", "ref"], "detector")
     gain = (holds["high"] - holds["low"]) / (DET_LEVELS["high"] - DET_LEVELS["low"])
@@ -272,7 +452,7 @@ def block_model(folder, kelvin, vdd, detector_log):
     det = model.PASSIVE_NODES.index("DET")
     detector = model.Detector(model.Shunt.from_admittance(passive_y[det, det]), gain,
                               (holds["ref"] - holds["mid"]) / gain)
-    return model.Model(points[:model.CODES], points[model.CODES:], passives, detector, kelvin)
+    return model.Model(points[:model.CODES], points[model.CODES:], core, passives, detector, kelvin)
 
 
 def transistor_runs(folder):
@@ -286,35 +466,53 @@ def transistor_runs(folder):
 
 # MAIN
 
+def inductor_q():
+    """The inductors' Q, as signoff sets it for the whole circuit (--at inductor_q=...)."""
+    text = os.environ.get("SIGNOFF_INDUCTOR_Q", str(model.Q_DESIGN))
+    try:
+        q = float(text)
+    except ValueError as error:
+        raise model.ModelError(f"SIGNOFF_INDUCTOR_Q is {text!r}") from error
+    if not q > 0:
+        raise model.ModelError(f"inductor Q of {q:g}")
+    return q
+
+
 def main():
     env = spice.environment()
     folder = env["folder"]
     kelvin = env["temp"] + 273.15
+    q = inductor_q()
 
-    spice.run(folder / "blocks", blocks_deck(env))
+    core = core_netlist(env["netlist"], gate_resistances())
+    spice.run(folder / "blocks", blocks_deck(env, core, q))
     detector_log = spice.run(folder / "detector", detector_deck(env))
     spice.run(folder / "analog", analog_deck(env))
 
-    kuro = block_model(folder / "blocks", kelvin, env["vdd"], detector_log)
+    kuro = block_model(folder / "blocks", kelvin, env["vdd"], detector_log, env["netlist"])
     transistor = transistor_runs(folder / "analog")
 
     # GAIN AGAINST THE TRANSISTORS
-    low, high = kuro.gains_db(False), kuro.gains_db(True)
+    low, high = kuro.gains_db(False, q), kuro.gains_db(True, q)
+    error = low - transistor["gain"][0]
+    worst = int(np.argmax(np.abs(error)))
 
     # CALIBRATION AND NOISE
-    calibration = kuro.calibrate()
+    calibration = kuro.calibrate(q=q)
     code = calibration.code
-    linear = kuro.linearity(code)
+    linear = kuro.linearity(code, q=q)
     state = model.CODES + code
-    stages = kuro.stages(code, True)
-    terms = kuro.noise_terms(code, True)
+    stages = kuro.stages(code, True, q)
+    terms = kuro.noise_terms(code, True, q)
     point = kuro.points[True][code]
     m1, m2 = point.m1, point.m2
 
     figures = {
         "gain_err_db": model.gain_error_db(low, transistor["gain"][0]),
+        "gain_err_worst_code": worst,
+        "gain_err_worst_signed_db": error[worst],
         "gain_err_half_db": model.gain_error_db(high, transistor["gain"][1]),
-        "gain_err_mean_db": np.mean(low - transistor["gain"][0]),
+        "gain_err_mean_db": np.mean(error),
         "gain_code0_db": low[0],
         "transistor_code0_db": transistor["gain"][0][0],
         "gain_at_code_db": low[code],
@@ -322,11 +520,11 @@ def main():
         "gain_code31_db": low[31],
         "transistor_code31_db": transistor["gain"][0][31],
         "code": code,
-        "gain_cal_db": calibration.gain_db,
+        "cal_gain_db": calibration.gain_db,
         "transistor_cal_db": transistor["gain"][1][code],
         "cal_error_db": calibration.error_db,
         "balance_db": calibration.threshold_db,
-        "code_small_signal": kuro.calibrate(compression=0.0).code,
+        "code_small_signal": kuro.calibrate(q=q, compression=0.0).code,
         "compression_db": linear.compression_db,
         "iip3_dbm": linear.iip3_dbm,
         "p1db_dbm": linear.p1db_dbm,
@@ -334,19 +532,28 @@ def main():
         "transistor_nf_db": transistor["nf"][state],
         "s11_db": stages.s11_db,
         "transistor_s11_db": transistor["s11"][state],
+        "inductor_q": q,
         "det_gain_mv_mv": kuro.detector.gain,
         "det_offset_mv": kuro.detector.offset * 1e3,
         "current_code0_ma": kuro.points[False][0].current * 1e3,
         "current_ma": point.current * 1e3,
         "current_code31_ma": kuro.points[False][31].current * 1e3,
         "gm1_ms": m1.gm * 1e3,
-        "cgs1_ff": m1.cgs * 1e15,
-        "cgd1_ff": m1.cgd * 1e15,
-        "cgb1_ff": m1.cgb * 1e15,
+        "cgs1_ff": m1.c_gs * 1e15,
+        "cgd1_ff": m1.c_gd * 1e15,
+        "cgb1_ff": m1.c_gb * 1e15,
+        "cgso1_ff": m1.overlap.gs * 1e15,
+        "cgdo1_ff": m1.overlap.gd * 1e15,
+        "capbd1_ff": m1.capbd * 1e15,
         "ro1_ohm": 1 / m1.gds,
-        "cd1_ff": m1.cdb * 1e15,
         "gm2_ms": m2.gm * 1e3,
-        "degeneration_ohm": m1.gm * model.INDUCTORS["L_E"] / m1.cgs,
+        "cgs2_ff": m2.c_gs * 1e15,
+        "c_m_ff": kuro.core.c_m.c * 1e15,
+        "wiring_ff": sum(kuro.core.wiring.values()) * 1e15,
+        "gate_m1_ohm": kuro.core.gate_m1,
+        "gate_m2_ohm": kuro.core.gate_m2,
+        "degeneration_ohm": m1.gm * model.INDUCTORS["L_E"] / m1.c_gs,
+        "degenerated_input_re_ohm": model.degenerated_input(m1, q).real,
         "gate_re_ohm": stages.gate_impedance.real,
         "match_current_gain": abs(stages.match_current_gain),
     }

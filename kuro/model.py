@@ -15,13 +15,13 @@ TARGET_DB = 14.0
 TONE_DBM = -25.0          # loopback tone at RFIN during the search
 CASCODE_SATURATION = 0.1  # V, drain-source voltage that M2 keeps at the bottom of the D2 swing
 REFERENCE_EMF = 0.1782    # V peak at CALREF, behind 50 ohm and with 50 ohm to VSS
+SHORT_SIEMENS = 1e6
 
 # The design's inductors, kept here and not read from spice/kuro.spice, so that a slip
-# in the netlist shows up as a gain error against the transistors.
+# in the netlist shows up as a gain error against the transistors. Their Q is a parameter.
 INDUCTORS = {"L_B": 7.0e-9, "L_E": 0.68e-9, "L_M": 1.7e-9, "L_C": 7.0e-9}
 
-# node order of the block benches
-CORE_NODES = ("G", "S", "D1", "S2", "D2", "CAS", "VB", "VCAS")
+# node order of the passive block bench
 PASSIVE_NODES = ("X", "G", "VB", "VCAS", "D2", "RFOUT", "TAP", "DET")
 
 
@@ -60,62 +60,150 @@ class Shunt:
         return self.g + 1j * OMEGA * self.c
 
 
+# ngspice's names for the operating point of a BSIM4 instance; c_xy is dQx/dVy
+OPERATING_POINT = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
+                   "capbd", "capbs")
+CARD = ("cgso", "cgdo", "cgbo", "cf", "dlc", "dwc")
+
+
 @dataclass(frozen=True)
-class Device:
-    """Small-signal elements of one transistor with its wiring, body at VSS."""
-    gm: float
-    cm: float       # transcapacitance: the drain current is (gm - j w cm) vgs
-    gmb: float
-    gds: float
-    cgs: float
-    cgd: float
-    cgb: float
-    cds: float
-    cdb: float
-    csb: float
-    noise: float = 0.0      # drain current noise, A^2/Hz
+class Overlap:
+    """Gate overlap and fringe capacitances, the model card's per-metre values times the device's size."""
+    gs: float
+    gd: float
+    gb: float
 
     @classmethod
-    def from_admittance(cls, y, gate, source, drain, noise=0.0):
-        """Elements from the nodal admittance of a multiport run, with every other port shorted.
+    def from_card(cls, card, width, length, fingers):
+        """width and length of one finger, as the instance gives them; fingers is its m."""
+        missing = [name for name in CARD if name not in card]
+        if missing:
+            raise ModelError(f"the model card has no {', '.join(missing)}")
+        finite(np.array([card[name] for name in CARD] + [width, length, fingers]), "a model card value")
+        width_cv = (width - 2 * card["dwc"]) * fingers
+        length_cv = (length - 2 * card["dlc"]) * fingers
+        return cls((card["cgso"] + card["cf"]) * width_cv, (card["cgdo"] + card["cf"]) * width_cv,
+                   card["cgbo"] * length_cv)
 
-        The gate row gives the gate capacitances, the source row the drain-source branch,
-        and the drain row the transconductances. The diagonal terms give what is left to VSS.
-        """
-        g, s, d = gate, source, drain
-        cgs = -y[g, s].imag / OMEGA
-        cgd = -y[g, d].imag / OMEGA
-        cgb = y[g, g].imag / OMEGA - cgs - cgd
-        gds = -y[s, d].real
-        cds = -y[s, d].imag / OMEGA
-        gm = y[d, g].real
-        cm = -y[d, g].imag / OMEGA - cgd
-        gmb = -y[d, s].real - gds - gm
-        cdb = y[d, d].imag / OMEGA - cgd - cds
-        csb = (y[s, s].imag / OMEGA + cm) - cgs - cds
-        values = [gm, cm, gmb, gds, cgs, cgd, cgb, cds, cdb, csb, noise]
-        finite(np.array(values), "a device element")
-        return cls(*[float(value) for value in values])
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor at its operating point, body at VSS.
+
+    The charge derivatives are BSIM4's intrinsic ones as ngspice reports them (c_xy = dQx/dVy,
+    so cgs and cgd are negative). BSIM4 adds the overlaps and the junctions apart when it loads
+    its matrix, and so does matrix() here.
+    """
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdg: float
+    cdd: float
+    cds: float
+    csg: float
+    csd: float
+    css: float
+    capbd: float    # drain junction
+    capbs: float    # source junction
+    overlap: Overlap
+    noise: float = 0.0      # drain current noise with gate and source held, A^2/Hz
+
+    @classmethod
+    def from_operating_point(cls, values, overlap, noise=0.0):
+        """values by ngspice's names (OPERATING_POINT), in S and F."""
+        missing = [name for name in OPERATING_POINT if name not in values]
+        if missing:
+            raise ModelError(f"the operating point has no {', '.join(missing)}")
+        numbers = [float(values[name]) for name in OPERATING_POINT]
+        finite(np.array(numbers + [noise]), "an operating-point value")
+        if numbers[0] <= 0:
+            raise ModelError(f"gm of {numbers[0]:g} S is not positive")
+        return cls(*numbers, overlap=overlap, noise=float(noise))
+
+    # BRANCH CAPACITANCES
+    @property
+    def c_gs(self):
+        return -self.cgs + self.overlap.gs
+
+    @property
+    def c_gd(self):
+        return -self.cgd + self.overlap.gd
+
+    @property
+    def c_gb(self):
+        return self.cgg + self.cgs + self.cgd + self.overlap.gb
+
+    @property
+    def c_m(self):
+        """Transcapacitance: the drain current lags by (gm - j w c_m) vgs."""
+        return self.cgd - self.cdg
+
+    @property
+    def c_db(self):
+        """Drain to VSS: the junction and the intrinsic drain-body part."""
+        return self.capbd - (self.cdg + self.cdd + self.cds)
 
     def matrix(self):
         """Nodal admittance, rows and columns in the order gate, source, drain."""
-        jw = 1j * OMEGA
-        y_gs, y_gd, y_gb = jw * self.cgs, jw * self.cgd, jw * self.cgb
-        y_ds, y_db, y_sb = self.gds + jw * self.cds, jw * self.cdb, jw * self.csb
-        gm = self.gm - jw * self.cm
-        return np.array([
-            [y_gs + y_gd + y_gb, -y_gs, -y_gd],
-            [-y_gs - gm, y_gs + y_ds + y_sb + gm + self.gmb, -y_ds],
-            [-y_gd + gm, -y_ds - gm - self.gmb, y_gd + y_ds + y_db],
+        ov = self.overlap
+        capacitance = np.array([
+            [self.cgg + ov.gs + ov.gd + ov.gb, self.cgs - ov.gs, self.cgd - ov.gd],
+            [self.csg - ov.gs, self.css + ov.gs + self.capbs, self.csd],
+            [self.cdg - ov.gd, self.cds, self.cdd + ov.gd + self.capbd],
         ])
+        through = self.gm + self.gds + self.gmb
+        conductance = np.array([
+            [0, 0, 0],
+            [-self.gm, through, -self.gds],
+            [self.gm, -through, self.gds],
+        ])
+        return conductance + 1j * OMEGA * capacitance
 
 
 GATE, SOURCE, DRAIN = 0, 1, 2
 
 
 @dataclass(frozen=True)
+class Core:
+    """What lna_core adds around M1 and M2: its wiring capacitors, C_M and the gate resistors.
+
+    wiring maps a pair of port names (VSS for ground) to farads. gate_m1 sits between the G
+    net and the core's G port, gate_m2 between the VCAS net and the core's VCAS port.
+    """
+    wiring: dict
+    c_m: Shunt
+    gate_m1: float
+    gate_m2: float
+
+    def conductance(self, resistance):
+        # A gate resistor of zero is a short, kept as a node with a large conductance.
+        if not resistance >= 0:
+            raise ModelError(f"a gate resistance of {resistance!r} ohm")
+        return 1 / resistance if resistance > 0 else SHORT_SIEMENS
+
+    def between(self, a, b):
+        return sum(value for pair, value in self.wiring.items() if set(pair) == {a, b})
+
+    def wiring_matrix(self, nodes):
+        """Nodal admittance of the wiring among nodes, with wiring to VSS on the diagonal."""
+        jw = 1j * OMEGA
+        matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+        for k, a in enumerate(nodes):
+            matrix[k, k] += jw * self.between(a, "VSS")
+            for j, b in enumerate(nodes):
+                if j != k:
+                    y = jw * self.between(a, b)
+                    matrix[k, k] += y
+                    matrix[k, j] -= y
+        return matrix
+
+
+@dataclass(frozen=True)
 class Point:
-    """The core and the bias outputs at one code."""
+    """The devices and the bias outputs at one code."""
     current: float      # M1 drain current, A
     m1: Device
     m2: Device
@@ -123,17 +211,6 @@ class Point:
     bias_vcas: Shunt
     cubic: float = 0.0  # third-order coefficient of the drain current in the M1 gate voltage, A/V^3
     headroom: float = 0.0   # amplitude at D2 that keeps M2 in saturation, V
-
-    @classmethod
-    def from_admittance(cls, current, y, noise_m1, noise_m2):
-        node = {name: k for k, name in enumerate(CORE_NODES)}
-        return cls(
-            current=current,
-            m1=Device.from_admittance(y, node["G"], node["S"], node["D1"], noise_m1),
-            m2=Device.from_admittance(y, node["CAS"], node["S2"], node["D2"], noise_m2),
-            bias_vb=Shunt.from_admittance(y[node["VB"], node["VB"]]),
-            bias_vcas=Shunt.from_admittance(y[node["VCAS"], node["VCAS"]]),
-        )
 
 
 @dataclass(frozen=True)
@@ -203,6 +280,11 @@ def voltage_gain(two_port, load):
     return -two_port[1, 0] / (two_port[1, 1] + load)
 
 
+def series(resistance, admittance):
+    """Admittance of a resistor in series with a load."""
+    return admittance / (1 + resistance * admittance)
+
+
 def db(value):
     return 20 * math.log10(abs(value))
 
@@ -214,7 +296,7 @@ class Stages:
     gain_db: float
     s11_db: float
     zin: complex                # at RFIN
-    gate_impedance: complex     # into the M1 gate, degenerated and with the Miller load
+    gate_impedance: complex     # into the G net, gate resistor, degeneration and Miller load
     transconductance: complex   # current into the interstage match per volt of source EMF
     match_current_gain: complex  # interstage L-match, M2 source current over its input current
     cascode_impedance: complex  # 1 / input admittance of M2 at its source
@@ -222,8 +304,18 @@ class Stages:
     output_match: complex       # v(RFOUT) / v(D2)
 
 
+def degenerated_input(device, q):
+    """Impedance into M1's gate with L_E in its source, from Cgs and gm alone.
+
+    Z = gm L_E / Cgs + j w L_E + 1 / (j w Cgs) + the loss of L_E; input_stage carries the rest.
+    """
+    z_e = inductor("L_E", q)
+    y_gs = 1j * OMEGA * device.c_gs
+    return z_e + 1 / y_gs + device.gm * z_e / y_gs
+
+
 def source_norton(point, passives, q):
-    """Norton current per volt of source EMF and admittance at the gate.
+    """Norton current per volt of source EMF and admittance at the G net.
 
     The source, L_B and the X node are reduced through C_B. R_B is a shunt at the gate,
     since VB is held by C_VB and the bias block.
@@ -233,8 +325,12 @@ def source_norton(point, passives, q):
     emf_x = 1 / (1 + z_source * jw * passives.c_x)
     z_x = 1 / (1 / z_source + jw * passives.c_x)
     z_series = z_x + 1 / (jw * passives.c_b)
-    y_bias = 1 / (passives.r_b + 1 / (passives.vb.admittance() + point.bias_vb.admittance()))
-    return emf_x / z_series, 1 / z_series + y_bias + passives.gate.admittance()
+    return emf_x / z_series, 1 / z_series + bias_feed(point, passives) + passives.gate.admittance()
+
+
+def bias_feed(point, passives):
+    """R_B to VB, held by C_VB and the bias block."""
+    return 1 / (passives.r_b + 1 / (passives.vb.admittance() + point.bias_vb.admittance()))
 
 
 def output_network(passives, detector):
@@ -244,33 +340,42 @@ def output_network(passives, detector):
     return y_rfout, 1 / (1j * OMEGA * passives.c_o)
 
 
-def input_stage(point, q):
-    """M1 with L_E folded into its source, as a two-port from gate to drain.
+def input_stage(point, core, q):
+    """M1 with its wiring among G, S and D1 and L_E folded into its source, as a two-port
+    from the core's G port to D1.
 
-    The drain capacitance to VSS (C_M, junction and wiring) is the shunt arm of the
-    interstage match, so it is left out here.
+    The wiring from D1 to VSS and C_M are the shunt arm of the interstage match, so they are left out here.
     """
-    return fold(replace(point.m1, cdb=0.0).matrix(), SOURCE, 1 / inductor("L_E", q))
+    matrix = point.m1.matrix() + core.wiring_matrix(("G", "S", "D1"))
+    matrix[DRAIN, DRAIN] -= 1j * OMEGA * core.between("D1", "VSS")
+    return fold(matrix, SOURCE, 1 / inductor("L_E", q))
 
 
-def cascode_stage(point, passives):
-    """M2 with its gate held by C_VCAS and the bias output, as a two-port from source to drain."""
-    y_gate = passives.vcas.admittance() + point.bias_vcas.admittance()
-    return fold(point.m2.matrix(), GATE, y_gate)
+def cascode_gate(point, core, passives):
+    """What holds the M2 gate: the gate resistor into C_VCAS and the bias output."""
+    return series(core.gate_m2, passives.vcas.admittance() + point.bias_vcas.admittance())
 
 
-def interstage_match(c_shunt, y_cascode, q):
+def cascode_stage(point, core, passives):
+    """M2 with its wiring, gate folded into what holds it, as a two-port from source to drain."""
+    matrix = point.m2.matrix() + core.wiring_matrix(("VCAS", "S2", "D2"))
+    return fold(matrix, GATE, cascode_gate(point, core, passives))
+
+
+def interstage_match(core, y_cascode, q):
     """Input admittance and current gain of the L-match from the M1 drain to the M2 source.
 
-    The current gain is the M2 source current over the current into the match. For a
-    lossless match at its design frequency it is sqrt(R_high / R_low).
+    The shunt arm is C_M with the D1 wiring, the series arm L_M with the wiring across it. The
+    current gain is the M2 source current over the current into the match. For a lossless
+    match at its design frequency it is sqrt(R_high / R_low).
     """
-    z_branch = inductor("L_M", q) + 1 / y_cascode
-    y_shunt = 1j * OMEGA * c_shunt
+    y_series = 1 / inductor("L_M", q) + 1j * OMEGA * core.between("D1", "S2")
+    z_branch = 1 / y_series + 1 / y_cascode
+    y_shunt = core.c_m.admittance() + 1j * OMEGA * core.between("D1", "VSS")
     return y_shunt + 1 / z_branch, 1 / (1 + y_shunt * z_branch)
 
 
-def small_signal(point, passives, detector, q=Q_DESIGN):
+def small_signal(point, core, passives, detector, q=Q_DESIGN):
     """S21 and S11 at 2.44 GHz, with the quantities of each stage on the way."""
     # OUTPUT L-MATCH AND TANK
     y_rfout, z_co = output_network(passives, detector)
@@ -279,19 +384,21 @@ def small_signal(point, passives, detector, q=Q_DESIGN):
     y_tank = 1 / inductor("L_C", q) + passives.d2.admittance() + 1 / z_match
 
     # CASCODE
-    cascode = cascode_stage(point, passives)
+    cascode = cascode_stage(point, core, passives)
     y_cascode = input_admittance(cascode, y_tank)
     cascode_gain = voltage_gain(cascode, y_tank)
 
     # INTERSTAGE L-MATCH
-    y_match, match_current_gain = interstage_match(point.m1.cdb, y_cascode, q)
+    y_match, match_current_gain = interstage_match(core, y_cascode, q)
 
     # DEGENERATED INPUT STAGE
-    # The drain current divides between the output admittance of M1 and the match.
-    stage = input_stage(point, q)
-    y_gate = input_admittance(stage, y_match)
+    # The gate resistor divides the G net's voltage onto the core's G port, and the drain
+    # current divides between the output admittance of M1 and the match.
+    stage = input_stage(point, core, q)
+    y_core_gate = input_admittance(stage, y_match)
+    y_gate = series(core.gate_m1, y_core_gate)
     norton, y_source = source_norton(point, passives, q)
-    v_gate = norton / (y_source + y_gate)
+    v_gate = norton / (y_source + y_gate) * y_gate / y_core_gate
     short_circuit = -stage[1, 0] * v_gate
     transconductance = short_circuit * y_match / (stage[1, 1] + y_match)
 
@@ -307,10 +414,9 @@ def small_signal(point, passives, detector, q=Q_DESIGN):
 
 
 def rfin_impedance(point, passives, y_gate, q):
-    """Impedance at RFIN, from the admittance into the M1 gate."""
+    """Impedance at RFIN, from the admittance into the G net."""
     jw = 1j * OMEGA
-    y_rb = 1 / (passives.r_b + 1 / (passives.vb.admittance() + point.bias_vb.admittance()))
-    z_gate = 1 / (y_gate + y_rb + passives.gate.admittance())
+    z_gate = 1 / (y_gate + bias_feed(point, passives) + passives.gate.admittance())
     return inductor("L_B", q) + 1 / (jw * passives.c_x + 1 / (1 / (jw * passives.c_b) + z_gate))
 
 
@@ -323,30 +429,42 @@ def gain_error_db(model_db, transistor_db):
 # NOISE
 
 class Network:
-    """The circuit at its five RF nodes (G, D1, S2, D2, RFOUT), with M1's source folded into L_E
-    and the M2 gate into the cascode, as in small_signal. The source drives G through its Norton
-    current."""
+    """The model's whole circuit as one nodal matrix, every node of small_signal kept. The
+    source drives the G net through its Norton current."""
 
-    G, D1, S2, D2, RFOUT = range(5)
+    NODES = ("GX", "G", "S", "D1", "S2", "VCAS", "VC", "D2", "RFOUT")
+    GX, G, S, D1, S2, VCAS, VC, D2, RFOUT = range(9)
 
-    def __init__(self, point, passives, detector, q=Q_DESIGN):
+    def __init__(self, point, core, passives, detector, q=Q_DESIGN):
+        GX, G, S, D1, S2, VCAS, VC, D2, RFOUT = range(9)
         jw = 1j * OMEGA
-        G, D1, S2, D2, RFOUT = range(5)
         self.y_rfout, z_co = output_network(passives, detector)
         self.y_tank = 1 / inductor("L_C", q) + passives.d2.admittance()
-        self.norton, y_source = source_norton(point, passives, q)
-        self.m1 = replace(point.m1, cdb=0.0).matrix()
+        self.norton, self.y_source = source_norton(point, passives, q)
         self.y_e = 1 / inductor("L_E", q)
         self.y_lm = 1 / inductor("L_M", q)
+        matrix = np.zeros((9, 9), dtype=complex)
 
-        matrix = np.zeros((5, 5), dtype=complex)
-        matrix[np.ix_([G, D1], [G, D1])] += fold(self.m1, SOURCE, self.y_e)
-        matrix[G, G] += y_source
-        matrix[D1, D1] += jw * point.m1.cdb
-        matrix[np.ix_([D1, S2], [D1, S2])] += self.y_lm * np.array([[1, -1], [-1, 1]])
-        matrix[np.ix_([S2, D2], [S2, D2])] += cascode_stage(point, passives)
+        def branch(a, b, y):
+            matrix[np.ix_([a, b], [a, b])] += y * np.array([[1, -1], [-1, 1]])
+
+        # CORE
+        nodes = {"G": G, "S": S, "D1": D1, "S2": S2, "D2": D2, "VCAS": VCAS}
+        order = list(nodes.values())
+        matrix[np.ix_(order, order)] += core.wiring_matrix(tuple(nodes))
+        matrix[np.ix_([G, S, D1], [G, S, D1])] += point.m1.matrix()
+        matrix[np.ix_([VCAS, S2, D2], [VCAS, S2, D2])] += point.m2.matrix()
+        matrix[D1, D1] += core.c_m.admittance()
+
+        # AROUND IT
+        matrix[GX, GX] += self.y_source
+        branch(GX, G, core.conductance(core.gate_m1))
+        matrix[S, S] += self.y_e
+        branch(D1, S2, self.y_lm)
+        branch(VCAS, VC, core.conductance(core.gate_m2))
+        matrix[VC, VC] += passives.vcas.admittance() + point.bias_vcas.admittance()
         matrix[D2, D2] += self.y_tank
-        matrix[np.ix_([D2, RFOUT], [D2, RFOUT])] += np.array([[1, -1], [-1, 1]]) / z_co
+        branch(D2, RFOUT, 1 / z_co)
         matrix[RFOUT, RFOUT] += self.y_rfout
         self.matrix = matrix
 
@@ -354,43 +472,34 @@ class Network:
         return np.linalg.solve(self.matrix, currents)
 
     def injected(self, pairs):
-        currents = np.zeros(5, dtype=complex)
+        currents = np.zeros(len(self.NODES), dtype=complex)
         for node, value in pairs:
             currents[node] += value
         return currents
 
-    def through_source_node(self, currents_gsd):
-        """Currents at M1's gate, source and drain, with the source folded into L_E."""
-        _, left = fold(self.m1, SOURCE, self.y_e, currents_gsd)
-        return self.injected([(self.G, left[0]), (self.D1, left[1])])
-
-    def gate_source(self, voltages, currents_gsd=(0, 0, 0)):
-        """M1's gate-source voltage, from the node voltages and any current injected at M1."""
-        v_gate, v_drain = voltages[self.G], voltages[self.D1]
-        v_source = (currents_gsd[SOURCE] - self.m1[SOURCE, GATE] * v_gate - self.m1[SOURCE, DRAIN] * v_drain) / (
-            self.m1[SOURCE, SOURCE] + self.y_e)
-        return v_gate - v_source
+    def gate_source(self, voltages):
+        """M1's gate-source voltage."""
+        return voltages[self.G] - voltages[self.S]
 
     def channel(self):
         """Currents of a unit source from M1's drain to its source."""
-        return self.through_source_node([0, 1, -1])
+        return self.injected([(self.S, 1), (self.D1, -1)])
 
     def source(self):
         """Currents of one volt of source EMF."""
-        return self.injected([(self.G, self.norton)])
+        return self.injected([(self.GX, self.norton)])
 
 
-def noise_terms(point, passives, detector, temperature, q=Q_DESIGN):
+def noise_terms(point, core, passives, detector, temperature, q=Q_DESIGN):
     """Noise factor terms, each source's output noise over that of the 50 ohm source at 290 K.
 
     Every loss is thermal at the corner temperature, and the detector input counts as a
-    resistor. The channel noise of M1 and M2 is the drain noise of the block run, all the
-    device's generators taken as one source from drain to source. The bias block's own noise
-    at VB and VCAS is left out. The 50 ohm load is noiseless, as in the rf bench.
+    resistor. The channel noise of M1 and M2 is each device's drain noise with its gate and
+    source held, taken as one source from drain to source. The bias block's own noise at VB
+    and VCAS is left out. The 50 ohm load is noiseless, as in the rf bench.
     """
     kt = 4 * BOLTZMANN * temperature
-    net = Network(point, passives, detector, q)
-    G, D1, S2, D2, RFOUT = range(5)
+    net = Network(point, core, passives, detector, q)
 
     # SOURCES AND DENSITIES
     r_lb = series_resistance(INDUCTORS["L_B"], q)
@@ -400,15 +509,17 @@ def noise_terms(point, passives, detector, temperature, q=Q_DESIGN):
     sources = {
         "source": (net.source(), 4 * BOLTZMANN * T0 * SOURCE_OHM),
         "L_B": (net.source(), kt * r_lb),
-        "R_B": (net.injected([(G, 1 / (passives.r_b + z_vb))]), kt * passives.r_b),
-        "L_E": (net.through_source_node([0, net.y_e, 0]), kt * r_le),
+        "R_B": (net.injected([(net.GX, 1 / (passives.r_b + z_vb))]), kt * passives.r_b),
+        "RG1": (net.injected([(net.GX, 1), (net.G, -1)]), kt * core.conductance(core.gate_m1)),
+        "L_E": (net.injected([(net.S, net.y_e)]), kt * r_le),
         "M1": (net.channel(), point.m1.noise),
-        "L_M": (net.injected([(D1, -net.y_lm), (S2, net.y_lm)]), kt * r_lm),
-        "M2": (net.injected([(S2, 1), (D2, -1)]), point.m2.noise),
-        "tank": (net.injected([(D2, 1)]), kt * net.y_tank.real),
-        "output": (net.injected([(RFOUT, 1)]), kt * (net.y_rfout.real - 1 / LOAD_OHM)),
+        "L_M": (net.injected([(net.D1, -net.y_lm), (net.S2, net.y_lm)]), kt * r_lm),
+        "M2": (net.injected([(net.S2, 1), (net.D2, -1)]), point.m2.noise),
+        "RG2": (net.injected([(net.VC, 1), (net.VCAS, -1)]), kt * core.conductance(core.gate_m2)),
+        "tank": (net.injected([(net.D2, 1)]), kt * net.y_tank.real),
+        "output": (net.injected([(net.RFOUT, 1)]), kt * (net.y_rfout.real - 1 / LOAD_OHM)),
     }
-    power = {name: abs(net.solve(currents)[RFOUT]) ** 2 * density for name, (currents, density) in sources.items()}
+    power = {name: abs(net.solve(currents)[net.RFOUT]) ** 2 * density for name, (currents, density) in sources.items()}
     reference = power.pop("source")
     return {name: value / reference for name, value in power.items()}
 
@@ -453,7 +564,7 @@ def emf_dbm(emf):
     return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
-def linearity(point, passives, detector, q=Q_DESIGN):
+def linearity(point, core, passives, detector, q=Q_DESIGN):
     """Intercept, 1 dB compression and compression at the tone, from M1's cubic term.
 
     M1's drain current carries a3 v^3 of its gate-source voltage v. At a tone of EMF E the
@@ -466,7 +577,7 @@ def linearity(point, passives, detector, q=Q_DESIGN):
     """
     if point.cubic == 0:
         raise ModelError("no cubic coefficient for this point")
-    net = Network(point, passives, detector, q)
+    net = Network(point, core, passives, detector, q)
     RFOUT = net.RFOUT
     source, channel = net.source(), net.channel()
     through = net.solve(source)[RFOUT]
@@ -548,16 +659,17 @@ class Calibration:
 class Model:
     """Gain, noise figure and calibration of KURO from its block runs at one corner."""
 
-    def __init__(self, points, half_points, passives, detector, temperature):
+    def __init__(self, points, half_points, core, passives, detector, temperature):
         if len(points) != CODES or len(half_points) != CODES:
             raise ModelError(f"{len(points)} and {len(half_points)} bias points, expected {CODES} each")
         self.points = {False: list(points), True: list(half_points)}
+        self.core = core
         self.passives = passives
         self.detector = detector
         self.temperature = temperature
 
     def stages(self, code, half=False, q=Q_DESIGN):
-        return small_signal(self.points[half][code], self.passives, self.detector, q)
+        return small_signal(self.points[half][code], self.core, self.passives, self.detector, q)
 
     def gain_db(self, code, half=False, q=Q_DESIGN):
         return self.stages(code, half, q).gain_db
@@ -566,13 +678,13 @@ class Model:
         return np.array([self.gain_db(code, half, q) for code in range(CODES)])
 
     def noise_terms(self, code, half=False, q=Q_DESIGN):
-        return noise_terms(self.points[half][code], self.passives, self.detector, self.temperature, q)
+        return noise_terms(self.points[half][code], self.core, self.passives, self.detector, self.temperature, q)
 
     def noise_figure_db(self, code, half=False, q=Q_DESIGN):
         return noise_figure_db(self.noise_terms(code, half, q))
 
     def linearity(self, code, half=False, q=Q_DESIGN):
-        return linearity(self.points[half][code], self.passives, self.detector, q)
+        return linearity(self.points[half][code], self.core, self.passives, self.detector, q)
 
     def tone_gains_db(self, q=Q_DESIGN):
         """Gain at the loopback tone, which the search compares, with M1's compression at each code."""

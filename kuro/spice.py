@@ -25,10 +25,16 @@ def environment():
 
 
 def with_models(deck, env):
-    """Put the models and cells right after the title line, and the project root for $ROOT."""
+    """Put the models and cells right after the title line, and the project root for $ROOT.
+
+    signoff's header sets the inductor Q of --at before the project's default, so a set Q
+    is repeated after the includes.
+    """
     title, _, body = deck.partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+    q = os.environ.get("SIGNOFF_INDUCTOR_Q")
+    q_line = f".param inductor_q = {q}\n" if q else ""
+    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{q_line}{body}"
 
 
 def run(folder, deck):

@@ -2,13 +2,13 @@
 + VDD VSS
 
 * LNA
-* L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = 10
-XLB RFIN X ind_q10 l=7.0n
+* L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = inductor_q (10, spice/inductor_q.spice)
+XLB RFIN X ind_q10 l=7.0n q={inductor_q}
 Xpass X G VB VCAS D2 RFOUT VDD VSS lna_pass
 Xcore G S D1 S2 D2 VCAS VSS lna_core
-XLE S VSS ind_q10 l=0.68n
-XLM D1 S2 ind_q10 l=1.7n
-XLC VDD D2 ind_q10 l=7.0n
+XLE S VSS ind_q10 l=0.68n q={inductor_q}
+XLM D1 S2 ind_q10 l=1.7n q={inductor_q}
+XLC VDD D2 ind_q10 l=7.0n q={inductor_q}
 
 * BIAS AND DAC
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD VSS lna_bias

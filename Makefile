@@ -54,12 +54,13 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice tools/merge_fingers.py
 	signoff extract signoff/kuro_core.toml $* -D core_netlist= -D bias_netlist=
 	python3 tools/merge_fingers.py $*
 
-layout-plots: $(DRAWN:%=build/gds/%.gds)
+layout-plots: venv $(DRAWN:%=build/gds/%.gds)
 	for cell in $(DRAWN); do python3 tools/plot_layout.py $$cell; done
 
 # MAIN JOB
-cal: venv cosim
-	signoff sim signoff/kuro.toml cal --corner tt
+# one calibration at tt on the extracted core, without the mismatch samples of its row
+cal: venv cosim layout
+	signoff sim signoff/kuro.toml cal --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
 test: venv
@@ -77,7 +78,7 @@ CROSSINGS := tt ff_hot ss_cold ff_hot_1v62 ss_rclow_hot ss_rclow_cold ff_rchigh_
 CROSSING_BENCHES := sweep det pd interstage cal rf
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(RECORDS)/crossings/$(corner).$(bench).txt))
 
-det-mismatch: venv cosim
+det-mismatch: venv cosim layout
 	mkdir -p $(RECORDS)
 	for corner in ff_hot ss_cold; do \
 	  signoff sim tools/det_mismatch.toml det_offset --corner $$corner --out $(RECORDS)/det_mismatch_$$corner \

@@ -18,10 +18,19 @@ Vdeten DET_EN 0 0
 * LNA
 XLB RFIN X ind_q10 l=7.0n
 Xpass X G VB VCAS D2 RFOUT VDD 0 lna_pass
-Xcore G S D1 S2 D2 VCAS 0 lna_core
+Xcore G_M1 S D1 S2 D2 VCAS_M2 0 lna_core
 XLE S 0 ind_q10 l=0.68n
 XLM D1 S2 ind_q10 l=1.7n
 XLC VDD D2 ind_q10 l=7.0n
+* gate resistance estimates of the drawn core, as in kuro_analog
+RG1 G G_M1 2.267
+RG2 VCAS VCAS_M2 3.048
+* wire loads between the blocks, as in kuro_analog
+CwG G 0 6f
+CwS S 0 5f
+CwD1 D1 0 8f
+CwS2 S2 0 8f
+CwD2 D2 0 8f
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD 0 lna_bias
 
 * PORTS

@@ -5,10 +5,27 @@
 * L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = 10
 XLB RFIN X ind_q10 l=7.0n
 Xpass X G VB VCAS D2 RFOUT VDD VSS lna_pass
-Xcore G S D1 S2 D2 VCAS VSS lna_core
+Xcore G_M1 S D1 S2 D2 VCAS_M2 VSS lna_core
 XLE S VSS ind_q10 l=0.68n
 XLM D1 S2 ind_q10 l=1.7n
 XLC VDD D2 ind_q10 l=7.0n
+
+* GATE RESISTANCE
+* Estimates from the drawn fingers, bars and spines (tools/draw_lna_core.py --gate-resistance),
+* because extraction gives capacitance only and the kit's model has rgatemod = 0
+RG1 G G_M1 2.267
+RG2 VCAS VCAS_M2 3.048
+
+* WIRE LOADS
+* Route estimates between the blocks at 0.1 fF/um (3 um of met4, or 1 um of met1 for the tap):
+* 60 um from the core to C_B, 50 um to L_E, 80 um each way to L_M and 80 um to L_C and C_O,
+* 40 um from the tap to the OUT rectifier
+CwG G VSS 6f
+CwS S VSS 5f
+CwD1 D1 VSS 8f
+CwS2 S2 VSS 8f
+CwD2 D2 VSS 8f
+CwTAP RFOUT_TAP VSS 4f
 
 * BIAS AND DAC
 Xbias IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN VB VCAS TAIL_OUT TAIL_REF VDD VSS lna_bias

@@ -52,4 +52,8 @@ CwINP INP VSS 3f
 CwINN INN VSS 3f
 CwXP XP VSS 1f
 CwXN XN VSS 1f
+* 10 um of met1 from the pair's drains to the latch and from the pair to its tail
+CwDP DP VSS 1f
+CwDN DN VSS 1f
+CwTAIL TAIL VSS 1f
 .ends sa_comp

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from cut_array import cut_array  # noqa: E402
+from draw_lna_core import gate_resistance  # noqa: E402
 
 
 def run(*args):
@@ -24,6 +25,29 @@ def test_cuts_centred_in_window():
 def test_no_cut_fits():
     with pytest.raises(ValueError):
         cut_array(170, 170, 0, 0, 160, 400)
+
+
+# GATE RESISTANCE
+def test_gate_resistance_by_hand():
+    # M1, 32 fingers a row: the rows give 4 rows of 2 x 8.10 ohm sides at 1/8 A each (1.01 ohm), the bars
+    # 3.62 ohm of licon, 0.22 of mcon and 0.80 of met1 each at 1/8, 1/4, 1/4, 1/4 and 1/8 A (1.01 ohm),
+    # and the spine 0.81 ohm a segment at 3/8 and 1/8 A on each side (0.25 ohm)
+    assert gate_resistance(128) == pytest.approx(2.27, abs=0.03)
+
+
+def test_gate_resistance_falls_with_fingers():
+    # the rows and the licon both share the current among more fingers and cuts
+    assert gate_resistance(88) > gate_resistance(128) > gate_resistance(256)
+
+
+@pytest.mark.parametrize("path", ["spice/kuro.spice", "benches/core.sp"])
+def test_benches_carry_the_gate_resistance(path):
+    values = {}
+    for line in (ROOT / path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("RG1", "RG2"):
+            values[fields[0]] = float(fields[3])
+    assert values == {"RG1": round(gate_resistance(128), 3), "RG2": round(gate_resistance(88), 3)}
 
 
 # CORNER SUPPLY

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cut_array import cut_array  # noqa: E402
@@ -38,12 +39,74 @@ SPINE = 2400  # source and drain collectors, met2 to met4, sized for 7 mA
 GATE_SPINE = 700
 CLEAR = 400  # spine to spine, and gate spine to diffusion
 
+DEVICE_FINGERS = {"M1": 128, "M2": 88}
+
 # RING AND CAPACITOR
 RING = 600
 BOTTOM = 2000  # ring to the first diffusion row
 CAP_SIDE = 7000
 CAP_PLATE = 140  # met3 beyond capm
 CAP_CLEAR = 1600  # capm to met3 of another net
+
+
+# GATE RESISTANCE
+# Typical values of the kit's Magic technology, extract section: ohm per square and ohm per cut
+POLY_SHEET = 48.2
+LICON_POLY = 152.0
+MCON_CUT_OHM = 9.3
+MET1_SHEET = 0.125
+
+
+def gate_resistance(fingers):
+    """Gate resistance in ohm of one device as transistor() draws it, seen from its gate port in the
+    middle of the met1 spine. Extraction gives capacitance only and the kit's model has rgatemod = 0,
+    so no bench would see it otherwise. Each row's channel draws an equal share of the gate current,
+    and the result is the dissipated power over the square of the current."""
+    per_row = fingers // ROWS
+    x0 = SPINE + CLEAR + GATE_SPINE + CLEAR
+    x1 = x0 + per_row * PITCH + CONTACTED
+
+    # FINGER
+    # 140 nm of poly from each bar to the diffusion, then the channel fed from both ends
+    extension = POLY_SHEET * (GAP // 2 - 135) / LENGTH
+    channel = POLY_SHEET * FINGER / LENGTH
+    half_row = (extension + channel / 6) / per_row
+
+    # BAR
+    # licon, mcon and the met1 bar in series, the bar fed from the spine at one end
+    corners, extent = cut_array(*LICON_CUT, x0 - 120, -85, x1 + 120, 85)
+    licon = LICON_POLY / len(corners)
+    mcon = MCON_CUT_OHM / len(cut_array(*MCON_CUT, extent[0] - 80, -85, extent[2] + 80, 85)[0])
+    bar_metal = MET1_SHEET * (extent[2] + 80 - SPINE - CLEAR - GATE_SPINE) / 740 / 3
+    feed = licon + mcon + bar_metal
+
+    # NODES
+    # spine points at the five bars (0 to 4), the port at bar 2; then the five bars; then the four rows
+    bars, rows = ROWS + 1, ROWS
+    count = 2 * bars + rows
+    conductance = np.zeros((count, count))
+
+    def resistor(a, b, ohm):
+        for i, j in ((a, b), (b, a)):
+            conductance[i, i] += 1 / ohm
+            conductance[i, j] -= 1 / ohm
+
+    spine_segment = MET1_SHEET * ROW / GATE_SPINE
+    for bar in range(bars):
+        if bar < bars - 1:
+            resistor(bar, bar + 1, spine_segment)
+        resistor(bar, bars + bar, feed)
+    for row in range(rows):
+        resistor(2 * bars + row, bars + row, half_row)
+        resistor(2 * bars + row, bars + row + 1, half_row)
+
+    # SOLVE
+    port = bars // 2
+    kept = [node for node in range(count) if node != port]
+    current = np.zeros(count)
+    current[2 * bars:] = 1 / rows
+    voltage = np.linalg.solve(conductance[np.ix_(kept, kept)], current[kept])
+    return float(current[kept] @ voltage)
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -182,9 +245,9 @@ def ring(cell, width, height):
 
 def lna_core():
     cell = gdstk.Cell("lna_core")
-    d1, _ = transistor(cell, RING + 800, 128 // ROWS, "S", "G", None)
+    d1, _ = transistor(cell, RING + 800, DEVICE_FINGERS["M1"] // ROWS, "S", "G", None)
     right = capacitor(cell, d1[1] + CAP_CLEAR, d1)
-    d2, top = transistor(cell, right + 1400, 88 // ROWS, "S2", "VCAS", "D2")
+    d2, top = transistor(cell, right + 1400, DEVICE_FINGERS["M2"] // ROWS, "S2", "VCAS", "D2")
     ring(cell, d2[1] + 800 + RING, top + 400 + RING)
     return cell
 
@@ -192,7 +255,13 @@ def lna_core():
 def main():
     parser = argparse.ArgumentParser(description="Writes the lna_core layout.")
     parser.add_argument("gds", nargs="?", default="build/gds/lna_core.gds")
-    path = Path(parser.parse_args().gds)
+    parser.add_argument("--gate-resistance", action="store_true", help="print the estimates and stop")
+    args = parser.parse_args()
+    if args.gate_resistance:
+        for name, fingers in DEVICE_FINGERS.items():
+            print(f"{name} = {gate_resistance(fingers):.3f} ohm")
+        return
+    path = Path(args.gds)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
     library.add(lna_core())

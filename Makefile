@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables model-record datasheet-plots layout-plots clean
+.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables model-record model-q datasheet-plots layout-plots clean
 
 all: cosim gates
 
@@ -133,6 +133,18 @@ model-record: venv layout
 	signoff sim tools/records.toml compression --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/compression \
 	  > $(RECORDS)/model/compression.txt
 	python3 tools/model_record.py | tee $(RECORDS)/model/record.txt
+
+# The model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot. A missed
+# row makes signoff sim exit non-zero (rf's reach rows miss there); the record keeps that line and goes on.
+MODEL_Q := tt:5 ff_hot:7
+
+model-q: venv cosim layout
+	mkdir -p $(RECORDS)/model_q
+	for point in $(MODEL_Q); do corner=$${point%:*}; q=$${point#*:}; \
+	  for bench in model cal rf; do \
+	    signoff sim signoff/kuro.toml $$bench --corner $$corner --samples 0 --at inductor_q=$$q \
+	      --out $(RECORDS)/model_q/$$corner.q$$q.$$bench > $(RECORDS)/model_q/$$corner.q$$q.$$bench.txt \
+	      || echo "signoff sim exited $$?" >> $(RECORDS)/model_q/$$corner.q$$q.$$bench.txt; done; done
 
 # The datasheet's plots and table, from the last make check and make model-record
 datasheet-plots: venv

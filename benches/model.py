@@ -16,11 +16,14 @@ STATES = 2 * model.CODES     # every code with HALF low, then with HALF high
 PROBE_OHM = 1e9
 GATE_STEPS = [step * 0.02 for step in range(-4, 5)]   # V on the M1 gate for its cubic term
 # bench nodes, in the order of model.PASSIVE_NODES
+PASSIVE_PORTS = ["QX", "QG", "QVB", "QVCAS", "QD2", "QRFOUT", "QTAP", "DIN"]
+
+# LNA_CORE AND THE TOP AROUND IT
 CORE_PORTS = ["G", "S", "D1", "S2", "D2", "VCAS", "VSS"]
 DEVICE_NODES = {"XM1": ["D1", "G", "S", "VSS"], "XM2": ["D2", "VCAS", "S2", "VSS"]}
-GEOMETRY = ("w", "l", "m", "nf")
+GEOMETRY = ("w", "l", "m", "nf", "nrs", "nrd")
+TOP_NODES = ("G", "S", "D1", "S2", "D2", "RFOUT_TAP")   # kuro_analog nets that the model carries
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-PASSIVE_PORTS = ["QX", "QG", "QVB", "QVCAS", "QD2", "QRFOUT", "QTAP", "DIN"]
 DET_LEVELS = {"low": 0.080, "high": 0.098}   # V at the pin, the steps of the det bench
 
 LEVELS = """Vsupply VDD 0 {vdd}
@@ -80,7 +83,7 @@ def card_lines(device):
     instance = f"m.xcore.x{device}.msky130_fd_pr__nfet_01v8"
     size = " ".join(f"$&@{instance}[{name}]" for name in GEOMETRY)
     return f"""echo card {device}
-showmod {instance} : {' '.join(model.CARD)}
+showmod {instance} : {' '.join(model.CARD)} rsh
 echo size {device} {size}"""
 
 
@@ -312,6 +315,7 @@ class CoreNetlist:
     parts: list         # (name, the instance line after its nodes) of each part to VSS
     gate_m1: float
     gate_m2: float
+    loads: dict         # kuro_analog's wire loads, node: farads
 
 
 def spice_number(text):
@@ -373,45 +377,68 @@ def core_netlist(path, gate_resistance):
         raise model.ModelError(f"{path}: wiring on nodes {sorted(unknown)} inside lna_core")
     if any(name for name, _ in parts if name.upper() != "XCM"):
         raise model.ModelError(f"{path}: lna_core parts {[name for name, _ in parts]}, expected XCM alone")
-    return CoreNetlist(wiring, parts, gate_resistance["M1"], gate_resistance["M2"])
+    return CoreNetlist(wiring, parts, gate_resistance["M1"], gate_resistance["M2"], top_elements()["loads"])
 
 
 def gate_resistances():
-    """RG1 and RG2 of kuro_analog in spice/kuro.spice, ohms; zero where the top has none."""
+    """M1's and M2's gate resistance from the drawn geometry, checked against RG1 and RG2 of kuro_analog."""
+    sys.path.insert(0, str(spice.ROOT / "tools"))
+    from draw_lna_core import DEVICE_FINGERS, gate_resistance
+
+    drawn = {device: gate_resistance(fingers) for device, fingers in DEVICE_FINGERS.items()}
+    top = top_elements()
+    for device, resistor in (("M1", "RG1"), ("M2", "RG2")):
+        if resistor not in top["resistors"]:
+            raise model.ModelError(f"kuro_analog has no {resistor}")
+        if abs(top["resistors"][resistor] - drawn[device]) > 1e-3:
+            raise model.ModelError(f"{resistor} is {top['resistors'][resistor]:g} ohm in kuro_analog, "
+                                   f"and the drawn {device} gives {drawn[device]:.4g} ohm")
+    return drawn
+
+
+def top_elements():
+    """The gate resistors and the wire loads to VSS that kuro_analog puts around the blocks."""
     _, body = subcircuit(spice.ROOT / "spice" / "kuro.spice", "kuro_analog")
-    values = {}
+    resistors, loads = {}, {}
     for line in body:
         words = line.split()
-        if words[0].upper() in ("RG1", "RG2"):
-            values[words[0].upper()] = spice_number(words[3])
-    return {"M1": values.get("RG1", 0.0), "M2": values.get("RG2", 0.0)}
+        name = words[0].upper()
+        if name in ("RG1", "RG2"):
+            resistors[name] = spice_number(words[3])
+        elif name.startswith("CW"):
+            if len(words) != 4 or words[2] != "VSS":
+                raise model.ModelError(f"kuro_analog wire load not understood: {line}")
+            loads[words[1]] = loads.get(words[1], 0.0) + spice_number(words[3])
+    unknown = set(loads) - set(TOP_NODES)
+    if unknown:
+        raise model.ModelError(f"kuro_analog has wire loads on {sorted(unknown)}, which the model does not place")
+    return {"resistors": resistors, "loads": loads}
 
 
-def model_cards(log):
-    """The model card values and the size of M1 and M2, from the showmod and echo lines of the blocks run."""
-    cards = {}
-    for device in DEVICE_NODES:
-        key = device[1:].lower()
-        match = re.search(rf"^card {key}\n(.*?)^size {key} ([^\n]*)$", log, re.M | re.S)
-        if not match:
-            raise model.ModelError(f"blocks/run.log has no model card of {device}")
-        card = {}
-        for line in match[1].splitlines():
-            words = line.split()
-            if len(words) == 2 and words[0] in model.CARD:
-                card[words[0]] = spice_number(words[1])
-        size = dict(zip(GEOMETRY, [spice_number(word) for word in match[2].split()]))
-        if len(size) != len(GEOMETRY):
-            raise model.ModelError(f"blocks/run.log: size of {device} is {match[2]!r}")
-        if size["nf"] != 1:
-            raise model.ModelError(f"{device} has nf = {size['nf']:g}; the overlaps take one finger an instance")
-        cards[key] = model.Overlap.from_card(card, size["w"], size["l"], size["m"])
-    return cards
+def model_card(log, key):
+    """Overlaps and diffusion resistances of one device, from the showmod and size lines that card_lines prints."""
+    match = re.search(rf"^card {key}\n(.*?)^size {key} ([^\n]*)$", log, re.M | re.S)
+    if not match:
+        raise model.ModelError(f"no model card of {key} in the log")
+    card = {}
+    for line in match[1].splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in model.CARD + ("rsh",):
+            card[words[0]] = spice_number(words[1])
+    words = match[2].split()
+    if len(words) != len(GEOMETRY):
+        raise model.ModelError(f"size of {key} is {match[2]!r}")
+    size = dict(zip(GEOMETRY, [spice_number(word) for word in words]))
+    if size["nf"] != 1:
+        raise model.ModelError(f"{key} has nf = {size['nf']:g}; the overlaps take one finger an instance")
+    overlap = model.Overlap.from_card(card, size["w"], size["l"], size["m"])
+    diffusion = model.diffusion_resistance({"rsh": card.get("rsh"), "nrs": size["nrs"], "nrd": size["nrd"]}, size["m"])
+    return overlap, diffusion
 
 
-def block_model(folder, kelvin, vdd, detector_log, netlist, q=model.Q_DESIGN):
+def block_model(folder, kelvin, vdd, detector_log, netlist):
     log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
-    overlaps = model_cards(log)
+    cards = {key: model_card(log, key) for key in ("m1", "m2")}
     core_parts = core_netlist(netlist, gate_resistances())
     bias = model.read_appended(folder / "bias.txt", ["drain", "source2", "gate1", "source1", "drain1"], STATES)
     drain = bias[:, 0]
@@ -427,7 +454,8 @@ def block_model(folder, kelvin, vdd, detector_log, netlist, q=model.Q_DESIGN):
 
     def device(key, k):
         values = dict(zip(model.OPERATING_POINT, operating[key][k]))
-        return model.Device.from_operating_point(values, overlaps[key], channel_noise(*noise[key][k], kelvin))
+        overlap, diffusion = cards[key]
+        return model.Device.from_operating_point(values, overlap, diffusion, channel_noise(*noise[key][k], kelvin))
 
     points = [model.Point(current=drain[k], m1=device("m1", k), m2=device("m2", k),
                           bias_vb=model.Shunt.from_admittance(bias_vb[k]),
@@ -443,7 +471,7 @@ def block_model(folder, kelvin, vdd, detector_log, netlist, q=model.Q_DESIGN):
     parts = -model.read_appended(folder / "core_parts.txt", ["part"], len(core_parts.parts),
                                  complex_values=True)[:, 0]
     core = model.Core(wiring=core_parts.wiring, c_m=model.Shunt.from_admittance(parts[0]),
-                      gate_m1=core_parts.gate_m1, gate_m2=core_parts.gate_m2)
+                      gate_m1=core_parts.gate_m1, gate_m2=core_parts.gate_m2, loads=core_parts.loads)
 
     holds = printed(detector_log, ["low", "mid", "high", "ref"], "detector")
     gain = (holds["high"] - holds["low"]) / (DET_LEVELS["high"] - DET_LEVELS["low"])

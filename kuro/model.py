@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -64,6 +64,7 @@ class Shunt:
 OPERATING_POINT = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
                    "capbd", "capbs")
 CARD = ("cgso", "cgdo", "cgbo", "cf", "dlc", "dwc")
+DIFFUSION = ("rsh", "nrs", "nrd")   # sheet resistance of the card, squares of the instance
 
 
 @dataclass(frozen=True)
@@ -109,19 +110,25 @@ class Device:
     capbd: float    # drain junction
     capbs: float    # source junction
     overlap: Overlap
+    r_source: float = 0.0   # diffusion resistance outside the intrinsic source, ohm
+    r_drain: float = 0.0
     noise: float = 0.0      # drain current noise with gate and source held, A^2/Hz
 
     @classmethod
-    def from_operating_point(cls, values, overlap, noise=0.0):
-        """values by ngspice's names (OPERATING_POINT), in S and F."""
+    def from_operating_point(cls, values, overlap, diffusion=(0.0, 0.0), noise=0.0):
+        """values by ngspice's names (OPERATING_POINT), in S and F; diffusion is the source
+        and drain resistance from diffusion_resistance."""
         missing = [name for name in OPERATING_POINT if name not in values]
         if missing:
             raise ModelError(f"the operating point has no {', '.join(missing)}")
         numbers = [float(values[name]) for name in OPERATING_POINT]
-        finite(np.array(numbers + [noise]), "an operating-point value")
+        finite(np.array(numbers + list(diffusion) + [noise]), "an operating-point value")
         if numbers[0] <= 0:
             raise ModelError(f"gm of {numbers[0]:g} S is not positive")
-        return cls(*numbers, overlap=overlap, noise=float(noise))
+        if min(diffusion) < 0:
+            raise ModelError(f"diffusion resistances {diffusion} ohm")
+        return cls(*numbers, overlap=overlap, r_source=float(diffusion[0]), r_drain=float(diffusion[1]),
+                   noise=float(noise))
 
     # BRANCH CAPACITANCES
     @property
@@ -147,7 +154,22 @@ class Device:
         return self.capbd - (self.cdg + self.cdd + self.cds)
 
     def matrix(self):
-        """Nodal admittance, rows and columns in the order gate, source, drain."""
+        """Nodal admittance, rows and columns in the order gate, source, drain, with the
+        diffusion resistances folded in."""
+        matrix = self.intrinsic_matrix()
+        for terminal, resistance in ((SOURCE, self.r_source), (DRAIN, self.r_drain)):
+            if resistance > 0:
+                outer = np.zeros((4, 4), dtype=complex)
+                outer[:3, :3] = matrix
+                outer[np.ix_([terminal, 3], [terminal, 3])] += np.array([[1, -1], [-1, 1]]) / resistance
+                # the charges and the channel sit on the inner node, so swap it in before folding the outer one
+                order = [0, 1, 2, 3]
+                order[terminal], order[3] = 3, terminal
+                matrix = fold(outer[np.ix_(order, order)], 3, 0.0)
+        return matrix
+
+    def intrinsic_matrix(self):
+        """Nodal admittance inside the diffusion resistances, rows and columns gate, source, drain."""
         ov = self.overlap
         capacitance = np.array([
             [self.cgg + ov.gs + ov.gd + ov.gb, self.cgs - ov.gs, self.cgd - ov.gd],
@@ -166,17 +188,32 @@ class Device:
 GATE, SOURCE, DRAIN = 0, 1, 2
 
 
+def diffusion_resistance(card, fingers):
+    """Source and drain diffusion resistances, rsh times the squares, of parallel fingers."""
+    missing = [name for name in DIFFUSION if card.get(name) is None]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} for the diffusion resistance")
+    finite(np.array([card[name] for name in DIFFUSION] + [fingers]), "a diffusion value")
+    return card["rsh"] * card["nrs"] / fingers, card["rsh"] * card["nrd"] / fingers
+
+
 @dataclass(frozen=True)
 class Core:
-    """What lna_core adds around M1 and M2: its wiring capacitors, C_M and the gate resistors.
+    """What lna_core adds around M1 and M2, its wiring capacitors and C_M, and what kuro_analog
+    puts around the core, the gate resistors and the wire loads between the blocks.
 
     wiring maps a pair of port names (VSS for ground) to farads. gate_m1 sits between the G
-    net and the core's G port, gate_m2 between the VCAS net and the core's VCAS port.
+    net and the core's G port, gate_m2 between the VCAS net and the core's VCAS port. loads maps
+    a net of kuro_analog (G, S, D1, S2, D2, RFOUT_TAP) to its capacitance to VSS.
     """
     wiring: dict
     c_m: Shunt
     gate_m1: float
     gate_m2: float
+    loads: dict = field(default_factory=dict)
+
+    def load(self, net):
+        return 1j * OMEGA * self.loads.get(net, 0.0)
 
     def conductance(self, resistance):
         # A gate resistor of zero is a short, kept as a node with a large conductance.
@@ -314,8 +351,8 @@ def degenerated_input(device, q):
     return z_e + 1 / y_gs + device.gm * z_e / y_gs
 
 
-def source_norton(point, passives, q):
-    """Norton current per volt of source EMF and admittance at the G net.
+def source_norton(point, core, passives, q):
+    """Norton current per volt of source EMF and admittance at the G net, with its wire load.
 
     The source, L_B and the X node are reduced through C_B. R_B is a shunt at the gate,
     since VB is held by C_VB and the bias block.
@@ -325,7 +362,7 @@ def source_norton(point, passives, q):
     emf_x = 1 / (1 + z_source * jw * passives.c_x)
     z_x = 1 / (1 / z_source + jw * passives.c_x)
     z_series = z_x + 1 / (jw * passives.c_b)
-    return emf_x / z_series, 1 / z_series + bias_feed(point, passives) + passives.gate.admittance()
+    return emf_x / z_series, 1 / z_series + bias_feed(point, passives) + passives.gate.admittance() + core.load("G")
 
 
 def bias_feed(point, passives):
@@ -333,9 +370,14 @@ def bias_feed(point, passives):
     return 1 / (passives.r_b + 1 / (passives.vb.admittance() + point.bias_vb.admittance()))
 
 
-def output_network(passives, detector):
+def tap_admittance(core, detector):
+    """The OUT rectifier's input with the wire load at the tap."""
+    return detector.input.admittance() + core.load("RFOUT_TAP")
+
+
+def output_network(core, passives, detector):
     """Admittance at RFOUT to VSS, load included, and the series arm C_O."""
-    y_detector = 1 / (passives.r_tap + 1 / detector.input.admittance())
+    y_detector = 1 / (passives.r_tap + 1 / tap_admittance(core, detector))
     y_rfout = 1 / LOAD_OHM + passives.rfout.admittance() + y_detector
     return y_rfout, 1 / (1j * OMEGA * passives.c_o)
 
@@ -348,7 +390,7 @@ def input_stage(point, core, q):
     """
     matrix = point.m1.matrix() + core.wiring_matrix(("G", "S", "D1"))
     matrix[DRAIN, DRAIN] -= 1j * OMEGA * core.between("D1", "VSS")
-    return fold(matrix, SOURCE, 1 / inductor("L_E", q))
+    return fold(matrix, SOURCE, 1 / inductor("L_E", q) + core.load("S"))
 
 
 def cascode_gate(point, core, passives):
@@ -359,6 +401,7 @@ def cascode_gate(point, core, passives):
 def cascode_stage(point, core, passives):
     """M2 with its wiring, gate folded into what holds it, as a two-port from source to drain."""
     matrix = point.m2.matrix() + core.wiring_matrix(("VCAS", "S2", "D2"))
+    matrix[SOURCE, SOURCE] += core.load("S2")
     return fold(matrix, GATE, cascode_gate(point, core, passives))
 
 
@@ -371,17 +414,17 @@ def interstage_match(core, y_cascode, q):
     """
     y_series = 1 / inductor("L_M", q) + 1j * OMEGA * core.between("D1", "S2")
     z_branch = 1 / y_series + 1 / y_cascode
-    y_shunt = core.c_m.admittance() + 1j * OMEGA * core.between("D1", "VSS")
+    y_shunt = core.c_m.admittance() + 1j * OMEGA * core.between("D1", "VSS") + core.load("D1")
     return y_shunt + 1 / z_branch, 1 / (1 + y_shunt * z_branch)
 
 
 def small_signal(point, core, passives, detector, q=Q_DESIGN):
     """S21 and S11 at 2.44 GHz, with the quantities of each stage on the way."""
     # OUTPUT L-MATCH AND TANK
-    y_rfout, z_co = output_network(passives, detector)
+    y_rfout, z_co = output_network(core, passives, detector)
     z_match = z_co + 1 / y_rfout
     output_match = (1 / y_rfout) / z_match
-    y_tank = 1 / inductor("L_C", q) + passives.d2.admittance() + 1 / z_match
+    y_tank = 1 / inductor("L_C", q) + passives.d2.admittance() + core.load("D2") + 1 / z_match
 
     # CASCODE
     cascode = cascode_stage(point, core, passives)
@@ -397,7 +440,7 @@ def small_signal(point, core, passives, detector, q=Q_DESIGN):
     stage = input_stage(point, core, q)
     y_core_gate = input_admittance(stage, y_match)
     y_gate = series(core.gate_m1, y_core_gate)
-    norton, y_source = source_norton(point, passives, q)
+    norton, y_source = source_norton(point, core, passives, q)
     v_gate = norton / (y_source + y_gate) * y_gate / y_core_gate
     short_circuit = -stage[1, 0] * v_gate
     transconductance = short_circuit * y_match / (stage[1, 1] + y_match)
@@ -407,16 +450,16 @@ def small_signal(point, core, passives, detector, q=Q_DESIGN):
     s21 = 2 * v_rfout
 
     # INPUT MATCH
-    zin = rfin_impedance(point, passives, y_gate, q)
+    zin = rfin_impedance(point, core, passives, y_gate, q)
     s11 = (zin - SOURCE_OHM) / (zin + SOURCE_OHM)
     return Stages(db(s21), db(s11), zin, 1 / y_gate, transconductance, match_current_gain,
                   1 / y_cascode, y_tank, output_match)
 
 
-def rfin_impedance(point, passives, y_gate, q):
+def rfin_impedance(point, core, passives, y_gate, q):
     """Impedance at RFIN, from the admittance into the G net."""
     jw = 1j * OMEGA
-    z_gate = 1 / (y_gate + bias_feed(point, passives) + passives.gate.admittance())
+    z_gate = 1 / (y_gate + bias_feed(point, passives) + passives.gate.admittance() + core.load("G"))
     return inductor("L_B", q) + 1 / (jw * passives.c_x + 1 / (1 / (jw * passives.c_b) + z_gate))
 
 
@@ -438,9 +481,9 @@ class Network:
     def __init__(self, point, core, passives, detector, q=Q_DESIGN):
         GX, G, S, D1, S2, VCAS, VC, D2, RFOUT = range(9)
         jw = 1j * OMEGA
-        self.y_rfout, z_co = output_network(passives, detector)
-        self.y_tank = 1 / inductor("L_C", q) + passives.d2.admittance()
-        self.norton, self.y_source = source_norton(point, passives, q)
+        self.y_rfout, z_co = output_network(core, passives, detector)
+        self.y_tank = 1 / inductor("L_C", q) + passives.d2.admittance() + core.load("D2")
+        self.norton, self.y_source = source_norton(point, core, passives, q)
         self.y_e = 1 / inductor("L_E", q)
         self.y_lm = 1 / inductor("L_M", q)
         matrix = np.zeros((9, 9), dtype=complex)
@@ -454,7 +497,9 @@ class Network:
         matrix[np.ix_(order, order)] += core.wiring_matrix(tuple(nodes))
         matrix[np.ix_([G, S, D1], [G, S, D1])] += point.m1.matrix()
         matrix[np.ix_([VCAS, S2, D2], [VCAS, S2, D2])] += point.m2.matrix()
-        matrix[D1, D1] += core.c_m.admittance()
+        matrix[D1, D1] += core.c_m.admittance() + core.load("D1")
+        matrix[S, S] += core.load("S")
+        matrix[S2, S2] += core.load("S2")
 
         # AROUND IT
         matrix[GX, GX] += self.y_source
@@ -510,18 +555,23 @@ def noise_terms(point, core, passives, detector, temperature, q=Q_DESIGN):
         "source": (net.source(), 4 * BOLTZMANN * T0 * SOURCE_OHM),
         "L_B": (net.source(), kt * r_lb),
         "R_B": (net.injected([(net.GX, 1 / (passives.r_b + z_vb))]), kt * passives.r_b),
-        "RG1": (net.injected([(net.GX, 1), (net.G, -1)]), kt * core.conductance(core.gate_m1)),
+        "RG1": (net.injected([(net.GX, 1), (net.G, -1)]), kt * resistor_noise(core.gate_m1)),
         "L_E": (net.injected([(net.S, net.y_e)]), kt * r_le),
         "M1": (net.channel(), point.m1.noise),
         "L_M": (net.injected([(net.D1, -net.y_lm), (net.S2, net.y_lm)]), kt * r_lm),
         "M2": (net.injected([(net.S2, 1), (net.D2, -1)]), point.m2.noise),
-        "RG2": (net.injected([(net.VC, 1), (net.VCAS, -1)]), kt * core.conductance(core.gate_m2)),
+        "RG2": (net.injected([(net.VC, 1), (net.VCAS, -1)]), kt * resistor_noise(core.gate_m2)),
         "tank": (net.injected([(net.D2, 1)]), kt * net.y_tank.real),
         "output": (net.injected([(net.RFOUT, 1)]), kt * (net.y_rfout.real - 1 / LOAD_OHM)),
     }
     power = {name: abs(net.solve(currents)[net.RFOUT]) ** 2 * density for name, (currents, density) in sources.items()}
     reference = power.pop("source")
     return {name: value / reference for name, value in power.items()}
+
+
+def resistor_noise(resistance):
+    """Norton noise conductance of a resistor; a gate resistor of zero is a short and makes none."""
+    return 1 / resistance if resistance > 0 else 0.0
 
 
 def noise_figure_db(terms):
@@ -611,7 +661,7 @@ def tone_emf():
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
 
 
-def balance_gain_db(passives, detector, comparator_offset=0.0):
+def balance_gain_db(core, passives, detector, comparator_offset=0.0):
     """S21 at which the OUT rectifier's amplitude equals REF's plus the offsets.
 
     comparator_offset is the hold difference (OUT less REF, V) at which the comparator
@@ -623,7 +673,8 @@ def balance_gain_db(passives, detector, comparator_offset=0.0):
     z_detector = 1 / detector.input.admittance()
     z_reference = 1 / (1 / SOURCE_OHM + 1 / z_detector)
     reference = REFERENCE_EMF * abs(z_reference / (SOURCE_OHM + z_reference))
-    tap = abs(z_detector / (passives.r_tap + z_detector))
+    z_tap = 1 / tap_admittance(core, detector)
+    tap = abs(z_tap / (passives.r_tap + z_tap))
     balance = reference + comparator_offset / detector.gain + detector.offset
     if balance <= 0:
         raise ModelError(f"an offset of {comparator_offset * 1e3:.3g} mV leaves no amplitude to balance")
@@ -697,7 +748,7 @@ class Model:
         compression gives the small-signal less tone gain at each code (HALF low), for example
         from a transient run; None takes M1's cubic term, and zero the small-signal gains.
         """
-        threshold = balance_gain_db(self.passives, self.detector, comparator_offset)
+        threshold = balance_gain_db(self.core, self.passives, self.detector, comparator_offset)
         gains = self.tone_gains_db(q) if compression is None else self.gains_db(False, q) - compression
         code = sar_search(gains, threshold)
         gain = self.gain_db(code, True, q)

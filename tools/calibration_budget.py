@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossing_records import CORNERS, fail, figure, logged, one_file  # noqa: E402
+from crossing_records import CORNERS, fail, figure, logged, offset_sigma, one_file  # noqa: E402
 
 # One dB of amplitude at the 89.1 mV balance point
 DB_PER_MV = 20 / math.log(10) / 89.1
@@ -22,13 +22,6 @@ def det_gain(path):
     match = re.search(r"\bgain_mv_mv=([-\d.eE+]+)", path.read_text())
     if not match:
         fail(f"{path} has no gain_mv_mv")
-    return float(match.group(1))
-
-
-def offset_sigma(path):
-    match = re.search(r"^row det_offset_spread, \w+ on the schematic: ([\d.]+) mV", path.read_text(), re.M)
-    if not match:
-        fail(f"{path} has no det_offset_spread row")
     return float(match.group(1))
 
 

@@ -1,4 +1,4 @@
-"""Readers of the logs that make crossings and make det-mismatch leave under build/records."""
+"""Readers of the logs that make crossings, make det-mismatch and make leg-mismatch leave under build/records."""
 import re
 import sys
 from pathlib import Path
@@ -33,3 +33,28 @@ def figure(source, name):
     if name not in values:
         fail(f"{path} has no {name}")
     return float(values[name])
+
+
+def record_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        fail(f"missing record {path} ({error.strerror})")
+
+
+def offset_sigma(path):
+    """Offset sigma of the detector chain referred to the amplitude, mV, from a det-mismatch record."""
+    match = re.search(r"^row det_offset_spread, \w+ on the schematic: ([\d.]+) mV", record_text(path), re.M)
+    if not match:
+        fail(f"{path} has no det_offset_spread row")
+    return float(match.group(1))
+
+
+def unit_sigma(path):
+    """Current sigma of one DAC unit, as a fraction, from the leg-mismatch record's legs of separate units."""
+    text = record_text(path)
+    units = re.search(r"^\d+ legs of (\d+) units,", text, re.M)
+    leg = re.search(r"^units: mean \S+ uA, sigma ([\d.]+) %", text, re.M)
+    if not units or not leg:
+        fail(f"{path} has no legs of separate units")
+    return float(leg.group(1)) / 100 * int(units.group(1)) ** 0.5

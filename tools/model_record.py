@@ -9,27 +9,33 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
+from crossing_records import offset_sigma, unit_sigma  # noqa: E402
 from kuro import model  # noqa: E402
 
 CORNERS = {"tt": (25.0, 1.8), "ss_cold": (-40.0, 1.62), "ff_hot": (85.0, 1.98)}  # temperature and supply
 DRAWS = 10000
 SEED = 20261224
-
-# Offset of the detector chain referred to the amplitude, sigma in mV, from the 200-seed det_offset
-# records (doc/recorded_runs.md, section Detector mismatch). tt has no record, so it takes ff_hot's.
-DETECTOR_SIGMA_MV = {"tt": 1.37, "ss_cold": 1.05, "ff_hot": 1.37}
-
-# One DAC unit of 1 x 2.5 um: 0.693% for a leg of 16 separate units in make leg-mismatch, so 2.77% a unit.
-# The half-LSB leg is one unit of 1 x 5.3 um, with the sigma scaled by the root of the area.
-UNIT_SIGMA = 0.00693 * 4
-HALF_SIGMA = UNIT_SIGMA * math.sqrt(2.5 / 5.3)
 BASE_UNITS = 10
 Q_RANGE = range(5, 21)
+PARTS = ("draws", "q", "linearity")
+
+# The half-LSB leg is one unit of 1 x 5.3 um against the 1 x 2.5 um unit, so its sigma
+# is the unit's scaled by the root of the area.
+HALF_AREA = 2.5 / 5.3
 
 
 def fail(message):
     sys.exit(f"model record: {message}")
+
+
+def mismatch_sigmas(records):
+    """Detector offset sigma (mV) at each corner and the DAC unit sigma, from the records of
+    make det-mismatch and make leg-mismatch. tt has no detector record, so it takes the larger."""
+    detector = {corner: offset_sigma(records / f"det_mismatch_{corner}.txt") for corner in ("ff_hot", "ss_cold")}
+    detector["tt"] = max(detector.values())
+    return detector, unit_sigma(records / "leg_mismatch.txt")
 
 
 def bench_module():
@@ -46,7 +52,7 @@ def load_model(runs, corner, bench):
         fail(f"missing {log}; run make model-record")
     try:
         temperature, vdd = CORNERS[corner]
-        return bench.block_model(folder / "blocks", temperature + 273.15, vdd, log.read_text())
+        return bench.block_model(folder / "blocks", temperature + 273.15, vdd, log.read_text(), folder / "cells.spice")
     except model.ModelError as error:
         fail(str(error))
 
@@ -70,15 +76,15 @@ def transistor_compression(compression, corner):
 
 # CALIBRATED GAIN WITH MISMATCH
 
-def leg_currents(rng, draws):
+def leg_currents(rng, draws, unit):
     """Units of current of the base, the five bits and the half leg, for each draw."""
-    base = BASE_UNITS + rng.normal(0, UNIT_SIGMA * math.sqrt(BASE_UNITS), draws)
-    bits = np.stack([2 ** bit + rng.normal(0, UNIT_SIGMA * math.sqrt(2 ** bit), draws) for bit in range(5)], axis=1)
-    half = 0.5 * (1 + rng.normal(0, HALF_SIGMA, draws))
+    base = BASE_UNITS + rng.normal(0, unit * math.sqrt(BASE_UNITS), draws)
+    bits = np.stack([2 ** bit + rng.normal(0, unit * math.sqrt(2 ** bit), draws) for bit in range(5)], axis=1)
+    half = 0.5 * (1 + rng.normal(0, unit * math.sqrt(HALF_AREA), draws))
     return base, bits, half
 
 
-def calibrated_gains(kuro, compression, sigma_mv, rng, draws=DRAWS):
+def calibrated_gains(kuro, compression, sigma_mv, unit, rng, draws=DRAWS):
     """The search and the gain after DONE for each draw of the detector offset and the DAC units.
 
     The reference and the PMOS mirror scale every code alike, which the search absorbs, so only
@@ -92,14 +98,14 @@ def calibrated_gains(kuro, compression, sigma_mv, rng, draws=DRAWS):
         fail("M1's current does not rise with the code")
     nominal_dac = np.array([BASE_UNITS + code for code in range(model.CODES)])
 
-    base, bits, half = leg_currents(rng, draws)
+    base, bits, half = leg_currents(rng, draws, unit)
     offsets = rng.normal(0, sigma_mv * 1e-3, draws)
     results = np.empty(draws)
     for k in range(draws):
         dac = base[k] + np.array([sum(bits[k, bit] for bit in range(5) if code >> bit & 1) for code in range(model.CODES)])
         m1 = np.array([kuro.points[False][code].current for code in range(model.CODES)]) * dac / nominal_dac
         tone = np.interp(m1, currents[order], gains[order]) - compression
-        threshold = model.balance_gain_db(kuro.passives, kuro.detector, offsets[k] * kuro.detector.gain)
+        threshold = model.balance_gain_db(kuro.core, kuro.passives, kuro.detector, offsets[k] * kuro.detector.gain)
         code = model.sar_search(tone, threshold)
         done = kuro.points[False][code].current * (dac[code] + half[k]) / nominal_dac[code]
         results[k] = np.interp(done, currents[order], gains[order])
@@ -116,10 +122,18 @@ def main():
     parser = argparse.ArgumentParser(description="Long records of the model: calibrated gain, Q and linearity")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "records" / "model" / "runs")
     parser.add_argument("--compression", type=Path, default=ROOT / "build" / "records" / "model" / "compression")
+    parser.add_argument("--records", type=Path, default=ROOT / "build" / "records",
+                        help="where make det-mismatch and make leg-mismatch left their records")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "records" / "model")
+    parser.add_argument("--parts", default=",".join(PARTS), help=f"some of {', '.join(PARTS)}")
     arguments = parser.parse_args()
+    parts = arguments.parts.split(",")
+    if not parts or set(parts) - set(PARTS):
+        fail(f"parts {arguments.parts!r}, expected some of {', '.join(PARTS)}")
     bench = bench_module()
     rng = np.random.default_rng(SEED)
+    if "draws" in parts:
+        detector_sigma, unit = mismatch_sigmas(arguments.records)
 
     for corner in CORNERS:
         kuro = load_model(arguments.runs, corner, bench)
@@ -130,28 +144,31 @@ def main():
               f"balance at {nominal.threshold_db:.3f} dB")
 
         # CALIBRATED GAIN
-        gains = calibrated_gains(kuro, compression, DETECTOR_SIGMA_MV[corner], rng)
-        np.savetxt(arguments.out / f"calibrated_gain_{corner}.txt", gains, fmt="%.4f")
-        print(f"calibrated gain, detector offset {DETECTOR_SIGMA_MV[corner]} mV and DAC units {UNIT_SIGMA * 100:.2f}% "
-              f"sigma: {summary(gains)}")
+        if "draws" in parts:
+            gains = calibrated_gains(kuro, compression, detector_sigma[corner], unit, rng)
+            np.savetxt(arguments.out / f"calibrated_gain_{corner}.txt", gains, fmt="%.4f")
+            print(f"calibrated gain, detector offset {detector_sigma[corner]} mV and DAC units {unit * 100:.2f}% "
+                  f"sigma: {summary(gains)}")
 
         # GAIN AND NOISE FIGURE AGAINST INDUCTOR Q
-        print("| Q | Code | Calibrated gain (dB) | NF (dB) | Gain at the Q = 10 code (dB) | NF there (dB) |")
-        print("|---|---|---|---|---|---|")
-        for q in Q_RANGE:
-            calibration = kuro.calibrate(q=q, compression=compression)
-            print(f"| {q} | {calibration.code} | {calibration.gain_db:.2f} | "
-                  f"{kuro.noise_figure_db(calibration.code, True, q):.2f} | {kuro.gain_db(nominal.code, True, q):.2f} | "
-                  f"{kuro.noise_figure_db(nominal.code, True, q):.2f} |")
+        if "q" in parts:
+            print("| Q | Code | Calibrated gain (dB) | NF (dB) | Gain at the Q = 10 code (dB) | NF there (dB) |")
+            print("|---|---|---|---|---|---|")
+            for q in Q_RANGE:
+                calibration = kuro.calibrate(q=q, compression=compression)
+                print(f"| {q} | {calibration.code} | {calibration.gain_db:.2f} | "
+                      f"{kuro.noise_figure_db(calibration.code, True, q):.2f} | {kuro.gain_db(nominal.code, True, q):.2f} | "
+                      f"{kuro.noise_figure_db(nominal.code, True, q):.2f} |")
 
         # LINEARITY AGAINST CODE
-        print("| Code | Gain (dB) | IIP3, M1's cubic term (dBm) | P1dB, same (dBm) | Input at M2's headroom (dBm) | "
-              "Compression at -25 dBm, model (dB) | Same, transistors (dB) |")
-        print("|---|---|---|---|---|---|---|")
-        for code in range(model.CODES):
-            linear = kuro.linearity(code)
-            print(f"| {code} | {kuro.gain_db(code):.2f} | {linear.iip3_dbm:.1f} | {linear.cubic_p1db_dbm:.1f} | {linear.swing_dbm:.1f} | "
-                  f"{linear.compression_db:.3f} | {compression[code]:.3f} |")
+        if "linearity" in parts:
+            print("| Code | Gain (dB) | IIP3, M1's cubic term (dBm) | P1dB, same (dBm) | Input at M2's headroom (dBm) | "
+                  "Compression at -25 dBm, model (dB) | Same, transistors (dB) |")
+            print("|---|---|---|---|---|---|---|")
+            for code in range(model.CODES):
+                linear = kuro.linearity(code)
+                print(f"| {code} | {kuro.gain_db(code):.2f} | {linear.iip3_dbm:.1f} | {linear.cubic_p1db_dbm:.1f} | "
+                      f"{linear.swing_dbm:.1f} | {linear.compression_db:.3f} | {compression[code]:.3f} |")
         print()
 
 

@@ -1,0 +1,205 @@
+import importlib.util
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kuro import model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bias(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            values[words[0]] = float(words[1])
+    return values
+
+
+def schematic_m1():
+    """M1's instance line in the schematic of lna_core, after its nodes."""
+    _, body = bench().subcircuit(ROOT / "spice" / "lna_core.spice", "lna_core")
+    lines = [line for line in body if line.split()[0] == "XM1"]
+    assert len(lines) == 1
+    return " ".join(lines[0].split()[5:])
+
+
+def run(folder, deck):
+    # the kit's start-up file sets the same behaviour for nf and w as signoff's runs
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "m1.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "m1.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+# M1 ALONE AGAINST ITS OPERATING POINT
+
+@pytest.fixture(scope="module")
+def m1_alone(tmp_path_factory):
+    """ngspice's operating point and two-port Y of M1 alone at its code-10 bias at tt.
+
+    Port 1 is the gate and port 2 the drain, with the source held at its DC and the body at VSS.
+    """
+    folder = tmp_path_factory.mktemp("m1")
+    volts = bias(CASES / "model_m1_code10.txt")
+    instance = "m.xm1.msky130_fd_pr__nfet_01v8"
+    names = " ".join(model.OPERATING_POINT)
+    size = " ".join(f"$&@{instance}[{name}]" for name in ("w", "l", "m", "nf", "nrs", "nrd"))
+    reads = "\n".join(f"let {name} = @{instance}[{name}]" for name in model.OPERATING_POINT)
+    columns = []
+    for driven in ("vg", "vd"):
+        parts = [f"{terminal}_{kind}" for terminal in ("g", "d") for kind in ("re", "im")]
+        columns += [f"alter {driven} ac = 1", "ac lin 1 2.44e9 2.44e9",
+                    "let g_re = real(-i(vg))", "let g_im = imag(-i(vg))",
+                    "let d_re = real(-i(vd))", "let d_im = imag(-i(vd))",
+                    f"echo column {driven} " + " ".join(f"$&{part}" for part in parts),
+                    f"alter {driven} ac = 0"]
+    deck = f"""M1 alone at its code-10 bias, operating point and two-port
+.lib {LIBRARY} tt
+.temp 25
+Vg G 0 dc {volts['gate']} ac 0
+Vd D 0 dc {volts['drain']} ac 0
+Vs S 0 dc {volts['source']}
+XM1 D G S 0 sky130_fd_pr__nfet_01v8 {schematic_m1()}
+.options num_threads=1
+.control
+set numdgt = 12
+op
+{reads}
+echo point {' '.join(f'$&{name}' for name in model.OPERATING_POINT)}
+echo card m1
+showmod {instance} : {' '.join(model.CARD)} rsh
+echo size m1 {size}
+echo reported $&@{instance}[cgso] $&@{instance}[cgdo]
+{chr(10).join(columns)}
+.endc
+.end
+"""
+    log = run(folder, deck)
+    point = dict(zip(model.OPERATING_POINT, map(float, re.search(r"^point (.*)$", log, re.M)[1].split())))
+    overlap, diffusion = bench().model_card(log, "m1")
+    reported = [float(word) for word in re.search(r"^reported (.*)$", log, re.M)[1].split()]
+    y = np.zeros((2, 2), dtype=complex)
+    for column, driven in enumerate(("vg", "vd")):
+        values = [float(word) for word in re.search(rf"^column {driven} (.*)$", log, re.M)[1].split()]
+        y[0, column] = values[0] + 1j * values[1]
+        y[1, column] = values[2] + 1j * values[3]
+    return point, overlap, diffusion, reported, y
+
+
+def two_port(device):
+    """The device's gate and drain rows and columns, source grounded."""
+    return device.matrix()[np.ix_([model.GATE, model.DRAIN], [model.GATE, model.DRAIN])]
+
+
+def test_overlap_from_the_card_is_what_bsim4_reports(m1_alone):
+    _, overlap, _, reported, _ = m1_alone
+    assert overlap.gs == pytest.approx(reported[0], rel=1e-4)
+    assert overlap.gd == pytest.approx(reported[1], rel=1e-4)
+    assert overlap.gd == pytest.approx(0.126e-12, rel=0.02)
+
+
+def test_m1_alone_matches_its_operating_point_with_overlaps_and_junctions(m1_alone):
+    point, overlap, diffusion, _, y = m1_alone
+    modelled = two_port(model.Device.from_operating_point(point, overlap, diffusion))
+    error = np.abs(modelled - y) / np.abs(y)
+    assert np.all(error < 0.002), error
+
+
+def test_m1_alone_misses_without_the_diffusion_resistance(m1_alone):
+    """rsh times nrs and nrd sits outside the intrinsic device, and costs M1 0.05 dB of gm."""
+    point, overlap, diffusion, _, y = m1_alone
+    assert diffusion[0] == pytest.approx(465.775 * 0.035 / 128, rel=1e-4)
+    bare = two_port(model.Device.from_operating_point(point, overlap))
+    assert abs(bare[1, 0] - y[1, 0]) / abs(y[1, 0]) > 0.004
+
+
+def test_m1_alone_misses_without_the_overlaps(m1_alone):
+    """The check above is tight enough to see the overlaps: without them the reverse
+    transfer is nearly gone."""
+    point, _, diffusion, _, y = m1_alone
+    bare = two_port(model.Device.from_operating_point(point, model.Overlap(0.0, 0.0, 0.0), diffusion))
+    assert abs(bare[0, 1] - y[0, 1]) / abs(y[0, 1]) > 0.8
+    assert abs(bare[1, 1] - y[1, 1]) / abs(y[1, 1]) > 0.05
+
+
+def test_m1_alone_misses_without_the_junctions(m1_alone):
+    point, overlap, diffusion, _, y = m1_alone
+    dry = dict(point, capbd=0.0, capbs=0.0)
+    bare = two_port(model.Device.from_operating_point(dry, overlap, diffusion))
+    assert abs(bare[1, 1] - y[1, 1]) / abs(y[1, 1]) > 0.05
+
+
+# INDUCTOR Q
+
+def inductor_resistance(tmp_path, after):
+    """DC resistance of an inductor of kuro_analog's form, with the project's default Q and after it the given lines."""
+    deck = f"""ind_q10 at the project's Q
+.include {ROOT / 'spice' / 'inductor_q.spice'}
+.include {ROOT / 'spice' / 'ind_q10.spice'}
+V1 A 0 1
+XL A 0 ind_q10 l=7.0n q={{inductor_q}}
+{after}
+.control
+set numdgt = 10
+op
+echo resistance $&@r.xl.r1[resistance]
+.endc
+.end
+"""
+    (tmp_path / "q.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "q.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    match = re.search(r"^resistance (\S+)$", result.stdout, re.M)
+    assert match, result.stdout[-2000:]
+    return float(match[1])
+
+
+def test_inductor_q_sets_the_series_loss(tmp_path):
+    assert inductor_resistance(tmp_path, "") == pytest.approx(model.series_resistance(7.0e-9, 10), rel=1e-5)
+    assert inductor_resistance(tmp_path, ".param inductor_q = 5") == pytest.approx(
+        model.series_resistance(7.0e-9, 5), rel=1e-5)
+
+
+# READERS OF THE BLOCK RUNS
+
+def test_core_netlist_gives_the_wiring_and_c_m():
+    core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
+    assert sum(core.wiring.values()) == pytest.approx(198.773e-15, rel=1e-5)
+    assert core.wiring[("D1", "G")] == pytest.approx(14.7147e-15)
+    assert [name for name, _ in core.parts] == ["XCM"]
+    assert (core.gate_m1, core.gate_m2) == (2.0, 3.0)
+
+
+@pytest.mark.parametrize("name", ["missing.spice", "model_core_garbled.spice", "model_core_resistor.spice"])
+def test_a_missing_or_garbled_core_netlist_fails(name):
+    with pytest.raises(model.ModelError):
+        bench().core_netlist(CASES / name, {"M1": 2.0, "M2": 3.0})
+
+
+def test_a_log_without_a_model_card_fails():
+    log = "card m1\n       cgso           2.44907e-10\nsize m1 4E-06 1.5E-07 128 1 0.035 0.035\n"
+    with pytest.raises(model.ModelError):
+        bench().model_card(log, "m1")
+    with pytest.raises(model.ModelError):
+        bench().model_card("", "m1")
+
+
+def test_gate_resistances_are_the_drawn_ones_and_the_top_agrees():
+    values = bench().gate_resistances()
+    assert values["M1"] == pytest.approx(2.27, abs=0.05)
+    assert values["M2"] == pytest.approx(3.05, abs=0.05)

@@ -18,7 +18,7 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
 
 After DONE the code holds, the half-LSB leg turns on and STROBE stops. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced (doc/notes/detector-load-after-done.md).
 
-L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
+L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Their Q is the parameter inductor_q of spice/inductor_q.spice, which `signoff sim --at inductor_q=N` sets for the whole circuit. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
 ## Results
 
@@ -57,7 +57,7 @@ Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, 
 | VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 | Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The three planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), and L_M at a tenth in the top netlist (model_gain). The fourth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
+The four planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), L_M at a tenth in the top netlist (model_gain), and C_O at a tenth in lna_pass, which the model reads from its block runs (model_cal_gain, the model's own calibrated gain at tt). A fifth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
 Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds of `make det-mismatch`, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
@@ -113,6 +113,7 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 | make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code |
+| make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |
 | make cal-gates | the cal bench at tt with the SAR as kit cells |
 | make datasheet-plots | the PNGs of doc/plots/ and the datasheet's table, from the last make check and make model-record |
 | make layout-plots | doc/layout_lna_core.png and doc/layout_lna_bias.png from the GDS |
@@ -123,7 +124,7 @@ Besides the circuit benches, three command benches judge the parts around the ci
 
 | Bench | What it runs |
 |---|---|
-| model | the core, bias, passives and detector at every code as block runs, the model built from them, and kuro_analog's S21 at all 32 codes for its gain error |
+| model | the operating points of M1 and M2, the bias, the passives and the detector at every code as block runs, the model built from them with the card's overlaps and lna_core's wiring, and kuro_analog's S21 at all 32 codes for its gain error |
 | logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, EN dropped at every edge of the search, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up |
 | flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate | tools/gmid.py writes gm/ID tables of kit devices.
 

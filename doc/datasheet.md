@@ -29,7 +29,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | Band | 2.40 | 2.44 | 2.48 | GHz |
 | Loopback tone at RFIN from EN to DONE | | -25 | | dBm available |
 | Reference at CALREF from EN to DONE | | 89.1 | | mV peak |
-| Inductor Q at 2.44 GHz | 7 (see the model records) | 10 | | |
+| Inductor Q at 2.44 GHz | 8 (see the model records) | 10 | | |
 
 ## Calibration sequence
 
@@ -87,18 +87,18 @@ The power-down figure includes the synthesised SAR's 45 kit cells as transistors
 
 ## Model
 
-kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration against code, inductor Q and comparator offset. Its stages are the degenerated input stage with L_B, C_B and R_B, the interstage L-match from the M1 drain to the M2 source, the cascode, and the output tank with its L-match into 50 ohm and the detector tap. The model bench takes every device, passive and detector value from block runs of the extracted core and the schematic blocks at the corner, and keeps the inductors in its own table, so that a slip in the netlist shows as a gain error.
+kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration against code, inductor Q and comparator offset. Its stages are the degenerated input stage with L_B, C_B, R_B and the gate resistor, the interstage L-match from the M1 drain to the M2 source, the cascode, and the output tank with its L-match into 50 ohm and the detector tap. Each device enters as its operating point at each code from the extracted core's block run, with the model card's overlaps times the width, the junctions and the diffusion resistances, and the merged netlist's wiring on its nodes. Passive and detector values come from block runs of the schematic blocks at the corner, and the inductors stay in the model's own table, so that a slip in the netlist shows as a gain error.
 
-| Figure (model against the transistors) | tt | ss_cold | ff_hot |
+| Figure (model against the transistors, model bench on this checkout) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
-| NF at the model's calibrated code (dB) | 2.55 / 2.55 | 2.10 / 2.11 | 2.81 / 2.81 |
+| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0032 | 0.0019 |
+| NF at the model's calibrated code (dB) | 2.71 / 2.71 | 2.20 / 2.21 | 2.99 / 2.99 |
 
-The model's long records (doc/recorded_runs.md, section Model records, from `make model-record`) give:
+The model's long records (doc/recorded_runs.md, section Model records) give:
 
-- Calibrated gain over 10,000 draws a corner of the detector offset and the DAC units: mean 14.02, 14.07 and 14.00 dB, sigma 0.16, 0.14 and 0.15 dB, every draw within 13 to 15 dB (13.43 to 14.61 dB in all).
-- Inductor Q: with no mismatch the loop calibrates to 13.75 to 14.19 dB for every Q from 5 to 20 at tt and ss_cold, and for Q from 7 to 20 at ff_hot. There the DAC runs out of reach at lower Q: code 31 gives 13.66 dB at Q = 6 and 12.68 dB at Q = 5. NF rises from 2.55 to 2.94 dB at tt as Q falls from 10 to 5.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.8 dBm at the model's calibrated code (10). The transistors' IIP3 at tt is -0.32 dBm (iip3 bench), against -2.2 dBm from M1's cubic term in the model.
+- Inductor Q: the DAC reaches 14 dB with a code below 31 at every corner for Q of 8 and more in the model's Q record, so the inductors must keep Q of at least 8. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 5 at tt ends at code 31 with 13.09 dB, out of reach, and Q = 7 at ff_hot ends at code 31 with 13.97 dB, with no reach left. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.66 to 3.12 dB at tt as Q falls from 10 to 5 in the record.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.5 dBm at code 0 to -15.1 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.1 dBm at cal's code 12 at tt. The transistors' IIP3 (iip3 bench) was -0.32 dBm on an earlier checkout and was not rerun with the gate resistors.
+- Calibrated gain with the detector offset and DAC unit spread: not rerun on this checkout, because the draws now take their sigmas from the det-mismatch records, which were not made here. On an earlier checkout the draws gave means of 14.00 to 14.07 dB, every draw within 13 to 15 dB.
 
 ## Typical curves
 
@@ -135,4 +135,4 @@ The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), rout
 
 ## Limits of the model
 
-With M1's cubic term alone, the model's search ends one code below cal's at ss_cold (8 against 9) and at cal's code at tt and ff_hot, because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. The calibrated-gain record takes the transistors' compression at each code instead, and it then finds cal's code at all three corners.
+With M1's cubic term alone, the model's search ends one code below cal's at every corner on this checkout (11, 10 and 15 against 12, 11 and 16), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7, and the cal transient's 20 ps step reads RFOUT 0.09 to 0.12 dB low, so the loop balances on a higher gain than the small-signal balance of the model. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt), and the plots above are from the runs of an earlier checkout, before the model was rebuilt from the operating points.

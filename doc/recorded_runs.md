@@ -127,7 +127,7 @@ The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 
 | one instance, m = 16, mult = 16 | 26.919 | 0.676 +- 0.028 |
 | one instance, nf = 16, w = 16 | 26.910 | 0.516 +- 0.021 |
 
-The form with m and mult keeps the sigma of the units, while the form with nf is 26% low, because the kit scales its mismatch with 7/w. The script simulates kit units alone, with none of the project's netlists, and was run on an earlier checkout.
+The form with m and mult keeps the sigma of the units, while the form with nf is 26% low, because the kit scales its mismatch with 7/w. The script simulates kit units alone, with none of the project's netlists. It was run again on this checkout (`make leg-mismatch`, 35 s of CPU) and gave the same figures to the last digit. tools/model_record.py takes the DAC unit's sigma from this record, the separate units' 0.693% times the root of 16, 2.77% a unit.
 
 ## CPU of one cal run
 
@@ -135,60 +135,85 @@ One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) 
 
 ## Model records
 
-`make model-record` runs the model bench (`signoff sim signoff/kuro.toml model`) and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The model (kuro/model.py) takes every device, passive and detector value from the block runs of its bench at the corner, and the inductors from its own table at Q = 10 unless a row says otherwise. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. These records were made on this checkout.
+The model (kuro/model.py) builds every device from its operating point at each code and takes no admittance of the core from a simulation. The model bench's blocks run gives, at every code with HALF low and high, the bias current and ngspice's operating point of the extracted lna_core's XM1 and XM2, whose names hold in the merged netlist (gm, gds, gmbs and the intrinsic charge derivatives cgg, cgs, cgd, cdg, cdd, cds, csg, csd and css, with the junctions capbd and capbs). The overlaps are the kit's nfet_01v8 model card (cgso, cgdo, cgbo and cf, read with showmod) times the width, 126 fF each for M1's cgso and cgdo at tt. The card's sheet resistance times the instance's nrs and nrd gives the source and drain diffusion resistances outside the intrinsic device (0.127 ohm each for M1). The wiring capacitors and C_M are those of lna_core in $SIGNOFF_NETLIST (199 fF of wiring), the gate resistors are tools/draw_lna_core.py's gate_resistance() (2.267 and 3.048 ohm, checked against RG1 and RG2 of kuro_analog), and the wire loads between the blocks are kuro_analog's. The inductors stay in the model's own table, at the Q that signoff sets for the whole circuit (`--at inductor_q=N`, default 10).
 
-The model bench at the three corners (from the runs of `make model-record`, the same bench that `make check` runs; transistor figures after the slash):
+The model bench at the three corners, this checkout (`signoff sim signoff/kuro.toml model --corner CORNER --samples 0`), against kuro_analog's S21 at all 32 codes on the extracted core (transistor figures after the slash); the loop's own code and gain are from `signoff sim signoff/kuro.toml cal --corner CORNER --samples 0` on the same checkout:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.027 | 0.035 | 0.016 |
-| Gain at code 0 (dB) | 9.74 / 9.72 | 10.18 / 10.15 | 9.01 / 9.00 |
-| Gain at code 31 (dB) | 16.74 / 16.71 | 17.14 / 17.11 | 15.76 / 15.75 |
-| Code found, M1's cubic term at the tone | 10 | 8 | 14 |
-| Calibrated gain, HALF on (dB) | 14.03 / 14.01 | 13.92 / 13.89 | 13.97 / 13.96 |
-| NF at that code (dB) | 2.55 / 2.55 | 2.10 / 2.11 | 2.81 / 2.81 |
-| S11 at that code (dB) | -12.8 / -12.8 | -13.3 / -13.3 | -11.6 / -11.6 |
+| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0032 | 0.0019 |
+| Code of the largest error | 31 | 31 | 0 |
+| Gain at code 0 (dB) | 9.375 / 9.372 | 9.766 / 9.763 | 8.720 / 8.718 |
+| Gain at code 31 (dB) | 16.410 / 16.407 | 16.769 / 16.765 | 15.490 / 15.489 |
+| Code found, M1's cubic term at the tone | 11 | 10 | 15 |
+| Code found with the compression deck's figures (make model-record) | 12 | 10 | 16 |
+| Code the cal transient found | 12 | 11 | 16 |
+| Calibrated gain at the model's code, HALF on (dB) | 13.912 / 13.910 | 14.043 / 14.040 | 13.859 / 13.857 |
+| Calibrated gain of the cal transient (dB) | 14.03 | 14.14 | 13.98 |
+| NF at the model's code (dB) | 2.708 / 2.714 | 2.201 / 2.207 | 2.986 / 2.992 |
+| S11 at the model's code (dB) | -14.07 / -14.06 | -14.61 / -14.61 | -12.75 / -12.75 |
 
-The model's search ends at cal's code at tt and ff_hot (10 and 14) and one code below it at ss_cold, where cal finds 9. There the balance is 14.05 dB, and the gain at the tone at code 9 is 14.10 dB with M1's cubic term and 14.04 dB with the compression deck's figure, so the code turns on the compression that the cubic term misses (see the linearity table below).
+The small-signal gains agree within 0.004 dB, which is what a linear model of the same BSIM4 derivatives should give once every element is placed. What the agreement tests is the accounting, so here is what each element is worth at tt, as the model's error against the transistors over the 32 codes with that element taken out (`signoff sim` run above, the model re-evaluated):
 
-Calibrated gain over 10,000 draws a corner. Each draw takes the detector chain's offset referred to the amplitude (sigma 1.37 mV at tt and ff_hot, 1.05 mV at ss_cold, from the det-mismatch records; tt has no record of its own) and each DAC leg's error (2.77% a unit of 1 x 2.5 um, from the leg-mismatch record). The search compares the gains at the tone, which are the model's small-signal gains less the compression deck's compression at each code:
+| Model | Error over the codes (dB) | Largest (dB) |
+|---|---|---|
+| As built | +0.003 to +0.003 | 0.003 |
+| Without the overlaps | +2.599 to +2.780 | 2.780 |
+| Without the junctions | +0.374 to +0.908 | 0.908 |
+| Without lna_core's wiring | +0.544 to +0.589 | 0.589 |
+| Without C_M | +0.022 to +0.246 | 0.246 |
+| Without the gate resistors | +0.217 to +0.220 | 0.220 |
+| Without kuro_analog's wire loads | +0.096 to +0.137 | 0.137 |
+| Without the transcapacitance (cdg taken equal to cgd) | -0.124 to -0.085 | 0.124 |
+| Without the diffusion resistances | +0.037 to +0.050 | 0.050 |
 
-| Corner | Code with no mismatch | Mean (dB) | Sigma (dB) | Range (dB) | Within 13 to 15 dB |
-|---|---|---|---|---|---|
-| tt | 10 | 14.02 | 0.16 | 13.46 to 14.50 | 100% |
-| ss_cold | 9 | 14.07 | 0.14 | 13.56 to 14.48 | 100% |
-| ff_hot | 14 | 14.00 | 0.15 | 13.43 to 14.61 | 100% |
+The device description is checked alone in tests/test_device.py: M1 of the lna_core schematic at its code-10 bias at tt (0.7199 V gate, 0.4679 V drain, 2.0 mV source, from the blocks run), its two-port Y at 2.44 GHz from ngspice's .ac against the model's Y from the operating point. Every entry agrees within 0.05%. Without the overlaps Y12 is off by 100%, Y11 by 42% and Y22 by 39%; without the junctions Y22 is off by 51%; without the diffusion resistances Y21 is off by 0.57%, which is the 0.05 dB of the last row above. The test holds every entry to 0.2%.
 
-Gain and NF against the Q of all four inductors, with the loop searching again at each Q (code found, calibrated gain in dB, NF in dB):
+The model's search ends one code below the cal transient at tt and ss_cold with M1's cubic term, and at ss_cold also with the compression deck's figures. Two things move it, both smaller than a code step at the balance. M1's cubic term expands the gain at the tone where the whole circuit compresses slightly above code 7 (linearity table below), and the cal transient's 20 ps step reads RFOUT 0.09 dB (tt) and 0.12 dB (ss_cold) low, so the loop balances on a gain that much higher than the small-signal balance that the model uses (third round of the design review, on the cal transient's time step). With the compression deck's figures the model finds cal's code at tt and ff_hot.
+
+`make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On this checkout the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on this checkout. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
+
+Gain and NF against the Q of all four inductors, with the loop searching again at each Q and the compression deck's figures (code found, calibrated gain in dB, NF in dB):
 
 | Q | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 5 | 31, 13.75, 2.94 | 28, 14.05, 2.43 | 31, 12.68, 3.41 |
-| 6 | 23, 13.99, 2.78 | 19, 14.02, 2.32 | 31, 13.66, 3.09 |
-| 7 | 17, 13.96, 2.71 | 15, 14.12, 2.22 | 26, 14.01, 2.94 |
-| 8 | 14, 14.03, 2.63 | 12, 14.10, 2.16 | 20, 13.97, 2.88 |
-| 10 | 10, 14.03, 2.55 | 9, 14.19, 2.06 | 14, 13.97, 2.81 |
-| 12 | 8, 14.09, 2.48 | 7, 14.16, 2.00 | 11, 14.00, 2.75 |
-| 15 | 6, 14.07, 2.44 | 5, 14.05, 1.97 | 8, 13.91, 2.74 |
-| 20 | 4, 13.95, 2.42 | 3, 13.80, 1.95 | 6, 13.97, 2.69 |
+| 5 | 31, 13.44, 3.12 | 31, 13.95, 2.55 | 31, 12.41, 3.60 |
+| 6 | 27, 14.07, 2.89 | 22, 14.04, 2.43 | 31, 13.39, 3.28 |
+| 7 | 20, 14.04, 2.82 | 17, 14.07, 2.34 | 29, 13.98, 3.08 |
+| 8 | 16, 14.04, 2.76 | 14, 14.11, 2.28 | 23, 14.03, 3.02 |
+| 10 | 12, 14.13, 2.66 | 10, 14.04, 2.20 | 16, 14.01, 2.95 |
+| 12 | 9, 14.00, 2.64 | 8, 14.05, 2.14 | 12, 13.92, 2.93 |
+| 15 | 7, 14.02, 2.59 | 6, 13.98, 2.10 | 9, 13.88, 2.91 |
+| 20 | 5, 13.95, 2.56 | 5, 14.18, 2.01 | 7, 13.98, 2.85 |
 
-At ff_hot the DAC runs out of reach below Q = 7: code 31 gives 12.68 dB at Q = 5, under the 13 dB of the calibrated-gain row, and 13.66 dB at Q = 6. The inductors must keep Q of at least 7 there. The full table, every Q from 5 to 20 with the gain and NF at the Q = 10 code as well, is in build/records/model/record.txt.
+The record keeps the operating points of the Q = 10 runs and changes only the inductors' loss. In the circuit, ind_q10's series resistor also carries the DC of L_E, L_M and L_C, so a lower Q lowers M1's current at every code (3.78 to 3.53 mA at code 31, tt, for Q = 5). The transistors were run at two points with every inductor's Q set for the whole circuit (`make model-q`, which runs `signoff sim signoff/kuro.toml BENCH --corner CORNER --samples 0 --at inductor_q=Q` for the model, cal and rf benches):
+
+| Run | Q = 5, tt | Q = 7, ff_hot |
+|---|---|---|
+| Transistors, cal transient: code, calibrated gain (dB) | 31, 13.09 | 31, 13.97 |
+| Transistors, rf: code, S21 after DONE (dB), NF (dB) | 31, 13.15, 3.18 | 31, 14.00, 3.09 |
+| Transistors, rf: S21 at code 31, HALF low (dB) | 13.11 | 13.96 |
+| Model bench at that Q: code, calibrated gain (dB), NF (dB) | 31, 13.15, 3.17 | 30, 13.93, 3.09 |
+| Model bench at that Q: largest gain error over the codes (dB) | 0.0025 | 0.0018 |
+| Model record above (operating points of Q = 10): code, calibrated gain (dB) | 31, 13.44 | 29, 13.98 |
+
+At Q = 5 and tt the DAC is out of reach: the loop ends at code 31 with 13.09 dB, 0.9 dB short of 14 dB, and the record is 0.35 dB optimistic there because it keeps the bias of Q = 10. At Q = 7 and ff_hot the loop also ends at code 31, with 13.97 dB, so the DAC has no reach left. In the record the loop reaches 14 dB with a code below 31 at every corner for Q of 8 and more (code 23 at ff_hot).
 
 Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D2 reaches M2's headroom in dBm, compression at -25 dBm from the model and from the compression deck in dB):
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | -6.7 / -8.9 / -0.127 / -0.114 | -7.7 / -9.3 / -0.161 / -0.175 | -5.0 / -8.3 / -0.087 / -0.050 |
-| 4 | -4.8 / -11.0 / -0.082 / -0.023 | -5.6 / -11.4 / -0.097 / -0.047 | -3.3 / -10.3 / -0.057 / 0.010 |
-| 8 | -3.1 / -12.3 / -0.054 / 0.015 | -3.5 / -12.7 / -0.061 / 0.005 | -1.7 / -11.6 / -0.039 / 0.034 |
-| 12 | -1.4 / -13.3 / -0.036 / 0.029 | -1.6 / -13.7 / -0.038 / 0.026 | -0.2 / -12.5 / -0.027 / 0.042 |
-| 16 | 0.3 / -13.9 / -0.025 / 0.034 | 0.4 / -14.3 / -0.024 / 0.032 | 1.2 / -13.2 / -0.020 / 0.044 |
-| 20 | 2.0 / -14.5 / -0.017 / 0.034 | 2.6 / -14.9 / -0.015 / 0.031 | 2.6 / -13.7 / -0.014 / 0.043 |
-| 24 | 3.8 / -14.9 / -0.011 / 0.031 | 5.0 / -15.3 / -0.008 / 0.028 | 4.0 / -14.1 / -0.010 / 0.041 |
-| 28 | 5.7 / -15.2 / -0.007 / 0.027 | 8.3 / -15.6 / -0.004 / 0.023 | 5.4 / -14.4 / -0.007 / 0.038 |
-| 31 | 7.5 / -15.4 / -0.005 / 0.024 | 12.7 / -15.8 / -0.001 / 0.019 | 6.6 / -14.6 / -0.006 / 0.036 |
+| 0 | -6.4 / -8.5 / -0.120 / -0.108 | -7.5 / -8.9 / -0.152 / -0.165 | -4.8 / -8.0 / -0.082 / -0.046 |
+| 4 | -4.5 / -10.7 / -0.077 / -0.020 | -5.3 / -11.0 / -0.092 / -0.043 | -3.0 / -10.1 / -0.054 / 0.012 |
+| 8 | -2.8 / -12.0 / -0.051 / 0.016 | -3.3 / -12.4 / -0.057 / 0.006 | -1.4 / -11.4 / -0.037 / 0.034 |
+| 12 | -1.1 / -12.9 / -0.034 / 0.029 | -1.3 / -13.3 / -0.036 / 0.025 | 0.1 / -12.3 / -0.026 / 0.042 |
+| 16 | 0.5 / -13.6 / -0.023 / 0.033 | 0.7 / -14.0 / -0.023 / 0.031 | 1.5 / -12.9 / -0.018 / 0.044 |
+| 20 | 2.2 / -14.1 / -0.016 / 0.033 | 2.8 / -14.5 / -0.014 / 0.030 | 2.9 / -13.4 / -0.013 / 0.043 |
+| 24 | 4.0 / -14.6 / -0.010 / 0.030 | 5.3 / -14.9 / -0.008 / 0.026 | 4.3 / -13.8 / -0.010 / 0.040 |
+| 28 | 6.0 / -14.9 / -0.007 / 0.026 | 8.6 / -15.2 / -0.004 / 0.021 | 5.7 / -14.1 / -0.007 / 0.038 |
+| 31 | 7.7 / -15.1 / -0.004 / 0.023 | 12.9 / -15.5 / -0.001 / 0.017 | 6.9 / -14.3 / -0.005 / 0.036 |
 
-M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (iip3 bench, tt, calibrated code 10): the model gives -2.2 dBm at code 10 and the transistors -0.32 dBm.
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. The transistors' two-tone IIP3 (iip3 bench, tt) was -0.32 dBm on an earlier checkout and was not rerun here; the model gives -1.1 dBm at cal's code 12.
 
 ## Gate-level SAR in the loop
 

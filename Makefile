@@ -126,13 +126,15 @@ tables:
 	cat $(RECORDS)/tables.md
 
 # The model bench and the compression deck at the three corners, then the model's long records:
-# calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code
+# calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code,
+# and the gain error at tt with each element of the model taken out
 model-record: venv layout
 	mkdir -p $(RECORDS)/model
 	signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/runs > $(RECORDS)/model/runs.txt
 	signoff sim tools/records.toml compression --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/compression \
 	  > $(RECORDS)/model/compression.txt
 	python3 tools/model_record.py | tee $(RECORDS)/model/record.txt
+	python3 tools/model_elements.py | tee $(RECORDS)/model/elements_tt.txt
 
 # The model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot. A missed
 # row makes signoff sim exit non-zero (rf's reach rows miss there); the record keeps that line and goes on.

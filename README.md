@@ -112,7 +112,7 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
-| make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code |
+| make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, and the gain error with each element of the model taken out |
 | make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |
 | make cal-gates | the cal bench at tt with the SAR as kit cells |
 | make datasheet-plots | the PNGs of doc/plots/ and the datasheet's table, from the last make check and make model-record |

@@ -153,7 +153,7 @@ The model bench at the three corners, this checkout (`signoff sim signoff/kuro.t
 | NF at the model's code (dB) | 2.708 / 2.714 | 2.201 / 2.207 | 2.986 / 2.992 |
 | S11 at the model's code (dB) | -14.07 / -14.06 | -14.61 / -14.61 | -12.75 / -12.75 |
 
-The small-signal gains agree within 0.004 dB, which is what a linear model of the same BSIM4 derivatives should give once every element is placed. What the agreement tests is the accounting, so here is what each element is worth at tt, as the model's error against the transistors over the 32 codes with that element taken out (`signoff sim` run above, the model re-evaluated):
+The small-signal gains agree within 0.004 dB, which is what a linear model of the same BSIM4 derivatives should give once every element is placed. What the agreement tests is the accounting, so here is what each element is worth at tt, as the model's error against the transistors over the 32 codes with that element taken out (tools/model_elements.py on the tt run above, which make model-record also runs):
 
 | Model | Error over the codes (dB) | Largest (dB) |
 |---|---|---|
@@ -169,9 +169,9 @@ The small-signal gains agree within 0.004 dB, which is what a linear model of th
 
 The device description is checked alone in tests/test_device.py: M1 of the lna_core schematic at its code-10 bias at tt (0.7199 V gate, 0.4679 V drain, 2.0 mV source, from the blocks run), its two-port Y at 2.44 GHz from ngspice's .ac against the model's Y from the operating point. Every entry agrees within 0.05%. Without the overlaps Y12 is off by 100%, Y11 by 42% and Y22 by 39%; without the junctions Y22 is off by 51%; without the diffusion resistances Y21 is off by 0.57%, which is the 0.05 dB of the last row above. The test holds every entry to 0.2%.
 
-The model's search ends one code below the cal transient at tt and ss_cold with M1's cubic term, and at ss_cold also with the compression deck's figures. Two things move it, both smaller than a code step at the balance. M1's cubic term expands the gain at the tone where the whole circuit compresses slightly above code 7 (linearity table below), and the cal transient's 20 ps step reads RFOUT 0.09 dB (tt) and 0.12 dB (ss_cold) low, so the loop balances on a gain that much higher than the small-signal balance that the model uses (third round of the design review, on the cal transient's time step). With the compression deck's figures the model finds cal's code at tt and ff_hot.
+The model's search ends one code below the cal transient at every corner with M1's cubic term, and at ss_cold also with the compression deck's figures. Two things move it, both smaller than a code step at the balance. M1's cubic term expands the gain at the tone where the whole circuit compresses slightly above code 7 (linearity table below), and the cal transient's 20 ps step reads RFOUT 0.09 dB (tt) and 0.12 dB (ss_cold) low, so the loop balances on a gain that much higher than the small-signal balance that the model uses (third round of the design review, on the cal transient's time step). With the compression deck's figures the model finds cal's code at tt and ff_hot.
 
-`make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On this checkout the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on this checkout. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
+`make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On this checkout the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity` and `python3 tools/model_elements.py`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on this checkout. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
 
 Gain and NF against the Q of all four inductors, with the loop searching again at each Q and the compression deck's figures (code found, calibrated gain in dB, NF in dB):
 

@@ -48,8 +48,9 @@ XMU4 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=16 mult=16 ad=0.29 as
 XMSW4 SUM CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC HALF LSB
-* about twice the unit length for half its current
-XMUHALF LEG_HALF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units in series for about half a unit's current
+XMUHALF0 HALF_MID IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUHALF1 LEG_HALF IREF HALF_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWHALF SUM HALF LEG_HALF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PMOS MIRROR

@@ -76,3 +76,40 @@ def test_crossing_tables_fail_without_records(tmp_path):
     result = run("tools/crossing_tables.py", "--records", str(tmp_path))
     assert result.returncode != 0
     assert "missing" in result.stderr or "expected one" in result.stderr
+
+
+# LNA_BIAS SLOT TABLES
+def test_every_group_on_the_dac_centre():
+    import draw_lna_bias
+    draw_lna_bias.check_slots()
+    for group in draw_lna_bias.DAC_UNITS:
+        assert draw_lna_bias.centroid(draw_lna_bias.DAC_SLOTS, group) == (0, 0), group
+    assert draw_lna_bias.centroid(draw_lna_bias.TAIL_SLOTS, "OUT") == draw_lna_bias.centroid(draw_lna_bias.TAIL_SLOTS, "REF")
+
+
+def test_moved_unit_is_refused(monkeypatch):
+    import draw_lna_bias
+    slots = list(draw_lna_bias.DAC_SLOTS)
+    # LEG0 and a reference unit beside it swapped
+    slots[2] = slots[2].replace("REF  L0   REF", "L0   REF  REF")
+    monkeypatch.setattr(draw_lna_bias, "DAC_SLOTS", slots)
+    with pytest.raises(SystemExit):
+        draw_lna_bias.check_slots()
+
+
+def test_slot_counts_follow_the_schematic():
+    import draw_lna_bias
+    import lna_bias_netlist
+    units = {}
+    for line in lna_bias_netlist.build(lna_bias_netlist.SIZES).splitlines():
+        words = line.split()
+        if words and (words[0].startswith("XMU") or words[0] in ("XMREF", "XMBASE")):
+            values = dict(word.split("=") for word in words[6:])
+            assert (values["w"], values["l"]) == ("1", "2.5"), words[0]
+            units[words[0]] = int(values.get("m", 1))
+    assert units.pop("XMREF") == draw_lna_bias.DAC_UNITS["REF"]
+    assert units.pop("XMBASE") == draw_lna_bias.DAC_UNITS["BASE"]
+    assert units.pop("XMUHALF0") + units.pop("XMUHALF1") == draw_lna_bias.DAC_UNITS["HALF"]
+    for bit in range(5):
+        assert units.pop(f"XMU{bit}") == draw_lna_bias.DAC_UNITS[f"L{bit}"]
+    assert not units

@@ -3,7 +3,7 @@ import argparse
 from pathlib import Path
 
 SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
-             half_length=5.3, tail_units=26, tail_width=2.0, tail_length=5.0, tail_feed_units=13,
+             tail_units=26, tail_width=2.0, tail_length=5.0, tail_feed_units=13,
              tail_feed_diode_width=20.0, tail_feed_out_width=40.0, feed_width=5.0, sum_width=20.0, out_width=29.7,
              pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
              cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)
@@ -97,8 +97,9 @@ def build(sizes):
         net.fet(f"MSW{bit}", "SUM", f"CODE{bit}", f"LEG{bit}", "VSS", "n", width, 0.15, fingers=fingers)
 
     net.section("DAC HALF LSB")
-    net.fet("MUHALF", "LEG_HALF", "IREF", "VSS", "VSS", "n", unit_width, sizes["half_length"],
-            note="about twice the unit length for half its current")
+    net.comment("two units in series for about half a unit's current")
+    net.fet("MUHALF0", "HALF_MID", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+    net.fet("MUHALF1", "LEG_HALF", "IREF", "HALF_MID", "VSS", "n", unit_width, unit_length)
     net.fet("MSWHALF", "SUM", "HALF", "LEG_HALF", "VSS", "n", 0.42, 0.15)
 
     net.section("PMOS MIRROR")

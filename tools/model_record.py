@@ -21,9 +21,9 @@ SEED = 20261224
 DETECTOR_SIGMA_MV = {"tt": 1.37, "ss_cold": 1.05, "ff_hot": 1.37}
 
 # One DAC unit of 1 x 2.5 um: 0.693% for a leg of 16 separate units in make leg-mismatch, so 2.77% a unit.
-# The half-LSB leg is one unit of 1 x 5.3 um, with the sigma scaled by the root of the area.
+# The half-LSB leg is two units in series, 1 x 5 um in all, with the sigma scaled by the root of the area.
 UNIT_SIGMA = 0.00693 * 4
-HALF_SIGMA = UNIT_SIGMA * math.sqrt(2.5 / 5.3)
+HALF_SIGMA = UNIT_SIGMA * math.sqrt(2.5 / 5.0)
 BASE_UNITS = 10
 Q_RANGE = range(5, 21)
 

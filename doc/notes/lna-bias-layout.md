@@ -1,9 +1,32 @@
 # Drawing lna_bias
 
-tools/draw_lna_bias.py draws the cell from the device list that tools/lna_bias_netlist.py writes, so counts, widths and finger counts follow the schematic. The first runs of Magic, netgen and the core bench found the problems below.
+tools/draw_lna_bias.py draws the cell for its own devices only. The two unit arrays are written out as slot tables, one name a slot, and every strap and channel track sits at a fixed level, so that a reviewer can read the matching off the file. The cell is 135.8 x 62.9 um, with 680 fF of wiring capacitance in Magic's extraction.
 
-- Finger widths of the PMOS mirrors. To keep every pdiff within 15 um of an n-tap, the first drawing cut the mirror devices into fingers of at most 7.5 um (MPSUM 4 x 5 um instead of 2 x 10 um, MPOUT 7 x 7.07 um instead of 4 x 12.375 um). LVS matched, since it compares summed widths, but the core bench drew 4.475 mA against 4.331 mA from the schematic, with VB 2.7 mV higher. A schematic with the same finger split gave 4.475 mA too, so the cause is the kit's models, which are binned by finger width, not the wiring. Fix: every device keeps the schematic's finger width, and n-tap strips beside each PMOS group keep the 15 um fingers of MPCAS within reach of a tap. The extracted bias now gives 4.3312 mA against 4.3311 mA.
-- Poly contacts off the gate bar (licon.1, licon.8). The bar under a row of fingers started 75 nm before the first gate centre, so the licon under that gate hung 10 nm past its end. Fix: the bar starts 140 nm before the first gate centre.
-- A 5 nm met1 gap (met1.2) between the VSS link of each array and the met1 on the top of its ring, which starts at the first mcon. Fix: the link reaches 1 um into the ring.
-- Met2 spacing (met2.2) of 130 nm between the via2 landing on the last trunk and the landing of each switch beside it. Fix: the switch column sits 1.2 um instead of 1 um right of the last trunk.
-- With an odd total of DAC units, the leg left over after odd legs are paired took the position next to the centre and left a dummy there, whose gate had no way to the ring. Fix: that unit goes to the row end and its mirrored twin becomes the dummy. The script was run with base_units of 11, 12 and 14, tail_units of 24 and 28, a wider MPOUT and every leg written as one instance with m; Magic DRC and LVS passed in each case.
+## DAC array
+
+The reference, base, DAC and half-LSB units are identical nfet_01v8 units of 1 x 2.5 um in one array of 3 rows of 17 slots, inside a ring of dummies (5 rows of 19 slots in the table). Every unit has its source at the bottom, on a met1 VSS bar along its row, and its drain at the top, on an li riser to a met1 track above the row. The tracks end on met2 trunks right of the ring, and the switches reach the trunks on met3.
+
+| Group | Units | Drain | Placement |
+|---|---|---|---|
+| LEG0 | 1 | LEG0 | the centre slot |
+| REF (MREF) | 5 | IREF | both sides of LEG0, two columns right of it, above and below the column left of it |
+| BASE | 10 | LEG_BASE | pairs mirrored through the centre |
+| L1 to L4 | 2, 4, 8, 16 | LEG1 to LEG4 | pairs mirrored through the centre |
+| HALF | 2 in series | LEG_HALF | above and below LEG0 |
+| D | 3 | VSS | right of LEG0 and above and below it, two columns left of LEG0 |
+
+An odd group can have its centroid at the centre only if one of its units sits there or its units are not placed in mirrored pairs. LEG0 takes the centre slot, so three of the five reference units form a triangle whose centroid is the centre, and the three inner dummies fill the mirror image of that triangle. Every group, dummies included, then has its centroid at the array's centre exactly. The old generator left the reference 0.2 column and LEG0 one column off centre. The script's `check_slots` computes each group's centroid from the table, checks the unit counts and refuses the drawing if a group is off centre. tests/test_layout_and_records.py runs it and checks the counts against tools/lna_bias_netlist.py.
+
+The half-LSB leg is two units in series (MUHALF0 on VSS, MUHALF1 on LEG_HALF), joined by HALF_MID, which has a track above the bottom row and one above the middle row. The upper unit's source drops to HALF_MID on an li riser instead of landing on the VSS bar. A DC run at tt against a unit at the same gate gave 0.45 of a unit's current for the series pair and 0.50 for the single 1 x 5.3 um device it replaces.
+
+## Detector tails and the rest
+
+The detector tail array has 26 slots a row in a ring of dummies, with units of 2 x 5 um. OUT and REF alternate in pairs (OUT REF REF OUT) along the lower row, and the upper row is the lower one reversed, so both tails share one centroid on the centre column. The 26 units of the tail diode fill the row above. The PMOS mirrors are interdigitated, one finger an island, with source and drain swapped in the right half of each group (MPOUT and MPSUM, MPCAS and MPFEED, MPTAIL and MPTFEED). The script lists these orders as written.
+
+Every device outside the arrays keeps its schematic finger width, because the kit's models are binned by finger width. A first drawing of the old generator cut the PMOS mirror fingers to 7.5 um to keep them near a tap, and the core bench drew 4.475 mA against 4.331 mA. N-tap strips beside each PMOS group keep the 15 um fingers of MPCAS within reach of a tap instead.
+
+Straps run at two fixed levels under each device row, met1 and met2, and the script names the met2 net of each group. The channel has one met1 track a net at a fixed height. A DC run of the merged netlist at tt, at code 31 with HALF, EN and DET_EN high and both tails held at 1.2 V, drew 0.41 mA from VDD and 52 uA into each tail, so VSS carries at most 0.51 mA. Even all of it in one 320 nm met2 stub would be 1.6 mA/um, under the kit's 2.8 mA/um on met1 and met2.
+
+## Checks
+
+The first drawing passed Magic DRC, the KLayout deck and LVS (43 merged devices and 15 ports) with no change. `signoff run signoff/kuro_core.toml` ended SIGNOFF PASS, with core_s11 from -13.05 to -10.97 dB over tt, ss_cold and ff_hot. The planted fault tests/faults/dac_unit_open.patch leaves the first LEG4 unit without its drain riser, and LVS refused it (33 nfet_01v8 in the layout against 32, one unmatched source/drain net).

@@ -84,7 +84,8 @@ def test_every_group_on_the_dac_centre():
     draw_lna_bias.check_slots()
     for group in draw_lna_bias.DAC_UNITS:
         assert draw_lna_bias.centroid(draw_lna_bias.DAC_SLOTS, group) == (0, 0), group
-    assert draw_lna_bias.centroid(draw_lna_bias.TAIL_SLOTS, "OUT") == draw_lna_bias.centroid(draw_lna_bias.TAIL_SLOTS, "REF")
+    tails = draw_lna_bias.TAIL_SLOTS
+    assert draw_lna_bias.centroid(tails, "OUT") == draw_lna_bias.centroid(tails, "REF")
 
 
 def test_moved_unit_is_refused(monkeypatch):

@@ -169,7 +169,8 @@ class Drawing:
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
 
     def cuts(self, layer, x0, y0, x1, y1):
         size, space = {LICON: (170, 170), MCON: (170, 190)}[layer]
@@ -202,7 +203,8 @@ class Drawing:
         self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=layer[0], texttype=TEXT))
 
     def tap_strip(self, x0, y0, x1, y1, implant, metal=True):
-        """Licons and li along the long side; met1 over mcons on a horizontal strip if metal. Returns the licons' extent."""
+        """Licons and li along the long side, and met1 over mcons on a horizontal strip if metal;
+        returns the licons' extent."""
         self.box(TAP, x0, y0, x1, y1)
         self.box(implant, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
         if x1 - x0 > y1 - y0:
@@ -241,10 +243,10 @@ def unit(drawing, x, y, width, length):
     return contacts
 
 
-def array(drawing, x, slots, row_y, width, length, gate_net):
-    """Units, ring, dummy ties and gates of one array; returns the ring, the column positions and the contacts
-    {(row, column): (bottom, top)} of every unit slot, rows counted from the bottom. Units on gate_net are
-    poly-joined along each run of them, and every run is contacted in the gap at its right."""
+def array(drawing, x, slots, row_y, width, length):
+    """Units, ring, dummy ties and gates of one array; returns the ring, the column positions, the contacts
+    {(row, column): (bottom, top)} of every slot, rows counted from the bottom, and the gate contacts. The
+    gates of each run of units between dummies are joined in poly and contacted in the gap at its right."""
     rows = [row.split() for row in slots][::-1]
     columns = len(rows[0])
     column_x = [x + TAP_WIDTH + GAP + column * (width + GAP) for column in range(columns)]
@@ -264,7 +266,8 @@ def array(drawing, x, slots, row_y, width, length, gate_net):
             # Poly runs the whole row, and one li plate ties its gates, sources and drains to the ring.
             drawing.box(POLY, column_x[0], y + END, column_x[-1] + width, y + END + length)
             for contact in (column_x[0] - 275, column_x[-1] + width + 275):
-                drawing.box(POLY, min(contact, column_x[0]), gate_y - 165, max(contact, column_x[-1] + width), gate_y + 165)
+                drawing.box(POLY, min(contact, column_x[0]), gate_y - 165,
+                            max(contact, column_x[-1] + width), gate_y + 165)
                 drawing.poly_contact(contact, gate_y)
             drawing.box(LI, ring_li[0], y + 60, ring_li[1], y + height - 60)
             continue
@@ -288,7 +291,7 @@ def array(drawing, x, slots, row_y, width, length, gate_net):
             if names[column + 1] != "D":
                 drawing.box(POLY, right_edge, y + END, column_x[column + 1], y + END + length)
                 continue
-            # end of a run of gate_net units
+            # end of a run of units
             contact = right_edge + 275
             drawing.box(POLY, right_edge, gate_y - 165, contact, gate_y + 165)
             drawing.poly_contact(contact, gate_y)
@@ -320,7 +323,7 @@ def draw_trunks(drawing, trunk_x, trunks, top, gate_net):
 
 
 def dac_array(drawing):
-    ring, column_x, contacts, gate_lines = array(drawing, 0, DAC_SLOTS, DAC_ROW_Y, UNIT_WIDTH, UNIT_LENGTH, "IREF")
+    ring, column_x, contacts, gate_lines = array(drawing, 0, DAC_SLOTS, DAC_ROW_Y, UNIT_WIDTH, UNIT_LENGTH)
     rows = [row.split() for row in DAC_SLOTS][::-1]
     trunk_x = {net: ring[2] + 760 + 600 * rank for rank, net in enumerate(DAC_TRUNKS)}
     trunks = {net: [] for net in DAC_TRUNKS}
@@ -369,7 +372,7 @@ def dac_array(drawing):
 
 
 def tail_array(drawing, x):
-    ring, column_x, contacts, gate_lines = array(drawing, x, TAIL_SLOTS, TAIL_ROW_Y, TAIL_WIDTH, TAIL_LENGTH, "VTAIL")
+    ring, column_x, contacts, gate_lines = array(drawing, x, TAIL_SLOTS, TAIL_ROW_Y, TAIL_WIDTH, TAIL_LENGTH)
     rows = [row.split() for row in TAIL_SLOTS][::-1]
     trunk_x = {net: ring[2] + 760 + 600 * rank for rank, net in enumerate(TAIL_TRUNKS)}
     trunks = {net: [] for net in TAIL_TRUNKS}

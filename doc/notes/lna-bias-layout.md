@@ -13,7 +13,7 @@ The reference, base, DAC and half-LSB units are identical nfet_01v8 units of 1 x
 | BASE | 10 | LEG_BASE | pairs mirrored through the centre |
 | L1 to L4 | 2, 4, 8, 16 | LEG1 to LEG4 | pairs mirrored through the centre |
 | HALF | 2 in series | LEG_HALF | above and below LEG0 |
-| D | 3 | VSS | right of LEG0 and above and below it, two columns left of LEG0 |
+| D | 3 | VSS | above and below the column right of LEG0, and two columns left of LEG0 |
 
 An odd group can have its centroid at the centre only if one of its units sits there or its units are not placed in mirrored pairs. LEG0 takes the centre slot, so three of the five reference units form a triangle whose centroid is the centre, and the three inner dummies fill the mirror image of that triangle. Every group, dummies included, then has its centroid at the array's centre exactly. The old generator left the reference 0.2 column and LEG0 one column off centre. The script's `check_slots` computes each group's centroid from the table, checks the unit counts and refuses the drawing if a group is off centre. tests/test_layout_and_records.py runs it and checks the counts against tools/lna_bias_netlist.py.
 
@@ -30,3 +30,5 @@ Straps run at two fixed levels under each device row, met1 and met2, and the scr
 ## Checks
 
 The first drawing passed Magic DRC, the KLayout deck and LVS (43 merged devices and 15 ports) with no change. `signoff run signoff/kuro_core.toml` ended SIGNOFF PASS, with core_s11 from -13.05 to -10.97 dB over tt, ss_cold and ff_hot. The planted fault tests/faults/dac_unit_open.patch leaves the first LEG4 unit without its drain riser, and LVS refused it (33 nfet_01v8 in the layout against 32, one unmatched source/drain net).
+
+With this drawing extracted, `signoff sim signoff/kuro.toml cal --corner tt --samples 0` calibrated to code 10 with 13.91 dB, 4.33 mW, 0.21 mV of hold settling and 0.009% of VCAS error at the first strobe. The README gives 13.92 dB and 4.34 mW at code 10 for the commit before. `signoff sim signoff/kuro.toml det --corner tt --samples 0` gave 2.87 mV/mV, 0.146 mV of ripple and -0.012 mV of offset. Both runs were at tt only.

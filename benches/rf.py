@@ -23,6 +23,11 @@ lowest = rf.small_signal(0, False, env, folder / "code0")
 highest = rf.small_signal(31, False, env, folder / "code31")
 nf = rf.noise_figure(code, True, env, folder / "noise")
 
+# SUPPLY STEP AFTER DONE
+# the code holds while the supply moves to either end of its range
+low_supply = rf.small_signal(code, True, env, folder / "supply_low", supply=1.62)
+high_supply = rf.small_signal(code, True, env, folder / "supply_high", supply=1.98)
+
 figures = {
     "code": code,
     "gain_db": calibrated["gain_db"],
@@ -34,6 +39,10 @@ figures = {
     "supply_code0_ma": lowest["supply_ma"],
     "supply_code31_ma": highest["supply_ma"],
     "supply_ma": calibrated["supply_ma"],
+    "mirror_ratio_code0": lowest["mirror_ratio"],
+    "mirror_ratio_code31": highest["mirror_ratio"],
+    "supply_step_low_db": low_supply["gain_db"] - calibrated["gain_db"],
+    "supply_step_high_db": high_supply["gain_db"] - calibrated["gain_db"],
 }
 for name, value in figures.items():
     print(f"{name} = {value:.6g}")

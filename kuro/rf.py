@@ -9,18 +9,20 @@ BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 
-def analog_deck(title, code, half, env, analyses):
-    """kuro_analog held at a code with the detectors on, as after DONE, ports at RFIN and RFOUT."""
-    bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
+def analog_deck(title, code, half, env, analyses, supply=None):
+    """kuro_analog held at a code with the detectors on, as after DONE, ports at RFIN and RFOUT.
+    A supply other than the corner's moves the logic levels with it."""
+    vdd = env["vdd"] if supply is None else supply
+    bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
     return spice.with_models(f"""{title}
 .include $ROOT/spice/kuro.spice
 
 * SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
-Vsupply VDD 0 {{vdd}}
+Vsupply VDD 0 {vdd}
 Iref VDD IREF 10u
-Ven EN 0 {{vdd}}
-Vhalf HALF 0 {env['vdd'] if half else 0}
-Vdeten DET_EN 0 {env['vdd']}
+Ven EN 0 {vdd}
+Vhalf HALF 0 {vdd if half else 0}
+Vdeten DET_EN 0 {vdd}
 Vstrobe STROBE 0 0
 {bits}
 
@@ -35,10 +37,37 @@ Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE 
 """, env)
 
 
-def sp_analyses(sweeps):
-    """Port sources and one .sp sweep per (name, spec) written as Touchstone."""
+def replica_device(netlist):
+    """The instance name of the replica's lower device (MR1) in lna_bias, found by its nets, since
+    the extracted netlist numbers its devices."""
+    inside = False
+    found = []
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "lna_bias"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "Xx" and len(fields) > 5:
+            drain, gate, source, model = (field.lower() for field in fields[1:4] + fields[5:6])
+            if (drain, gate, source, model) == ("replica_mid", "vb", "vss", "sky130_fd_pr__nfet_01v8"):
+                found.append(fields[0].lower())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{netlist}: {len(found)} replica devices from replica_mid to VSS under VB")
+    return found[0]
+
+
+MIRROR = "@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"
+
+
+def sp_analyses(sweeps, replica=None):
+    """Port sources and one .sp sweep per (name, spec) written as Touchstone; the drain currents of
+    M1 and of the replica's MR1 where its instance is given."""
+    currents = f" {MIRROR} @m.xdut.xbias.{replica}.msky130_fd_pr__nfet_01v8[id]" if replica else ""
     lines = ["V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
-             ".options num_threads=1", ".control", "op", "print -i(Vsupply)"]
+             ".options num_threads=1", ".control", "op", "print -i(Vsupply)" + currents]
     # wrs2p wants the reference resistance as a vector of the sp plot itself
     for name, spec in sweeps:
         lines += [f"sp {spec}", "let Rbase = 50", f"wrs2p {name}.s2p"]
@@ -87,14 +116,21 @@ def mu_min(network):
     return float(np.min(measure.mu_factor(network.s)))
 
 
-def small_signal(code, half, env, folder):
-    """Gain and worst S11 in band, and least mu from 0.1 to 10 GHz, at one code."""
+def small_signal(code, half, env, folder, supply=None):
+    """Gain and worst S11 in band, least mu from 0.1 to 10 GHz, and the ratio of the M1 current to
+    the replica's, at one code."""
+    replica = replica_device(env["netlist"])
     deck = analog_deck(f"KURO small-signal at code {code}", code, half, env,
-                       sp_analyses([("band", "lin 161 2.3e9 2.7e9"), ("wide", "dec 100 0.1e9 10e9")]))
+                       sp_analyses([("band", "lin 161 2.3e9 2.7e9"), ("wide", "dec 100 0.1e9 10e9")], replica),
+                       supply)
     log = spice.run(folder, deck)
     figures = band_figures(read_network(folder / "band.s2p"))
     figures["mu_min"] = mu_min(read_network(folder / "wide.s2p"))
     figures["supply_ma"] = printed(log, "-i(vsupply)", folder) * 1e3
+    replica_current = printed(log, f"@m.xdut.xbias.{replica}.msky130_fd_pr__nfet_01v8[id]", folder)
+    if replica_current <= 0:
+        raise measure.MeasureError(f"{folder}/run.log: replica current {replica_current}")
+    figures["mirror_ratio"] = printed(log, MIRROR, folder) / replica_current
     return figures
 
 

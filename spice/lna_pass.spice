@@ -12,9 +12,9 @@ XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * OUTPUT MATCH
-* 4.6 squares, about 1.4 kohm, damp the L_C tank. The high load lifts the gain where it saturates
-* with current (ff, hot, res and cap low), so that code 31 reaches 15 dB there.
-XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.42
+* 7.5 squares, about 2.3 kohm, damp the L_C tank. The high load lifts the gain where it saturates
+* with current (ff, hot, res and cap low), so that code 31 reaches 15.2 dB there with the gate resistance.
+XRC VDD D2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 * series arm of the L-match to 50 ohm, tuned for the least gain spread over the corners with the
 * OUT rectifier's 0.48 pF on RFOUT, since the detectors stay on after DONE
 XCO D2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16

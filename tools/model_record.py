@@ -21,9 +21,9 @@ BASE_UNITS = 10
 Q_RANGE = range(5, 21)
 PARTS = ("draws", "q", "linearity")
 
-# The half-LSB leg is one unit of 1 x 5.3 um against the 1 x 2.5 um unit, so its sigma
-# is the unit's scaled by the root of the area.
-HALF_AREA = 2.5 / 5.3
+# The half-LSB leg is two units in series, 1 x 5 um in all, against the 1 x 2.5 um unit,
+# so its sigma is the unit's scaled by the root of the area.
+HALF_AREA = 2.5 / 5.0
 
 
 def fail(message):

@@ -29,7 +29,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | Band | 2.40 | 2.44 | 2.48 | GHz |
 | Loopback tone at RFIN from EN to DONE | | -25 | | dBm available |
 | Reference at CALREF from EN to DONE | | 89.1 | | mV peak |
-| Inductor Q at 2.44 GHz | 8 (see the model records) | 10 | | |
+| Inductor Q at 2.44 GHz | 7 (see the model records) | 10 | | |
 
 ## Calibration sequence
 
@@ -91,13 +91,13 @@ kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration agai
 
 | Figure (model against the transistors, model bench on this checkout) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0032 | 0.0019 |
-| NF at the model's calibrated code (dB) | 2.71 / 2.71 | 2.20 / 2.21 | 2.99 / 2.99 |
+| Largest gain error over the 32 codes (dB) | 0.0035 | 0.0033 | 0.0020 |
+| NF at the model's calibrated code (dB) | 2.80 / 2.81 | 2.24 / 2.25 | 3.10 / 3.11 |
 
 The model's long records (doc/recorded_runs.md, section Model records) give:
 
-- Inductor Q: the DAC reaches 14 dB with a code below 31 at every corner for Q of 8 and more in the model's Q record, so the inductors must keep Q of at least 8. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 5 at tt ends at code 31 with 13.09 dB, out of reach, and Q = 7 at ff_hot ends at code 31 with 13.97 dB, with no reach left. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.66 to 3.12 dB at tt as Q falls from 10 to 5 in the record.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.5 dBm at code 0 to -15.1 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.1 dBm at cal's code 12 at tt. The transistors' IIP3 (iip3 bench) was -0.32 dBm on an earlier checkout and was not rerun with the gate resistors.
+- Inductor Q: the inductors must keep Q of at least 7. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 7 at ff_hot calibrates at code 25 to 13.94 dB, while Q = 5 at tt ends at code 31 with 13.41 dB, out of reach. In the model's Q record the DAC reaches 14 dB below code 31 at every corner for Q of 7 and more, and runs out at Q = 6 at ff_hot. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.75 to 3.11 dB at tt as Q falls from 10 to 5 in the record.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' IIP3 (iip3 bench) was -0.32 dBm on an earlier checkout and was not rerun with the gate resistors.
 - Calibrated gain with the detector offset and DAC unit spread: not rerun on this checkout, because the draws now take their sigmas from the det-mismatch records, which were not made here. On an earlier checkout the draws gave means of 14.00 to 14.07 dB, every draw within 13 to 15 dB.
 
 ## Typical curves
@@ -135,4 +135,4 @@ The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), rout
 
 ## Limits of the model
 
-With M1's cubic term alone, the model's search ends one code below cal's at every corner on this checkout (11, 10 and 15 against 12, 11 and 16), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7, and the cal transient's 20 ps step reads RFOUT 0.09 to 0.12 dB low, so the loop balances on a higher gain than the small-signal balance of the model. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt), and the plots above are from the runs of an earlier checkout, before the model was rebuilt from the operating points.
+With M1's cubic term alone, the model's search ends one code below cal's at every corner on this checkout (9, 9 and 12 against 10, 10 and 13), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7, and the cal transient's 20 ps step reads RFOUT 0.09 to 0.12 dB low, so the loop balances on a higher gain than the small-signal balance of the model. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt), and the plots above are from the runs of an earlier checkout, before the model was rebuilt from the operating points.

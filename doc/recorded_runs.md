@@ -141,35 +141,45 @@ The model bench at the three corners, this checkout (`signoff sim signoff/kuro.t
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0032 | 0.0019 |
+| Largest gain error over the 32 codes (dB) | 0.0035 | 0.0033 | 0.0020 |
 | Code of the largest error | 31 | 31 | 0 |
-| Gain at code 0 (dB) | 9.375 / 9.372 | 9.766 / 9.763 | 8.720 / 8.718 |
-| Gain at code 31 (dB) | 16.410 / 16.407 | 16.769 / 16.765 | 15.490 / 15.489 |
-| Code found, M1's cubic term at the tone | 11 | 10 | 15 |
-| Code found with the compression deck's figures (make model-record) | 12 | 10 | 16 |
-| Code the cal transient found | 12 | 11 | 16 |
-| Calibrated gain at the model's code, HALF on (dB) | 13.912 / 13.910 | 14.043 / 14.040 | 13.859 / 13.857 |
-| Calibrated gain of the cal transient (dB) | 14.03 | 14.14 | 13.98 |
-| NF at the model's code (dB) | 2.708 / 2.714 | 2.201 / 2.207 | 2.986 / 2.992 |
-| S11 at the model's code (dB) | -14.07 / -14.06 | -14.61 / -14.61 | -12.75 / -12.75 |
+| Gain at code 0 (dB) | 9.809 / 9.806 | 10.088 / 10.085 | 9.285 / 9.283 |
+| Gain at code 31 (dB) | 16.792 / 16.789 | 17.063 / 17.060 | 15.975 / 15.973 |
+| Code found, M1's cubic term at the tone | 9 | 9 | 12 |
+| Code found with the compression deck's figures (make model-record) | 10 | 9 | 13 |
+| Code the cal transient found | 10 | 10 | 13 |
+| Calibrated gain at the model's code, HALF on (dB) | 13.829 / 13.826 | 14.085 / 14.082 | 13.838 / 13.836 |
+| Calibrated gain of the cal transient (dB) | 13.97 | 14.19 | 13.99 |
+| NF at the model's code (dB) | 2.802 / 2.808 | 2.240 / 2.245 | 3.102 / 3.108 |
+| S11 at the model's code (dB) | -14.15 / -14.15 | -14.70 / -14.69 | -12.82 / -12.82 |
 
 The small-signal gains agree within 0.004 dB, which is what a linear model of the same BSIM4 derivatives should give once every element is placed. What the agreement tests is the accounting, so here is what each element is worth at tt, as the model's error against the transistors over the 32 codes with that element taken out (tools/model_elements.py on the tt run above, which make model-record also runs):
 
 | Model | Error over the codes (dB) | Largest (dB) |
 |---|---|---|
 | As built | +0.003 to +0.003 | 0.003 |
-| Without the overlaps | +2.599 to +2.780 | 2.780 |
-| Without the junctions | +0.374 to +0.908 | 0.908 |
-| Without lna_core's wiring | +0.544 to +0.589 | 0.589 |
-| Without C_M | +0.022 to +0.246 | 0.246 |
-| Without the gate resistors | +0.217 to +0.220 | 0.220 |
-| Without kuro_analog's wire loads | +0.096 to +0.137 | 0.137 |
-| Without the transcapacitance (cdg taken equal to cgd) | -0.124 to -0.085 | 0.124 |
+| Without the overlaps | +2.713 to +2.859 | 2.859 |
+| Without the junctions | +0.411 to +0.953 | 0.953 |
+| Without lna_core's wiring | +0.557 to +0.608 | 0.608 |
+| Without C_M | +0.031 to +0.255 | 0.255 |
+| Without the gate resistors | +0.217 to +0.221 | 0.221 |
+| Without kuro_analog's wire loads | +0.101 to +0.144 | 0.144 |
+| Without the transcapacitance (cdg taken equal to cgd) | -0.126 to -0.086 | 0.126 |
 | Without the diffusion resistances | +0.037 to +0.050 | 0.050 |
 
 The device description is checked alone in tests/test_device.py: M1 of the lna_core schematic at its code-10 bias at tt (0.7199 V gate, 0.4679 V drain, 2.0 mV source, from the blocks run), its two-port Y at 2.44 GHz from ngspice's .ac against the model's Y from the operating point. Every entry agrees within 0.05%. Without the overlaps Y12 is off by 100%, Y11 by 42% and Y22 by 39%; without the junctions Y22 is off by 51%; without the diffusion resistances Y21 is off by 0.57%, which is the 0.05 dB of the last row above. The test holds every entry to 0.2%.
 
 The model's search ends one code below the cal transient at every corner with M1's cubic term, and at ss_cold also with the compression deck's figures. Two things move it, both smaller than a code step at the balance. M1's cubic term expands the gain at the tone where the whole circuit compresses slightly above code 7 (linearity table below), and the cal transient's 20 ps step reads RFOUT 0.09 dB (tt) and 0.12 dB (ss_cold) low, so the loop balances on a gain that much higher than the small-signal balance that the model uses (third round of the design review, on the cal transient's time step). With the compression deck's figures the model finds cal's code at tt and ff_hot.
+
+The planted faults of the model were run on scratch copies of this checkout with the patch applied (`patch -p1 < tests/faults/NAME.patch`, then `signoff sim signoff/kuro.toml model --corner tt --samples 0`), not through signoff run's fault reruns:
+
+| Slip | Model figure under it | Row |
+|---|---|---|
+| L_M at 0.17 nH in kuro_analog (model_lm_tenth) | gain error 0.96 dB | model_gain missed |
+| C_O 1.6 um wide in lna_pass (model_co_tenth) | calibrated gain -3.25 dB at code 31 | model_cal_gain missed |
+| Detector coupling capacitor 5.99 um wide in det_rect (not kept as a fault) | calibrated gain 13.86 dB at code 8, conversion gain 1.57 mV/mV | model_cal_gain met |
+
+The detector slip is not a fault of the model's row, because both rectifiers are the same cell and the OUT tap copies CALREF's source resistance, so the loop balances at the same gain. It does show in the conversion gain, which the det bench's own row holds to at least 2 mV/mV.
 
 `make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On this checkout the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity` and `python3 tools/model_elements.py`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on this checkout. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
 
@@ -177,43 +187,43 @@ Gain and NF against the Q of all four inductors, with the loop searching again a
 
 | Q | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 5 | 31, 13.44, 3.12 | 31, 13.95, 2.55 | 31, 12.41, 3.60 |
-| 6 | 27, 14.07, 2.89 | 22, 14.04, 2.43 | 31, 13.39, 3.28 |
-| 7 | 20, 14.04, 2.82 | 17, 14.07, 2.34 | 29, 13.98, 3.08 |
-| 8 | 16, 14.04, 2.76 | 14, 14.11, 2.28 | 23, 14.03, 3.02 |
-| 10 | 12, 14.13, 2.66 | 10, 14.04, 2.20 | 16, 14.01, 2.95 |
-| 12 | 9, 14.00, 2.64 | 8, 14.05, 2.14 | 12, 13.92, 2.93 |
-| 15 | 7, 14.02, 2.59 | 6, 13.98, 2.10 | 9, 13.88, 2.91 |
-| 20 | 5, 13.95, 2.56 | 5, 14.18, 2.01 | 7, 13.98, 2.85 |
+| 5 | 31, 13.76, 3.11 | 29, 14.04, 2.57 | 31, 12.81, 3.59 |
+| 6 | 23, 14.01, 2.96 | 20, 14.06, 2.46 | 31, 13.81, 3.28 |
+| 7 | 17, 13.99, 2.89 | 15, 14.02, 2.39 | 24, 14.00, 3.17 |
+| 8 | 14, 14.07, 2.82 | 12, 14.00, 2.34 | 18, 13.92, 3.14 |
+| 10 | 10, 14.08, 2.75 | 9, 14.09, 2.24 | 13, 14.03, 3.06 |
+| 12 | 7, 13.85, 2.76 | 7, 14.06, 2.19 | 10, 14.03, 3.02 |
+| 15 | 6, 14.13, 2.65 | 5, 13.93, 2.16 | 7, 13.91, 3.03 |
+| 20 | 4, 14.02, 2.65 | 4, 14.10, 2.08 | 5, 13.94, 3.01 |
 
 The record keeps the operating points of the Q = 10 runs and changes only the inductors' loss. In the circuit, ind_q10's series resistor also carries the DC of L_E, L_M and L_C, so a lower Q lowers M1's current at every code (3.78 to 3.53 mA at code 31, tt, for Q = 5). The transistors were run at two points with every inductor's Q set for the whole circuit (`make model-q`, which runs `signoff sim signoff/kuro.toml BENCH --corner CORNER --samples 0 --at inductor_q=Q` for the model, cal and rf benches):
 
 | Run | Q = 5, tt | Q = 7, ff_hot |
 |---|---|---|
-| Transistors, cal transient: code, calibrated gain (dB) | 31, 13.09 | 31, 13.97 |
-| Transistors, rf: code, S21 after DONE (dB), NF (dB) | 31, 13.15, 3.18 | 31, 14.00, 3.09 |
-| Transistors, rf: S21 at code 31, HALF low (dB) | 13.11 | 13.96 |
-| Model bench at that Q: code, calibrated gain (dB), NF (dB) | 31, 13.15, 3.17 | 30, 13.93, 3.09 |
-| Model bench at that Q: largest gain error over the codes (dB) | 0.0025 | 0.0018 |
-| Model record above (operating points of Q = 10): code, calibrated gain (dB) | 31, 13.44 | 29, 13.98 |
+| Transistors, cal transient: code, calibrated gain (dB) | 31, 13.41 | 25, 13.94 |
+| Transistors, rf: code, S21 after DONE (dB), NF (dB) | 31, 13.47, 3.17 | 25, 13.97, 3.18 |
+| Transistors, rf: S21 at code 31, HALF low (dB) | 13.43 | 14.41 |
+| Model bench at that Q: code, calibrated gain (dB) | 31, 13.47 | 25, 13.97 |
+| Model bench at that Q: largest gain error over the codes (dB) | 0.0024 | 0.0018 |
+| Model record above (operating points of Q = 10): code, calibrated gain (dB) | 31, 13.76 | 24, 14.00 |
 
-At Q = 5 and tt the DAC is out of reach: the loop ends at code 31 with 13.09 dB, 0.9 dB short of 14 dB, and the record is 0.35 dB optimistic there because it keeps the bias of Q = 10. At Q = 7 and ff_hot the loop also ends at code 31, with 13.97 dB, so the DAC has no reach left. In the record the loop reaches 14 dB with a code below 31 at every corner for Q of 8 and more (code 23 at ff_hot).
+At Q = 5 and tt the DAC is out of reach: the loop ends at code 31 with 13.41 dB, 0.6 dB short of 14 dB, and the record is 0.35 dB optimistic there because it keeps the bias of Q = 10. At Q = 7 and ff_hot the loop calibrates at code 25, and the model bench at that Q finds the same code. In the record the loop reaches 14 dB with a code below 31 at every corner for Q of 7 and more (code 24 at ff_hot), and runs out of reach at Q = 6 at ff_hot (13.81 dB at code 31).
 
 Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D2 reaches M2's headroom in dBm, compression at -25 dBm from the model and from the compression deck in dB):
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | -6.4 / -8.5 / -0.120 / -0.108 | -7.5 / -8.9 / -0.152 / -0.165 | -4.8 / -8.0 / -0.082 / -0.046 |
-| 4 | -4.5 / -10.7 / -0.077 / -0.020 | -5.3 / -11.0 / -0.092 / -0.043 | -3.0 / -10.1 / -0.054 / 0.012 |
-| 8 | -2.8 / -12.0 / -0.051 / 0.016 | -3.3 / -12.4 / -0.057 / 0.006 | -1.4 / -11.4 / -0.037 / 0.034 |
-| 12 | -1.1 / -12.9 / -0.034 / 0.029 | -1.3 / -13.3 / -0.036 / 0.025 | 0.1 / -12.3 / -0.026 / 0.042 |
-| 16 | 0.5 / -13.6 / -0.023 / 0.033 | 0.7 / -14.0 / -0.023 / 0.031 | 1.5 / -12.9 / -0.018 / 0.044 |
-| 20 | 2.2 / -14.1 / -0.016 / 0.033 | 2.8 / -14.5 / -0.014 / 0.030 | 2.9 / -13.4 / -0.013 / 0.043 |
-| 24 | 4.0 / -14.6 / -0.010 / 0.030 | 5.3 / -14.9 / -0.008 / 0.026 | 4.3 / -13.8 / -0.010 / 0.040 |
-| 28 | 6.0 / -14.9 / -0.007 / 0.026 | 8.6 / -15.2 / -0.004 / 0.021 | 5.7 / -14.1 / -0.007 / 0.038 |
-| 31 | 7.7 / -15.1 / -0.004 / 0.023 | 12.9 / -15.5 / -0.001 / 0.017 | 6.9 / -14.3 / -0.005 / 0.036 |
+| 0 | -6.4 / -9.0 / -0.119 / -0.105 | -7.5 / -9.3 / -0.152 / -0.164 | -4.7 / -8.6 / -0.081 / -0.043 |
+| 4 | -4.5 / -11.1 / -0.076 / -0.018 | -5.3 / -11.3 / -0.091 / -0.043 | -2.9 / -10.6 / -0.053 / 0.014 |
+| 8 | -2.7 / -12.4 / -0.050 / 0.017 | -3.3 / -12.7 / -0.057 / 0.006 | -1.3 / -11.9 / -0.036 / 0.036 |
+| 12 | -1.0 / -13.3 / -0.034 / 0.031 | -1.3 / -13.6 / -0.036 / 0.025 | 0.2 / -12.8 / -0.025 / 0.044 |
+| 16 | 0.6 / -14.0 / -0.023 / 0.034 | 0.7 / -14.3 / -0.023 / 0.030 | 1.6 / -13.4 / -0.018 / 0.046 |
+| 20 | 2.3 / -14.5 / -0.015 / 0.034 | 2.8 / -14.8 / -0.014 / 0.029 | 3.0 / -13.9 / -0.013 / 0.045 |
+| 24 | 4.1 / -14.9 / -0.010 / 0.031 | 5.3 / -15.2 / -0.008 / 0.026 | 4.4 / -14.3 / -0.009 / 0.043 |
+| 28 | 6.1 / -15.3 / -0.006 / 0.027 | 8.6 / -15.5 / -0.004 / 0.021 | 5.8 / -14.6 / -0.007 / 0.040 |
+| 31 | 7.8 / -15.5 / -0.004 / 0.025 | 12.9 / -15.8 / -0.001 / 0.017 | 7.0 / -14.8 / -0.005 / 0.038 |
 
-M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. The transistors' two-tone IIP3 (iip3 bench, tt) was -0.32 dBm on an earlier checkout and was not rerun here; the model gives -1.1 dBm at cal's code 12.
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. The transistors' two-tone IIP3 (iip3 bench, tt) was -0.32 dBm on an earlier checkout and was not rerun here; the model gives -1.9 dBm at cal's code 10.
 
 ## Gate-level SAR in the loop
 

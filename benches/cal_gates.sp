@@ -18,9 +18,8 @@ Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src CLK 100
 
 * RF SOURCE
-* -25 dBm available (35.6 mV EMF) during the search, then -45 dBm for the small-signal
-* gain; the step lands on a zero crossing at 1.65 us
-Brf emf 0 v = pwl(time, 0, 35.57m, 1.65u, 35.57m, 1.6501u, 3.557m, 1, 3.557m) * sin(2 * pi * 2.44e9 * time)
+* -25 dBm available (35.6 mV EMF) through the search and after DONE
+Vrf emf 0 sin(0 35.57m 2.44e9)
 Rsrc emf RFIN 50
 
 * CALIBRATION REFERENCE
@@ -41,8 +40,8 @@ set wr_vecnames
 save v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)
-* the run ends 200 periods after the bias has settled from the tone step
-tran 20p 1.79u 0 20p
+* the run ends 100 periods after DONE, at the step of benches/cal.sp
+tran 7.1p 1.6u 0 7.1p
 wrdata cal.txt v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)

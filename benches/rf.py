@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -10,10 +9,8 @@ env = spice.environment()
 folder = env["folder"]
 
 # CODE FROM THE CALIBRATION TRANSIENT
-# The search ends by 1.5 us after EN, so the cal deck is cut at 1.6 us.
-deck, count = re.subn(r"^tran 20p \S+ ", "tran 20p 1.6u ", (spice.ROOT / "benches" / "cal.sp").read_text(), flags=re.M)
-if count != 1:
-    sys.exit("benches/cal.sp has no single tran line to cut")
+# the search run of the cal bench, which ends soon after DONE
+deck = (spice.ROOT / "benches" / "cal.sp").read_text()
 spice.run(folder / "cal", spice.with_models(deck, env))
 code = cal.code_at_end(folder / "cal" / "cal.txt", env["vdd"])
 

@@ -95,6 +95,8 @@ Top-level pins:
 
 Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.
 
+Extraction gives capacitance only and the kit's nfet_01v8 card has rgatemod = 0, so the gate resistance of M1 and M2 is an estimate that tools/draw_lna_core.py computes from the fingers, bars and spines it draws, with the kit's typical poly sheet and contact resistances (`python3 tools/draw_lna_core.py --gate-resistance`: 2.27 ohm for M1, 3.05 ohm for M2). kuro_analog and the core bench carry it as the series resistors RG1 and RG2 between the nets G and VCAS and the core's gate ports, outside the cell, so that the merged netlist still matches the schematic. A test holds both copies to the script's figures (doc/notes/gate-resistance.md). The nets between the blocks (G, S, D1, S2, D2 and the detector tap) and DP, DN and TAIL inside sa_comp carry wire loads estimated from route lengths.
+
 ## Running it
 
 The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No row stands there on this checkout, and `make check` prints the list. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.

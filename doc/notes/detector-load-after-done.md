@@ -10,4 +10,4 @@ The search balances RFOUT under the load of the OUT rectifier, but DET_EN fell a
 
 rtl/kuro_sar.sv drives det_en from EN alone, so the detectors stay on after DONE and the LNA works into the same load that the search balanced. Only STROBE stops, so the comparator draws nothing. The detectors add 0.1 mA while EN is high, and power-down is unchanged. The benches that stand for the IP after DONE (rf and sweep) hold DET_EN high. interstage and core, which judge the LNA alone, keep the detectors off.
 
-With C_O still at 15 um, cal at tt found code 9 and calibrated 13.92 dB (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`), and the gain settled in 0.96 us instead of 1.40 us, because no step follows DONE. Power at tt went from 3.84 to 4.01 mW. The OUT rectifier's load also took about 0.15 dB from every code, and C_O went to 16 um to keep the reach (doc/notes/dac-range.md). With C_O at 16 um, `make check` on this checkout gave code 10, 14.05 dB, 0.76 us and 4.19 mW at tt, and 14.06 dB and 0.95 us at ff_hot (cal, extracted core). The OUT rectifier now also loads RFOUT in use, and it is nonlinear by design: IIP3 at tt fell from +2.1 to -0.6 dBm (-0.58 dBm in the iip3 run of that `make check`), which is still 9.4 dB above its stretch row. NF at tt is 2.55 dB in the rf run of the same check. The records at the crossings are in doc/recorded_runs.md.
+With C_O still at 15 um, a cal run at tt made during that change found code 9 and calibrated 13.92 dB (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`), and the gain settled in 0.96 us instead of 1.40 us, because no step follows DONE. Power at tt went from 3.84 to 4.01 mW. The OUT rectifier's load also took about 0.15 dB from every code, and C_O went to 16 um to keep the reach (doc/notes/dac-range.md). With C_O at 16 um, `make check` on commit 0814dfe gave code 10, 14.05 dB, 0.76 us and 4.19 mW at tt, and 14.06 dB and 0.95 us at ff_hot (cal, extracted core). The OUT rectifier now also loads RFOUT in use, and it is nonlinear by design: IIP3 at tt fell from +2.1 to -0.6 dBm (-0.58 dBm in the iip3 run of that `make check`), which is still 9.4 dB above its stretch row. NF at tt was 2.55 dB in the rf run of the same check. The records at the crossings are in doc/recorded_runs.md.

@@ -22,19 +22,19 @@ SkyWater gives no electromigration rules, so we use the usual estimates for its 
 
 ## Wiring capacitance
 
-In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. With the first C_M of 14.4 um Magic found 213 fF in all, with D1 to S 52 fF, D2 to S2 37 fF, D1 to VSS 24 fF and D1 to G 15 fF; with the 7 um C_M of the interstage retune it finds 199 fF. The Miller capacitance D1 to G moves the input match most.
+In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. With the first C_M of 14.4 um Magic found 213 fF in all, with D1 to S 52 fF, D2 to S2 37 fF, D1 to VSS 24 fF and D1 to G 15 fF; with the 7 um C_M of the interstage retune it finds 199 fF, which the later changes outside the cell leave as it is. The Miller capacitance D1 to G moves the input match most.
 
 ## Input match with the drawn core
 
-The core bench (`signoff sim signoff/kuro_core.toml core --corner C --samples 0`, code 16, lna_pass and the inductors from their schematics) on the final design:
+The core bench (`signoff sim signoff/kuro_core.toml core --corner C`, with `--schematic` for the schematic column; code 16, lna_pass and the inductors from their schematics, the gate resistance estimates and the wire loads between the blocks in both), run on the checkout that added the gate resistance and R_C of 7.5 squares:
 
 | Corner | S11 schematic (dB) | S11 drawn (dB) | Gain schematic (dB) | Gain drawn (dB) | Supply schematic (mA) | Supply drawn (mA) |
 |---|---|---|---|---|---|---|
-| tt | -12.1 | -12.3 | 16.15 | 15.72 | 2.744 | 2.744 |
-| ss_cold | -13.6 | -13.2 | 16.75 | 16.23 | 2.574 | 2.574 |
-| ff_hot | -10.0 | -10.5 | 14.96 | 14.69 | 2.972 | 2.972 |
+| tt | -13.2 | -13.8 | 16.11 | 15.56 | 2.823 | 2.823 |
+| ss_cold | -14.5 | -14.1 | 16.39 | 15.79 | 2.648 | 2.648 |
+| ff_hot | -11.4 | -12.2 | 15.43 | 15.00 | 3.054 | 3.054 |
 
-The drawn core loses 0.3 to 0.5 dB of gain to its wiring, which the DAC reach allows for (doc/notes/dac-range.md). The supply currents agree since the schematic gives M1 and M2 as 4 um fingers with m, as drawn (doc/notes/merged-legs-and-finger-width.md).
+The drawn core loses 0.4 to 0.6 dB of gain to its wiring, which the DAC reach allows for (doc/notes/dac-range.md). The supply currents agree since the schematic gives M1 and M2 as 4 um fingers with m, as drawn (doc/notes/merged-legs-and-finger-width.md).
 
 ## Merged fingers
 

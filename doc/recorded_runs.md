@@ -91,16 +91,16 @@ Records of the earlier detectors, 200 seeds each:
 
 ## S21 against code
 
-`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE:
+`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE, on commit 6d4a309:
 
 | Codes | Gain (dB) |
 |---|---|
-| 0 to 7 | 9.72, 10.38, 10.96, 11.47, 11.93, 12.33, 12.70, 13.04 |
-| 8 to 15 | 13.34, 13.62, 13.88, 14.12, 14.34, 14.55, 14.74, 14.92 |
-| 16 to 23 | 15.08, 15.24, 15.39, 15.52, 15.65, 15.78, 15.89, 16.00 |
-| 24 to 31 | 16.11, 16.21, 16.30, 16.39, 16.48, 16.56, 16.64, 16.71 |
+| 0 to 7 | 9.81, 10.47, 11.04, 11.55, 12.01, 12.42, 12.79, 13.12 |
+| 8 to 15 | 13.43, 13.71, 13.96, 14.20, 14.42, 14.63, 14.82, 14.99 |
+| 16 to 23 | 15.16, 15.32, 15.46, 15.60, 15.73, 15.86, 15.97, 16.08 |
+| 24 to 31 | 16.19, 16.29, 16.38, 16.47, 16.56, 16.64, 16.71, 16.79 |
 
-The gain spans 6.99 dB. The largest code at or under 14 dB is 10 (13.88 dB, 14.12 dB at code 11), so the DAC reaches 4.16 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB, near its 0.25 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. The whole curve lies about 0.13 dB under the one recorded before the tails got their own bias and the rectifiers' gate feed was halved, and these runs do not separate the two.
+The gain spans 6.98 dB. The largest code at or under 14 dB is 10 (13.96 dB, 14.20 dB at code 11), so the DAC reaches 4.15 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. Against the curve of commit 113eae6, the gate resistance took about 0.3 dB from every code and R_C of 7.5 squares gave about 0.4 dB back.
 
 ## Interstage match against L_M and C_M
 
@@ -115,7 +115,7 @@ At every corner the gain rises as C_M falls, and NF falls with it; gain rises wi
 | 3.0 nH, 0.2 pF, best with S11 at most -10 dB at tt and ss_cold | 14.41, 2.59, -10.7 | 14.97, 2.04, -10.3 | 13.40, 3.06, -10.6 |
 | best gain: 3.6 nH, no C_M | 14.72, 2.49, -7.9 | 15.22, 1.96, -7.7 | 13.71, 2.95, -7.7 |
 
-The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot. This sweep was made before the detector tails got their own bias and the rectifiers' gate feed was halved, and it was not rerun on this checkout. The interstage rows of `make check` give the match's gain and NF at the chosen point on this checkout (0.96, 1.14 and 0.75 dB).
+The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot. This sweep was made on a checkout before commit 113eae6 (before the detector tails got their own bias and the rectifiers' gate feed was halved), without the gate resistance, the wire loads between the blocks and R_C of 7.5 squares, and it was not rerun. The interstage rows of `make check` give the match's gain and NF at the chosen point on this checkout.
 
 ## Merged DAC legs
 
@@ -129,9 +129,23 @@ The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 
 
 The form with m and mult keeps the sigma of the units, while the form with nf is 26% low, because the kit scales its mismatch with 7/w. The script simulates kit units alone, with none of the project's netlists, and was run on an earlier checkout.
 
+## Step of the calibration search
+
+Whole searches of the cal bench (`signoff sim signoff/kuro.toml cal --corner C --samples 0`) with only the search's step changed in benches/cal.sp, on commit 6d4a309 (gate resistance, wire loads, R_C of 7.5 squares). gain_db is the 4 ps window run at the code found; the tone gain is the search's own, over the last 100 periods after DONE. doc/notes/transient-step.md has the earlier runs at round steps, which stopped ngspice.
+
+| Step (ps) | tt code | tt gain_db (dB) | tt tone gain (dB) | ss_cold code | ss_cold gain_db (dB) | ss_cold tone gain (dB) |
+|---|---|---|---|---|---|---|
+| 20 | 10 | 14.073 | 13.946 | 10 | 14.327 | 14.170 |
+| 9.7 | 10 | 14.073 | 14.024 | 9 | 14.080 | 14.035 |
+| 7.7 | 10 | 14.073 | 14.034 | 9 | 14.080 | 14.047 |
+| 7.1 | 10 | 14.073 | 14.036 | 9 | 14.080 | 14.051 |
+| 4.9 | 10 | 14.073 | 14.043 | 9 | 14.080 | 14.060 |
+
+From 4.9, 7.7 and 9.7 ps the tone gain falls as 0.00027 dB/ps2 (tt) and 0.00036 dB/ps2 (ss_cold), so the search at 7.1 ps balances 0.014 dB (tt) and 0.018 dB (ss_cold) below the true amplitude, and the search at 20 ps balanced 0.11 and 0.14 dB low, enough at ss_cold to keep one code more and calibrate 0.25 dB high. At ff_hot the 7.1 ps search found code 13 and gain_db 14.025 dB. The rf bench, on the same commit, gave S21 of 14.075 (tt, code 10), 14.082 (ss_cold, code 9) and 14.025 dB (ff_hot, code 13), within 0.002 dB of cal's gain_db at the same code.
+
 ## CPU of one cal run
 
-One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of the commit before the detector tails got their own bias and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, the later commit 103.3 s, a ratio of 0.46. The later run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47. This checkout's cal run alone, on the idle machine, took 93.4 s of user CPU, and it was not run beside the first circuit.
+One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of commit 77a747b (20 ps search, gain from the same run) and of commit 6d4a309 with the search at 7.1 ps and the 4 ps window run, in two clones, side by side on one core each with about five other cores busy: 99.8 s and 251.8 s of user CPU, a ratio of 2.52. The earlier record of this section, commit bfd1a6a against the first circuit, gave a ratio of 0.46 (103.3 s against 222.5 s).
 
 ## Model records
 

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch sweep interstage-sweep leg-mismatch crossings tables model-record datasheet-plots layout-plots clean
+.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch det-noise sweep interstage-sweep leg-mismatch crossings tables model-record datasheet-plots layout-plots clean
 
 all: cosim gates
 
@@ -83,6 +83,14 @@ det-mismatch: venv cosim
 	  signoff sim tools/det_mismatch.toml det_offset --corner $$corner --out $(RECORDS)/det_mismatch_$$corner \
 	    | tee $(RECORDS)/det_mismatch_$$corner.txt || exit 1; done
 
+# an estimate from .noise of the detectors' and the comparator's noise at the strobe, since the devices
+# make no noise in a transient
+det-noise: venv layout
+	mkdir -p $(RECORDS)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/records.toml det_noise --corner $$corner --samples 0 --out $(RECORDS)/det_noise_$$corner \
+	    | tee $(RECORDS)/det_noise_$$corner.txt || exit 1; done
+
 # the sweep bench's only row sets vdd = 1.62, so the typical supply is given here
 sweep: venv layout
 	mkdir -p $(RECORDS)
@@ -117,7 +125,7 @@ $(RECORDS)/crossings/%.txt: venv cosim gates layout
 	  --out $(RECORDS)/crossings/$* > $@.part || echo "signoff sim exited $$?" >> $@.part
 	mv $@.part $@
 
-# The tables of doc/recorded_runs.md, from the records of crossings and det-mismatch, which are not rerun here
+# The tables of doc/recorded_runs.md, from the records of crossings, det-mismatch and det-noise, which are not rerun here
 tables:
 	python3 tools/crossing_tables.py > $(RECORDS)/tables.md
 	echo >> $(RECORDS)/tables.md

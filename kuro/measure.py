@@ -191,6 +191,30 @@ def noise_figure_db(input_noise, source_ohm=50.0, source_kelvin=None):
     return 10 * math.log10(1 + added / reference)
 
 
+
+def band_noise(frequency, density, window=None):
+    """RMS of a one-sided noise density (unit per sqrt(Hz)) over a .noise sweep, integrated in log frequency.
+
+    With window in seconds, the density is weighted by sinc^2(pi f window), the response of an average
+    over that time, as a comparator sees the noise of its input while it integrates.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2 or density.shape != frequency.shape:
+        raise MeasureError("a noise sweep needs at least two points and one density for each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("noise sweep with values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise sweep frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    power = density ** 2
+    if window is not None:
+        if not (math.isfinite(window) and window > 0):
+            raise MeasureError(f"averaging time {window!r} is not a positive number")
+        power = power * np.sinc(frequency * window) ** 2
+    return math.sqrt(np.trapezoid(power * frequency, np.log(frequency)))
+
 # INTERCEPT
 
 def tone_amplitude(time, value, frequency, start, stop):

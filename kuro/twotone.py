@@ -1,24 +1,95 @@
 import math
 
+import numpy as np
+
 from kuro import measure
 
 F1, F2 = 2.43e9, 2.45e9
-TONE_DBM = 10 * math.log10((63.25e-3 / 2) ** 2 / 2 / 50 / 1e-3)  # available power of each tone
-TONES_ON = 1.55e-6
-WINDOW = (1.6e-6, 1.8e-6)  # whole periods of all four tones
+LOWER, UPPER = 2 * F1 - F2, 2 * F2 - F1
+VECTORS = ["v(rfout)", "v(done)"]
+TONES_ON = 1.575e-6
+
+# TONE LEVELS
+# EMF of each tone in the deck, and a window of whole periods of all four tones after each level's settling gap
+LEVELS = [(6.325e-3, (1.70e-6, 1.80e-6)), (20.0e-3, (1.95e-6, 2.05e-6))]
+LEAST_SPAN_DB = 10.0
+SPAN_TOLERANCE_DB = 0.01  # the EMFs are given to four digits
+SLOPE = 3.0
+SLOPE_TOLERANCE = 0.3
 
 
-def analyse(path):
-    time, v = measure.read_wrdata(path, ["v(rfout)", "v(done)"])
-    if v["v(done)"][time.searchsorted(TONES_ON)] < 0.5 * max(v["v(done)"]):
-        raise measure.MeasureError("the calibration was not done when the two tones started")
-    amplitude = {f: measure.tone_amplitude(time, v["v(rfout)"], f, *WINDOW)
-                 for f in (F1, F2, 2 * F1 - F2, 2 * F2 - F1)}
-    return intercept(amplitude)
+def available_dbm(emf):
+    """Available power of a tone of the given EMF amplitude behind 50 ohm."""
+    return 10 * math.log10((emf / 2) ** 2 / 2 / 50 / 1e-3)
 
 
-def intercept(amplitude, tone_dbm=TONE_DBM):
-    """The lower of the two intercepts, from the output amplitudes keyed by frequency."""
-    lower = measure.iip3_dbm(tone_dbm, amplitude[F1], amplitude[2 * F1 - F2])
-    upper = measure.iip3_dbm(tone_dbm, amplitude[F2], amplitude[2 * F2 - F1])
-    return {"iip3_dbm": min(lower, upper), "iip3_lower_dbm": lower, "iip3_upper_dbm": upper}
+def analyse(path, vdd, levels=LEVELS):
+    """Both sides at the lowest and highest level and the IM3 slopes, from the iip3 deck's wrdata record."""
+    time, v = measure.read_wrdata(path, VECTORS)
+    done_through(time, v["v(done)"], vdd, TONES_ON, levels[-1][1][1])
+    amplitudes = [{f: measure.tone_amplitude(time, v["v(rfout)"], f, *window) for f in (F1, F2, LOWER, UPPER)}
+                  for _, window in levels]
+    return figures([available_dbm(emf) for emf, _ in levels], amplitudes)
+
+
+def done_through(time, done, vdd, start, stop):
+    """Refuse a record where DONE is under half the supply anywhere from start to stop."""
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise measure.MeasureError(f"supply {vdd!r} is not a positive number")
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"DONE is not in the record from {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    levels = np.concatenate(([np.interp(start, time, done)], done[inside], [np.interp(stop, time, done)]))
+    lowest = float(np.min(levels))
+    if lowest < vdd / 2:
+        raise measure.MeasureError(f"DONE falls to {lowest:.4g} V, under half the {vdd:g} V supply, "
+                                   f"between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+
+
+def side_intercepts(tone_dbm, amplitude):
+    """Intercepts of the lower and upper side at one level, from the output amplitudes keyed by frequency."""
+    return (measure.iip3_dbm(tone_dbm, amplitude[F1], amplitude[LOWER]),
+            measure.iip3_dbm(tone_dbm, amplitude[F2], amplitude[UPPER]))
+
+
+def im3_slope(low_dbm, high_dbm, low_amplitude, high_amplitude):
+    """Rise of an IM3 product in dB for each dB of drive."""
+    if high_dbm - low_dbm < LEAST_SPAN_DB - SPAN_TOLERANCE_DB:
+        raise measure.MeasureError(f"levels {low_dbm:.2f} and {high_dbm:.2f} dBm are less than "
+                                   f"{LEAST_SPAN_DB:g} dB apart")
+    if low_amplitude <= 0 or high_amplitude <= 0:
+        raise measure.MeasureError("IM3 amplitudes must be positive")
+    return 20 * math.log10(high_amplitude / low_amplitude) / (high_dbm - low_dbm)
+
+
+def figures(tone_dbm, amplitudes):
+    """Intercepts of both sides at the lowest and highest level and the slope of each side between them.
+
+    tone_dbm rises, and amplitudes holds a dict of output amplitudes keyed by frequency for each level.
+    """
+    if len(tone_dbm) < 2 or len(tone_dbm) != len(amplitudes) or list(tone_dbm) != sorted(tone_dbm):
+        raise measure.MeasureError(f"tone levels {list(tone_dbm)} must rise, one for each set of amplitudes")
+    low, high = 0, len(tone_dbm) - 1
+    lower_low, upper_low = side_intercepts(tone_dbm[low], amplitudes[low])
+    lower_high, upper_high = side_intercepts(tone_dbm[high], amplitudes[high])
+    return {
+        "tone_low_dbm": tone_dbm[low],
+        "tone_high_dbm": tone_dbm[high],
+        "iip3_lower_low_dbm": lower_low,
+        "iip3_upper_low_dbm": upper_low,
+        "iip3_lower_high_dbm": lower_high,
+        "iip3_upper_high_dbm": upper_high,
+        "im3_slope_lower": im3_slope(tone_dbm[low], tone_dbm[high], amplitudes[low][LOWER], amplitudes[high][LOWER]),
+        "im3_slope_upper": im3_slope(tone_dbm[low], tone_dbm[high], amplitudes[low][UPPER], amplitudes[high][UPPER]),
+    }
+
+
+def intercept(figures):
+    """The lower of the two sides at the lower level, refused where either IM3 slope is far from 3 dB/dB."""
+    for side in ("lower", "upper"):
+        slope = figures[f"im3_slope_{side}"]
+        if not abs(slope - SLOPE) <= SLOPE_TOLERANCE:
+            raise measure.MeasureError(f"{side} IM3 rises {slope:.3f} dB/dB from {figures['tone_low_dbm']:.2f} to "
+                                       f"{figures['tone_high_dbm']:.2f} dBm, more than {SLOPE_TOLERANCE:g} from "
+                                       f"{SLOPE:g}, so the products are not third-order and give no intercept")
+    return min(figures["iip3_lower_low_dbm"], figures["iip3_upper_low_dbm"])

@@ -50,26 +50,44 @@ def test_budget_fails_without_records(tmp_path):
     assert "det_mismatch_ff_hot" in result.stderr
 
 
-def test_budget_sums_its_terms(tmp_path):
+def budget_records(folder, noise=True):
     # sigma 1.5 mV (the larger), 0.3 dB steps, 0.2 mV residual at 2 mV/mV, 0.02 dB compression
     for corner, sigma in (("ff_hot", 1.5), ("ss_cold", 1.0)):
-        (tmp_path / f"det_mismatch_{corner}.txt").write_text(
+        (folder / f"det_mismatch_{corner}.txt").write_text(
             f"row det_offset_spread, missed on the schematic: {sigma} mV (at most 1.5) at {corner}\n")
     corners = ["tt", "ff_hot", "ss_cold", "ff_hot_1v62", "ss_rclow_hot", "ss_rclow_cold", "ff_rchigh_hot",
                "ff_rchigh_cold"]
     for corner in corners:
-        sweep = tmp_path / f"crossings/{corner}.sweep/spec/sweep/{corner}"
+        sweep = folder / f"crossings/{corner}.sweep/spec/sweep/{corner}"
         sweep.mkdir(parents=True)
         (sweep / "run.log").write_text("".join(f"gain_code{code} = {10 + 0.3 * code}\n" for code in range(32)))
-        cal = tmp_path / f"crossings/{corner}.cal/spec/cal/{corner}"
+        cal = folder / f"crossings/{corner}.cal/spec/cal/{corner}"
         cal.mkdir(parents=True)
         (cal / "post.log").write_text("code = 8\nhold_settle_mv = 0.2\ncompression_db = -0.02\ngain_db = 14.0\n")
-        (tmp_path / f"crossings/{corner}.det.txt").write_text(f"det {corner}: gain_mv_mv=2.0, ripple_mv=0.1\n")
+        (folder / f"crossings/{corner}.det.txt").write_text(f"det {corner}: gain_mv_mv=2.0, ripple_mv=0.1\n")
+    # noise sigma 0.8 mV (the largest, at ss_cold, between the others in the file order)
+    for corner, sigma in (("tt", 0.5), ("ss_cold", 0.8), ("ff_hot", 0.6)) if noise else ():
+        post = folder / f"det_noise_{corner}/spec/det_noise/{corner}"
+        post.mkdir(parents=True)
+        (post / "post.log").write_text(f"hold_noise_mv = 1.0\nnoise_amplitude_mv = {sigma}\nnoise_db = 0.05\n")
+
+
+def test_budget_sums_its_terms(tmp_path):
+    budget_records(tmp_path)
     result = run("tools/calibration_budget.py", "--records", str(tmp_path))
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("| ") and line[2:4] in ("tt", "ff", "ss")]
     assert len(rows) == 8
-    assert rows[0] == "| tt | 8 | 0.44 | 0.15 | 0.010 | 0.020 | 0.62 | 14.00 |"
+    # 3 x hypot(1.5, 0.8) mV x 0.0975 dB/mV = 0.50 dB
+    assert rows[0] == "| tt | 8 | 0.50 | 0.15 | 0.010 | 0.020 | 0.68 | 14.00 |"
+    assert "Noise sigma at the strobe 0.80 mV" in result.stdout
+
+
+def test_budget_fails_without_noise_records(tmp_path):
+    budget_records(tmp_path, noise=False)
+    result = run("tools/calibration_budget.py", "--records", str(tmp_path))
+    assert result.returncode != 0
+    assert "det_noise_tt" in result.stderr
 
 
 def test_crossing_tables_fail_without_records(tmp_path):

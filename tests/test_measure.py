@@ -184,6 +184,47 @@ def test_noise_figure_garbled_fails(density):
         measure.noise_figure_db(density)
 
 
+
+def decades(low, high, points):
+    return np.logspace(math.log10(low), math.log10(high), int(round(points * math.log10(high / low))) + 1)
+
+
+def test_band_noise_of_a_white_density():
+    frequency = decades(1e3, 1e7, 100)
+    assert measure.band_noise(frequency, np.full_like(frequency, 10e-9)) == pytest.approx(
+        10e-9 * math.sqrt(1e7 - 1e3), rel=1e-4)
+
+
+def test_band_noise_of_a_resistor_on_a_capacitor_is_kt_over_c():
+    resistance, capacitance, kelvin = 25e3, 0.29e-12, 300.0
+    frequency = decades(1e3, 1e12, 100)
+    density = np.sqrt(4 * measure.BOLTZMANN * kelvin * resistance) / np.abs(
+        1 + 2j * np.pi * frequency * resistance * capacitance)
+    assert measure.band_noise(frequency, density) == pytest.approx(
+        math.sqrt(measure.BOLTZMANN * kelvin / capacitance), rel=2e-3)
+
+
+def test_band_noise_averaged_over_a_window_is_density_over_root_two_window():
+    frequency = decades(1e3, 1e12, 200)
+    window = 1.5e-9
+    result = measure.band_noise(frequency, np.full_like(frequency, 15e-9), window=window)
+    assert result == pytest.approx(15e-9 / math.sqrt(2 * window), rel=5e-3)
+
+
+@pytest.mark.parametrize("frequency, density, window", [
+    ([1e3], [1e-9], None),
+    ([1e3, 1e4], [1e-9], None),
+    ([1e3, 1e4], [1e-9, float("nan")], None),
+    ([1e3, 1e4], [1e-9, -1e-9], None),
+    ([1e4, 1e3], [1e-9, 1e-9], None),
+    ([0.0, 1e3], [1e-9, 1e-9], None),
+    ([1e3, 1e4], [1e-9, 1e-9], 0.0),
+    ([1e3, 1e4], [1e-9, 1e-9], float("nan")),
+])
+def test_band_noise_garbled_fails(frequency, density, window):
+    with pytest.raises(MeasureError):
+        measure.band_noise(frequency, density, window=window)
+
 # INTERCEPT
 
 def test_iip3_of_a_cubic():
@@ -203,14 +244,6 @@ def test_iip3_of_a_cubic():
 def test_iip3_refuses_swapped_tones():
     with pytest.raises(MeasureError):
         measure.iip3_dbm(-30, 1e-4, 1e-2)
-
-
-def test_two_tone_intercept_takes_the_lower_side_in_both_orders():
-    from kuro import twotone
-    low_side = {twotone.F1: 1.0, twotone.F2: 1.0, 2 * twotone.F1 - twotone.F2: 1e-3, 2 * twotone.F2 - twotone.F1: 1e-4}
-    high_side = {twotone.F1: 1.0, twotone.F2: 1.0, 2 * twotone.F1 - twotone.F2: 1e-4, 2 * twotone.F2 - twotone.F1: 1e-3}
-    assert twotone.intercept(low_side, -20)["iip3_dbm"] == pytest.approx(10.0)
-    assert twotone.intercept(high_side, -20)["iip3_dbm"] == pytest.approx(10.0)
 
 
 # NGSPICE PRINT LINES

@@ -11,6 +11,7 @@ from crossing_records import CORNERS, fail, figure, logged, one_file  # noqa: E4
 # One dB of amplitude at the 89.1 mV balance point
 DB_PER_MV = 20 / math.log(10) / 89.1
 SIGMA_CORNERS = ["ff_hot", "ss_cold"]
+NOISE_CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def sweep_gains(path):
@@ -32,9 +33,14 @@ def offset_sigma(path):
     return float(match.group(1))
 
 
+def noise_sigma(records, corner):
+    """The .noise estimate of make det-noise, referred to the amplitude."""
+    return figure(logged(one_file(records, f"det_noise_{corner}/spec/det_noise/*/post.log")), "noise_amplitude_mv")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Worst calibrated-gain error at each corner and crossing, "
-                                     "from the records of make crossings and make det-mismatch.")
+                                     "from the records of make crossings, make det-mismatch and make det-noise.")
     parser.add_argument("--records", default="build/records", type=Path)
     args = parser.parse_args()
     records = args.records
@@ -42,9 +48,15 @@ def main():
     sigmas = {corner: offset_sigma(records / f"det_mismatch_{corner}.txt") for corner in SIGMA_CORNERS}
     sigma = max(sigmas.values())
     print(f"Offset sigma {sigma:.2f} mV, the larger of " + " and ".join(f"{c} {s:.2f} mV" for c, s in sigmas.items()))
+    # the noise at the strobe is an estimate from .noise, independent of the mismatch
+    noises = {corner: noise_sigma(records, corner) for corner in NOISE_CORNERS}
+    noise = max(noises.values())
+    print(f"Noise sigma at the strobe {noise:.2f} mV, an estimate from .noise, the largest of "
+          + ", ".join(f"{c} {s:.2f} mV" for c, s in noises.items()))
+    random = math.hypot(sigma, noise)
     print()
-    print("| Corner | Code found | 3 sigma of the offset (dB) | Half the largest step used (dB) | Residual settling (dB) "
-          "| Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |")
+    print("| Corner | Code found | 3 sigma of the offset and noise (dB) | Half the largest step used (dB) "
+          "| Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |")
     print("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         gains = sweep_gains(one_file(records, f"crossings/{corner}.sweep/spec/sweep/*/run.log"))
@@ -54,7 +66,7 @@ def main():
 
         # The offset can move the search by a code either way, so the steps next to the code found count too.
         steps = [gains[k + 1] - gains[k] for k in range(max(code - 1, 0), min(code + 1, 30) + 1)]
-        terms = [3 * sigma * DB_PER_MV, max(steps) / 2,
+        terms = [3 * random * DB_PER_MV, max(steps) / 2,
                  figure(cal, "hold_settle_mv") / conversion * DB_PER_MV,
                  abs(figure(cal, "compression_db"))]
         print(f"| {corner} | {code} | {terms[0]:.2f} | {terms[1]:.2f} | {terms[2]:.3f} | {terms[3]:.3f} "

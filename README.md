@@ -108,8 +108,9 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 |---|---|
 | make sweep | S21 at 2.44 GHz at all 32 codes at tt, with span and steps |
 | make crossings | sweep, det, pd, interstage, cal and rf at the three corners and the five crossings of tools/crossings.toml (make -j spreads them) |
-| make tables | the crossing and calibration-budget tables of doc/recorded_runs.md, from the records of crossings and det-mismatch |
+| make tables | the crossing and calibration-budget tables of doc/recorded_runs.md, from the records of crossings, det-mismatch and det-noise |
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
+| make det-noise | an estimate from .noise of the rectifiers' and the comparator's noise at the strobe, referred to the amplitude, at tt, ss_cold and ff_hot |
 | make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code |

@@ -68,6 +68,24 @@ The whole worst error of the calibrated gain at each corner and crossing is the 
 
 The worst total is 0.68 dB, at ff with res and cap high at -40 C, where the largest step used (0.34 dB from code 4 to 5) and the compression (0.094 dB) add to the offset term of 0.40 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.08 dB below to 0.22 dB above 14 dB, within the quantisation and the half-LSB leg.
 
+### Noise at the strobe, an estimate
+
+The table above holds no noise, and ngspice's devices make none in a transient, so the noise of the rectifiers and the comparator at each strobe (review finding T13) is an estimate from .noise. `make det-noise` runs benches/det_noise.sp through tools/records.toml at tt, ss_cold and ff_hot, and its post script (kuro/detnoise.py) sums the parts:
+
+- Rectifiers. Both det_rect instances with their lna_bias tails are linearised at the 89 mV balance. .noise sees no RF, so a DC current between the two gates of each pair puts its hold where a transient of the same deck with 89 mV at both inputs puts it (within 1 uV in these runs), and both devices carry their mean current there. In weak inversion their channel noise follows the current, so the mean current stands for the RF-driven one. The noise of HOLD_OUT minus HOLD_REF is integrated from 1 kHz to 10 GHz, which holds the hold's whole bandwidth (the part below 1 MHz is under 2%), and is divided by the conversion gain from the same deck.
+- Comparator. A second sa_comp has CLK high, both inputs at the balance hold and its drains and latch nodes held at the drain voltage halfway through a transient decision, so that only the input pair conducts. Its input-referred density is averaged over the integration time, from the drains falling through VDD after the strobe's kick until a latch node falls to 0.9 VDD, which weights it by sinc^2(pi f T).
+- Left out: the latch's noise after the integration, and the LNA's own noise around 2.44 GHz that the OUT rectifier mixes down. By hand, kT F G at RFOUT over a 50 MHz hold bandwidth gives about 0.03 mV of amplitude noise.
+
+| Corner | Conversion gain (mV/mV) | Integration time (ns) | Hold difference (mV rms) | Comparator input (mV rms) | Sigma referred to the amplitude (mV) | Sigma (dB) |
+|---|---|---|---|---|---|---|
+| tt | 2.87 | 1.56 | 0.77 | 0.27 | 0.28 | 0.028 |
+| ss_cold | 3.60 | 2.05 | 0.68 | 0.20 | 0.20 | 0.019 |
+| ff_hot | 2.20 | 1.24 | 0.83 | 0.33 | 0.41 | 0.040 |
+
+The rectifiers give most of it, with a hold difference of 92 to 97 nV per root hertz at 10 MHz, flat up to the hold's pole. The deck does not split that among the devices. Each run took about 40 s of CPU.
+
+The noise is random from strobe to strobe and independent of the mismatch, so it adds in quadrature to the offset sigma. tools/calibration_budget.py reads the records of `make det-noise`, takes the largest sigma (0.41 mV at ff_hot) for every row, as it takes the larger offset record, and prints one column for 3 sigma of both. The table above was written by `make tables` before that change and was not rerun here, since the records of `make crossings` were not in this checkout. From its own figures, 1.37 mV of offset and 0.41 mV of noise give 1.43 mV, so the first term becomes 0.42 dB instead of 0.40 dB and each worst total rises by about 0.02 dB, the largest to 0.70 dB, still under 0.9 dB.
+
 ## Detector mismatch
 
 `make det-mismatch` runs the det_offset bench for 200 fixed mismatch seeds at ff_hot and at ss_cold through tools/det_mismatch.toml. det_offset is the det bench cut to what the offset needs: the holds at 80, 89 and 98 mV for the conversion gain and the hold difference, then eight halvings of the OUT amplitude with one strobe each, all at 20 ps steps. Both rectifiers, the comparator and the extracted bias block's tails are transistors, with the kit's mismatch models on.

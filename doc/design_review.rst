@@ -72,7 +72,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - cal drops the tone to -45 dBm at 1.65 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.03 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.094 dB at the crossings; IIP3 -0.32 dBm at tt with the detectors on
+     - compression at -25 dBm 0.03 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.094 dB at the crossings; the iip3 bench at tt refuses its intercept, because the upper IM3 product rises 2.56 dB/dB from -40 to -30 dBm at its 8 ps step; at 4 ps the lower side gives -2.57 dBm with both slopes within 0.3 of 3 (Recorded runs outside CI, section Intercept)
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium

@@ -98,7 +98,7 @@ The model's long records (doc/recorded_runs.md, section Model records, from `mak
 
 - Calibrated gain over 10,000 draws a corner of the detector offset and the DAC units: mean 14.02, 14.07 and 14.00 dB, sigma 0.16, 0.14 and 0.15 dB, every draw within 13 to 15 dB (13.43 to 14.61 dB in all).
 - Inductor Q: with no mismatch the loop calibrates to 13.75 to 14.19 dB for every Q from 5 to 20 at tt and ss_cold, and for Q from 7 to 20 at ff_hot. There the DAC runs out of reach at lower Q: code 31 gives 13.66 dB at Q = 6 and 12.68 dB at Q = 5. NF rises from 2.55 to 2.94 dB at tt as Q falls from 10 to 5.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.8 dBm at the model's calibrated code (10). The transistors' IIP3 at tt is -0.32 dBm (iip3 bench), against -2.2 dBm from M1's cubic term in the model.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -8.9 dBm at code 0 to -15.4 dBm at code 31 (tt), and is -12.8 dBm at the model's calibrated code (10). The transistors' two-tone run at tt gives -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, against -2.2 dBm from M1's cubic term in the model. The iip3 bench at its 8 ps step refuses an intercept, because its upper IM3 product rises 2.56 dB/dB from -40 to -30 dBm (Recorded runs outside CI, section Intercept).
 
 ## Typical curves
 

@@ -72,7 +72,7 @@ The worst total is 0.68 dB, at ff with res and cap high at -40 C, where the larg
 
 The table above holds no noise, and ngspice's devices make none in a transient, so the noise of the rectifiers and the comparator at each strobe (review finding T13) is an estimate from .noise. `make det-noise` runs benches/det_noise.sp through tools/records.toml at tt, ss_cold and ff_hot, and its post script (kuro/detnoise.py) sums the parts:
 
-- Rectifiers. Both det_rect instances with their lna_bias tails are linearised at the 89 mV balance. .noise sees no RF, so a DC current between the two gates of each pair puts its hold where a transient of the same deck with 89 mV at both inputs puts it (within 1 uV in these runs), and both devices carry their mean current there. In weak inversion their channel noise follows the current, so the mean current stands for the RF-driven one. The noise of HOLD_OUT minus HOLD_REF is integrated from 1 kHz to 10 GHz, which holds the hold's whole bandwidth (the part below 1 MHz is under 2%), and is divided by the conversion gain from the same deck.
+- Rectifiers. Both det_rect instances with their lna_bias tails are linearised at the 89 mV balance. .noise sees no RF, so a DC current between the two gates of each pair puts its hold where a transient of the same deck with 89 mV at both inputs puts it (within 0.01 mV in these runs), and both devices carry their mean current there. In weak inversion their channel noise follows the current, so the mean current stands for the RF-driven one. The noise of HOLD_OUT minus HOLD_REF is integrated from 1 kHz to 10 GHz, which holds the hold's whole bandwidth (the part below 1 MHz is under 2%), and is divided by the conversion gain from the same deck.
 - Comparator. A second sa_comp has CLK high, both inputs at the balance hold and its drains and latch nodes held at the drain voltage halfway through a transient decision, so that only the input pair conducts. Its input-referred density is averaged over the integration time, from the drains falling through VDD after the strobe's kick until a latch node falls to 0.9 VDD, which weights it by sinc^2(pi f T).
 - Left out: the latch's noise after the integration, and the LNA's own noise around 2.44 GHz that the OUT rectifier mixes down. By hand, kT F G at RFOUT over a 50 MHz hold bandwidth gives about 0.03 mV of amplitude noise.
 
@@ -151,6 +151,41 @@ The form with m and mult keeps the sigma of the units, while the form with nf is
 
 One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of the commit before the detector tails got their own bias and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, the later commit 103.3 s, a ratio of 0.46. The later run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47. This checkout's cal run alone, on the idle machine, took 93.4 s of user CPU, and it was not run beside the first circuit.
 
+## Intercept
+
+The iip3 bench runs one calibration search with the -25 dBm tone and the SAR in d_cosim, then two tones at 2.43 and 2.45 GHz in the same transient, -40 dBm each from 1.575 us and -30 dBm each from 1.825 us, at an 8 ps step. Each level settles for 125 ns and is read over the next 100 ns, one whole period of both tones and both IM3 products. The post script refuses the run where DONE is under half the supply anywhere from the first tones to the end of the last window, or where the IM3 product of either side rises more than 0.3 dB/dB away from 3 dB/dB between the two levels, and otherwise reports the lower of the two intercepts at the lower level (review findings T2 and T3).
+
+At tt on this checkout the bench refuses its intercept, because the upper product rises 2.56 dB/dB. The same deck with only the step changed gives both slopes within 0.3 of 3 at 4 ps:
+
+| Step | Lower side at -40 / -30 dBm (dBm) | Upper side at -40 / -30 dBm (dBm) | IM3 slope, lower / upper (dB/dB) | Result | User CPU (s) |
+|---|---|---|---|---|---|
+| 8 ps (the bench) | -3.20 / -2.64 | 2.85 / 5.05 | 2.89 / 2.56 | refused | 246 |
+| 4 ps | -2.57 / -2.67 | 3.53 / 4.37 | 3.02 / 2.83 | -2.57 dBm | 470 |
+
+Both come from `signoff sim ... --corner tt --samples 0`, the 4 ps run from a copy of the deck in a scratch configuration, run once and not kept. At 6 ps and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60 us and 0.10 us), like the 10 ps run in the note Bench pitfalls in ngspice, so the bench runs at a step whose neighbours fail, and a change to the deck can stop it. The step moves the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB: the products at -40 dBm lie 74 to 87 dB under the tones, where the step's error on them is of their own size. The 8 ps bench took 2.4 times the 103.6 s of user CPU of the previous bench (-20 dBm tones, 20 ps, 1.8 us) on the same machine, run earlier and not side by side.
+
+To find where the products are third order, a longer copy of the deck stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
+
+| Tones (dBm) | IM3 at 8 ps | IM3 at 4 ps | Lower intercept at 4 ps (dBm) |
+|---|---|---|---|
+| -45 | -125.0 / -155.4 | -125.7 / -137.2 | -2.65 |
+| -40 | -109.7 / -122.0 | -110.8 / -123.1 | -2.57 |
+| -35 | -95.0 / -109.9 | -95.4 / -111.9 | -2.80 |
+| -30 | -80.7 / -96.2 | -80.7 / -94.8 | -2.67 |
+| -25 | -67.7 / -84.9 | -67.7 / -84.4 | -1.67 |
+| -20 | -58.2 / -85.0 | -58.2 / -89.6 | 1.06 |
+
+| Levels (dBm) | Slope at 8 ps, lower / upper | Slope at 4 ps, lower / upper |
+|---|---|---|
+| -45 to -35 | 2.99 / 4.55 | 3.03 / 2.53 |
+| -40 to -30 | 2.89 / 2.58 | 3.02 / 2.82 |
+| -35 to -25 | 2.73 / 2.51 | 2.77 / 2.75 |
+| -30 to -20 | 2.25 / 1.12 | 2.24 / 0.52 |
+
+- The lower product rises within 0.3 of 3 dB/dB for every pair up to -25 dBm at both steps, and its intercept stays within -2.8 to -2.6 dBm from -45 to -30 dBm at 4 ps. From -30 to -20 dBm it rises 2.24 dB/dB: with -20 dBm a tone, the two-tone peak is -14 dBm, near the model's input 1 dB point at code 10 (-12.8 dBm), so those products are no longer third order. The previous bench's -0.32 dBm came from that level.
+- The upper product lies 11 to 17 dB under the lower one up to -25 dBm, and its rise from one 5 dB step to the next varies from 10 to 17 dB at 4 ps, while 8 and 4 ps still disagree on it by up to 18 dB at -45 dBm. Its slope is within 0.3 of 3 only from -40 to -30 dBm and from -35 to -25 dBm at 4 ps. The runs do not show whether a step under 4 ps settles it.
+- The first 8 ps run of the bench used -30 and -20 dBm, and was refused with slopes of 2.25 and 1.11. Its levels were moved to -40 and -30 dBm for the reasons above.
+
 ## Model records
 
 `make model-record` runs the model bench (`signoff sim signoff/kuro.toml model`) and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The model (kuro/model.py) takes every device, passive and detector value from the block runs of its bench at the corner, and the inductors from its own table at Q = 10 unless a row says otherwise. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. These records were made on this checkout.
@@ -206,7 +241,7 @@ Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D
 | 28 | 5.7 / -15.2 / -0.007 / 0.027 | 8.3 / -15.6 / -0.004 / 0.023 | 5.4 / -14.4 / -0.007 / 0.038 |
 | 31 | 7.5 / -15.4 / -0.005 / 0.024 | 12.7 / -15.8 / -0.001 / 0.019 | 6.6 / -14.6 / -0.006 / 0.036 |
 
-M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (iip3 bench, tt, calibrated code 10): the model gives -2.2 dBm at code 10 and the transistors -0.32 dBm.
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.13 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The calibrated-gain draws above therefore take the compression deck's figures, not the model's. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (tt, calibrated code 10): the model gives -2.2 dBm at code 10, and the transistors give -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, while the iip3 bench refuses its own 8 ps result (section Intercept).
 
 ## Gate-level SAR in the loop
 

@@ -162,7 +162,7 @@ At tt on this checkout the bench refuses its intercept, because the upper produc
 | 8 ps (the bench) | -3.20 / -2.64 | 2.85 / 5.05 | 2.89 / 2.56 | refused | 246 |
 | 4 ps | -2.57 / -2.67 | 3.53 / 4.37 | 3.02 / 2.83 | -2.57 dBm | 470 |
 
-Both come from `signoff sim ... --corner tt --samples 0`, the 4 ps run from a copy of the deck in a scratch configuration, run once and not kept. At 6 ps and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60 us and 0.10 us), like the 10 ps run in the note Bench pitfalls in ngspice, so the bench runs at a step whose neighbours fail, and a change to the deck can stop it. The step moves the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB: the products at -40 dBm lie 74 to 87 dB under the tones, where the step's error on them is of their own size. The 8 ps bench took 2.4 times the 103.6 s of user CPU of the previous bench (-20 dBm tones, 20 ps, 1.8 us) on the same machine, run earlier and not side by side.
+Both come from `signoff sim ... --corner tt --samples 0`, the 4 ps run from a copy of the deck in a scratch configuration, run once and not kept. At 6, 5, 3 and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60, 0.55, 0.70 and 0.10 us), like the 10 ps run in the note Bench pitfalls in ngspice, so the bench runs at a step whose neighbours fail, and a change to the deck can stop it. The step moves the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB. The products at -40 dBm lie 74 to 87 dB under the tones, and the step's error is of their own size there. The 8 ps bench took 2.4 times the 103.6 s of user CPU of the previous bench (-20 dBm tones, 20 ps, 1.8 us) on the same machine, run earlier and not side by side.
 
 To find where the products are third order, a longer copy of the deck stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
 
@@ -183,7 +183,7 @@ To find where the products are third order, a longer copy of the deck stepped th
 | -30 to -20 | 2.25 / 1.12 | 2.24 / 0.52 |
 
 - The lower product rises within 0.3 of 3 dB/dB for every pair up to -25 dBm at both steps, and its intercept stays within -2.8 to -2.6 dBm from -45 to -30 dBm at 4 ps. From -30 to -20 dBm it rises 2.24 dB/dB: with -20 dBm a tone, the two-tone peak is -14 dBm, near the model's input 1 dB point at code 10 (-12.8 dBm), so those products are no longer third order. The previous bench's -0.32 dBm came from that level.
-- The upper product lies 11 to 17 dB under the lower one up to -25 dBm, and its rise from one 5 dB step to the next varies from 10 to 17 dB at 4 ps, while 8 and 4 ps still disagree on it by up to 18 dB at -45 dBm. Its slope is within 0.3 of 3 only from -40 to -30 dBm and from -35 to -25 dBm at 4 ps. The runs do not show whether a step under 4 ps settles it.
+- The upper product lies 11 to 17 dB under the lower one up to -25 dBm, and its rise from one 5 dB step to the next varies from 10 to 17 dB at 4 ps, while 8 and 4 ps still disagree on it by up to 18 dB at -45 dBm. Its slope is within 0.3 of 3 only from -40 to -30 dBm and from -35 to -25 dBm at 4 ps. A step under 4 ps, which would show whether the upper product settles, stopped at a CLK edge.
 - The first 8 ps run of the bench used -30 and -20 dBm, and was refused with slopes of 2.25 and 1.11. Its levels were moved to -40 and -30 dBm for the reasons above.
 
 ## Model records

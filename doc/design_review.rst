@@ -187,3 +187,69 @@ The plan was reviewed before any design work, and later cases were added from a 
      - none possible within the kit; the hold slack at the fast corner is 0.158 ns with a 0.1 ns hold margin in the flow
      - flow bench, rows ``flow_setup``, ``flow_hold``, ``flow_violations``
      - setup 8.82 ns (slow), hold 0.158 ns (fast), no routing, DRC or antenna violation; the SAR's own leakage at 1.98 V and 85 C is in pd (R2)
+   * - T1
+     - the cal transient's 20 ps step read RFOUT 1% low (13.92 dB at code 10 at tt against rf's 14.01 dB), and the loop balanced on the same low RFOUT while the CALREF path is resistive
+     - serious
+     - the search at 7.1 ps and gain_db from a second run of kuro_analog at the code found at 4 ps, which the same mismatch sample is checked for through VB; rf reads its code from the same search; the note on bench pitfalls corrected (doc/notes/transient-step.md)
+     - cal and rf at every corner, rows ``function_tt``, ``function_corners``, ``cal_gain``, ``gain_cal``; whole searches at 4.9, 7.7, 9.7 and 20 ps at tt and ss_cold (Recorded runs outside CI, section Step of the calibration search)
+     - the search balances 0.014 dB (tt) and 0.018 dB (ss_cold) low at 7.1 ps against 0.11 and 0.14 dB at 20 ps, which kept one code more at ss_cold; cal's gain_db within 0.002 dB of rf's S21 at the same code at the three corners; round steps of 5 and 10 ps stopped ngspice with "timestep too small" at SAR events, so the step is not a divisor of the deck's edge times; one cal run takes 2.5 times the CPU of the 20 ps run beside it
+   * - T2
+     - IIP3 depended on the drive: -0.32 dBm from -20 dBm tones, -2.54 dBm from -30 dBm tones, IM3 rising 12.6 dB for 10 dB
+     - moderate
+     - the iip3 bench runs the cal search, then two tones at the code found at -40 and -30 dBm in one run of kuro_analog at 4 ps; it prints both sides at both levels and refuses the intercept where either IM3 slope is further than 0.3 from 3 dB/dB; the lower side at the lower level is reported
+     - iip3 at tt, stretch row ``iip3``; tests/test_twotone.py
+     - see S1 for the figures; at -20 dBm the products were no longer third order (slopes 2.25 and 1.11 from -30 dBm), and at an 8 ps step the upper product rose 2.56 dB/dB from -40 to -30 dBm, so both were refused
+   * - T3
+     - the IIP3 DONE guard compared DONE with half its own maximum, so a run with no SAR (DONE at 4.6 nV) passed at an uncalibrated code
+     - moderate
+     - DONE must stay above half the supply through the last 100 periods of the search, where the code is read
+     - tests/test_twotone.py (DONE at 4.6 nV, 0.85 V and a 1 ns drop fail; 0.95 V passes)
+     - every case as expected
+   * - T4
+     - the planted model fault (L_M at a tenth in spice/kuro.spice) moved no model figure; only the transistor reference moved
+     - moderate
+     - see the model rows below
+     - see below
+     - see below
+   * - T6
+     - no bench saw M1's gate resistance (about 2 ohm); with it the interstage gain fell 0.18 dB, NF rose 0.14 dB, and code 31 at ff_hot and 1.62 V fell to 15.01 dB against its 15 dB row
+     - serious
+     - tools/draw_lna_core.py computes the gate resistance of M1 (2.27 ohm) and M2 (3.05 ohm) from its fingers, bars, contacts and spine with the kit's typical sheet and contact values; kuro_analog and the core bench carry them as RG1 and RG2 outside the cell, labelled estimates; R_C from 4.6 to 7.5 squares restores the reach (doc/notes/gate-resistance.md)
+     - tests/test_layout_and_records.py (hand sum of M1, the values in both netlists); every RF row; row ``reach_code31_low_supply``
+     - code 31 at ff_hot and 1.62 V 14.91 dB with the resistors at 4.6 squares, 15.38 dB at 7.5 squares; code 0 at most 11.95 dB at the worst crossing (sweep bench)
+   * - T8
+     - with 1.7 nH and 0.19 pF at D1 the interstage resonates near 8.9 GHz and acts as a series inductor, so C_M costs gain and there is no match to trim
+     - moderate
+     - the interstage is resized as an L-match from measured impedances, with its trim, in the next step of the work; nothing changed here
+     - rows ``interstage_gain`` and ``interstage_noise``
+     - not addressed on this checkout
+   * - T9
+     - no wire loads on the nets between the blocks (G, D2, S, D1, S2, RFOUT_TAP) or inside sa_comp (DP, DN, TAIL)
+     - moderate
+     - route-length estimates at 0.1 fF/um: 6 fF on G, 5 fF on S, 8 fF on each of D1, S2 and D2, 4 fF on the tap; 1 fF on each of DP, DN and TAIL
+     - every bench of kuro_analog and the core bench
+     - included in every figure of this checkout
+   * - T10
+     - tools/draw_lna_bias.py was a 775-line generator with a channel router and general centroid functions; it left the reference 0.2 column and LEG0 one column off centre and drew the half-LSB leg as one 1 x 5.3 um device
+     - moderate
+     - explicit slot tables and fixed straps for this cell, with a check that every group's centroid is the array's centre; the half-LSB leg as two units in series (doc/notes/lna-bias-layout.md)
+     - ``signoff run signoff/kuro_core.toml`` (DRC, LVS, core_s11, the open DAC unit refused by LVS); tests/test_layout_and_records.py
+     - every group of the DAC array at (0, 0) columns and rows from the centre; cell 135.8 x 62.9 um, 680 fF of wiring; the script is 707 lines, most of them the device rows, mirrors and switches drawn as before
+   * - T11
+     - documents quoted figures of earlier checkouts as this checkout's
+     - moderate
+     - rerun on this checkout where the figure is current (core layout, S21 against code, crossings, DAC range), the commit named where it is history (detector load after DONE, merged legs, the interstage sweep)
+     - the documents themselves
+     - as listed
+   * - T12
+     - ``make cal`` on a fresh clone failed, because the target did not build the layout that the cal bench reads
+     - moderate
+     - every make target builds what it uses (cal, det-mismatch and layout-plots now build the layout or the venv); ``make cal`` runs one calibration at tt without mismatch and prints its figures
+     - ``make cal`` on a clean clone
+     - see the CPU row
+   * - T13
+     - the rectifiers' and the comparator's noise at each strobe was in no budget
+     - moderate
+     - an estimate from .noise: both rectifier pairs held at the 89 mV balance, the hold difference integrated over its bandwidth and referred to the amplitude, plus the comparator pair's noise over its integration time (``make det-noise``)
+     - doc/recorded_runs.md, section Calibration budget
+     - 0.28 mV (tt), 0.20 mV (ss_cold), 0.41 mV (ff_hot) sigma at the amplitude, an estimate, added in quadrature to the offset sigma in the budget

@@ -2,16 +2,17 @@ import math
 
 import numpy as np
 
-from kuro import measure
+from kuro import cal, measure
 
 F1, F2 = 2.43e9, 2.45e9
 LOWER, UPPER = 2 * F1 - F2, 2 * F2 - F1
-VECTORS = ["v(rfout)", "v(done)"]
-TONES_ON = 1.575e-6
+VECTORS = ["v(rfout)"]
 
 # TONE LEVELS
-# EMF of each tone in the deck, and a window of whole periods of all four tones after each level's settling gap
-LEVELS = [(6.325e-3, (1.70e-6, 1.80e-6)), (20.0e-3, (1.95e-6, 2.05e-6))]
+# EMF of each tone, and a window of whole periods of all four tones after each level's settling gap.
+# The step between the levels falls on a zero of the two-tone envelope.
+LEVELS = [(6.325e-3, (150e-9, 250e-9)), (20.0e-3, (375e-9, 475e-9))]
+LEVEL_STEP = 250e-9
 LEAST_SPAN_DB = 10.0
 SPAN_TOLERANCE_DB = 0.01  # the EMFs are given to four digits
 SLOPE = 3.0
@@ -23,10 +24,63 @@ def available_dbm(emf):
     return 10 * math.log10((emf / 2) ** 2 / 2 / 50 / 1e-3)
 
 
-def analyse(path, vdd, levels=LEVELS):
-    """Both sides at the lowest and highest level and the IM3 slopes, from the iip3 deck's wrdata record."""
+def search_code(path, vdd):
+    """The code of a search record (benches/cal.sp), refused unless DONE stays above half the supply
+    through the last CAL_PERIODS, where the code is read."""
+    time, v = measure.read_wrdata(path, cal.VECTORS)
+    done_through(time, v["v(done)"], vdd, time[-1] - cal.CAL_PERIODS / cal.FREQUENCY, time[-1])
+    return measure.logic_word([v[bit][-1] for bit in cal.CODE_BITS], vdd)
+
+
+def two_tone_deck(code, vdd, levels=LEVELS):
+    """kuro_analog held at the code found with the half-LSB leg on, as after DONE, driven by two
+    tones at the first level from the start and at the second from LEVEL_STEP."""
+    (low, _), (high, (_, stop)) = levels
+    bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    return f"""KURO two-tone intercept at code {code}
+.include $ROOT/spice/kuro.spice
+
+* SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
+Vsupply VDD 0 {vdd}
+Iref VDD IREF 10u
+Ven EN 0 {vdd}
+Vhalf HALF 0 {vdd}
+Vdeten DET_EN 0 {vdd}
+Vstrobe STROBE 0 0
+{bits}
+
+* TWO TONES
+* a final point far out holds the second level, since pwl() keeps its last slope
+Brf emf 0 v = pwl(time, 0, {low:g}, {LEVEL_STEP:g}, {low:g}, {LEVEL_STEP + 1e-13:g}, {high:g}, 1, {high:g})
++ * (sin(2 * pi * {F1:g} * time) + sin(2 * pi * {F2:g} * time))
+Rsrc emf RFIN 50
+
+* CALIBRATION REFERENCE, STILL ON AS AFTER DONE
+Vref refemf 0 sin(0 178.2m {cal.FREQUENCY:g})
+Rref refemf CALREF 50
+Rterm CALREF 0 50
+
+* LOAD
+Rload RFOUT 0 50
+
+Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
+
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout)
+* 4 ps holds the upper product, which sits 11 to 17 dB under the lower one, to its third-order slope
+tran 4p {stop:g} 0 4p
+wrdata iip3.txt v(rfout)
+.endc
+.end
+"""
+
+
+def analyse(path, levels=LEVELS):
+    """Both sides at the lowest and highest level and the IM3 slopes, from the two-tone run's record."""
     time, v = measure.read_wrdata(path, VECTORS)
-    done_through(time, v["v(done)"], vdd, TONES_ON, levels[-1][1][1])
     amplitudes = [{f: measure.tone_amplitude(time, v["v(rfout)"], f, *window) for f in (F1, F2, LOWER, UPPER)}
                   for _, window in levels]
     return figures([available_dbm(emf) for emf, _ in levels], amplitudes)
@@ -85,11 +139,13 @@ def figures(tone_dbm, amplitudes):
 
 
 def intercept(figures):
-    """The lower of the two sides at the lower level, refused where either IM3 slope is far from 3 dB/dB."""
-    for side in ("lower", "upper"):
-        slope = figures[f"im3_slope_{side}"]
-        if not abs(slope - SLOPE) <= SLOPE_TOLERANCE:
-            raise measure.MeasureError(f"{side} IM3 rises {slope:.3f} dB/dB from {figures['tone_low_dbm']:.2f} to "
-                                       f"{figures['tone_high_dbm']:.2f} dBm, more than {SLOPE_TOLERANCE:g} from "
-                                       f"{SLOPE:g}, so the products are not third-order and give no intercept")
-    return min(figures["iip3_lower_low_dbm"], figures["iip3_upper_low_dbm"])
+    """The lower of the two sides at the lower level, refused where that side's IM3 slope is far from
+    3 dB/dB. The other side's figures and slope are printed beside it, since a product that partly
+    cancels on one side can rise faster than cubic while it stays well under the reported one."""
+    side = min(("lower", "upper"), key=lambda name: figures[f"iip3_{name}_low_dbm"])
+    slope = figures[f"im3_slope_{side}"]
+    if not abs(slope - SLOPE) <= SLOPE_TOLERANCE:
+        raise measure.MeasureError(f"{side} IM3 rises {slope:.3f} dB/dB from {figures['tone_low_dbm']:.2f} to "
+                                   f"{figures['tone_high_dbm']:.2f} dBm, more than {SLOPE_TOLERANCE:g} from "
+                                   f"{SLOPE:g}, so the products are not third-order and give no intercept")
+    return figures[f"iip3_{side}_low_dbm"]

@@ -9,8 +9,9 @@ from kuro.measure import MeasureError
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 F = cal.FREQUENCY
-STOP = 1.79e-6
+STOP = 1.6e-6
 SETTLED = 0.8e-6        # gain within the band from here
+GAIN_DB = 14.0          # the window run's gain at the code found
 DONE = 1.45e-6
 STROBES = [0.55e-6 + 0.2e-6 * k for k in range(5)]
 HOLD_STEPS_MV = [-0.3, 0.1, 0.2, 0.15, 0.05]  # late step of the OUT hold after each strobe
@@ -21,12 +22,10 @@ def half_emf_gain(db):
 
 
 def record(early_db=8.0, hold_steps_mv=HOLD_STEPS_MV):
-    """A cal record with a known answer, sampled four times a period on the period boundaries."""
+    """A search record with a known answer, sampled four times a period on the period boundaries."""
     time = np.arange(0, round(STOP * 4 * F) + 1) / (4 * F)
-    amplitude = np.where(time < cal.TONE_STEP, 35.57e-3, 3.557e-3)
-    emf = amplitude * np.sin(2 * np.pi * F * time + np.pi / 4)
-    gain = np.select([time < SETTLED, time < cal.TONE_STEP], [half_emf_gain(early_db), half_emf_gain(14.1)],
-                     half_emf_gain(14.0))
+    emf = 35.57e-3 * np.sin(2 * np.pi * F * time + np.pi / 4)
+    gain = np.where(time < SETTLED, half_emf_gain(early_db), half_emf_gain(14.1))
     hold_out = np.full_like(time, 0.5)
     for strobe, step in zip(STROBES, hold_steps_mv):
         hold_out += np.where(time >= strobe + 50e-9, step * 1e-3, 0.0)
@@ -37,7 +36,7 @@ def record(early_db=8.0, hold_steps_mv=HOLD_STEPS_MV):
     vectors = {
         "v(emf)": emf,
         "v(rfout)": gain * emf,
-        "i(vsupply)": np.where(time < 1.7e-6, -10e-3, -2.4e-3),
+        "i(vsupply)": np.where(time < 1.55e-6, -10e-3, -2.4e-3),
         "v(done)": np.where(time < DONE, 0.0, VDD),
         **{bit: np.full_like(time, VDD if code >> k & 1 else 0.0) for k, bit in enumerate(cal.CODE_BITS)},
         "v(xdut.strobe)": strobe,
@@ -58,7 +57,7 @@ def write(path, time, vectors):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    return cal.analyse(write(tmp_path_factory.mktemp("cal") / "cal.txt", *record()), VDD)
+    return cal.analyse(write(tmp_path_factory.mktemp("cal") / "cal.txt", *record()), VDD, GAIN_DB)
 
 
 # KNOWN ANSWER
@@ -73,8 +72,8 @@ def test_settle_is_the_end_of_the_last_period_outside_half_a_db(figures):
     assert figures["settle_us"] == pytest.approx((SETTLED - cal.EN_TIME) * 1e6, abs=1e-4)
 
 
-def test_power_is_the_mean_over_the_last_200_periods(figures):
-    # -10 mA before 1.7 us lies outside the window, so any of it would show
+def test_power_is_the_mean_over_the_last_100_periods(figures):
+    # -10 mA before 1.55 us lies outside the window, so any of it would show
     assert figures["power_mw"] == pytest.approx(2.4e-3 * VDD * 1e3, rel=1e-6)
 
 
@@ -96,39 +95,40 @@ def test_hold_settling_is_the_worst_strobe(figures):
 
 def test_hold_settling_picks_the_worst_in_the_other_order(tmp_path):
     path = write(tmp_path / "cal.txt", *record(hold_steps_mv=HOLD_STEPS_MV[::-1]))
-    assert cal.analyse(path, VDD)["hold_settle_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert cal.analyse(path, VDD, GAIN_DB)["hold_settle_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_settle_from_above(tmp_path):
-    figures = cal.analyse(write(tmp_path / "cal.txt", *record(early_db=20.0)), VDD)
+    figures = cal.analyse(write(tmp_path / "cal.txt", *record(early_db=20.0)), VDD, GAIN_DB)
     assert figures["settle_us"] == pytest.approx((SETTLED - cal.EN_TIME) * 1e6, abs=1e-4)
 
 
 # RECORDS THAT MUST FAIL
 
-def test_record_that_ends_before_the_small_signal_window_fails(tmp_path):
+def test_record_that_ends_before_the_tone_window_clears_done_fails(tmp_path):
+    # the last 100 periods would hold DONE
     time, vectors = record()
-    keep = time < 1.6e-6
-    with pytest.raises(MeasureError):
-        cal.analyse(write(tmp_path / "cal.txt", time[keep], {k: v[keep] for k, v in vectors.items()}), VDD)
+    keep = time < 1.47e-6
+    with pytest.raises(MeasureError, match="DONE"):
+        cal.analyse(write(tmp_path / "cal.txt", time[keep], {k: v[keep] for k, v in vectors.items()}), VDD, GAIN_DB)
 
 
 def test_record_where_done_never_rises_fails(tmp_path):
     time, vectors = record()
     vectors["v(done)"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        cal.analyse(write(tmp_path / "cal.txt", time, vectors), VDD)
+        cal.analyse(write(tmp_path / "cal.txt", time, vectors), VDD, GAIN_DB)
 
 
 def test_gain_that_never_leaves_the_band_fails(tmp_path):
     with pytest.raises(MeasureError, match="settling"):
-        cal.analyse(write(tmp_path / "cal.txt", *record(early_db=14.2)), VDD)
+        cal.analyse(write(tmp_path / "cal.txt", *record(early_db=14.2)), VDD, GAIN_DB)
 
 
 @pytest.mark.parametrize("case", ["cal_garbled.txt", "cal_wrong_vectors.txt", "cal_missing.txt"])
 def test_garbled_or_missing_record_fails(case):
     with pytest.raises(MeasureError):
-        cal.analyse(CASES / case, VDD)
+        cal.analyse(CASES / case, VDD, GAIN_DB)
 
 
 def test_cases_exist_except_the_missing_one():

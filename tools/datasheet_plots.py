@@ -100,16 +100,12 @@ def noise_figure(spec):
 # CALIBRATION TRANSIENT
 
 def calibration(spec, vdd=1.8):
-    time, v = measure.read_wrdata(need(spec / "cal" / "tt" / "cal.txt"), cal.VECTORS)
-    # the two tone levels are enveloped apart, so that no window straddles the step
-    search = measure.gain_envelope_db(time, v["v(emf)"], v["v(rfout)"], cal.FREQUENCY, cal.EN_TIME, cal.TONE_STEP)
-    after = measure.gain_envelope_db(time, v["v(emf)"], v["v(rfout)"], cal.FREQUENCY, cal.TONE_STEP + 10e-9, time[-1])
+    time, v = measure.read_wrdata(need(spec / "cal" / "tt" / "search" / "cal.txt"), cal.VECTORS)
+    search = measure.gain_envelope_db(time, v["v(emf)"], v["v(rfout)"], cal.FREQUENCY, cal.EN_TIME, time[-1])
     step = max(1, len(time) // 2000)
     codes = [measure.logic_word([v[bit][k] for bit in cal.CODE_BITS], vdd) for k in range(0, len(time), step)]
     fig, axis = figure()
-    for ends, gains in (search, after):
-        axis.plot(ends * 1e6, gains, color="tab:blue")
-    axis.axvline(cal.TONE_STEP * 1e6, color="0.6", lw=0.8, ls=":")
+    axis.plot(search[0] * 1e6, search[1], color="tab:blue")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("gain over one envelope step (dB)", color="tab:blue")
     axis.set_ylim(0, 20)

@@ -101,10 +101,10 @@ Extraction gives capacitance only and the kit's nfet_01v8 card has rgatemod = 0,
 
 The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No row stands there on this checkout, and `make check` prints the list. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
 
-    make cal      # typical calibration: prints gain_db, code and settle_us among the cal figures
+    make cal      # one calibration at tt on the extracted core: prints gain_db, code, settle_us and the other cal figures
     make check    # unit tests, the drawn core, signoff/pending printed, then signoff run on each configuration in signoff/
 
-Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment under build/ first, and `make check` also builds the layout and the gate-level SAR (`make gates`). Records outside CI, with their results in doc/recorded_runs.md:
+Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and the drawn core's layout and merged netlists under build/ first, and `make check` also builds the gate-level SAR (`make gates`). Records outside CI, with their results in doc/recorded_runs.md:
 
 | Target | What it runs |
 |---|---|
@@ -122,13 +122,18 @@ Both build the SAR library (`ngspice vlnggen`) and a Python virtual environment 
 
 The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and holds the model (kuro/model.py). It is tested in tests/ with tools/merge_fingers.py, the record, datasheet and layout helpers, and the logic bench's reader.
 
-Besides the circuit benches, three command benches judge the parts around the circuit:
+The benches that need more than one run are command benches. The whole-circuit transients share one search deck, benches/cal.sp, which runs at 7.1 ps and ends 100 periods after DONE, and the fine-step parts run kuro_analog at the code found, as after DONE, at 4 ps (doc/notes/transient-step.md):
 
 | Bench | What it runs |
 |---|---|
+| cal | the search, then 200 periods at -45 dBm at the code found for gain_db, checked to be the same mismatch sample through VB |
+| rf | the search, then .sp from 0.1 to 10 GHz and .noise at the code found, .sp at codes 0 and 31, and .sp at the code found with the supply at 1.62 and 1.98 V |
+| iip3 | the search, then two tones of -40 and -30 dBm at the code found, with both sides and the IM3 slopes |
 | model | the core, bias, passives and detector at every code as block runs, the model built from them, and kuro_analog's S21 at all 32 codes for its gain error |
 | logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, EN dropped at every edge of the search, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up |
-| flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate | tools/gmid.py writes gm/ID tables of kit devices.
+| flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate |
+
+tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 

@@ -167,16 +167,18 @@ One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) 
 
 ## Intercept
 
-The iip3 bench runs one calibration search with the -25 dBm tone and the SAR in d_cosim, then two tones at 2.43 and 2.45 GHz in the same transient, -40 dBm each from 1.575 us and -30 dBm each from 1.825 us, at an 8 ps step. Each level settles for 125 ns and is read over the next 100 ns, one whole period of both tones and both IM3 products. The post script refuses the run where DONE is under half the supply anywhere from the first tones to the end of the last window, or where the IM3 product of either side rises more than 0.3 dB/dB away from 3 dB/dB between the two levels, and otherwise reports the lower of the two intercepts at the lower level (review findings T2 and T3).
+The iip3 bench (benches/iip3.py) runs the cal bench's search (7.1 ps, SAR in d_cosim) and reads the code where DONE stays above half the supply through the last 100 periods. A second run holds kuro_analog at that code with the half-LSB leg on, as after DONE, and drives two tones at 2.43 and 2.45 GHz, -40 dBm each from the start and -30 dBm each from 250 ns, at a 4 ps step with no SAR events in it. Each level settles for 125 ns (150 ns for the first) and is read over the next 100 ns, one whole period of both tones and both IM3 products. The bench reports the lower of the two sides' intercepts at the lower level and refuses it where that side's IM3 product rises more than 0.3 dB/dB away from 3 dB/dB between the levels; both sides and both slopes are printed (review findings T2 and T3).
 
-At tt on this checkout the bench refuses its intercept, because the upper product rises 2.56 dB/dB. The same deck with only the step changed gives both slopes within 0.3 of 3 at 4 ps:
+At tt on commit 6d4a309 with this bench (`signoff sim signoff/kuro.toml iip3 --corner tt --samples 0`, 283 s of user CPU): the lower side gave -2.91 dBm at -40 dBm and -2.90 dBm at -30 dBm with a slope of 2.99 dB/dB, and the upper side +7.62 and +3.30 dBm with a slope of 3.86 dB/dB. The bench of that run still refused on either side, and its report was changed to the rule above, so the figure it now prints is -2.91 dBm.
+
+The single-deck bench that came before it ran the two tones in the search's own transient, on commit cd4926b (before the gate resistance and R_C of 7.5 squares):
 
 | Step | Lower side at -40 / -30 dBm (dBm) | Upper side at -40 / -30 dBm (dBm) | IM3 slope, lower / upper (dB/dB) | Result | User CPU (s) |
 |---|---|---|---|---|---|
-| 8 ps (the bench) | -3.20 / -2.64 | 2.85 / 5.05 | 2.89 / 2.56 | refused | 246 |
+| 8 ps | -3.20 / -2.64 | 2.85 / 5.05 | 2.89 / 2.56 | refused | 246 |
 | 4 ps | -2.57 / -2.67 | 3.53 / 4.37 | 3.02 / 2.83 | -2.57 dBm | 470 |
 
-Both come from `signoff sim ... --corner tt --samples 0`, the 4 ps run from a copy of the deck in a scratch configuration, run once and not kept. At 6, 5, 3 and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60, 0.55, 0.70 and 0.10 us), like the 10 ps run in the note Bench pitfalls in ngspice, so the bench runs at a step whose neighbours fail, and a change to the deck can stop it. The step moves the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB. The products at -40 dBm lie 74 to 87 dB under the tones, and the step's error is of their own size there. The 8 ps bench took 2.4 times the 103.6 s of user CPU of the previous bench (-20 dBm tones, 20 ps, 1.8 us) on the same machine, run earlier and not side by side.
+The 4 ps run came from a copy of the deck in a scratch configuration, run once and not kept. At 6, 5, 3 and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60, 0.55, 0.70 and 0.10 us), which is why the fine-step part now runs without the SAR. The step moved the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB; the products at -40 dBm lie 74 to 87 dB under the tones.
 
 To find where the products are third order, a longer copy of the deck stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
 

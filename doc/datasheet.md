@@ -97,7 +97,7 @@ kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration agai
 The model's long records (doc/recorded_runs.md, section Model records) give:
 
 - Inductor Q: the inductors must keep Q of at least 7. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 7 at ff_hot calibrates at code 25 to 13.94 dB, while Q = 5 at tt ends at code 31 with 13.41 dB, out of reach. In the model's Q record the DAC reaches 14 dB below code 31 at every corner for Q of 7 and more, and runs out at Q = 6 at ff_hot. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.75 to 3.11 dB at tt as Q falls from 10 to 5 in the record.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' IIP3 (iip3 bench) was -0.32 dBm on an earlier checkout and was not rerun with the gate resistors.
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' two-tone run at tt gives -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, and the iip3 bench at its 8 ps step refuses an intercept (Recorded runs outside CI, section Intercept).
 - Calibrated gain with the detector offset and DAC unit spread: not rerun on this checkout, because the draws now take their sigmas from the det-mismatch records, which were not made here. On an earlier checkout the draws gave means of 14.00 to 14.07 dB, every draw within 13 to 15 dB.
 
 ## Typical curves

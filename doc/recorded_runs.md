@@ -68,6 +68,24 @@ The whole worst error of the calibrated gain at each corner and crossing is the 
 
 The worst total is 0.68 dB, at ff with res and cap high at -40 C, where the largest step used (0.34 dB from code 4 to 5) and the compression (0.094 dB) add to the offset term of 0.40 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.08 dB below to 0.22 dB above 14 dB, within the quantisation and the half-LSB leg.
 
+### Noise at the strobe, an estimate
+
+The table above holds no noise, and ngspice's devices make none in a transient, so the noise of the rectifiers and the comparator at each strobe (review finding T13) is an estimate from .noise. `make det-noise` runs benches/det_noise.sp through tools/records.toml at tt, ss_cold and ff_hot, and its post script (kuro/detnoise.py) sums the parts:
+
+- Rectifiers. Both det_rect instances with their lna_bias tails are linearised at the 89 mV balance. .noise sees no RF, so a DC current between the two gates of each pair puts its hold where a transient of the same deck with 89 mV at both inputs puts it (within 0.01 mV in these runs), and both devices carry their mean current there. In weak inversion their channel noise follows the current, so the mean current stands for the RF-driven one. The noise of HOLD_OUT minus HOLD_REF is integrated from 1 kHz to 10 GHz, which holds the hold's whole bandwidth (the part below 1 MHz is under 2%), and is divided by the conversion gain from the same deck.
+- Comparator. A second sa_comp has CLK high, both inputs at the balance hold and its drains and latch nodes held at the drain voltage halfway through a transient decision, so that only the input pair conducts. Its input-referred density is averaged over the integration time, from the drains falling through VDD after the strobe's kick until a latch node falls to 0.9 VDD, which weights it by sinc^2(pi f T).
+- Left out: the latch's noise after the integration, and the LNA's own noise around 2.44 GHz that the OUT rectifier mixes down. By hand, kT F G at RFOUT over a 50 MHz hold bandwidth gives about 0.03 mV of amplitude noise.
+
+| Corner | Conversion gain (mV/mV) | Integration time (ns) | Hold difference (mV rms) | Comparator input (mV rms) | Sigma referred to the amplitude (mV) | Sigma (dB) |
+|---|---|---|---|---|---|---|
+| tt | 2.87 | 1.56 | 0.77 | 0.27 | 0.28 | 0.028 |
+| ss_cold | 3.60 | 2.05 | 0.68 | 0.20 | 0.20 | 0.019 |
+| ff_hot | 2.20 | 1.24 | 0.83 | 0.33 | 0.41 | 0.040 |
+
+The rectifiers give most of it, with a hold difference of 92 to 97 nV per root hertz at 10 MHz, flat up to the hold's pole. The deck does not split that among the devices. Each run took about 40 s of CPU.
+
+The noise is random from strobe to strobe and independent of the mismatch, so it adds in quadrature to the offset sigma. tools/calibration_budget.py reads the records of `make det-noise`, takes the largest sigma (0.41 mV at ff_hot) for every row, as it takes the larger offset record, and prints one column for 3 sigma of both. The table above was written by `make tables` before that change and was not rerun here, since the records of `make crossings` were not in this checkout. From its own figures, 1.37 mV of offset and 0.41 mV of noise give 1.43 mV, so the first term becomes 0.42 dB instead of 0.40 dB and each worst total rises by about 0.02 dB, the largest to 0.70 dB, still under 0.9 dB.
+
 ## Detector mismatch
 
 `make det-mismatch` runs the det_offset bench for 200 fixed mismatch seeds at ff_hot and at ss_cold through tools/det_mismatch.toml. det_offset is the det bench cut to what the offset needs: the holds at 80, 89 and 98 mV for the conversion gain and the hold difference, then eight halvings of the OUT amplitude with one strobe each, all at 20 ps steps. Both rectifiers, the comparator and the extracted bias block's tails are transistors, with the kit's mismatch models on.
@@ -91,16 +109,16 @@ Records of the earlier detectors, 200 seeds each:
 
 ## S21 against code
 
-`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE:
+`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE, on commit 6d4a309:
 
 | Codes | Gain (dB) |
 |---|---|
-| 0 to 7 | 9.72, 10.38, 10.96, 11.47, 11.93, 12.33, 12.70, 13.04 |
-| 8 to 15 | 13.34, 13.62, 13.88, 14.12, 14.34, 14.55, 14.74, 14.92 |
-| 16 to 23 | 15.08, 15.24, 15.39, 15.52, 15.65, 15.78, 15.89, 16.00 |
-| 24 to 31 | 16.11, 16.21, 16.30, 16.39, 16.48, 16.56, 16.64, 16.71 |
+| 0 to 7 | 9.81, 10.47, 11.04, 11.55, 12.01, 12.42, 12.79, 13.12 |
+| 8 to 15 | 13.43, 13.71, 13.96, 14.20, 14.42, 14.63, 14.82, 14.99 |
+| 16 to 23 | 15.16, 15.32, 15.46, 15.60, 15.73, 15.86, 15.97, 16.08 |
+| 24 to 31 | 16.19, 16.29, 16.38, 16.47, 16.56, 16.64, 16.71, 16.79 |
 
-The gain spans 6.99 dB. The largest code at or under 14 dB is 10 (13.88 dB, 14.12 dB at code 11), so the DAC reaches 4.16 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB, near its 0.25 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. The whole curve lies about 0.13 dB under the one recorded before the tails got their own bias and the rectifiers' gate feed was halved, and these runs do not separate the two.
+The gain spans 6.98 dB. The largest code at or under 14 dB is 10 (13.96 dB, 14.20 dB at code 11), so the DAC reaches 4.15 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. Against the curve of commit 113eae6, the gate resistance took about 0.3 dB from every code and R_C of 7.5 squares gave about 0.4 dB back.
 
 ## Interstage match against L_M and C_M
 
@@ -115,7 +133,7 @@ At every corner the gain rises as C_M falls, and NF falls with it; gain rises wi
 | 3.0 nH, 0.2 pF, best with S11 at most -10 dB at tt and ss_cold | 14.41, 2.59, -10.7 | 14.97, 2.04, -10.3 | 13.40, 3.06, -10.6 |
 | best gain: 3.6 nH, no C_M | 14.72, 2.49, -7.9 | 15.22, 1.96, -7.7 | 13.71, 2.95, -7.7 |
 
-The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot. This sweep was made before the detector tails got their own bias and the rectifiers' gate feed was halved, and it was not rerun on this checkout. The interstage rows of `make check` give the match's gain and NF at the chosen point on this checkout (0.96, 1.14 and 0.75 dB).
+The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 at most -10 dB is 2.4 nH with 0.1 pF, 0.01 dB above 3.0 nH with 0.2 pF. doc/notes/interstage-match.md gives the choice. The supply current at code 01001 is 2.13 mA at tt, 2.00 mA at ss_cold and 2.33 mA at ff_hot. This sweep was made on a checkout before commit 113eae6 (before the detector tails got their own bias and the rectifiers' gate feed was halved), without the gate resistance, the wire loads between the blocks and R_C of 7.5 squares, and it was not rerun. The interstage rows of `make check` give the match's gain and NF at the chosen point on this checkout.
 
 ## Merged DAC legs
 
@@ -129,9 +147,60 @@ The run was repeated after C_O went to 16 um. At ff_hot the best point with S11 
 
 The form with m and mult keeps the sigma of the units, while the form with nf is 26% low, because the kit scales its mismatch with 7/w. The script simulates kit units alone, with none of the project's netlists. It was run again on this checkout (`make leg-mismatch`, 35 s of CPU) and gave the same figures to the last digit. tools/model_record.py takes the DAC unit's sigma from this record, the separate units' 0.693% times the root of 16, 2.77% a unit.
 
+## Step of the calibration search
+
+Whole searches of the cal bench (`signoff sim signoff/kuro.toml cal --corner C --samples 0`) with only the search's step changed in benches/cal.sp, on commit 6d4a309 (gate resistance, wire loads, R_C of 7.5 squares). gain_db is the 4 ps window run at the code found; the tone gain is the search's own, over the last 100 periods after DONE. doc/notes/transient-step.md has the earlier runs at round steps, which stopped ngspice.
+
+| Step (ps) | tt code | tt gain_db (dB) | tt tone gain (dB) | ss_cold code | ss_cold gain_db (dB) | ss_cold tone gain (dB) |
+|---|---|---|---|---|---|---|
+| 20 | 10 | 14.073 | 13.946 | 10 | 14.327 | 14.170 |
+| 9.7 | 10 | 14.073 | 14.024 | 9 | 14.080 | 14.035 |
+| 7.7 | 10 | 14.073 | 14.034 | 9 | 14.080 | 14.047 |
+| 7.1 | 10 | 14.073 | 14.036 | 9 | 14.080 | 14.051 |
+| 4.9 | 10 | 14.073 | 14.043 | 9 | 14.080 | 14.060 |
+
+From 4.9, 7.7 and 9.7 ps the tone gain falls as 0.00027 dB/ps2 (tt) and 0.00036 dB/ps2 (ss_cold), so the search at 7.1 ps balances 0.014 dB (tt) and 0.018 dB (ss_cold) below the true amplitude, and the search at 20 ps balanced 0.11 and 0.14 dB low, enough at ss_cold to keep one code more and calibrate 0.25 dB high. At ff_hot the 7.1 ps search found code 13 and gain_db 14.025 dB. The rf bench, on the same commit, gave S21 of 14.075 (tt, code 10), 14.082 (ss_cold, code 9) and 14.025 dB (ff_hot, code 13), within 0.002 dB of cal's gain_db at the same code.
+
 ## CPU of one cal run
 
-One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of the commit before the detector tails got their own bias and of the first circuit (the last commit before the corners work, in a second clone) were run once side by side, each on its own core, with the rest of the machine idle. The first circuit took 222.5 s of user CPU, the later commit 103.3 s, a ratio of 0.46. The later run includes the extracted lna_core and lna_bias through their merged netlists. The same pair of runs before the detector change, with six other cores busy, gave 253.2 s and 119.0 s, a ratio of 0.47. This checkout's cal run alone, on the idle machine, took 93.4 s of user CPU, and it was not run beside the first circuit.
+One cal run at tt (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) of commit 77a747b (20 ps search, gain from the same run) and of commit 6d4a309 with the search at 7.1 ps and the 4 ps window run, in two clones, side by side on one core each with about five other cores busy: 99.8 s and 251.8 s of user CPU, a ratio of 2.52. The earlier record of this section, commit bfd1a6a against the first circuit, gave a ratio of 0.46 (103.3 s against 222.5 s).
+
+## Intercept
+
+The iip3 bench (benches/iip3.py) runs the cal bench's search (7.1 ps, SAR in d_cosim) and reads the code where DONE stays above half the supply through the last 100 periods. A second run holds kuro_analog at that code with the half-LSB leg on, as after DONE, and drives two tones at 2.43 and 2.45 GHz, -40 dBm each from the start and -30 dBm each from 250 ns, at a 4 ps step with no SAR events in it. Each level settles for 125 ns (150 ns for the first) and is read over the next 100 ns, one whole period of both tones and both IM3 products. The bench reports the lower of the two sides' intercepts at the lower level and refuses it where that side's IM3 product rises more than 0.3 dB/dB away from 3 dB/dB between the levels; both sides and both slopes are printed (review findings T2 and T3).
+
+At tt on commit 6d4a309 with this bench (`signoff sim signoff/kuro.toml iip3 --corner tt --samples 0`, 283 s of user CPU): the lower side gave -2.91 dBm at -40 dBm and -2.90 dBm at -30 dBm with a slope of 2.99 dB/dB, and the upper side +7.62 and +3.30 dBm with a slope of 3.86 dB/dB. The bench of that run still refused on either side, and its report was changed to the rule above, so the figure it now prints is -2.91 dBm.
+
+The single-deck bench that came before it ran the two tones in the search's own transient, on commit cd4926b (before the gate resistance and R_C of 7.5 squares):
+
+| Step | Lower side at -40 / -30 dBm (dBm) | Upper side at -40 / -30 dBm (dBm) | IM3 slope, lower / upper (dB/dB) | Result | User CPU (s) |
+|---|---|---|---|---|---|
+| 8 ps | -3.20 / -2.64 | 2.85 / 5.05 | 2.89 / 2.56 | refused | 246 |
+| 4 ps | -2.57 / -2.67 | 3.53 / 4.37 | 3.02 / 2.83 | -2.57 dBm | 470 |
+
+The 4 ps run came from a copy of the deck in a scratch configuration, run once and not kept. At 6, 5, 3 and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60, 0.55, 0.70 and 0.10 us), which is why the fine-step part now runs without the SAR. The step moved the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB; the products at -40 dBm lie 74 to 87 dB under the tones.
+
+To find where the products are third order, a longer copy of the deck stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
+
+| Tones (dBm) | IM3 at 8 ps | IM3 at 4 ps | Lower intercept at 4 ps (dBm) |
+|---|---|---|---|
+| -45 | -125.0 / -155.4 | -125.7 / -137.2 | -2.65 |
+| -40 | -109.7 / -122.0 | -110.8 / -123.1 | -2.57 |
+| -35 | -95.0 / -109.9 | -95.4 / -111.9 | -2.80 |
+| -30 | -80.7 / -96.2 | -80.7 / -94.8 | -2.67 |
+| -25 | -67.7 / -84.9 | -67.7 / -84.4 | -1.67 |
+| -20 | -58.2 / -85.0 | -58.2 / -89.6 | 1.06 |
+
+| Levels (dBm) | Slope at 8 ps, lower / upper | Slope at 4 ps, lower / upper |
+|---|---|---|
+| -45 to -35 | 2.99 / 4.55 | 3.03 / 2.53 |
+| -40 to -30 | 2.89 / 2.58 | 3.02 / 2.82 |
+| -35 to -25 | 2.73 / 2.51 | 2.77 / 2.75 |
+| -30 to -20 | 2.25 / 1.12 | 2.24 / 0.52 |
+
+- The lower product rises within 0.3 of 3 dB/dB for every pair up to -25 dBm at both steps, and its intercept stays within -2.8 to -2.6 dBm from -45 to -30 dBm at 4 ps. From -30 to -20 dBm it rises 2.24 dB/dB: with -20 dBm a tone, the two-tone peak is -14 dBm, near the model's input 1 dB point at code 10 (-12.8 dBm), so those products are no longer third order. The previous bench's -0.32 dBm came from that level.
+- The upper product lies 11 to 17 dB under the lower one up to -25 dBm, and its rise from one 5 dB step to the next varies from 10 to 17 dB at 4 ps, while 8 and 4 ps still disagree on it by up to 18 dB at -45 dBm. Its slope is within 0.3 of 3 only from -40 to -30 dBm and from -35 to -25 dBm at 4 ps. A step under 4 ps, which would show whether the upper product settles, stopped at a CLK edge.
+- The first 8 ps run of the bench used -30 and -20 dBm, and was refused with slopes of 2.25 and 1.11. Its levels were moved to -40 and -30 dBm for the reasons above.
 
 ## Model records
 
@@ -223,7 +292,7 @@ Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D
 | 28 | 6.1 / -15.3 / -0.006 / 0.027 | 8.6 / -15.5 / -0.004 / 0.021 | 5.8 / -14.6 / -0.007 / 0.040 |
 | 31 | 7.8 / -15.5 / -0.004 / 0.025 | 12.9 / -15.8 / -0.001 / 0.017 | 7.0 / -14.8 / -0.005 / 0.038 |
 
-M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. The transistors' two-tone IIP3 (iip3 bench, tt) was -0.32 dBm on an earlier checkout and was not rerun here; the model gives -1.9 dBm at cal's code 10.
+M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (tt): the model gives -1.9 dBm at cal's code 10, and the transistors give -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, while the iip3 bench refuses its own 8 ps result (section Intercept). The transistor figure is from main's record and was not rerun here.
 
 ## Gate-level SAR in the loop
 

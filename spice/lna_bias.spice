@@ -15,6 +15,7 @@ XMOFFSUM SUM EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 p
 XMOFFFEED FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFTFEED TAIL_FEED EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFVTAIL VTAIL EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFFVPC VPC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE
 * The reference, the base and the DAC legs are all built from one 1 um unit,
@@ -24,44 +25,65 @@ XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=5 mult=5 ad=0.29 as=
 
 * DAC BASE
 XMBASE LEG_BASE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSWBASE SUM EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+XMSWBASE SUMN EN LEG_BASE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC BIT 0
 * 2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry
 XMU0 LEG0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW0 SUM CODE0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSW0 SUMN CODE0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC BIT 1
 XMU1 LEG1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW1 SUM CODE1 LEG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSW1 SUMN CODE1 LEG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC BIT 2
 XMU2 LEG2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW2 SUM CODE2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSW2 SUMN CODE2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC BIT 3
 XMU3 LEG3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW3 SUM CODE3 LEG3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMSW3 SUMN CODE3 LEG3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * DAC BIT 4
 XMU4 LEG4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSW4 SUM CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+XMSW4 SUMN CODE4 LEG4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * DAC HALF LSB
 * two units in series for about half a unit's current
 XMUHALF0 HALF_MID IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUHALF1 LEG_HALF IREF HALF_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSWHALF SUM HALF LEG_HALF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSWHALF SUMN HALF LEG_HALF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DAC CASCODE
+* holds the units' drains off VDD, which SUM follows
+XMNCAS SUM VCAS SUMN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * PMOS MIRROR
 * lvt for headroom over VB at ss_cold, the output to diode ratio scales I0 and I_LSB
-XMPSUM SUM SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
-XMPOUT VB SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=7.425 l=1.5 m=4 mult=4 ad=1.077 as=1.615 pd=7.715 ps=11.572
+XMPSUM SUMP SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+* one finger more than the replica takes, for the current that MSINK pulls from VB
+XMPOUT OUTP SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1.5 m=5 mult=5 ad=1.396 as=1.396 pd=9.978 ps=9.978
+XMPSINK SINK SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1.5 ad=2.327 as=2.327 pd=16.63 ps=16.63
+* cascodes from VPC keep both mirror devices about 0.5 V under VDD at any supply
+XMPSUMC SUM VPC SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+* wide, so that OUTP sits low enough for the replica to track M2
+XMPOUTC VB VPC OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1 m=4 mult=4 ad=1.164 as=1.745 pd=8.315 ps=12.473
+
+* VB SINK
+* A copy of one mirror finger, sunk at VB, discharges VB as fast as the old replica diode did.
+XMSINKD SINK SINK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+XMSINK VB SINK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+
+* PMOS CASCODE BIAS
+XMVPC VPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long diode, about 0.5 V across the mirror devices at tt
+XMPVPC VPC VPC VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICA
 * M1 and M2 over 32
 XMR1 REPLICA_MID VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
-XMR2 VB VCAS REPLICA_MID VSS sky130_fd_pr__nfet_01v8 w=3.667 l=0.15 m=3 mult=3 ad=0.709 as=0.709 pd=5.276 ps=5.276
+* drain near VDD like M2's, so that D1 and REPLICA_MID move alike with the supply
+XMR2 OUTP VCAS REPLICA_MID VSS sky130_fd_pr__nfet_01v8 w=3.667 l=0.15 m=3 mult=3 ad=0.709 as=0.709 pd=5.276 ps=5.276
 
 * CASCODE BIAS
 XMFEED FEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

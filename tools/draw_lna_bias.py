@@ -82,14 +82,23 @@ DEVICES = {
     "MOFFVCAS": ("VCAS", "EN_B", "VSS", "n", 4000, 150, 1),
     "MOFFVTAIL": ("VTAIL", "EN_B", "VSS", "n", 1000, 150, 1),
     "MR1": ("REPLICA_MID", "VB", "VSS", "n", 4000, 150, 4),
-    "MR2": ("VB", "VCAS", "REPLICA_MID", "n", 3665, 150, 3),
+    "MR2": ("OUTP", "VCAS", "REPLICA_MID", "n", 3665, 150, 3),
+    "MSINKD": ("SINK", "SINK", "VSS", "n", 4000, 1000, 4),
+    "MSINK": ("VB", "SINK", "VSS", "n", 4000, 1000, 4),
     "MFEED": ("FEED", "IREF", "VSS", "n", 5000, 2500, 1),
     "MFEEDT": ("TAIL_FEED", "IREF", "VSS", "n", 1000, 2500, 13),
+    "MVPC": ("VPC", "IREF", "VSS", "n", 1000, 2500, 1),
+    "MOFFVPC": ("VPC", "EN_B", "VSS", "n", 1000, 150, 1),
+    "MNCAS": ("SUM", "VCAS", "SUMN", "n", 5000, 500, 2),
     "MCBOT": ("CASCODE_MID", "VCAS", "VSS", "n", 2000, 800, 1),
     "MCTOP": ("VCAS", "VCAS", "CASCODE_MID", "n", 4000, 150, 4),
     "MHEAD": ("VDD_SWITCHED", "EN_B", "VDD", "phvt", 10000, 150, 5),
-    "MPSUM": ("SUM", "SUM", "VDD_SWITCHED", "plvt", 10000, 1500, 2),
-    "MPOUT": ("VB", "SUM", "VDD_SWITCHED", "plvt", 7425, 1500, 4),
+    "MPSUM": ("SUMP", "SUM", "VDD_SWITCHED", "plvt", 10000, 1500, 2),
+    "MPOUT": ("OUTP", "SUM", "VDD_SWITCHED", "plvt", 8025, 1500, 5),
+    "MPSINK": ("SINK", "SUM", "VDD_SWITCHED", "plvt", 8025, 1500, 1),
+    "MPSUMC": ("SUM", "VPC", "SUMP", "plvt", 10000, 1000, 2),
+    "MPOUTC": ("VB", "VPC", "OUTP", "plvt", 8025, 1000, 4),
+    "MPVPC": ("VPC", "VPC", "VDD_SWITCHED", "plvt", 1000, 8000, 1),
     "MPFEED": ("FEED", "FEED", "VDD_SWITCHED", "plvt", 7500, 1500, 1),
     "MPCAS": ("VCAS", "FEED", "VDD_SWITCHED", "plvt", 15000, 1500, 4),
     "MPTFEED": ("TAIL_FEED", "TAIL_FEED", "VDD_SWITCHED", "plvt", 10000, 1500, 2),
@@ -98,13 +107,13 @@ DEVICES = {
     "MOFFFEED": ("FEED", "EN", "VDD", "phvt", 1000, 150, 1),
     "MOFFTFEED": ("TAIL_FEED", "EN", "VDD", "phvt", 1000, 150, 1),
     "MENP": ("EN_B", "EN", "VDD", "p", 2000, 150, 1),
-    "MSWHALF": ("SUM", "HALF", "LEG_HALF", "n", 420, 150, 1),
-    "MSW0": ("SUM", "CODE0", "LEG0", "n", 500, 150, 1),
-    "MSW1": ("SUM", "CODE1", "LEG1", "n", 1000, 150, 1),
-    "MSW2": ("SUM", "CODE2", "LEG2", "n", 2000, 150, 1),
-    "MSW3": ("SUM", "CODE3", "LEG3", "n", 2000, 150, 2),
-    "MSW4": ("SUM", "CODE4", "LEG4", "n", 2000, 150, 4),
-    "MSWBASE": ("SUM", "EN", "LEG_BASE", "n", 2000, 150, 4),
+    "MSWHALF": ("SUMN", "HALF", "LEG_HALF", "n", 420, 150, 1),
+    "MSW0": ("SUMN", "CODE0", "LEG0", "n", 500, 150, 1),
+    "MSW1": ("SUMN", "CODE1", "LEG1", "n", 1000, 150, 1),
+    "MSW2": ("SUMN", "CODE2", "LEG2", "n", 2000, 150, 1),
+    "MSW3": ("SUMN", "CODE3", "LEG3", "n", 2000, 150, 2),
+    "MSW4": ("SUMN", "CODE4", "LEG4", "n", 2000, 150, 4),
+    "MSWBASE": ("SUMN", "EN", "LEG_BASE", "n", 2000, 150, 4),
     "MSWTREF": ("TAIL_REF_SOURCE", "DET_EN", "VSS", "n", 5000, 150, 2),
     "MSWTOUT": ("TAIL_OUT_SOURCE", "DET_EN", "VSS", "n", 5000, 150, 2),
 }
@@ -112,7 +121,7 @@ VT_LAYER = {"plvt": LVTN, "phvt": HVTP}
 
 # PMOS mirrors, one finger an island, left to right; the right half has source and drain swapped
 MIRRORS = [
-    ["MPOUT", "MPSUM", "MPOUT", "MPOUT", "MPSUM", "MPOUT"],
+    ["MPOUT", "MPSUM", "MPOUT", "MPOUT", "MPOUT", "MPSUM", "MPOUT"],
     ["MPCAS", "MPCAS", "MPFEED", "MPCAS", "MPCAS"],
     ["MPTAIL", "MPTFEED", "MPTAIL", "MPTAIL", "MPTFEED", "MPTAIL"],
 ]
@@ -120,9 +129,10 @@ MIRRORS = [
 # CHANNEL
 # Met1 tracks between the arrays and the rows of devices, offset of each centre from the channel's bottom
 CHANNEL_TRACKS = {"VSS": 800, "IREF": 1540, "VTAIL": 2040, "SUM": 2540, "EN": 3040, "VB": 3540, "VCAS": 4040,
-                  "TAIL_FEED": 4540, "FEED": 5040, "EN_B": 5540, "CASCODE_MID": 6040, "REPLICA_MID": 6540}
+                  "TAIL_FEED": 4540, "FEED": 5040, "EN_B": 5540, "CASCODE_MID": 6040, "REPLICA_MID": 6540,
+                  "SUMN": 7040, "SUMP": 7540, "OUTP": 8040, "VPC": 8540, "SINK": 9040}
 WIDE_TRACK = 800  # VSS
-ROW_ABOVE_CHANNEL = 9500  # channel bottom to the diffusion of the device rows
+ROW_ABOVE_CHANNEL = 11500  # channel bottom to the diffusion of the device rows
 STRAP_MET1 = (-1400, -1080)  # under the row's diffusion
 STRAP_MET2 = (-2000, -1680)
 MET2_LANDING = -750
@@ -489,7 +499,7 @@ def group(drawing, stubs, x, y, islands, up, rails, met2=(), raise_to=None):
             right = pad[0] + PAD // 2
             drawing.box(MET1, pad[0] - PAD // 2, y + STRAP_MET1[0], pad[0] + PAD // 2, pad[1])
         if met2_left is not None and right > met2_left:
-            left = met2_left - 500 - PAD // 2
+            left = min(left, met2_left - 500 - PAD // 2)
         if raise_to and net in raise_to:
             left = min(left, min(column[0] for column in columns) - 800)
         drawing.box(MET1, left, y + STRAP_MET1[0], right, y + STRAP_MET1[1])
@@ -598,7 +608,7 @@ def draw(path):
         else:
             drawing.label(MET1, gate, *pads[name])
     drawing.box(MET2, sum_x - PAD // 2, sum_span[0] - PAD // 2, sum_x + PAD // 2, sum_span[1] + PAD // 2)
-    stubs.append((sum_x, sum_span[1], "SUM", False))
+    stubs.append((sum_x, sum_span[1], "SUMN", False))
     stubs.append((*dac_vss, "VSS", False))
 
     # DETECTOR TAILS
@@ -633,10 +643,14 @@ def draw(path):
 
     # NMOS ROW
     nmos = [([simple("MENN")], ()),
-            ([simple("MOFFIREF"), simple("MOFFVB", 600), simple("MOFFVCAS", 600), simple("MOFFVTAIL", 600)], ()),
+            ([simple("MOFFIREF"), simple("MOFFVB", 600), simple("MOFFVCAS", 600), simple("MOFFVTAIL", 600),
+              simple("MOFFVPC", 600)], ()),
             ([simple("MR1")], ()),
-            ([simple("MR2")], ("VB",)),
-            ([simple("MFEED"), simple("MFEEDT", 600)], ()),
+            ([simple("MR2")], ("OUTP",)),
+            ([simple("MNCAS")], ("SUM",)),
+            ([simple("MFEED"), simple("MFEEDT", 600), simple("MVPC", 600)], ()),
+            ([simple("MSINKD")], ()),
+            ([simple("MSINK")], ()),
             ([simple("MCBOT"), simple("MCTOP", 600)], ("CASCODE_MID",))]
     tallest = max(DEVICES[island[0]][4] for islands, _ in nmos for island in islands)
     rail = y + tallest + 400
@@ -654,7 +668,11 @@ def draw(path):
     # Fingers keep the schematic's widths, because the models are binned by finger width: 5 um fingers in
     # place of 10 um ones moved the supply current of the core bench by 3%.
     pmos = [([simple("MHEAD")], "VDD_SWITCHED", ()),
-            (mirror(MIRRORS[0]), "VDD_SWITCHED", ("VB",)),
+            (mirror(MIRRORS[0]), "VDD_SWITCHED", ("OUTP",)),
+            ([simple("MPSINK")], "VDD_SWITCHED", ()),
+            ([simple("MPSUMC")], "VDD_SWITCHED", ("SUM",)),
+            ([simple("MPOUTC")], "VDD_SWITCHED", ("VB",)),
+            ([simple("MPVPC")], "VDD_SWITCHED", ()),
             (mirror(MIRRORS[1]), "VDD_SWITCHED", ("VCAS",)),
             (mirror(MIRRORS[2]), "VDD_SWITCHED", ("VTAIL",)),
             ([simple("MOFFSUM"), simple("MOFFFEED", 600), simple("MOFFTFEED", 600), simple("MENP", 1200)], "VDD", ())]

@@ -4,9 +4,11 @@ from pathlib import Path
 
 SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
              tail_units=26, tail_width=2.0, tail_length=5.0, tail_feed_units=13,
-             tail_feed_diode_width=20.0, tail_feed_out_width=40.0, feed_width=5.0, sum_width=20.0, out_width=29.7,
-             pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
-             cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0)
+             tail_feed_diode_width=20.0, tail_feed_out_width=40.0, feed_width=5.0, sum_width=20.0,
+             out_finger_width=8.025, pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
+             cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0,
+             dac_cascode_width=10.0, dac_cascode_length=0.5, pmos_cascode_length=1.0,
+             pmos_bias_width=1.0, pmos_bias_length=8.0, sink_width=16.0, sink_length=1.0)
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
           "plvt": "sky130_fd_pr__pfet_01v8_lvt", "phvt": "sky130_fd_pr__pfet_01v8_hvt"}
@@ -77,6 +79,7 @@ def build(sizes):
     net.fet("MOFFFEED", "FEED", "EN", "VDD", "VDD", "phvt", 1, 0.15)
     net.fet("MOFFTFEED", "TAIL_FEED", "EN", "VDD", "VDD", "phvt", 1, 0.15)
     net.fet("MOFFVTAIL", "VTAIL", "EN_B", "VSS", "VSS", "n", 1, 0.15)
+    net.fet("MOFFVPC", "VPC", "EN_B", "VSS", "VSS", "n", 1, 0.15)
 
     net.section("REFERENCE")
     net.comment("The reference, the base and the DAC legs are all built from one 1 um unit,")
@@ -86,7 +89,7 @@ def build(sizes):
 
     net.section("DAC BASE")
     net.fet("MBASE", "LEG_BASE", "IREF", "VSS", "VSS", "n", unit_width, sizes["base_length"], units=sizes["base_units"])
-    net.fet("MSWBASE", "SUM", "EN", "LEG_BASE", "VSS", "n", 8, 0.15, fingers=4)
+    net.fet("MSWBASE", "SUMN", "EN", "LEG_BASE", "VSS", "n", 8, 0.15, fingers=4)
 
     for bit, weight in enumerate([1, 2, 4, 8, 16]):
         net.section(f"DAC BIT {bit}")
@@ -94,22 +97,43 @@ def build(sizes):
             net.comment("2.5 um2 a unit for 1.9% sigma, 0.11 LSB sigma at the major carry")
         net.fet(f"MU{bit}", f"LEG{bit}", "IREF", "VSS", "VSS", "n", unit_width, unit_length, units=weight)
         width, fingers = SWITCHES[bit]
-        net.fet(f"MSW{bit}", "SUM", f"CODE{bit}", f"LEG{bit}", "VSS", "n", width, 0.15, fingers=fingers)
+        net.fet(f"MSW{bit}", "SUMN", f"CODE{bit}", f"LEG{bit}", "VSS", "n", width, 0.15, fingers=fingers)
 
     net.section("DAC HALF LSB")
     net.comment("two units in series for about half a unit's current")
     net.fet("MUHALF0", "HALF_MID", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
     net.fet("MUHALF1", "LEG_HALF", "IREF", "HALF_MID", "VSS", "n", unit_width, unit_length)
-    net.fet("MSWHALF", "SUM", "HALF", "LEG_HALF", "VSS", "n", 0.42, 0.15)
+    net.fet("MSWHALF", "SUMN", "HALF", "LEG_HALF", "VSS", "n", 0.42, 0.15)
+
+    net.section("DAC CASCODE")
+    net.fet("MNCAS", "SUM", "VCAS", "SUMN", "VSS", "n", sizes["dac_cascode_width"], sizes["dac_cascode_length"],
+            fingers=2, note="holds the units' drains off VDD, which SUM follows")
 
     net.section("PMOS MIRROR")
-    net.fet("MPSUM", "SUM", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["sum_width"], sizes["pmos_length"], fingers=2,
+    net.fet("MPSUM", "SUMP", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["sum_width"], sizes["pmos_length"], fingers=2,
             note="lvt for headroom over VB at ss_cold, the output to diode ratio scales I0 and I_LSB")
-    net.fet("MPOUT", "VB", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["out_width"], sizes["pmos_length"], fingers=4)
+    net.fet("MPOUT", "OUTP", "SUM", "VDD_SWITCHED", "VDD", "plvt", 5 * sizes["out_finger_width"], sizes["pmos_length"],
+            fingers=5, note="one finger more than the replica takes, for the current that MSINK pulls from VB")
+    net.fet("MPSINK", "SINK", "SUM", "VDD_SWITCHED", "VDD", "plvt", sizes["out_finger_width"], sizes["pmos_length"])
+    net.fet("MPSUMC", "SUM", "VPC", "SUMP", "VDD", "plvt", sizes["sum_width"], sizes["pmos_cascode_length"], fingers=2,
+            note="cascodes from VPC keep both mirror devices about 0.5 V under VDD at any supply")
+    net.fet("MPOUTC", "VB", "VPC", "OUTP", "VDD", "plvt", 4 * sizes["out_finger_width"], sizes["pmos_cascode_length"],
+            fingers=4, note="wide, so that OUTP sits low enough for the replica to track M2")
+
+    net.section("VB SINK")
+    net.comment("A copy of one mirror finger, sunk at VB, discharges VB as fast as the old replica diode did.")
+    net.fet("MSINKD", "SINK", "SINK", "VSS", "VSS", "n", sizes["sink_width"], sizes["sink_length"], fingers=4)
+    net.fet("MSINK", "VB", "SINK", "VSS", "VSS", "n", sizes["sink_width"], sizes["sink_length"], fingers=4)
+
+    net.section("PMOS CASCODE BIAS")
+    net.fet("MVPC", "VPC", "IREF", "VSS", "VSS", "n", unit_width, unit_length)
+    net.fet("MPVPC", "VPC", "VPC", "VDD_SWITCHED", "VDD", "plvt", sizes["pmos_bias_width"], sizes["pmos_bias_length"],
+            note="long diode, about 0.5 V across the mirror devices at tt")
 
     net.section("REPLICA")
     net.fet("MR1", "REPLICA_MID", "VB", "VSS", "VSS", "n", 16, 0.15, fingers=4, note="M1 and M2 over 32")
-    net.fet("MR2", "VB", "VCAS", "REPLICA_MID", "VSS", "n", sizes["replica_cascode_width"], 0.15, fingers=3)
+    net.fet("MR2", "OUTP", "VCAS", "REPLICA_MID", "VSS", "n", sizes["replica_cascode_width"], 0.15, fingers=3,
+            note="drain near VDD like M2's, so that D1 and REPLICA_MID move alike with the supply")
 
     net.section("CASCODE BIAS")
     net.fet("MFEED", "FEED", "IREF", "VSS", "VSS", "n", sizes["feed_width"], unit_length)

@@ -91,7 +91,7 @@ Top-level pins:
 | Cell | Size (um) | Devices drawn | Wiring capacitance (fF) | Picture |
 |---|---|---|---|---|
 | lna_core | 50.5 x 21.5 | M1 (128 fingers), M2 (88 fingers), C_M, p-tap ring | 199 | doc/layout_lna_core.png |
-| lna_bias | 135.8 x 62.9 | common-centroid array of the reference, base, DAC and half-LSB units (the half-LSB leg as two units in series), each group's centroid at the array's centre, with a ring of dummies; interleaved detector tails over a row of their diode's units; interdigitated PMOS mirrors | 680 | doc/layout_lna_bias.png |
+| lna_bias | 192.6 x 64.9 | common-centroid array of the reference, base, DAC and half-LSB units (the half-LSB leg as two units in series), each group's centroid at the array's centre, with a ring of dummies; interleaved detector tails over a row of their diode's units; interdigitated PMOS mirrors with their cascodes | 900 | doc/layout_lna_bias.png |
 
 Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.
 

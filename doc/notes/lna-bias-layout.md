@@ -1,6 +1,6 @@
 # Drawing lna_bias
 
-tools/draw_lna_bias.py draws the cell for its own devices only. The two unit arrays are written out as slot tables, one name a slot, and every strap and channel track sits at a fixed level, so that a reviewer can read the matching off the file. The cell is 135.8 x 62.9 um, with 680 fF of wiring capacitance in Magic's extraction.
+tools/draw_lna_bias.py draws the cell for its own devices only. The two unit arrays are written out as slot tables, one name a slot, and every strap and channel track sits at a fixed level, so that a reviewer can read the matching off the file. The cell is 192.6 x 64.9 um, with 900 fF of wiring capacitance in Magic's extraction.
 
 ## DAC array
 
@@ -21,11 +21,15 @@ The half-LSB leg is two units in series (MUHALF0 on VSS, MUHALF1 on LEG_HALF), j
 
 ## Detector tails and the rest
 
-The detector tail array has 26 slots a row in a ring of dummies, with units of 2 x 5 um. OUT and REF alternate in pairs (OUT REF REF OUT) along the lower row, and the upper row is the lower one reversed, so both tails share one centroid on the centre column. The 26 units of the tail diode fill the row above. The PMOS mirrors are interdigitated, one finger an island, with source and drain swapped in the right half of each group (MPOUT and MPSUM, MPCAS and MPFEED, MPTAIL and MPTFEED). The script lists these orders as written.
+The detector tail array has 26 slots a row in a ring of dummies, with units of 2 x 5 um. OUT and REF alternate in pairs (OUT REF REF OUT) along the lower row, and the upper row is the lower one reversed, so both tails share one centroid on the centre column. The 26 units of the tail diode fill the row above. The PMOS mirrors are interdigitated, one finger an island, with source and drain swapped in the right half of each group (five MPOUT and two MPSUM fingers, MPCAS and MPFEED, MPTAIL and MPTFEED). The script lists these orders as written. The mirror's cascodes (MPSUMC, MPOUTC), the sink copy MPSINK and the VPC diode MPVPC are groups of their own beside it, since each has nets the mirror group cannot strap. MNCAS, MSINKD, MSINK, MVPC and MOFFVPC sit in the NMOS row.
 
 Every device outside the arrays keeps its schematic finger width, because the kit's models are binned by finger width. A first drawing of the old generator cut the PMOS mirror fingers to 7.5 um to keep them near a tap, and the core bench drew 4.475 mA against 4.331 mA. N-tap strips beside each PMOS group keep the 15 um fingers of MPCAS within reach of a tap instead.
 
 Straps run at two fixed levels under each device row, met1 and met2, and the script names the met2 net of each group. The channel has one met1 track a net at a fixed height. A DC run of the merged netlist at tt, at code 31 with HALF, EN and DET_EN high and both tails held at 1.2 V, drew 0.41 mA from VDD and 52 uA into each tail, so VSS carries at most 0.51 mA. Even all of it in one 320 nm met2 stub would be 1.6 mA/um, under the kit's 2.8 mA/um on met1 and met2.
+
+## Supply-step devices
+
+The devices added for the supply step (doc/notes/supply-step.md) brought four nets to the channel beside SUMN (SUMP, OUTP, VPC and SINK), so the channel got five more tracks and the device rows sit 2 um higher. The groups that have no VDD_SWITCHED column need both of their source-drain nets strapped under the row, and the met1 strap of such a group now keeps its own left end when that lies left of the met2 strap, where the old rule could cut it short of its first column. The cell grew from 135.8 x 62.9 um (680 fF) to 192.6 x 64.9 um (900 fF), mostly in the PMOS row. Magic DRC, the KLayout deck and LVS (52 merged devices and 15 ports) passed, and `signoff run signoff/kuro_core.toml` ended SIGNOFF PASS with core_s11 from -14.19 to -12.13 dB over tt, ss_cold and ff_hot. The planted fault was moved to the script's new line numbers, and LVS still refused it (38 nfet_01v8 in the layout against 37).
 
 ## Checks
 

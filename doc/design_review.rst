@@ -70,9 +70,9 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - S1
      - the loop sets and cal measures the gain at the compressing -25 dBm tone, so small-signal gain could pass 15 dB unseen
      - medium
-     - cal drops the tone to -45 dBm at 1.65 us, after DONE, and takes gain_db there; the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
+     - cal takes gain_db at -45 dBm from a run at the code found after the search (finding T1); the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.03 (tt), 0.02 (ss_cold), 0.05 (ff_hot) dB, at most 0.094 dB at the crossings; the iip3 bench at tt refuses its intercept, because the upper IM3 product rises 2.56 dB/dB from -40 to -30 dBm at its 8 ps step; at 4 ps the lower side gives -2.57 dBm with both slopes within 0.3 of 3 (Recorded runs outside CI, section Intercept)
+     - compression at -25 dBm 0.038 (tt), 0.030 (ss_cold), 0.049 (ff_hot) dB, each carrying the search step's 0.014 to 0.018 dB; IIP3 at tt -3.00 dBm on the lower side at -40 dBm tones, IM3 slope 2.99 dB/dB to -30 dBm (the upper side +10.4 dBm, slope 4.39, printed)
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium
@@ -82,15 +82,15 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - M1
      - a planted C_M fault cannot reach a simulation once lna_core is drawn
      - medium
-     - the model's planted fault is a slip in a schematic block that the model reads (L_M or the detector coupling capacitor at a tenth)
-     - tests/faults/model_lm_tenth.patch (L_M at 0.17 nH in spice/kuro.spice) against row ``model_gain``; the model keeps the design's inductors in its own table
-     - model gain error 1.04 dB at tt under the fault, against 0.027 dB without it; caught by ``signoff run`` (faults)
+     - the model's planted faults are slips in what it reads: L_M at a tenth in kuro_analog, whose inductors the model keeps in its own table, and C_O at a tenth in lna_pass, which the model reads from its passives run. The detector coupling capacitor at a tenth was tried and is not used, because both rectifiers are the same cell and the loop balances it out (the model's calibrated gain 13.86 dB at code 8 under it)
+     - tests/faults/model_lm_tenth.patch against row ``model_gain``, tests/faults/model_co_tenth.patch against row ``model_cal_gain``; caught by ``signoff run`` (faults)
+     - under L_M at a tenth the model's gain error is 0.96 dB against 0.0035 dB; under C_O at a tenth the model's calibrated gain is -3.25 dB at code 31. Until finding T4 this row claimed that the L_M fault moved the model; it moved only the transistor reference
    * - M2
      - a Cgs-only input network tunes near 2.7 GHz, so the modelled gain comes out about 1 dB high
      - medium
-     - the model takes the extracted core's two-port at each code
+     - first fixed by taking the extracted core's two-port at each code, which finding T5 showed agrees by construction; now every device from its operating point with the card's overlaps and the junctions (see T5 and U1)
      - model bench, row ``model_gain`` (tt) and the stretch row ``model_gain_corners``
-     - largest gain error over the 32 codes 0.027 (tt), 0.035 (ss_cold), 0.016 (ff_hot) dB; Cgd1 141 fF and Cgb1 127 fF beside Cgs1 381 fF at code 9, tt
+     - see T5
    * - M3
      - CI judged on 8 cores, while a machine may have 2; the first circuit's CI took 445 core-minutes
      - high
@@ -172,7 +172,7 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - F2
      - M1's cubic term alone expands the gain at every code, while the whole circuit compresses by up to 0.04 dB at the tone above code 7, so a model search at the tone with the cubic term ends one code low
      - low
-     - the model's calibrated-gain record takes the compression at each code from a transistor run of kuro_analog (benches/compression.sp); the model's own figure is printed beside it
+     - the model's calibrated-gain record takes the compression at each code from a transistor run of kuro_analog (benches/compression.sp); the model's own figure is printed beside it. With the model from operating points the search still ends one code low with the cubic term alone, and with the compression deck's figures it matches cal at tt and ff_hot and ends one code low at ss_cold
      - ``make model-record``
      - with the cubic term alone the model's search ends at codes 10, 8 and 14 against cal's 10, 9 and 14, and with the transistors' compression at 10, 9 and 14; the model misses 0.02 to 0.07 dB of compression at the tone above code 7 (doc/recorded_runs.md, section Model records)
    * - F3
@@ -208,15 +208,33 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - T4
      - the planted model fault (L_M at a tenth in spice/kuro.spice) moved no model figure; only the transistor reference moved
      - moderate
-     - see the model rows below
-     - see below
-     - see below
+     - a project row on the model's own calibrated gain at tt, ``model_cal_gain`` (13 to 15 dB), and a fault in a block the model reads from its block runs, C_O at a tenth in lna_pass; the L_M fault is kept against ``model_gain`` (see M1)
+     - ``signoff run signoff/kuro.toml`` (faults)
+     - see M1
+   * - T5
+     - the model re-solved the extracted core's own 8-port admittance, so its 0.03 dB agreement held by construction; where it had to predict it missed (IIP3 -2.2 against -0.32 dBm, the search one code off at ss_cold, the Q record never run on transistors)
+     - serious
+     - kuro/model.py takes each device from its operating point at each code (gm, gds, gmb, the intrinsic capacitances, the card's overlaps times the width, capbd and capbs, the card's diffusion resistances), lna_core's wiring and C_M from the merged netlist, the gate resistors and wire loads, in closed forms of the input network, the interstage, the output match and the NF terms (M2's noise through the interstage included); no admittance of the core enters it; inductor Q is a parameter of the whole circuit (``--at inductor_q=N``)
+     - model bench, rows ``model_gain``, ``model_gain_corners`` and ``model_cal_gain``; tests/test_device.py (M1 alone against .ac); tools/model_elements.py; ``make model-q`` (transistors at Q = 5 at tt and Q = 7 at ff_hot)
+     - gain error 0.0035 (tt), 0.0033 (ss_cold), 0.0020 (ff_hot) dB, which a linear model of the same BSIM4 derivatives should give once every element is in; taking out one element moves it by up to 2.86 dB (overlaps), 0.95 (junctions), 0.61 (core wiring), 0.26 (C_M), 0.22 (gate resistors); at Q = 5 at tt the transistors end at code 31 with 13.41 dB, out of reach, and the model's Q record, which keeps the Q = 10 bias, says 13.76 dB; the datasheet now asks for Q of at least 7
+   * - U1
+     - ngspice reports the intrinsic charge derivatives only, so a model from cgs, cgd, cgb, cdb and csb alone misses Cgd almost wholly in saturation and the drain junction
+     - serious
+     - the overlaps from the card times the width (126 fF each for M1's cgso and cgdo at tt) and capbd and capbs added apart
+     - tests/test_device.py: M1 from the schematic at its code-10 bias at tt, its two-port Y against ngspice's .ac
+     - every entry within 0.05%, held to 0.2% by the test; without the overlaps Y12 is off by 100%, Y11 by 42% and Y22 by 39%, without the junctions Y22 by 51%
    * - T6
      - no bench saw M1's gate resistance (about 2 ohm); with it the interstage gain fell 0.18 dB, NF rose 0.14 dB, and code 31 at ff_hot and 1.62 V fell to 15.01 dB against its 15 dB row
      - serious
      - tools/draw_lna_core.py computes the gate resistance of M1 (2.27 ohm) and M2 (3.05 ohm) from its fingers, bars, contacts and spine with the kit's typical sheet and contact values; kuro_analog and the core bench carry them as RG1 and RG2 outside the cell, labelled estimates; R_C from 4.6 to 7.5 squares restores the reach (doc/notes/gate-resistance.md)
      - tests/test_layout_and_records.py (hand sum of M1, the values in both netlists); every RF row; row ``reach_code31_low_supply``
      - code 31 at ff_hot and 1.62 V 14.91 dB with the resistors at 4.6 squares, 15.38 dB at 7.5 squares; code 0 at most 11.95 dB at the worst crossing (sweep bench)
+   * - T7
+     - the replica did not track at code 0 at ff_hot (I(M1)/I(MR1) 35.2 against 32), and M1's current rose about 5% from 1.62 to 1.98 V at a fixed code
+     - moderate
+     - rf prints the mirror ratio at codes 0 and 31 and the gain change for a supply step to 1.62 and 1.98 V at the code found. The step was -0.29 and +0.26 dB at tt, of which the DAC sum, the PMOS mirror and the replica gave similar shares and M2's drain at VDD about 0.16 dB. MNCAS cascodes the DAC sum at VCAS, MPSUMC and MPOUTC cascode the PMOS mirror, and MR2's drain moved to the mirror's cascode node so that the replica sees the supply as M2 does (doc/notes/supply-step.md)
+     - rf at every corner (printed, no row); rf at ff_hot with the code found at 1.80 V outside CI
+     - -0.141 and +0.120 dB at tt, -0.192 and +0.152 dB at ff_hot from 1.80 V, +0.223 dB at ss_cold from 1.62 to 1.98 V; mirror ratios 29.6 to 32.7; what remains is the part at M2's drain (-0.22 dB at ff_hot with M1's current held), so ff_hot has almost no margin, and no row holds it
    * - T8
      - with 1.7 nH and 0.19 pF at D1 the interstage resonates near 8.9 GHz and acts as a series inductor, so C_M costs gain and there is no match to trim
      - moderate

@@ -26,40 +26,41 @@ Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, 
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.067 | 2.555 | 2.809 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.239 | 2.743 | 3.057 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
 | Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.8 |  | 14.5 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 13.92 | 13.92 | 13.92 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 13.92 | 13.92 | 14.03 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.335 | 4.335 | 4.335 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002892 | 0.005874 | 0.02744 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.02659 | 0.02659 | 0.02659 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.3192 | -0.3192 | -0.3192 | tt | extracted core, whole circuit | iip3 |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.58 |  | 14.32 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.14 | 14.14 | 14.14 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7582 | 0.7582 | 0.9574 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.577 | 4.577 | 4.577 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002999 | 0.007236 | 0.03725 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003303 | 0.003303 | 0.003303 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -3.004 | -3.004 | -3.004 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
 | Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.004 | 9.724 | 10.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.71 | 17.11 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.19 |  | 15.19 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7537 | 0.9581 | 1.14 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02831 | -0.02831 | -0.02389 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01617 | 0.02659 | 0.03544 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.203 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1118 | 0.1462 | 0.2187 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0126 | -0.0122 | -0.0118 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 8.652 | 9.686 | 10.39 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 16.16 | 17.11 | 17.48 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.73 |  | 15.73 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.6877 | 0.9093 | 1.111 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.0238 | -0.0238 | -0.01924 | tt, ss_cold, ff_hot | extracted core | interstage |
+| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.88 | 13.88 | 13.88 | tt | model against the extracted core | model |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.001873 | 0.003303 | 0.003303 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.598 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1116 | 0.146 | 0.2185 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0122 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002006 | 0.01316 | 0.04425 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2 | 0.2205 | 0.5933 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
 The four planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), L_M at a tenth in the top netlist (model_gain), and C_O at a tenth in lna_pass, which the model reads from its block runs (model_cal_gain, the model's own calibrated gain at tt). A fifth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
-Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds of `make det-mismatch`, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
+Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds of `make det-mismatch`, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes. It was made on commit 113eae6 and not rerun since the bias block's tail feed and mirrors changed, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
 ## Blocks
 

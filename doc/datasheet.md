@@ -52,38 +52,41 @@ Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, pri
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.067 | 2.555 | 2.809 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.239 | 2.743 | 3.057 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
 | Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.8 |  | 14.5 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 13.92 | 13.92 | 13.92 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 13.92 | 13.92 | 14.03 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7561 | 0.7561 | 0.9529 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.335 | 4.335 | 4.335 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002892 | 0.005874 | 0.02744 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.02659 | 0.02659 | 0.02659 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -13.19 | -12.49 | -10.99 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -0.3192 | -0.3192 | -0.3192 | tt | extracted core, whole circuit | iip3 |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.58 |  | 14.32 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.14 | 14.14 | 14.14 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7582 | 0.7582 | 0.9574 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.577 | 4.577 | 4.577 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.002999 | 0.007236 | 0.03725 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003303 | 0.003303 | 0.003303 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -3.004 | -3.004 | -3.004 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
 | Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 13.96 | 14.01 | 14.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 9.004 | 9.724 | 10.15 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.71 | 17.11 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.19 |  | 15.19 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.7537 | 0.9581 | 1.14 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.02831 | -0.02831 | -0.02389 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.01617 | 0.02659 | 0.03544 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.203 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1118 | 0.1462 | 0.2187 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0126 | -0.0122 | -0.0118 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00152 | 0.009234 | 0.03011 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2048 | 0.2125 | 0.5645 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 8.652 | 9.686 | 10.39 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 16.16 | 17.11 | 17.48 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.73 |  | 15.73 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.6877 | 0.9093 | 1.111 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.0238 | -0.0238 | -0.01924 | tt, ss_cold, ff_hot | extracted core | interstage |
+| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.88 | 13.88 | 13.88 | tt | model against the extracted core | model |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.001873 | 0.003303 | 0.003303 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.598 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1116 | 0.146 | 0.2185 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0122 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002006 | 0.01316 | 0.04425 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2 | 0.2205 | 0.5933 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-11.0 dB) is the stretch row's tightest point. The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI on this checkout, with the SAR in d_cosim in pd, and every row they feed is met there. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch`, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -12.5 (tt), -13.0 (ss_cold) and -11.0 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-12.2 dB) is the stretch row's tightest point. cal's gain_db is read at the code found from a fine-step run of kuro_analog and agrees with rf's S21 within 0.003 dB at each corner (doc/notes/transient-step.md). The intercept is the lower side at -40 dBm tones, whose IM3 product rises 2.99 dB/dB to -30 dBm; the upper side's product sits 13 dB under it and gives +10.4 dBm. With the code held after DONE, a supply step to 1.62 or 1.98 V moves the gain -0.14 and +0.12 dB at tt, and -0.34 dB at ff_hot from its own 1.98 V (-0.19 and +0.15 dB from 1.80 V, doc/notes/supply-step.md). The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI, with the SAR in d_cosim in pd. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch` on commit 113eae6, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget, and it was not rerun after the bias block's mirrors changed. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -13.8 (tt), -14.2 (ss_cold) and -12.1 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+
+The gate resistances of M1 and M2 (2.27 and 3.05 ohm) are estimates from the drawn geometry, carried in every RF figure, since the extraction gives capacitance only.
 
 ## Model
 
@@ -97,12 +100,12 @@ kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration agai
 The model's long records (doc/recorded_runs.md, section Model records) give:
 
 - Inductor Q: the inductors must keep Q of at least 7. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 7 at ff_hot calibrates at code 25 to 13.94 dB, while Q = 5 at tt ends at code 31 with 13.41 dB, out of reach. In the model's Q record the DAC reaches 14 dB below code 31 at every corner for Q of 7 and more, and runs out at Q = 6 at ff_hot. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.75 to 3.11 dB at tt as Q falls from 10 to 5 in the record.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' two-tone run at tt gives -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, and the iip3 bench at its 8 ps step refuses an intercept (Recorded runs outside CI, section Intercept).
+- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' iip3 bench at tt gives -3.00 dBm on the lower side at -40 dBm tones (Recorded runs outside CI, section Intercept).
 - Calibrated gain with the detector offset and DAC unit spread: not rerun on this checkout, because the draws now take their sigmas from the det-mismatch records, which were not made here. On an earlier checkout the draws gave means of 14.00 to 14.07 dB, every draw within 13 to 15 dB.
 
 ## Typical curves
 
-Each plot is written by tools/datasheet_plots.py (`make datasheet-plots`) from the runs of `make check` and `make model-record` on this checkout.
+Each plot is written by tools/datasheet_plots.py (`make datasheet-plots`) from the runs of `make check` and `make model-record` (see Limits of the model for the one that is older).
 
 ![S21 against code](plots/gain_against_code.png)
 
@@ -118,11 +121,11 @@ Noise figure after calibration, IEEE (290 K source), from the rf bench's noise s
 
 ![Calibration](plots/calibration.png)
 
-Transducer gain over each envelope window and the code at the pins during the cal run at tt (extracted core, SAR in d_cosim). The tone steps from -25 to -45 dBm at 1.65 us.
+Transducer gain over each envelope window and the code at the pins during the cal bench's search at tt (extracted core, SAR in d_cosim), under the -25 dBm tone.
 
 ![Calibrated gain](plots/calibrated_gain_histogram.png)
 
-Calibrated gain over 10,000 mismatch draws a corner, from the model's long record.
+Calibrated gain over 10,000 mismatch draws a corner, from the model's long record on an earlier checkout.
 
 ## Layout
 
@@ -135,4 +138,4 @@ The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), rout
 
 ## Limits of the model
 
-With M1's cubic term alone, the model's search ends one code below cal's at every corner on this checkout (9, 9 and 12 against 10, 10 and 13), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7, and the cal transient's 20 ps step reads RFOUT 0.09 to 0.12 dB low, so the loop balances on a higher gain than the small-signal balance of the model. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt), and the plots above are from the runs of an earlier checkout, before the model was rebuilt from the operating points.
+With M1's cubic term alone, the model's search ends one code below cal's at every corner (9, 9 and 12 against 10, 10 and 13 on the model's checkout), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt). The first four plots above were drawn by tools/datasheet_plots.py from this checkout's `make check`. The histogram of calibrated gain is from the model's record on an earlier checkout, before the model was rebuilt from the operating points, and was not redrawn, because the model's long records need the det-mismatch records, which were not made on this checkout.

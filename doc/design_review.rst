@@ -24,25 +24,25 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - CLK gated with EN by one kit and2_1 at the port, ahead of the synchroniser; the bench turns IREF off with EN and lna_bias pulls IREF to VSS; DET_EN follows EN (finding D8)
      - pd at every corner at 85 C with the SAR as 45 kit cells (Yosys ``write_spice`` of rtl/kuro_sar.sv), row ``idd_pd``; pd at the five crossings with the SAR in d_cosim
-     - 5.9 nA (tt), 2.9 nA (ss_cold), 27 nA (ff_hot) with the logic's leakage, of which the SAR gave 0.4 nA at tt and 8.3 nA at ff_hot in the run that added the gate-level SAR; at most 27 nA at the crossings without it
+     - 7.2 nA (tt), 3.0 nA (ss_cold), 37 nA (ff_hot) with the logic's leakage, of which the SAR gave 0.4 nA at tt and 8.3 nA at ff_hot in the run that added the gate-level SAR; at most 37 nA at the crossings without it
    * - R3
      - cal_gain at ff_hot with small tails and R_D: random total 2.4 mV, worst total 1.06 dB
      - high
      - tails as two arrays of 26 units of 2 x 5 um on a gate bias of their own, R_D of 150 um2, driven device of 110 um2, undriven device of 220 um2 at L = 1 um, 7.2 pF coupling (finding D3)
      - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot and ss_cold, outside CI, recorded)
-     - 200 seeds of the det_offset bench give 1.37 mV sigma of the offset at ff_hot and 1.05 mV at ss_cold, under the 1.5 mV budget. cal_gain over 8 seeds a corner in ``make check``: 13.87 to 14.36 dB (tt), 13.96 to 14.50 dB (ss_cold), 13.80 to 14.25 dB (ff_hot)
+     - 200 seeds of the det_offset bench give 1.37 mV sigma of the offset at ff_hot and 1.05 mV at ss_cold, under the 1.5 mV budget. cal_gain over 8 seeds a corner in ``make check``: 13.78 to 14.10 dB (tt), 13.73 to 14.32 dB (ss_cold), 13.58 to 14.20 dB (ff_hot). The 200-seed records are from commit 113eae6; the rerun on this checkout is in doc/recorded_runs.md, section Detector mismatch
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium
      - ripple under 0.3 mV on each hold; the 4 pF common-source hold, and the source filter of the undriven device with 1 pF to its gate, keep the source ripple off the hold
      - det bench, project row ``det_ripple`` (at most 0.3 mV)
-     - 0.146 (tt), 0.112 (ss_cold), 0.219 (ff_hot) mV peak to peak; up to 0.269 mV at the crossings (ss, res and cap low, -40 C)
+     - 0.146 (tt), 0.112 (ss_cold), 0.218 (ff_hot) mV peak to peak; up to 0.269 mV at the crossings (ss, res and cap low, -40 C)
    * - R5
      - VCAS from 10 uA reaches 1.2 V after 0.43 us, after the first strobe; M1 in triode, wrong MSB
      - medium
      - VCAS fed with 100 uA from MPCAS, so 3.2 pF charges in about 45 ns
      - cal, whose EN rises 1 ns before CLK falls so that the short first gated pulse can start the synchroniser; project row ``vcas_wake`` (at most 1%)
-     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot, where d_cosim misses the short first pulse); VCAS within 0.03% of its settled value there. With the SAR as kit cells (``make cal-gates``, finding F1) the first strobe at tt comes 0.35 us after EN, with VCAS within 0.0094%
+     - first strobe 0.35 us after EN at ss_cold (0.45 us at tt and ff_hot, where d_cosim misses the short first pulse); VCAS within 0.044% of its settled value there. With the SAR as kit cells (``make cal-gates`` on commit 77a747b, finding F1) the first strobe at tt came 0.35 us after EN, with VCAS within 0.0094%
    * - R6
      - I(0) = 0.35, I(16) = 1, I(31) = 1.9 cannot hold for a base plus binary legs; a weak corner ends below 13 dB
      - medium
@@ -54,19 +54,19 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - lna_core and lna_bias drawn by tools/draw_lna_core.py and tools/draw_lna_bias.py; both have their layout and extracted keys in signoff/kuro.toml; signoff/kuro_core.toml (kind analog) has its own locked row core_s11
      - ``signoff run signoff/kuro.toml`` notes only lna_pass, det_rect, sa_comp, ind_q10 and the kit cells as simulated from SPICE; ``signoff run signoff/kuro_core.toml``
-     - every locked row of kuro.toml met with both cells extracted; kuro_core: Magic DRC and the KLayout deck clean, LVS match (3 and 42 devices after merging), core_s11 -12.5 (tt), -13.0 (ss_cold), -11.0 (ff_hot) dB, and the open DAC unit of tests/faults/dac_unit_open.patch refused by LVS
+     - every locked row of kuro.toml met with both cells extracted; kuro_core: Magic DRC and the KLayout deck clean, LVS match (3 and 52 devices after merging), core_s11 -13.8 (tt), -14.2 (ss_cold), -12.1 (ff_hot) dB, and the open DAC unit of tests/faults/dac_unit_open.patch refused by LVS
    * - R8
      - 0.2 pF rectifier inputs, driven from 25 ohm at RFOUT and 50 ohm at a bare CALREF: 0.08 dB
      - medium
      - CALREF has an accurate 50 ohm termination outside the IP (case S2), so both rectifiers see 25 ohm; a 25 ohm res_generic_po ahead of the OUT rectifier copies that source resistance (finding D6)
      - det bench drives both inputs through 25 ohm; project row ``det_offset`` (within 1 mV); cal
-     - offset of the chain -0.012 to -0.013 mV at the three corners with no mismatch; calibrated gain 13.92 to 14.03 dB at the corners and 13.93 to 14.22 dB at the crossings
+     - offset of the chain -0.011 to -0.012 mV at the three corners with no mismatch; calibrated gain 14.06 to 14.14 dB at the corners and 13.90 to 14.17 dB at the crossings
    * - R9
      - bias pole 20 ns and hold 10 ns in cascade at ss_cold leave 3.9% of an 8-LSB step at the strobe
      - low
      - R_B of 3.5 kohm (finding D7); R_D C_H of 7.6 ns at ss_cold in a scratch run of det_rect; the rectifiers' gate feed at half its first value (finding D9)
      - cal at ss_cold, project row ``hold_settling`` (at most 1 mV at the hold)
-     - 0.21 (tt), 0.56 (ss_cold), 0.20 (ff_hot) mV; at most 0.87 mV at the crossings (ff, res and cap high, 85 C)
+     - 0.22 (tt), 0.59 (ss_cold), 0.20 (ff_hot) mV; at most 0.91 mV at the crossings (ff, res and cap high, 85 C)
    * - S1
      - the loop sets and cal measures the gain at the compressing -25 dBm tone, so small-signal gain could pass 15 dB unseen
      - medium
@@ -114,13 +114,13 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - R_C of 4.6 squares (about 1.4 kohm), L_C 7.0 nH, ten base units and a 29.7 um output PMOS; C_O 16 um, with the OUT rectifier's load on RFOUT (doc/notes/dac-range.md)
      - rows ``reach_code0``, ``reach_code31`` (rf, three corners) and ``reach_code31_low_supply`` (sweep, ff_hot at 1.62 V); ``make sweep``; ``make crossings``
-     - code 0 at most 10.15 dB and code 31 at least 15.75 dB at the corners; 11.97 dB and 15.19 dB at the worst crossings; steps used 0.14 to 0.34 dB
+     - code 0 at most 10.39 dB and code 31 at least 16.16 dB at the corners; 11.32 dB and 15.73 dB at the worst crossings; steps where 14 dB is crossed 0.16 to 0.33 dB (doc/notes/dac-range.md); R_C is now 7.5 squares for the gate resistance (T6)
    * - D2
      - interstage match: the specification claims gain without added noise figure, and the bench printed only gain
      - medium
      - the interstage bench prints NF with and without the match at every corner; C_M cut to 0.1 pF after the L_M and C_M sweep (doc/notes/interstage-match.md)
      - rows ``interstage_gain`` (at least 0.5 dB) and ``interstage_noise`` (at most 0 dB); ``make interstage-sweep``
-     - the match adds 0.96 (tt), 1.14 (ss_cold), 0.75 (ff_hot) dB and takes 0.02 to 0.03 dB off the NF; 0.1 pF gave 0.49 dB more gain and 0.19 dB less NF than 0.43 pF at tt; the input match limits L_M
+     - the match adds 0.91 (tt), 1.11 (ss_cold), 0.69 (ff_hot) dB and takes 0.02 dB off the NF; in the sweep on a checkout before 113eae6, 0.1 pF gave 0.49 dB more gain and 0.19 dB less NF than 0.43 pF at tt; the input match limits L_M
    * - D3
      - detector offset at ss_cold had not been measured, and the ff_hot record gave 2.35 mV sigma against 1.5 mV
      - high
@@ -144,31 +144,31 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - 25 ohm res_generic_po ahead of the OUT rectifier, the source resistance of CALREF, so RFOUT balances at the reference EMF whatever the rectifiers' load
      - cal at every corner and crossing
-     - the loop balanced 0.25 to 0.35 dB low before; after the tap 14.11 to 14.21 dB at the corners (doc/notes/calibration-tap.md)
+     - the loop balanced 0.25 to 0.35 dB low before; after the tap 14.11 to 14.21 dB at the corners in the run that added it (doc/notes/calibration-tap.md), and 14.06 to 14.14 dB at the corners on this checkout (see R8)
    * - D7
      - after the DAC change, the gate node settled with 19 ns at ss_cold and the hold moved 1.05 mV after the strobe
      - medium
      - R_B from 5 to 3.5 kohm (doc/notes/hold-settling-at-ss-cold.md)
      - row ``hold_settling``
-     - 0.21 (tt), 0.56 (ss_cold), 0.20 (ff_hot) mV; at most 0.87 mV at the crossings (ff, res and cap high, 85 C)
+     - 0.22 (tt), 0.59 (ss_cold), 0.20 (ff_hot) mV; at most 0.91 mV at the crossings (ff, res and cap high, 85 C)
    * - D8
      - DET_EN fell at DONE, and the OUT rectifier's input capacitance fell from 0.48 to 0.31 pF with it, so the gain after DONE was 0.15 to 0.3 dB above the level the search had balanced (14.34 dB at ff, res and cap high, 85 C)
      - medium
      - the SAR drives det_en from EN alone, so the detectors stay on after DONE; C_O from 15 to 16 um for the reach with that load (doc/notes/detector-load-after-done.md)
      - cal and rf at every corner and crossing; rows ``reach_code31`` and ``reach_code31_low_supply``
-     - calibrated gain 13.92 to 14.22 dB over the corners and crossings; gain settled 0.76 to 0.96 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -0.32 dBm with the rectifier on RFOUT
+     - calibrated gain 13.90 to 14.17 dB over the corners and crossings; gain settled 0.67 to 0.97 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -3.00 dBm with the rectifier on RFOUT (see S1)
    * - D9
      - with the detector tails on a gate bias of their own (D3), the hold difference at the second strobe was 1.16 mV short of its settled value at ff with res and cap high and 85 C, and 1.10 mV at -40 C
      - medium
      - the rectifiers' gate feed resistors halved, and the TOP capacitor from 3 to 6 pF for the ripple that the lower resistors let through (doc/notes/hold-settling-with-tail-bias.md)
      - cal at every corner and crossing, project rows ``hold_settling`` and ``det_ripple``
-     - at most 0.87 mV at the crossings and 0.56 mV at the corners; ripple at most 0.219 mV at the corners and 0.269 mV at the crossings
+     - at most 0.91 mV at the crossings and 0.59 mV at the corners; ripple at most 0.218 mV at the corners and 0.269 mV at the crossings
    * - F1
      - the cal bench raises EN 1 ns before CLK falls for the earliest first strobe, but the SAR in d_cosim takes no edge from that short gated pulse at tt and ff_hot, so row ``vcas_wake`` saw the strobe one clock later than kit cells would
      - low
      - none in the bench, which keeps d_cosim for its speed; the earliest strobe at tt is covered by a record with the SAR as kit cells (doc/notes/first-clock-pulse-in-d-cosim.md)
      - ``make cal-gates`` (outside CI)
-     - kit cells: code 10, 13.92 dB, first strobe 0.35 us after EN, VCAS within 0.0094%; d_cosim: code 10, 13.92 dB, first strobe 0.45 us
+     - on commit 77a747b (20 ps search): kit cells code 10, 13.92 dB, first strobe 0.35 us after EN, VCAS within 0.0094%; d_cosim code 10, 13.92 dB, first strobe 0.45 us. Not rerun on this checkout
    * - F2
      - M1's cubic term alone expands the gain at every code, while the whole circuit compresses by up to 0.04 dB at the tone above code 7, so a model search at the tone with the cubic term ends one code low
      - low

@@ -74,12 +74,12 @@ def final_bias(path):
     return measure.mean_over(time, v["v(xdut.xanalog.vb)"], time[-1] - CAL_PERIODS / FREQUENCY, time[-1])
 
 
-def window_deck(code, vdd):
-    """kuro_analog held at the code found with the half-LSB leg on, as after DONE, with the -45 dBm
-    tone from the start. The run starts from the operating point, so its bias is settled at once."""
+def after_done_deck(title, code, vdd, source, control):
+    """kuro_analog held at a code with the half-LSB leg on and the reference still on, as after DONE,
+    driven from the generator lines in source and run by the control lines. The run starts from the
+    operating point, so its bias is settled at once."""
     bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    vectors = " ".join(WINDOW_VECTORS)
-    return f"""KURO calibrated gain at code {code}, fine step
+    return f"""{title}
 .include $ROOT/spice/kuro.spice
 
 * SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
@@ -91,8 +91,7 @@ Vdeten DET_EN 0 {vdd}
 Vstrobe STROBE 0 0
 {bits}
 
-* RF SOURCE, -45 DBM AVAILABLE
-Vrf emf 0 sin(0 3.557m {FREQUENCY:g})
+{source}
 Rsrc emf RFIN 50
 
 * CALIBRATION REFERENCE, STILL ON AS AFTER DONE
@@ -109,13 +108,19 @@ Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE 
 .control
 set wr_singlescale
 set wr_vecnames
-save {vectors}
-* 40 ns for the matches to settle, then 200 periods
-tran 4p 122n 0 4p
-wrdata window.txt {vectors}
+{control}
 .endc
 .end
 """
+
+
+def window_deck(code, vdd):
+    """The code found with the -45 dBm tone from the start."""
+    vectors = " ".join(WINDOW_VECTORS)
+    return after_done_deck(f"KURO calibrated gain at code {code}, fine step", code, vdd,
+                           f"* RF SOURCE, -45 DBM AVAILABLE\nVrf emf 0 sin(0 3.557m {FREQUENCY:g})",
+                           f"save {vectors}\n* 40 ns for the matches to settle, then 200 periods\n"
+                           f"tran 4p 122n 0 4p\nwrdata window.txt {vectors}")
 
 
 def window_gain(path, search_bias):

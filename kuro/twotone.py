@@ -33,49 +33,18 @@ def search_code(path, vdd):
 
 
 def two_tone_deck(code, vdd, levels=LEVELS):
-    """kuro_analog held at the code found with the half-LSB leg on, as after DONE, driven by two
-    tones at the first level from the start and at the second from LEVEL_STEP."""
+    """The code found, driven by two tones at the first level from the start and at the second
+    from LEVEL_STEP."""
     (low, _), (high, (_, stop)) = levels
-    bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    return f"""KURO two-tone intercept at code {code}
-.include $ROOT/spice/kuro.spice
-
-* SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
-Vsupply VDD 0 {vdd}
-Iref VDD IREF 10u
-Ven EN 0 {vdd}
-Vhalf HALF 0 {vdd}
-Vdeten DET_EN 0 {vdd}
-Vstrobe STROBE 0 0
-{bits}
-
-* TWO TONES
+    source = f"""* TWO TONES
 * a final point far out holds the second level, since pwl() keeps its last slope
 Brf emf 0 v = pwl(time, 0, {low:g}, {LEVEL_STEP:g}, {low:g}, {LEVEL_STEP + 1e-13:g}, {high:g}, 1, {high:g})
-+ * (sin(2 * pi * {F1:g} * time) + sin(2 * pi * {F2:g} * time))
-Rsrc emf RFIN 50
-
-* CALIBRATION REFERENCE, STILL ON AS AFTER DONE
-Vref refemf 0 sin(0 178.2m {cal.FREQUENCY:g})
-Rref refemf CALREF 50
-Rterm CALREF 0 50
-
-* LOAD
-Rload RFOUT 0 50
-
-Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
-
-.options num_threads=1
-.control
-set wr_singlescale
-set wr_vecnames
-save v(rfout)
++ * (sin(2 * pi * {F1:g} * time) + sin(2 * pi * {F2:g} * time))"""
+    control = f"""save v(rfout)
 * 4 ps holds the upper product, which sits 11 to 17 dB under the lower one, to its third-order slope
 tran 4p {stop:g} 0 4p
-wrdata iip3.txt v(rfout)
-.endc
-.end
-"""
+wrdata iip3.txt v(rfout)"""
+    return cal.after_done_deck(f"KURO two-tone intercept at code {code}", code, vdd, source, control)
 
 
 def analyse(path, levels=LEVELS):

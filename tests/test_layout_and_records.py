@@ -87,7 +87,7 @@ def budget_records(folder, noise=True):
         (sweep / "run.log").write_text("".join(f"gain_code{code} = {10 + 0.3 * code}\n" for code in range(32)))
         cal = folder / f"crossings/{corner}.cal/spec/cal/{corner}"
         cal.mkdir(parents=True)
-        (cal / "post.log").write_text("code = 8\nhold_settle_mv = 0.2\ncompression_db = -0.02\ngain_db = 14.0\n")
+        (cal / "command.log").write_text("code = 8\nhold_settle_mv = 0.2\ncompression_db = -0.02\ngain_db = 14.0\n")
         (folder / f"crossings/{corner}.det.txt").write_text(f"det {corner}: gain_mv_mv=2.0, ripple_mv=0.1\n")
     # noise sigma 0.8 mV (the largest, at ss_cold, between the others in the file order)
     for corner, sigma in (("tt", 0.5), ("ss_cold", 0.8), ("ff_hot", 0.6)) if noise else ():

@@ -53,7 +53,7 @@ def main():
     print("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         gains = sweep_gains(one_file(records, f"crossings/{corner}.sweep/spec/sweep/*/run.log"))
-        cal = logged(one_file(records, f"crossings/{corner}.cal/spec/cal/*/post.log"))
+        cal = logged(one_file(records, f"crossings/{corner}.cal/spec/cal/*/command.log"))
         conversion = det_gain(records / f"crossings/{corner}.det.txt")
         code = int(figure(cal, "code"))
 

@@ -41,7 +41,7 @@ def main():
     print("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         records = Records(folder, corner)
-        sweep, cal, rf = records.logged("sweep", "run.log"), records.logged("cal", "post.log"), records.printed("rf")
+        sweep, cal, rf = records.logged("sweep", "run.log"), records.logged("cal", "command.log"), records.printed("rf")
         f = records.figure
         print(f"| {corner} | {f(sweep, 'gain_code0_db', 2)} / {f(sweep, 'gain_code31_db', 2)} | {f(cal, 'code', 0)} "
               f"| {f(cal, 'gain_db', 2)} | {f(cal, 'settle_us', 2)} | {f(cal, 'power_mw', 2)} "
@@ -53,7 +53,7 @@ def main():
     print("|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         records = Records(folder, corner)
-        cal, det = records.logged("cal", "post.log"), records.printed("det")
+        cal, det = records.logged("cal", "command.log"), records.printed("det")
         pd, match = records.printed("pd"), records.printed("interstage")
         f = records.figure
         print(f"| {corner} | {f(cal, 'hold_settle_mv', 2)} | {f(det, 'gain_mv_mv', 2)} | {f(det, 'ripple_mv', 3)} "

@@ -17,39 +17,40 @@ Runs too long for CI are made by make targets, and their results are kept here, 
 | ff_rchigh_hot | ff | 1.98 | 85 | high |
 | ff_rchigh_cold | ff | 1.98 | -40 | high |
 
-LNA and loop (cal and rf each run their own search; the detectors stay on after DONE, so S21, S11 and NF are taken with them on):
+LNA and loop, on commit e5f299c (cal and rf each run their own search at 7.1 ps, and cal's gain comes from its 4 ps window run; the detectors stay on after DONE, so S21, S11 and NF are taken with them on):
 
 | Corner | Code 0 / 31 (dB) | Code found | Calibrated gain (dB) | Settle (us) | Power (mW) | S21 / S11 / NF (dB) | Least mu |
 |---|---|---|---|---|---|---|---|
-| tt | 9.72 / 16.71 | 10 | 13.92 | 0.76 | 4.34 | 14.01 / -12.5 / 2.55 | 1.164 |
-| ff_hot | 9.00 / 15.75 | 14 | 13.94 | 0.95 | 5.96 | 13.96 / -11.0 / 2.81 | 1.177 |
-| ss_cold | 10.15 / 17.11 | 9 | 14.03 | 0.86 | 3.52 | 14.15 / -13.2 / 2.07 | 1.153 |
-| ff_hot_1v62 | 8.36 / 15.19 | 18 | 13.96 | 0.76 | 5.28 | 13.99 / -11.7 / 2.75 | 1.173 |
-| ss_rclow_hot | 7.86 / 16.10 | 15 | 13.99 | 0.86 | 4.48 | 14.04 / -12.8 / 3.14 | 1.175 |
-| ss_rclow_cold | 10.08 / 16.77 | 9 | 13.93 | 0.86 | 3.52 | 13.98 / -12.7 / 2.15 | 1.180 |
-| ff_rchigh_hot | 9.21 / 16.24 | 14 | 14.22 | 0.95 | 5.96 | 14.32 / -11.9 / 2.70 | 1.147 |
-| ff_rchigh_cold | 11.97 / 17.58 | 5 | 14.20 | 0.96 | 4.06 | 14.31 / -11.1 / 1.92 | 1.154 |
+| tt | 9.69 / 17.11 | 10 | 14.14 | 0.76 | 4.58 | 14.14 / -13.9 / 2.74 | 1.164 |
+| ff_hot | 8.65 / 16.16 | 14 | 14.06 | 0.96 | 5.97 | 14.06 / -12.2 / 3.06 | 1.177 |
+| ss_cold | 10.39 / 17.48 | 8 | 14.13 | 0.87 | 3.74 | 14.13 / -14.3 / 2.24 | 1.153 |
+| ff_hot_1v62 | 8.50 / 15.73 | 15 | 13.90 | 0.96 | 5.09 | 13.90 / -12.9 / 3.04 | 1.173 |
+| ss_rclow_hot | 8.43 / 16.87 | 12 | 13.98 | 0.67 | 4.43 | 13.98 / -14.1 / 3.43 | 1.175 |
+| ss_rclow_cold | 10.68 / 17.42 | 7 | 14.01 | 0.89 | 3.56 | 14.01 / -14.0 / 2.37 | 1.180 |
+| ff_rchigh_hot | 8.49 / 16.38 | 14 | 14.10 | 0.96 | 5.99 | 14.10 / -12.9 / 2.96 | 1.147 |
+| ff_rchigh_cold | 11.32 / 17.63 | 6 | 14.17 | 0.97 | 4.24 | 14.18 / -12.0 / 2.11 | 1.154 |
 
 Blocks (interstage holds the detectors off, because it judges the LNA alone):
 
 | Corner | Hold residual at the strobes (mV) | Detector gain (mV/mV) | Hold ripple (mV) | Offset, no mismatch (mV) | Power-down at 85 C (uA) | Match gain / NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.21 | 2.87 | 0.146 | -0.012 | 0.006 | 0.96 / -0.028 |
-| ff_hot | 0.20 | 2.20 | 0.219 | -0.012 | 0.027 | 0.75 / -0.024 |
-| ss_cold | 0.56 | 3.60 | 0.112 | -0.013 | 0.003 | 1.14 / -0.028 |
-| ff_hot_1v62 | 0.27 | 2.11 | 0.235 | -0.012 | 0.023 | 0.70 / -0.028 |
-| ss_rclow_hot | 0.10 | 2.08 | 0.214 | -0.011 | 0.003 | 0.93 / -0.059 |
-| ss_rclow_cold | 0.19 | 2.72 | 0.269 | -0.012 | 0.003 | 1.01 / -0.036 |
-| ff_rchigh_hot | 0.87 | 2.95 | 0.085 | -0.012 | 0.027 | 0.88 / -0.012 |
-| ff_rchigh_cold | 0.82 | 3.77 | 0.108 | -0.013 | 0.027 | 1.02 / -0.007 |
+| tt | 0.22 | 2.87 | 0.146 | -0.012 | 0.007 | 0.91 / -0.024 |
+| ff_hot | 0.20 | 2.20 | 0.218 | -0.011 | 0.037 | 0.69 / -0.019 |
+| ss_cold | 0.59 | 3.60 | 0.112 | -0.012 | 0.003 | 1.11 / -0.024 |
+| ff_hot_1v62 | 0.29 | 2.11 | 0.234 | -0.011 | 0.031 | 0.64 / -0.022 |
+| ss_rclow_hot | 0.06 | 2.08 | 0.213 | 0.001 | 0.003 | 0.90 / -0.052 |
+| ss_rclow_cold | 0.20 | 2.72 | 0.269 | -0.012 | 0.003 | 0.95 / -0.031 |
+| ff_rchigh_hot | 0.91 | 2.95 | 0.084 | -0.011 | 0.037 | 0.82 / -0.007 |
+| ff_rchigh_cold | 0.83 | 3.77 | 0.108 | -0.013 | 0.037 | 0.96 / -0.004 |
 
 Every block works and every row of signoff/kuro.toml that these benches feed is met at every corner and crossing, so no crossing is kept as a row beyond reach_code31_low_supply. The misses met on the way, each mended at the cause:
 
 - Before the DAC and output load were changed (doc/notes/dac-range.md), code 31 gave 14.2 dB fast and hot at 1.62 V and code 0 gave 14.2 dB at ff with res and cap high at -40 C. The first is now the project row reach_code31_low_supply (sweep at ff_hot and 1.62 V). The second involves the passives' corner, which signoff's `at` cannot set (it only sets parameters), so it is held by this record.
 - After that change, cal at ss_cold missed hold_settling with 1.05 mV (doc/notes/hold-settling-at-ss-cold.md); R_B was cut to 3.5 kohm.
 - With the larger detector coupling capacitor, the loop calibrated 14.06 to 14.34 dB, because the gain rose when the detectors turned off at DONE (doc/notes/detector-load-after-done.md). With the detectors kept on and C_O still at 15 um, code 31 gave 14.96 dB at ff_hot and 1.62 V, which missed reach_code31 and reach_code31_low_supply. C_O went to 16 um, which gives 15.32 dB there.
-- With the detector tails on their own gate bias (doc/notes/detector-offset-spread.md), cal missed hold_settling at ff with res and cap high, with 1.16 mV hot and 1.10 mV cold (doc/notes/hold-settling-with-tail-bias.md). The rectifiers' gate feed resistors were halved and XCT doubled. After both changes the loop balances one code higher there, and the gain at code 31 fast and hot at 1.62 V is 15.19 dB against 15.32 dB before.
-- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.22 mV at the worst locked corner. The hold residual at the strobes is at most 0.87 mV, against 1 mV, at ff with res and cap high and 85 C.
+- With the detector tails on their own gate bias (doc/notes/detector-offset-spread.md), cal missed hold_settling at ff with res and cap high, with 1.16 mV hot and 1.10 mV cold (doc/notes/hold-settling-with-tail-bias.md). The rectifiers' gate feed resistors were halved and XCT doubled. After both changes the loop balanced one code higher there, and the gain at code 31 fast and hot at 1.62 V was 15.19 dB against 15.32 dB before.
+- With the gate resistance estimates in every RF bench, code 31 fast and hot at 1.62 V fell to 14.91 dB. R_C went from 4.6 to 7.5 squares (doc/notes/gate-resistance.md), and the cascoded DAC sum and PMOS mirror of the supply-step fix (doc/notes/supply-step.md) raised it to 15.73 dB.
+- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.22 mV at the worst locked corner. The hold residual at the strobes is at most 0.91 mV, against 1 mV, at ff with res and cap high and 85 C, the crossing closest to a row.
 
 ## Calibration budget
 
@@ -109,16 +110,16 @@ Records of the earlier detectors, 200 seeds each:
 
 ## S21 against code
 
-`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE, on commit 6d4a309:
+`make sweep` at tt (1.8 V, 25 C), with the detectors on as after DONE, on commit e5f299c:
 
 | Codes | Gain (dB) |
 |---|---|
-| 0 to 7 | 9.81, 10.47, 11.04, 11.55, 12.01, 12.42, 12.79, 13.12 |
-| 8 to 15 | 13.43, 13.71, 13.96, 14.20, 14.42, 14.63, 14.82, 14.99 |
-| 16 to 23 | 15.16, 15.32, 15.46, 15.60, 15.73, 15.86, 15.97, 16.08 |
-| 24 to 31 | 16.19, 16.29, 16.38, 16.47, 16.56, 16.64, 16.71, 16.79 |
+| 0 to 7 | 9.69, 10.37, 10.98, 11.51, 11.98, 12.41, 12.79, 13.14 |
+| 8 to 15 | 13.46, 13.75, 14.02, 14.27, 14.51, 14.72, 14.93, 15.12 |
+| 16 to 23 | 15.29, 15.46, 15.62, 15.77, 15.92, 16.05, 16.18, 16.30 |
+| 24 to 31 | 16.42, 16.53, 16.64, 16.74, 16.84, 16.94, 17.03, 17.11 |
 
-The gain spans 6.98 dB. The largest code at or under 14 dB is 10 (13.96 dB, 14.20 dB at code 11), so the DAC reaches 4.15 dB below and 2.83 dB above it, against about 4 dB either side in the specification's description. The step there is 0.24 dB. Steps run from 0.66 dB at code 0 to 0.07 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt also finds code 10. Against the curve of commit 113eae6, the gate resistance took about 0.3 dB from every code and R_C of 7.5 squares gave about 0.4 dB back.
+The gain spans 7.42 dB. The largest code at or under 14 dB is 9 (13.75 dB, 14.02 dB at code 10), so the DAC reaches 4.06 dB below and 3.36 dB above it, against about 4 dB either side in the specification's description. The step there is 0.27 dB. Steps run from 0.68 dB at code 0 to 0.08 dB at code 31, because the DAC is affine in current and the gain saturates with it. cal at tt finds code 10, where the search's tone gain and the half-LSB leg put the balance. Against the curve of commit 113eae6 (9.72 to 16.71 dB), the gate resistance took about 0.3 dB from every code, R_C of 7.5 squares gave about 0.4 dB back, and the cascoded DAC sum widened the span by 0.4 dB.
 
 ## Interstage match against L_M and C_M
 

@@ -17,19 +17,21 @@ The first DAC (ten base units, a 49.5 um output PMOS, R_C of 1.5 squares, C_O 13
 - When the detectors were kept on after DONE (doc/notes/detector-load-after-done.md), the OUT rectifier's load took about 0.15 dB from every code and code 31 fell to 14.96 dB at ff_hot and 1.62 V. C_O went from 15 to 16 um, which gave 15.32 dB there, 16.84 dB at tt, and 12.10 dB at code 0 at ff with res and cap high at -40 C. In a scratch sweep of C_O (14 to 17 um) and L_C (6.6 to 7.4 nH) at four corners, 17 um gave 0.08 dB more at code 31 at ff_hot and 1.62 V but 0.17 dB less at tt, further from the best S22 there, and L_C away from 7.0 nH gave no more than 0.05 dB. We kept 16 um.
 - Extraction of the drawn core takes about 0.6 dB from every code (the wiring at D1 and G), so the reach was set with the drawn core in place.
 
+- With the gate resistance estimates of the drawn core in every bench (doc/notes/gate-resistance.md), code 31 at ff_hot and 1.62 V fell to 14.91 dB. R_C went from 4.6 to 7.5 squares, and the cascoded DAC sum and PMOS mirror of the supply-step fix (doc/notes/supply-step.md) widened the DAC's span a little.
+
 ## Result
 
-Figures from the sweep bench on the extracted core with the detectors on, as after DONE (`make crossings`). The column of the code where 14 dB is crossed gives the largest code at or under 14 dB.
+Figures from the sweep bench on the extracted core with the detectors on, as after DONE (`make crossings` on commit e5f299c). The column of the code where 14 dB is crossed gives the largest code at or under 14 dB.
 
 | Corner | Code 0 (dB) | Code 31 (dB) | Code where 14 dB is crossed | Step there (dB) | Largest step (dB) |
 |---|---|---|---|---|---|
-| tt | 9.85 | 16.84 | 9 | 0.26 | 0.66 |
-| ss_cold | 10.28 | 17.23 | 8 | 0.28 | 0.65 |
-| ff_hot | 9.13 | 15.87 | 14 | 0.17 | 0.64 |
-| ff_hot, 1.62 V | 8.49 | 15.32 | 17 | 0.14 | 0.65 |
-| ss, res and cap low, 85 C | 8.00 | 16.24 | 14 | 0.21 | 0.76 |
-| ss, res and cap low, -40 C | 10.23 | 16.91 | 9 | 0.25 | 0.64 |
-| ff, res and cap high, 85 C | 9.33 | 16.35 | 12 | 0.21 | 0.65 |
-| ff, res and cap high, -40 C | 12.10 | 17.70 | 4 | 0.33 | 0.55 |
+| tt | 9.69 | 17.11 | 9 | 0.27 | 0.69 |
+| ss_cold | 10.39 | 17.48 | 8 | 0.28 | 0.66 |
+| ff_hot | 8.65 | 16.16 | 14 | 0.19 | 0.70 |
+| ff_hot, 1.62 V | 8.50 | 15.73 | 16 | 0.16 | 0.68 |
+| ss, res and cap low, 85 C | 8.43 | 16.87 | 12 | 0.25 | 0.77 |
+| ss, res and cap low, -40 C | 10.68 | 17.42 | 7 | 0.29 | 0.64 |
+| ff, res and cap high, 85 C | 8.49 | 16.38 | 13 | 0.22 | 0.71 |
+| ff, res and cap high, -40 C | 11.32 | 17.63 | 5 | 0.33 | 0.61 |
 
-At tt the gain spans 7.0 dB, 3.9 dB below and 3.1 dB above the code where 14 dB is crossed, with a step of 0.26 dB there. The largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.
+At tt the gain spans 7.4 dB, and the largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.

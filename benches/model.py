@@ -59,9 +59,8 @@ repeat {STATES}
 end"""
 
 
-def loop_control(body):
-    """The start of the control section: an operating point for the supply, then the state loop."""
-    return f""".options num_threads=1 sparse
+# the start of every control section: an operating point, and the supply that the state loop sets codes from
+CONTROL_START = """.options num_threads=1 sparse
 .control
 set norefvalue
 set wr_vecnames
@@ -69,7 +68,12 @@ set wr_singlescale
 set appendwrite
 op
 set supply_value = "$&v(vdd)"
-{state_loop(body)}"""
+"""
+
+
+def loop_control(body):
+    """The start of the control section, then the state loop."""
+    return CONTROL_START + state_loop(body)
 
 
 def device_vectors(device):
@@ -190,15 +194,7 @@ XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 {parts}
 {part_sources}
 
-.options num_threads=1 sparse
-.control
-set norefvalue
-set wr_vecnames
-set wr_singlescale
-set appendwrite
-op
-set supply_value = "$&v(vdd)"
-{card_lines("m1")}
+{CONTROL_START}{card_lines("m1")}
 {card_lines("m2")}
 {state_loop(body)}
 

@@ -96,7 +96,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - cal ends 200 periods after the tone step and rf cuts its transient at 1.6 us; legs of identical units and fingers are one instance with m and mult; the extracted core goes through tools/merge_fingers.py; iip3 ends at 1.8 us
      - one cal run at tt of this checkout and of the first circuit side by side; the whole .ci/run on a clean clone
-     - cal at tt 103.3 s against 222.5 s of user CPU beside it, a ratio of 0.46, on the commit before the tail bias (93.4 s alone on this checkout); ``.ci/run`` on a clean clone 65 core-minutes and 11.5 minutes on 8 cores with the model, logic and flow benches in (README, section CPU)
+     - cal at tt 103.3 s against 222.5 s of user CPU beside it, a ratio of 0.46, on commit bfd1a6a; ``.ci/run`` on a clean clone 65 core-minutes on commit 113eae6. With the search at 7.1 ps and the window runs of T1, one cal run at tt takes 251.8 s against 99.8 s for commit 77a747b beside it, and ``make check`` on commit e5f299c took 179 core-minutes and 28 minutes on 8 cores (see U5)
    * - M4
      - the calibration budget as built sums to about 1 dB, compression included
      - high
@@ -271,3 +271,9 @@ The plan was reviewed before any design work, and later cases were added from a 
      - an estimate from .noise: both rectifier pairs held at the 89 mV balance, the hold difference integrated over its bandwidth and referred to the amplitude, plus the comparator pair's noise over its integration time (``make det-noise``)
      - doc/recorded_runs.md, section Calibration budget
      - 0.28 mV (tt), 0.20 mV (ss_cold), 0.41 mV (ff_hot) sigma at the amplitude, an estimate, added in quadrature to the offset sigma in the budget
+   * - U5
+     - the CPU budget carried neither the finer step of T1 nor a trim search: the 31 search transients were 48 of 65 core-minutes, and 8 ps costs about 2.4 times
+     - moderate
+     - the step chosen at ss_cold (7.1 ps) and costed; the fine-step parts in short runs of kuro_analog without the SAR; no trim search in CI; .ci/run measured against 200 core-minutes
+     - ``.ci/run`` on a clean clone (README, section CPU)
+     - ``make check`` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes on 8 cores, under the 200 core-minutes but with little left for the next blocks; the clean-clone figure is in the README

@@ -30,7 +30,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - tails as two arrays of 26 units of 2 x 5 um on a gate bias of their own, R_D of 150 um2, driven device of 110 um2, undriven device of 220 um2 at L = 1 um, 7.2 pF coupling (finding D3)
      - row ``cal_gain`` (8 seeds a corner); ``make det-mismatch`` (200 seeds at ff_hot and ss_cold, outside CI, recorded)
-     - 200 seeds of the det_offset bench give 1.37 mV sigma of the offset at ff_hot and 1.05 mV at ss_cold, under the 1.5 mV budget. cal_gain over 8 seeds a corner in ``make check``: 13.78 to 14.10 dB (tt), 13.73 to 14.32 dB (ss_cold), 13.58 to 14.20 dB (ff_hot). The 200-seed records are from commit 113eae6; the rerun on this checkout is in doc/recorded_runs.md, section Detector mismatch
+     - 200 seeds of the det_offset bench give 1.42 mV sigma of the offset at ff_hot and 1.11 mV at ss_cold on commit e5f299c, under the 1.5 mV budget. cal_gain over 8 seeds a corner in ``make check``: 13.78 to 14.10 dB (tt), 13.73 to 14.32 dB (ss_cold), 13.58 to 14.20 dB (ff_hot).
    * - R4
      - 2.44 GHz is 244 periods of 10 MHz, so hold ripple becomes a fixed error near 1 dB
      - medium
@@ -102,7 +102,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - every term measured at each corner and crossing; see D3 for the offset
      - doc/recorded_runs.md, sections Calibration budget and Model records
-     - worst total 0.55 to 0.57 dB at the three corners and 0.53 to 0.68 dB at the crossings, all under 0.9 dB, after the detector changes (D3) and with the detectors on after DONE (D8); the model's 10,000 draws a corner, with the transistors' compression at each code, give 13.43 to 14.61 dB, every draw within 13 to 15 dB
+     - worst total 0.59 to 0.63 dB at the three corners and 0.59 to 0.72 dB at the crossings, all under 0.9 dB, with the noise estimate of T13 in quadrature (``make tables`` on commit e5f299c); the model's 10,000 draws a corner, with the transistors' compression at each code, gave 13.43 to 14.61 dB on commit 77a747b, every draw within 13 to 15 dB, and were not rerun
    * - M5
      - DAC reach at the crossings shown on the schematic only, while extraction takes gain from the M1 drain and gate
      - medium
@@ -126,7 +126,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - high
      - measured at ss_cold; 7.2 pF coupling, the undriven device at L = 1 um (220 um2) behind its own source filter, a 20 pF gate-bias step capacitor and a 48 um TOP driver; tails of 26 units of 2 x 5 um on a gate bias of their own, fed by a copy of IREF through a PMOS mirror (doc/notes/detector-offset-spread.md)
      - ``make det-mismatch`` (200 seeds of the det_offset bench at ff_hot and ss_cold); ``make tables``
-     - 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold, so row det_offset_spread is met at both (the first fix gave 1.68 and 1.31 mV, against 2.17 and 1.61 mV before). Of the six attempts, four were not kept: three larger rectifier devices broke ``det_gain`` or ``det_ripple``, and the large tails on IREF broke ``hold_settling`` at ss_cold (8.37 mV) through their gate load. The kept tail bias needed the gate feed fix of D9. CI does not run this row (about 260 core-minutes)
+     - 1.42 mV sigma at ff_hot and 1.11 mV at ss_cold on commit e5f299c (1.37 and 1.05 mV on commit 113eae6), so row det_offset_spread is met at both (the first fix gave 1.68 and 1.31 mV, against 2.17 and 1.61 mV before). Of the six attempts, four were not kept: three larger rectifier devices broke ``det_gain`` or ``det_ripple``, and the large tails on IREF broke ``hold_settling`` at ss_cold (8.37 mV) through their gate load. The kept tail bias needed the gate feed fix of D9. CI does not run this row (about 260 core-minutes)
    * - D4
      - crossings of the specification's ranges had not been run
      - medium

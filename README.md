@@ -60,7 +60,7 @@ Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, 
 
 The four planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), L_M at a tenth in the top netlist (model_gain), and C_O at a tenth in lna_pass, which the model reads from its block runs (model_cal_gain, the model's own calibrated gain at tt). A fifth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
-Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 seeds of `make det-mismatch`, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 260 core-minutes. It was made on commit 113eae6 and not rerun since the bias block's tail feed and mirrors changed, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
+Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 seeds of `make det-mismatch` on commit e5f299c, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 350 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
 ## Blocks
 
@@ -139,6 +139,6 @@ tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 
-One cal run at tt takes 93 s of CPU on one thread on an idle machine. The commit before the detector tails got their own bias took 103.3 s beside the first circuit's 222.5 s on the same machine, a ratio of 0.46 (doc/recorded_runs.md, section CPU). The cal transient ends 200 RF periods after the tone step, rf cuts its own search at 1.6 us, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of the commit before the one that wrote this paragraph (the same circuit, benches and records), with an empty HOME, took 65 core-minutes of user CPU (3,893 s) and 11.5 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and three planted faults. It ended with SIGNOFF PASS for kuro and for kuro_core. The same run took 45 core-minutes on the commit before the tails got their own bias. The extracted lna_bias has six more merged devices and 205 fF more wiring since, and the two runs do not separate that from other causes.
+The whole-circuit transients dominate. The search runs at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1), and one cal run at tt took 251.8 s of user CPU beside 99.8 s for commit 77a747b's 20 ps run on the same machine, a ratio of 2.52 (doc/recorded_runs.md, section CPU of one cal run). The fine-step parts are short runs of kuro_analog at the code found, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `make check` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, and it ended with SIGNOFF PASS for kuro and for kuro_core. It leaves little of the budget for the blocks still to come.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

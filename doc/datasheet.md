@@ -84,7 +84,7 @@ Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, pri
 | VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002006 | 0.01316 | 0.04425 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 | Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2 | 0.2205 | 0.5933 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-12.2 dB) is the stretch row's tightest point. cal's gain_db is read at the code found from a fine-step run of kuro_analog and agrees with rf's S21 within 0.003 dB at each corner (doc/notes/transient-step.md). The intercept is the lower side at -40 dBm tones, whose IM3 product rises 2.99 dB/dB to -30 dBm; the upper side's product sits 13 dB under it and gives +10.4 dBm. With the code held after DONE, a supply step to 1.62 or 1.98 V moves the gain -0.14 and +0.12 dB at tt, and -0.34 dB at ff_hot from its own 1.98 V (-0.19 and +0.15 dB from 1.80 V, doc/notes/supply-step.md). The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI, with the SAR in d_cosim in pd. The detector chain's offset spread is 1.37 mV sigma at ff_hot and 1.05 mV at ss_cold over 200 mismatch seeds (`make det-mismatch` on commit 113eae6, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget, and it was not rerun after the bias block's mirrors changed. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -13.8 (tt), -14.2 (ss_cold) and -12.1 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+The power-down figure includes the synthesised SAR's 45 kit cells as transistors. The worst S11 at ff_hot (-12.2 dB) is the stretch row's tightest point. cal's gain_db is read at the code found from a fine-step run of kuro_analog and agrees with rf's S21 within 0.003 dB at each corner (doc/notes/transient-step.md). The intercept is the lower side at -40 dBm tones, whose IM3 product rises 2.99 dB/dB to -30 dBm; the upper side's product sits 13 dB under it and gives +10.4 dBm. With the code held after DONE, a supply step to 1.62 or 1.98 V moves the gain -0.14 and +0.12 dB at tt, and -0.34 dB at ff_hot from its own 1.98 V (-0.19 and +0.15 dB from 1.80 V, doc/notes/supply-step.md). The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI, with the SAR in d_cosim in pd. The detector chain's offset spread is 1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 mismatch seeds (`make det-mismatch` on commit e5f299c, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16, is -13.8 (tt), -14.2 (ss_cold) and -12.1 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
 
 The gate resistances of M1 and M2 (2.27 and 3.05 ohm) are estimates from the drawn geometry, carried in every RF figure, since the extraction gives capacitance only.
 

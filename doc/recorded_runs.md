@@ -54,20 +54,20 @@ Every block works and every row of signoff/kuro.toml that these benches feed is 
 
 ## Calibration budget
 
-The whole worst error of the calibrated gain at each corner and crossing is the sum of four terms: 3 sigma of the detector chain's offset referred to the amplitude, times 0.0975 dB/mV at 89.1 mV; half the largest DAC step within one code of the code found, which the half-LSB leg leaves at most; the residual settling of the holds at the strobes (cal's hold_settle_mv over the detector's conversion gain); and the compression between the -25 dBm balance and the -45 dBm figure that cal measures. The offset sigma is the larger of the ff_hot and ss_cold records below, since no other corner has a long mismatch record. The code, residual and compression come from the cal runs of `make crossings`, and the steps from its sweep runs.
+The whole worst error of the calibrated gain at each corner and crossing is the sum of four terms: 3 sigma of the detector chain's offset and of the noise at the strobe (an estimate, below), in quadrature, referred to the amplitude, times 0.0975 dB/mV at 89.1 mV; half the largest DAC step within one code of the code found, which the half-LSB leg leaves at most; the residual settling of the holds at the strobes (cal's hold_settle_mv over the detector's conversion gain); and the compression between the -25 dBm balance and the -45 dBm figure that cal measures. The offset sigma is the larger of the ff_hot and ss_cold records below, since no other corner has a long mismatch record. The code, residual and compression come from the cal runs of `make crossings`, and the steps from its sweep runs.
 
-| Corner | Code found | 3 sigma of the offset (dB) | Half the largest step used (dB) | Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |
+| Corner | Code found | 3 sigma of the offset and noise (dB) | Half the largest step used (dB) | Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 0.40 | 0.13 | 0.007 | 0.030 | 0.57 | 13.92 |
-| ff_hot | 14 | 0.40 | 0.09 | 0.009 | 0.048 | 0.55 | 13.94 |
-| ss_cold | 9 | 0.40 | 0.14 | 0.015 | 0.018 | 0.57 | 14.03 |
-| ff_hot_1v62 | 18 | 0.40 | 0.07 | 0.012 | 0.049 | 0.53 | 13.96 |
-| ss_rclow_hot | 15 | 0.40 | 0.11 | 0.005 | 0.020 | 0.53 | 13.99 |
-| ss_rclow_cold | 9 | 0.40 | 0.13 | 0.007 | 0.028 | 0.57 | 13.93 |
-| ff_rchigh_hot | 14 | 0.40 | 0.10 | 0.029 | 0.032 | 0.56 | 14.22 |
-| ff_rchigh_cold | 5 | 0.40 | 0.17 | 0.021 | 0.094 | 0.68 | 14.20 |
+| tt | 10 | 0.43 | 0.14 | 0.007 | 0.038 | 0.61 | 14.14 |
+| ff_hot | 14 | 0.43 | 0.10 | 0.009 | 0.049 | 0.59 | 14.06 |
+| ss_cold | 8 | 0.43 | 0.15 | 0.016 | 0.030 | 0.63 | 14.13 |
+| ff_hot_1v62 | 15 | 0.43 | 0.09 | 0.014 | 0.055 | 0.59 | 13.90 |
+| ss_rclow_hot | 12 | 0.43 | 0.13 | 0.003 | 0.020 | 0.59 | 13.98 |
+| ss_rclow_cold | 7 | 0.43 | 0.16 | 0.007 | 0.027 | 0.63 | 14.01 |
+| ff_rchigh_hot | 14 | 0.43 | 0.11 | 0.030 | 0.050 | 0.62 | 14.10 |
+| ff_rchigh_cold | 6 | 0.43 | 0.17 | 0.021 | 0.100 | 0.72 | 14.17 |
 
-The worst total is 0.68 dB, at ff with res and cap high at -40 C, where the largest step used (0.34 dB from code 4 to 5) and the compression (0.094 dB) add to the offset term of 0.40 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.08 dB below to 0.22 dB above 14 dB, within the quantisation and the half-LSB leg.
+The table is `make tables` on commit e5f299c, from the records of `make crossings`, `make det-mismatch` (1.42 mV at ff_hot, 1.11 mV at ss_cold) and `make det-noise` (0.41 mV at ff_hot, the largest) of that commit. The worst total is 0.72 dB, at ff with res and cap high at -40 C, where the largest step used (0.33 dB from code 5 to 6) and the compression (0.100 dB) add to the random term of 0.43 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.10 dB below to 0.17 dB above 14 dB, within the quantisation and the half-LSB leg.
 
 ### Noise at the strobe, an estimate
 
@@ -85,19 +85,19 @@ The table above holds no noise, and ngspice's devices make none in a transient, 
 
 The rectifiers give most of it, with a hold difference of 92 to 97 nV per root hertz at 10 MHz, flat up to the hold's pole. The deck does not split that among the devices. Each run took about 40 s of CPU.
 
-The noise is random from strobe to strobe and independent of the mismatch, so it adds in quadrature to the offset sigma. tools/calibration_budget.py reads the records of `make det-noise`, takes the largest sigma (0.41 mV at ff_hot) for every row, as it takes the larger offset record, and prints one column for 3 sigma of both. The table above was written by `make tables` before that change and was not rerun here, since the records of `make crossings` were not in this checkout. From its own figures, 1.37 mV of offset and 0.41 mV of noise give 1.43 mV, so the first term becomes 0.42 dB instead of 0.40 dB and each worst total rises by about 0.02 dB, the largest to 0.70 dB, still under 0.9 dB.
+The noise is random from strobe to strobe and independent of the mismatch, so it adds in quadrature to the offset sigma. tools/calibration_budget.py reads the records of `make det-noise`, takes the largest sigma (0.41 mV at ff_hot) for every row, as it takes the larger offset record, and prints one column for 3 sigma of both, as in the table above.
 
 ## Detector mismatch
 
-`make det-mismatch` runs the det_offset bench for 200 fixed mismatch seeds at ff_hot and at ss_cold through tools/det_mismatch.toml. det_offset is the det bench cut to what the offset needs: the holds at 80, 89 and 98 mV for the conversion gain and the hold difference, then eight halvings of the OUT amplitude with one strobe each, all at 20 ps steps. Both rectifiers, the comparator and the extracted bias block's tails are transistors, with the kit's mismatch models on.
+`make det-mismatch` runs the det_offset bench for 200 fixed mismatch seeds at ff_hot and at ss_cold through tools/det_mismatch.toml. det_offset is the det bench cut to what the offset needs: the holds at 80, 89 and 98 mV for the conversion gain and the hold difference, then eight halvings of the OUT amplitude with one strobe each, all at 20 ps steps. Both rectifiers, the comparator and the extracted bias block's tails are transistors, with the kit's mismatch models on. The table is from commit e5f299c.
 
 | Figure | ff_hot (ff, 1.98 V, 85 C, res and cap low) | ss_cold (ss, 1.62 V, -40 C, res and cap high) |
 |---|---|---|
-| Offset referred to the amplitude (mV) | mean 0.14, sigma 1.37, -3.43 to +3.67 | mean 0.12, sigma 1.05, -2.74 to +3.15 |
-| Hold difference at equal amplitudes over the gain (mV) | mean 0.14, sigma 1.25, -3.83 to +4.17 | mean 0.12, sigma 1.00, -3.00 to +3.41 |
-| Conversion gain at 89 mV (mV/mV) | 2.14 to 2.29 | 3.46 to 3.78 |
+| Offset referred to the amplitude (mV) | mean 0.15, sigma 1.42, -4.34 to +3.99 | mean 0.10, sigma 1.11, -3.18 to +3.21 |
+| Hold difference at equal amplitudes over the gain (mV) | mean 0.12, sigma 1.34, -3.59 to +3.88 | mean 0.08, sigma 1.09, -2.93 to +3.09 |
+| Conversion gain at 89 mV (mV/mV) | 2.12 to 2.28 | 3.43 to 3.78 |
 
-The detector is the one with 7.2 pF coupling, the longer undriven device, and tails of 26 units of 2 x 5 um on a gate bias of their own (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at both corners. In dB at 89 mV, 3 sigma is 0.40 dB at ff_hot and 0.31 dB at ss_cold. Six attempts are recorded in that note, and the first and the sixth are kept. The means are those of the 200 run logs; signoff prints the sigma and the range. CI does not run this row, because the two records took 33 minutes on eight busy cores, about 260 core-minutes, so a change to the detector, its bias or the comparator needs `make det-mismatch` again.
+The detector is the one with 7.2 pF coupling, the longer undriven device, and tails of 26 units of 2 x 5 um on a gate bias of their own (doc/notes/detector-offset-spread.md). The row det_offset_spread of that configuration, 1.5 mV sigma from the plan's random budget, is met at both corners. In dB at 89 mV, 3 sigma is 0.42 dB at ff_hot and 0.33 dB at ss_cold. Six attempts are recorded in that note, and the first and the sixth are kept. The means are those of the 200 run logs; signoff prints the sigma and the range. CI does not run this row, because the two records took 48 minutes on eight cores with another run beside them, 348 core-minutes of user CPU, so a change to the detector, its bias or the comparator needs `make det-mismatch` again.
 
 Records of the earlier detectors, 200 seeds each:
 
@@ -106,7 +106,8 @@ Records of the earlier detectors, 200 seeds each:
 | First circuit, full det bench, bias block on the schematic | 2.35 | not run |
 | 2.4 pF coupling, both pair devices at L = 0.5 um, extracted bias block | 2.17 | 1.61 |
 | 7.2 pF coupling, undriven device at L = 1 um behind its source filter, tails of 1 x 2.5 um units on IREF | 1.68 | 1.31 |
-| The same with tails of 2 x 5 um units on their own gate bias (this checkout) | 1.37 | 1.05 |
+| The same with tails of 2 x 5 um units on their own gate bias (commit 113eae6) | 1.37 | 1.05 |
+| The same with the cascoded DAC sum and PMOS mirror of the supply-step fix (commit e5f299c) | 1.42 | 1.11 |
 
 ## S21 against code
 
@@ -181,7 +182,7 @@ The single-deck bench that came before it ran the two tones in the search's own 
 
 The 4 ps run came from a copy of the deck in a scratch configuration, run once and not kept. At 6, 5, 3 and 2 ps the same copy stopped with "timestep too small" at a CLK edge (0.60, 0.55, 0.70 and 0.10 us), which is why the fine-step part now runs without the SAR. The step moved the intercept at -40 dBm by 0.62 dB from 8 to 4 ps and the one at -30 dBm by 0.03 dB; the products at -40 dBm lie 74 to 87 dB under the tones.
 
-To find where the products are third order, a longer copy of the deck stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
+To find where the products are third order, a longer copy of the single deck (commit cd4926b) stepped the tones through six levels after one search, 250 ns a level, at 8 and at 4 ps (run once each, not kept). IM3 products in dBV at RFOUT, lower / upper, and the lower side's intercept:
 
 | Tones (dBm) | IM3 at 8 ps | IM3 at 4 ps | Lower intercept at 4 ps (dBm) |
 |---|---|---|---|
@@ -207,7 +208,7 @@ To find where the products are third order, a longer copy of the deck stepped th
 
 The model (kuro/model.py) builds every device from its operating point at each code and takes no admittance of the core from a simulation. The model bench's blocks run gives, at every code with HALF low and high, the bias current and ngspice's operating point of the extracted lna_core's XM1 and XM2, whose names hold in the merged netlist (gm, gds, gmbs and the intrinsic charge derivatives cgg, cgs, cgd, cdg, cdd, cds, csg, csd and css, with the junctions capbd and capbs). The overlaps are the kit's nfet_01v8 model card (cgso, cgdo, cgbo and cf, read with showmod) times the width, 126 fF each for M1's cgso and cgdo at tt. The card's sheet resistance times the instance's nrs and nrd gives the source and drain diffusion resistances outside the intrinsic device (0.127 ohm each for M1). The wiring capacitors and C_M are those of lna_core in $SIGNOFF_NETLIST (199 fF of wiring), the gate resistors are tools/draw_lna_core.py's gate_resistance() (2.267 and 3.048 ohm, checked against RG1 and RG2 of kuro_analog), and the wire loads between the blocks are kuro_analog's. The inductors stay in the model's own table, at the Q that signoff sets for the whole circuit (`--at inductor_q=N`, default 10).
 
-The model bench at the three corners, this checkout (`signoff sim signoff/kuro.toml model --corner CORNER --samples 0`), against kuro_analog's S21 at all 32 codes on the extracted core (transistor figures after the slash); the loop's own code and gain are from `signoff sim signoff/kuro.toml cal --corner CORNER --samples 0` on the same checkout:
+The model bench at the three corners, commit c5477d4 (before the supply-step change to lna_bias) (`signoff sim signoff/kuro.toml model --corner CORNER --samples 0`), against kuro_analog's S21 at all 32 codes on the extracted core (transistor figures after the slash); the loop's own code and gain are from `signoff sim signoff/kuro.toml cal --corner CORNER --samples 0` on the same commit:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -241,7 +242,7 @@ The device description is checked alone in tests/test_device.py: M1 of the lna_c
 
 The model's search ends one code below the cal transient at every corner with M1's cubic term, and at ss_cold also with the compression deck's figures. Two things move it, both smaller than a code step at the balance. M1's cubic term expands the gain at the tone where the whole circuit compresses slightly above code 7 (linearity table below), and the cal transient's 20 ps step reads RFOUT 0.09 dB (tt) and 0.12 dB (ss_cold) low, so the loop balances on a gain that much higher than the small-signal balance that the model uses (third round of the design review, on the cal transient's time step). With the compression deck's figures the model finds cal's code at tt and ff_hot.
 
-The planted faults of the model were run on scratch copies of this checkout with the patch applied (`patch -p1 < tests/faults/NAME.patch`, then `signoff sim signoff/kuro.toml model --corner tt --samples 0`), not through signoff run's fault reruns:
+The planted faults of the model were run on scratch copies of that commit with the patch applied (`patch -p1 < tests/faults/NAME.patch`, then `signoff sim signoff/kuro.toml model --corner tt --samples 0`), not through signoff run's fault reruns:
 
 | Slip | Model figure under it | Row |
 |---|---|---|
@@ -251,7 +252,7 @@ The planted faults of the model were run on scratch copies of this checkout with
 
 The detector slip is not a fault of the model's row, because both rectifiers are the same cell and the OUT tap copies CALREF's source resistance, so the loop balances at the same gain. It does show in the conversion gain, which the det bench's own row holds to at least 2 mV/mV.
 
-`make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On this checkout the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity` and `python3 tools/model_elements.py`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on this checkout. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
+`make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On that commit the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity` and `python3 tools/model_elements.py`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on that commit. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
 
 Gain and NF against the Q of all four inductors, with the loop searching again at each Q and the compression deck's figures (code found, calibrated gain in dB, NF in dB):
 
@@ -297,7 +298,7 @@ M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB p
 
 ## Gate-level SAR in the loop
 
-`make cal-gates` runs the cal bench at tt with the SAR as kit cells (build/sar/kuro_sar_gates.spice, written by Yosys from rtl/kuro_sar.sv with flow/gates.tcl) in place of d_cosim, through tools/gates.toml. One run on this checkout:
+`make cal-gates` runs the cal bench at tt with the SAR as kit cells (build/sar/kuro_sar_gates.spice, written by Yosys from rtl/kuro_sar.sv with flow/gates.tcl) in place of d_cosim, through tools/gates.toml. The table is from one run on commit 77a747b, with the search at 20 ps. On commit e5f299c, with the search at 7.1 ps, the run was stopped by signoff's 30-minute limit for a command while eight other runs shared the machine, so it was not rerun, and tools/gates.toml now allows 90 minutes:
 
 | Figure | Kit cells | d_cosim (make check) |
 |---|---|---|

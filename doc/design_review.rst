@@ -84,7 +84,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - the model's planted faults are slips in what it reads: L_M at a tenth in kuro_analog, whose inductors the model keeps in its own table, and C_O at a tenth in lna_pass, which the model reads from its passives run. The detector coupling capacitor at a tenth was tried and is not used, because both rectifiers are the same cell and the loop balances it out (the model's calibrated gain 13.86 dB at code 8 under it)
      - tests/faults/model_lm_tenth.patch against row ``model_gain``, tests/faults/model_co_tenth.patch against row ``model_cal_gain``; caught by ``signoff run`` (faults)
-     - under L_M at a tenth the model's gain error is 0.96 dB against 0.0035 dB; under C_O at a tenth the model's calibrated gain is -3.25 dB at code 31. Until finding T4 this row claimed that the L_M fault moved the model; it moved only the transistor reference
+     - under L_M at a tenth the model's gain error was 0.96 dB against 0.0035 dB without it, on the model's own commit c5477d4; under C_O at a tenth the model's calibrated gain is -3.25 dB at code 31. Until finding T4 this row claimed that the L_M fault moved the model; it moved only the transistor reference
    * - M2
      - a Cgs-only input network tunes near 2.7 GHz, so the modelled gain comes out about 1 dB high
      - medium
@@ -216,7 +216,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - serious
      - kuro/model.py takes each device from its operating point at each code (gm, gds, gmb, the intrinsic capacitances, the card's overlaps times the width, capbd and capbs, the card's diffusion resistances), lna_core's wiring and C_M from the merged netlist, the gate resistors and wire loads, in closed forms of the input network, the interstage, the output match and the NF terms (M2's noise through the interstage included); no admittance of the core enters it; inductor Q is a parameter of the whole circuit (``--at inductor_q=N``)
      - model bench, rows ``model_gain``, ``model_gain_corners`` and ``model_cal_gain``; tests/test_device.py (M1 alone against .ac); tools/model_elements.py; ``make model-q`` (transistors at Q = 5 at tt and Q = 7 at ff_hot)
-     - gain error 0.0035 (tt), 0.0033 (ss_cold), 0.0020 (ff_hot) dB, which a linear model of the same BSIM4 derivatives should give once every element is in; taking out one element moves it by up to 2.86 dB (overlaps), 0.95 (junctions), 0.61 (core wiring), 0.26 (C_M), 0.22 (gate resistors); at Q = 5 at tt the transistors end at code 31 with 13.41 dB, out of reach, and the model's Q record, which keeps the Q = 10 bias, says 13.76 dB; the datasheet now asks for Q of at least 7
+     - gain error 0.0033 (tt), 0.0033 (ss_cold), 0.0019 (ff_hot) dB in ``make check``, which a linear model of the same BSIM4 derivatives should give once every element is in; taking out one element moves it by up to 2.86 dB (overlaps), 0.95 (junctions), 0.61 (core wiring), 0.26 (C_M), 0.22 (gate resistors); at Q = 5 at tt the transistors end at code 31 with 13.41 dB, out of reach, and the model's Q record, which keeps the Q = 10 bias, says 13.76 dB; the datasheet now asks for Q of at least 7
    * - U1
      - ngspice reports the intrinsic charge derivatives only, so a model from cgs, cgd, cgb, cdb and csb alone misses Cgd almost wholly in saturation and the drain junction
      - serious

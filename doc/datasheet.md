@@ -92,10 +92,11 @@ The gate resistances of M1 and M2 (2.27 and 3.05 ohm) are estimates from the dra
 
 kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration against code, inductor Q and comparator offset. Its stages are the degenerated input stage with L_B, C_B, R_B and the gate resistor, the interstage L-match from the M1 drain to the M2 source, the cascode, and the output tank with its L-match into 50 ohm and the detector tap. Each device enters as its operating point at each code from the extracted core's block run, with the model card's overlaps times the width, the junctions and the diffusion resistances, and the merged netlist's wiring on its nodes. Passive and detector values come from block runs of the schematic blocks at the corner, and the inductors stay in the model's own table, so that a slip in the netlist shows as a gain error.
 
-| Figure (model against the transistors, model bench on this checkout) | tt | ss_cold | ff_hot |
+| Figure (model against the transistors, model bench of `make check` on commit e5f299c) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.0035 | 0.0033 | 0.0020 |
-| NF at the model's calibrated code (dB) | 2.80 / 2.81 | 2.24 / 2.25 | 3.10 / 3.11 |
+| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0033 | 0.0019 |
+| The model's calibrated code and gain (dB), cal's code after the slash | 9, 13.88 / 10 | 8, 14.13 / 8 | 13, 13.86 / 14 |
+| NF at the model's calibrated code (dB), model / transistors | 2.79 / 2.80 | 2.23 / 2.24 | 3.10 / 3.11 |
 
 The model's long records (doc/recorded_runs.md, section Model records) give:
 
@@ -138,4 +139,4 @@ The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), rout
 
 ## Limits of the model
 
-With M1's cubic term alone, the model's search ends one code below cal's at every corner (9, 9 and 12 against 10, 10 and 13 on the model's checkout), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt). The first four plots above were drawn by tools/datasheet_plots.py from this checkout's `make check`. The histogram of calibrated gain is from the model's record on an earlier checkout, before the model was rebuilt from the operating points, and was not redrawn, because the model's long records need the det-mismatch records, which were not made on this checkout.
+With M1's cubic term alone, the model's search ends one code below cal's at tt and ff_hot and at cal's code at ss_cold (9, 8 and 13 against 10, 8 and 14 in `make check` on commit e5f299c), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt). The first four plots above were drawn by tools/datasheet_plots.py from this checkout's `make check`. The histogram of calibrated gain is from the model's record on an earlier checkout, before the model was rebuilt from the operating points, and was not redrawn, because the model's long records need the det-mismatch records, which were not made on this checkout.

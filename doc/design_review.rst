@@ -276,4 +276,4 @@ The plan was reviewed before any design work, and later cases were added from a 
      - moderate
      - the step chosen at ss_cold (7.1 ps) and costed; the fine-step parts in short runs of kuro_analog without the SAR; no trim search in CI; .ci/run measured against 200 core-minutes
      - ``.ci/run`` on a clean clone (README, section CPU)
-     - ``make check`` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes on 8 cores, under the 200 core-minutes but with little left for the next blocks; the clean-clone figure is in the README
+     - ``make check`` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes on 8 cores, and ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores, within the 200 core-minutes by 3.5, so the next blocks need the CPU cut first

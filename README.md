@@ -139,6 +139,6 @@ tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 
-The whole-circuit transients dominate. The search runs at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1), and one cal run at tt took 251.8 s of user CPU beside 99.8 s for commit 77a747b's 20 ps run on the same machine, a ratio of 2.52 (doc/recorded_runs.md, section CPU of one cal run). The fine-step parts are short runs of kuro_analog at the code found, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `make check` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, and it ended with SIGNOFF PASS for kuro and for kuro_core. It leaves little of the budget for the blocks still to come.
+The whole-circuit transients dominate. The search runs at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1), and one cal run at tt took 251.8 s of user CPU beside 99.8 s for commit 77a747b's 20 ps run on the same machine, a ratio of 2.52 (doc/recorded_runs.md, section CPU of one cal run). The fine-step parts are short runs of kuro_analog at the code found, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `make check` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, and it ended with SIGNOFF PASS for kuro and for kuro_core. `.ci/run` on a clean clone of commit e39e0a8 (the same circuit and benches as this one), with an empty HOME, took 196.5 core-minutes of user CPU and 31.8 minutes of wall time on 8 cores, with nothing else running, and ended SIGNOFF PASS for both configurations. That is within the 200 core-minutes by 3.5, so the blocks still to come need the CPU cut first, for example by a shorter search deck or a coarser step at the corners where the balance error is smaller.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

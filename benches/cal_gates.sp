@@ -17,6 +17,17 @@ Ren en_src EN 100
 Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src CLK 100
 
+* STATIC PINS, NO SKIP AND THE INTERSTAGE TRIM AT ITS MIDDLE CODE
+Vskip SKIP 0 0
+Vcodein0 CODE_IN0 0 0
+Vcodein1 CODE_IN1 0 0
+Vcodein2 CODE_IN2 0 0
+Vcodein3 CODE_IN3 0 0
+Vcodein4 CODE_IN4 0 0
+Vtrim0 TRIM0 0 0
+Vtrim1 TRIM1 0 0
+Vtrim2 TRIM2 0 {vdd}
+
 * RF SOURCE
 * -25 dBm available (35.6 mV EMF) through the search and after DONE
 Vrf emf 0 sin(0 35.57m 2.44e9)
@@ -31,7 +42,8 @@ Rterm CALREF 0 50
 * LOAD
 Rload RFOUT 0 50
 
-Xdut RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD 0 kuro
+Xdut RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4
++ SKIP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 TRIM0 TRIM1 TRIM2 VDD 0 kuro
 
 .options num_threads=1
 .control

@@ -8,6 +8,10 @@ Iref VDD IREF 10u
 Ven EN 0 {vdd}
 Vhalf HALF 0 {vdd}
 Vdeten DET_EN 0 0
+* INTERSTAGE TRIM AT ITS MIDDLE CODE
+Vtrim0 TRIM0 0 0
+Vtrim1 TRIM1 0 0
+Vtrim2 TRIM2 0 {vdd}
 Vstrobe STROBE 0 0
 Vcode0 CODE0 0 {vdd}
 Vcode1 CODE1 0 0
@@ -23,7 +27,7 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src RFIN 50 noisy=0
 Rload RFOUT 0 50 noisy=0
 
-Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
+Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP TRIM0 TRIM1 TRIM2 VDD 0 kuro_analog
 
 .options num_threads=1 sparse
 .control

@@ -31,6 +31,10 @@ Iref VDD IREF 10u
 Ven EN 0 {vdd}
 Vhalf HALF 0 0
 Vdeten DET_EN 0 {vdd}
+* INTERSTAGE TRIM AT ITS MIDDLE CODE
+Vtrim0 TRIM0 0 0
+Vtrim1 TRIM1 0 0
+Vtrim2 TRIM2 0 {vdd}
 """ + "\n".join(f"Vcode{bit} CODE{bit} 0 0" for bit in range(5))
 
 
@@ -227,7 +231,7 @@ Rref CALREF 0 25
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD 0 kuro_analog
+Xdut RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP TRIM0 TRIM1 TRIM2 VDD 0 kuro_analog
 
 {loop_control(body)}
 .endc

@@ -1,5 +1,5 @@
 .subckt kuro_analog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP
-+ VDD VSS
++ TRIM0 TRIM1 TRIM2 VDD VSS
 
 * LNA
 * L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = inductor_q (10, spice/inductor_q.spice)
@@ -42,10 +42,11 @@ Xcmp HOLD_OUT HOLD_REF STROBE CMP VDD VSS sa_comp
 .ends kuro_analog
 
 
-.subckt kuro RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS
+.subckt kuro RFIN RFOUT CALREF IREF EN CLK DONE CODE0 CODE1 CODE2 CODE3 CODE4
++ SKIP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 TRIM0 TRIM1 TRIM2 VDD VSS
 
-Xanalog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP VDD VSS
-+ kuro_analog
+Xanalog RFIN RFOUT CALREF IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 HALF DET_EN STROBE CMP
++ TRIM0 TRIM1 TRIM2 VDD VSS kuro_analog
 
 * PORT CLOCK GATE
 * gating ahead of the synchroniser keeps every flop still in power-down

@@ -10,9 +10,7 @@ folder = env["folder"]
 search_deck = Path(sys.argv[1]) if len(sys.argv) > 1 else spice.ROOT / "benches" / "cal.sp"
 
 # SEARCH
-spice.run(folder / "search", spice.with_models(search_deck.read_text(), env))
-record = folder / "search" / "cal.txt"
-code = cal.code_at_end(record, env["vdd"])
+record, code = cal.search(env, folder / "search", search_deck)
 
 # SMALL-SIGNAL WINDOW AT THE CODE FOUND
 # ngspice keeps one maximum step through a transient, so the gain after DONE comes from a run of its own

@@ -7,14 +7,15 @@ KURO calibration at wake-up, whole circuit
 * SUPPLY AND REFERENCE
 Vsupply VDD 0 {vdd}
 * the radio's bias block sources IREF from VDD and turns it off with EN
-Iref VDD IREF pwl(0 0 100n 0 101n 10u)
+Iref VDD IREF pwl(0 0 20n 0 21n 10u)
 
 * ENABLE AND CLOCK
 * EN rises 1 ns before CLK falls, so the short first pulse of the gated clock can reach the
 * first synchroniser flop: the earliest first strobe, the worst case for the bias settling
-Ven en_src 0 pwl(0 0 99.5n 0 100.5n {vdd})
+Ven en_src 0 pwl(0 0 19.5n 0 20.5n {vdd})
 Ren en_src EN 100
-Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
+* CLK starts high and falls at 21 ns
+Vclk clk_src 0 pulse({vdd} 0 21n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src CLK 100
 
 * STATIC PINS, NO SKIP AND THE INTERSTAGE TRIM AT ITS MIDDLE CODE
@@ -52,10 +53,11 @@ set wr_vecnames
 save v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)
-* The run ends 100 periods after DONE and the settling of the half-LSB leg. The step sets the RF
+* DONE comes at most 1.36 us after EN. The run ends 110 ns later: 60 ns for VB to settle within
+* 0.02 mV after the half-LSB leg turns on, then 100 periods of the tone. The step sets the RF
 * amplitude at RFOUT, about 0.00036 dB/ps2 low at ss_cold, so 7.1 ps keeps the balance within 0.02 dB.
 * Round steps of 5 and 10 ps stopped ngspice with a timestep too small at clock edges and SAR events.
-tran 7.1p 1.6u 0 7.1p
+tran 7.1p 1.49u 0 7.1p
 wrdata cal.txt v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)

@@ -7,14 +7,15 @@ KURO calibration at wake-up, whole circuit, SAR as kit cells
 * SUPPLY AND REFERENCE
 Vsupply VDD 0 {vdd}
 * the radio's bias block sources IREF from VDD and turns it off with EN
-Iref VDD IREF pwl(0 0 100n 0 101n 10u)
+Iref VDD IREF pwl(0 0 20n 0 21n 10u)
 
 * ENABLE AND CLOCK
 * EN rises 1 ns before CLK falls, so the short first pulse of the gated clock can reach the
 * first synchroniser flop: the earliest first strobe, the worst case for the bias settling
-Ven en_src 0 pwl(0 0 99.5n 0 100.5n {vdd})
+Ven en_src 0 pwl(0 0 19.5n 0 20.5n {vdd})
 Ren en_src EN 100
-Vclk clk_src 0 pulse(0 {vdd} 51n 0.5n 0.5n 49.5n 100n)
+* CLK starts high and falls at 21 ns
+Vclk clk_src 0 pulse({vdd} 0 21n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src CLK 100
 
 * STATIC PINS, NO SKIP AND THE INTERSTAGE TRIM AT ITS MIDDLE CODE
@@ -52,8 +53,8 @@ set wr_vecnames
 save v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)
-* the run ends 100 periods after DONE, at the step of benches/cal.sp
-tran 7.1p 1.6u 0 7.1p
+* the run ends as the one of benches/cal.sp, at its step
+tran 7.1p 1.49u 0 7.1p
 wrdata cal.txt v(emf) v(rfout) i(vsupply) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.strobe) v(xdut.xanalog.vcas) v(xdut.xanalog.vb) v(xdut.xanalog.hold_out)
 + v(xdut.xanalog.hold_ref)

@@ -3,15 +3,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuro import spice, twotone  # noqa: E402
+from kuro import cal, spice, twotone  # noqa: E402
 
 env = spice.environment()
 folder = env["folder"]
 
 # SEARCH
 # the cal bench's search, so that the two tones meet the code that the loop finds
-spice.run(folder / "search", spice.with_models((spice.ROOT / "benches" / "cal.sp").read_text(), env))
-code = twotone.search_code(folder / "search" / "cal.txt", env["vdd"])
+_, code = cal.search(env, folder / "search")
 
 # TWO TONES AT THE CODE FOUND
 spice.run(folder / "twotone", spice.with_models(twotone.two_tone_deck(code, env["vdd"]), env))

@@ -8,22 +8,22 @@ from kuro import cal, rf, spice  # noqa: E402
 env = spice.environment()
 folder = env["folder"]
 
+replica = rf.replica_device(env["netlist"])
+
 # CODE FROM THE CALIBRATION TRANSIENT
 # the search run of the cal bench, which ends soon after DONE
-deck = (spice.ROOT / "benches" / "cal.sp").read_text()
-spice.run(folder / "cal", spice.with_models(deck, env))
-code = cal.code_at_end(folder / "cal" / "cal.txt", env["vdd"])
+_, code = cal.search(env, folder / "cal")
 
 # SMALL SIGNAL AFTER DONE, AND AT CODES 0 AND 31 OF THE SEARCH
-calibrated = rf.small_signal(code, True, env, folder / "calibrated")
-lowest = rf.small_signal(0, False, env, folder / "code0")
-highest = rf.small_signal(31, False, env, folder / "code31")
+calibrated = rf.small_signal(code, True, env, folder / "calibrated", replica)
+lowest = rf.small_signal(0, False, env, folder / "code0", replica)
+highest = rf.small_signal(31, False, env, folder / "code31", replica)
 nf = rf.noise_figure(code, True, env, folder / "noise")
 
 # SUPPLY STEP AFTER DONE
 # the code holds while the supply moves to either end of its range
-low_supply = rf.small_signal(code, True, env, folder / "supply_low", supply=1.62)
-high_supply = rf.small_signal(code, True, env, folder / "supply_high", supply=1.98)
+low_supply = rf.small_signal(code, True, env, folder / "supply_low", replica, supply=1.62, wide=False)
+high_supply = rf.small_signal(code, True, env, folder / "supply_high", replica, supply=1.98, wide=False)
 
 figures = {
     "code": code,

@@ -1,17 +1,25 @@
+import math
+from pathlib import Path
+
 import numpy as np
 
-from kuro import measure
+from kuro import measure, spice
 
 FREQUENCY = 2.44e9
-EN_TIME = 100e-9
+EN_TIME = 20e-9
 CODE_BITS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"]
 VECTORS = (["v(emf)", "v(rfout)", "i(vsupply)", "v(done)"] + CODE_BITS
            + ["v(xdut.strobe)", "v(xdut.xanalog.vcas)", "v(xdut.xanalog.vb)",
               "v(xdut.xanalog.hold_out)", "v(xdut.xanalog.hold_ref)"])
 WINDOW_VECTORS = ["v(emf)", "v(rfout)", "v(xdut.vb)"]
+SKIP_VECTORS = ["v(emf)", "v(rfout)", "v(done)"] + CODE_BITS + ["v(xdut.strobe)"]
+SKIP_EN_TIME = 22e-9
 SMALL_PERIODS = 200    # at -45 dBm, ending with the window run
 CAL_PERIODS = 100      # at -25 dBm, ending with the search run
 SETTLE_DB = 0.5
+DONE_HIGH = 0.7
+MIDDLE_TRIM = 4
+TRIM_LINES = "Vtrim0 TRIM0 0 0\nVtrim1 TRIM1 0 0\nVtrim2 TRIM2 0 {vdd}\n"  # the middle trim, as every deck has it
 SAME_SAMPLE_V = 0.1e-3  # VB of the two runs, far under the spread of one mismatch draw to the next
 
 
@@ -66,6 +74,37 @@ def analyse(path, vdd, gain_db):
         worst = max(worst, abs(np.interp(edge - 0.2e-9, time, difference) - np.interp(edge + 95e-9, time, difference)))
     figures["hold_settle_mv"] = worst * 1e3
     return figures
+
+
+def analyse_skip(path, vdd, code):
+    """Figures of a warm wake-up in skip mode (benches/skip.sp): DONE and the gain within SETTLE_DB of its
+    value over the last CAL_PERIODS, the later of the two being the wake-up. The record is refused
+    if the code at the end is not the one loaded or if a STROBE came."""
+    time, v = measure.read_wrdata(path, SKIP_VECTORS)
+    stop = time[-1]
+
+    # DONE, CODE AND NO SEARCH
+    done = measure.crossing_time(time, v["v(done)"], vdd / 2, after=SKIP_EN_TIME)
+    done_through(time, v["v(done)"], vdd, done + 1e-9, stop)
+    found = measure.logic_word([v[bit][-1] for bit in CODE_BITS], vdd)
+    if found != code:
+        raise measure.MeasureError(f"{path}: code {found} at the end against {code} loaded")
+    if max(v["v(xdut.strobe)"]) > vdd / 2:
+        raise measure.MeasureError(f"{path}: STROBE rose in skip mode")
+
+    # GAIN
+    final = measure.transducer_gain_db(time, v["v(emf)"], v["v(rfout)"], FREQUENCY, stop, CAL_PERIODS)
+    if done > stop - CAL_PERIODS / FREQUENCY:
+        raise measure.MeasureError(f"DONE at {done * 1e6:.3f} us is inside the window of the final gain")
+    ends, gains = measure.gain_envelope_db(time, v["v(emf)"], v["v(rfout)"], FREQUENCY, SKIP_EN_TIME, stop)
+    settle = measure.settle_time(ends, gains, final, SETTLE_DB, SKIP_EN_TIME)
+    return {
+        "code": code,
+        "final_gain_db": final,
+        "done_us": (done - SKIP_EN_TIME) * 1e6,
+        "settle_us": settle * 1e6,
+        "wake_us": max(done - SKIP_EN_TIME, settle) * 1e6,
+    }
 
 
 def final_bias(path):
@@ -139,12 +178,55 @@ def window_gain(path, search_bias):
     return measure.transducer_gain_db(time, v["v(emf)"], v["v(rfout)"], FREQUENCY, stop, SMALL_PERIODS)
 
 
+def done_through(time, done, vdd, start, stop):
+    """Refuse a record where DONE is under 0.7 of the supply anywhere from start to stop."""
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise measure.MeasureError(f"supply {vdd!r} is not a positive number")
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"DONE is not in the record from {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    levels = np.concatenate(([np.interp(start, time, done)], done[inside], [np.interp(stop, time, done)]))
+    lowest = float(np.min(levels))
+    if lowest < DONE_HIGH * vdd:
+        raise measure.MeasureError(f"DONE falls to {lowest:.4g} V, under {DONE_HIGH:g} of the {vdd:g} V supply, "
+                                   f"between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+
+
 def code_at_end(path, vdd):
-    """The code that the search found, from a run that stops soon after DONE."""
-    _, v = measure.read_wrdata(path, VECTORS)
-    if v["v(done)"][-1] < 0.7 * vdd:
-        raise measure.MeasureError(f"{path}: DONE is not high at the end of the run")
+    """The code of a search record, read at its last point, where DONE has been high through the last
+    CAL_PERIODS."""
+    time, v = measure.read_wrdata(path, VECTORS)
+    done_through(time, v["v(done)"], vdd, time[-1] - CAL_PERIODS / FREQUENCY, time[-1])
     return measure.logic_word([v[bit][-1] for bit in CODE_BITS], vdd)
+
+
+def search(env, folder, deck=spice.ROOT / "benches" / "cal.sp"):
+    """Run a search deck in folder, by default the cal bench's; the record and the code found."""
+    spice.run(folder, spice.with_models(Path(deck).read_text(), env))
+    record = Path(folder) / "cal.txt"
+    return record, code_at_end(record, env["vdd"])
+
+
+def with_trim(deck, trim):
+    """A deck of the project, which holds TRIM at the middle code, with TRIM at trim instead."""
+    if deck.count(TRIM_LINES) != 1:
+        raise measure.MeasureError("the deck has no single set of TRIM sources at the middle code")
+    lines = "".join(f"Vtrim{bit} TRIM{bit} 0 {'{vdd}' if trim >> bit & 1 else 0}\n" for bit in range(3))
+    return deck.replace(TRIM_LINES, lines)
+
+
+def kept_trim(codes):
+    """The radio's choice from the code that each trim's search kept: the midpoint of the first and
+    last trims that reach the lowest code, rounded towards the middle trim, and the middle trim when
+    every trim ties."""
+    lowest = min(codes.values())
+    tied = sorted(trim for trim, code in codes.items() if code == lowest)
+    if len(tied) == len(codes):
+        return MIDDLE_TRIM
+    first, last = tied[0], tied[-1]
+    if (first + last) % 2 == 0:
+        return (first + last) // 2
+    return (first + last) // 2 + (1 if (first + last) / 2 < MIDDLE_TRIM else 0)
 
 
 def print_figures(figures):

@@ -9,11 +9,12 @@ BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 
-def analog_deck(title, code, half, env, analyses, supply=None):
+def analog_deck(title, code, half, env, analyses, supply=None, trim=4):
     """kuro_analog held at a code with the detectors on, as after DONE, ports at RFIN and RFOUT.
     A supply other than the corner's moves the logic levels with it."""
     vdd = env["vdd"] if supply is None else supply
     bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    trims = "\n".join(f"Vtrim{bit} TRIM{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(3))
     return spice.with_models(f"""{title}
 .include $ROOT/spice/kuro.spice
 
@@ -23,10 +24,7 @@ Iref VDD IREF 10u
 Ven EN 0 {vdd}
 Vhalf HALF 0 {vdd if half else 0}
 Vdeten DET_EN 0 {vdd}
-* INTERSTAGE TRIM AT ITS MIDDLE CODE
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 {vdd}
+{trims}
 Vstrobe STROBE 0 0
 {bits}
 
@@ -120,16 +118,15 @@ def mu_min(network):
     return float(np.min(measure.mu_factor(network.s)))
 
 
-def small_signal(code, half, env, folder, supply=None):
-    """Gain and worst S11 in band, least mu from 0.1 to 10 GHz, and the ratio of the M1 current to
-    the replica's, at one code."""
-    replica = replica_device(env["netlist"])
-    deck = analog_deck(f"KURO small-signal at code {code}", code, half, env,
-                       sp_analyses([("band", "lin 161 2.3e9 2.7e9"), ("wide", "dec 100 0.1e9 10e9")], replica),
-                       supply)
+def small_signal(code, half, env, folder, replica, supply=None, wide=True):
+    """Gain and worst S11 in band, the ratio of the M1 current to the replica's (instance replica of
+    lna_bias), and where wide is set the least mu from 0.1 to 10 GHz, at one code."""
+    sweeps = [("band", "lin 161 2.3e9 2.7e9")] + ([("wide", "dec 100 0.1e9 10e9")] if wide else [])
+    deck = analog_deck(f"KURO small-signal at code {code}", code, half, env, sp_analyses(sweeps, replica), supply)
     log = spice.run(folder, deck)
     figures = band_figures(read_network(folder / "band.s2p"))
-    figures["mu_min"] = mu_min(read_network(folder / "wide.s2p"))
+    if wide:
+        figures["mu_min"] = mu_min(read_network(folder / "wide.s2p"))
     figures["supply_ma"] = printed(log, "-i(vsupply)", folder) * 1e3
     replica_current = printed(log, f"@m.xdut.xbias.{replica}.msky130_fd_pr__nfet_01v8[id]", folder)
     if replica_current <= 0:
@@ -145,9 +142,9 @@ def noise_spectrum(path, source_kelvin):
     return frequency, np.array(figure)
 
 
-def noise_figure(code, half, env, folder):
+def noise_figure(code, half, env, folder, trim=4):
     """Noise figure at the centre of the band, from a sweep across it."""
-    deck = analog_deck(f"KURO noise at code {code}", code, half, env, noise_analyses())
+    deck = analog_deck(f"KURO noise at code {code}", code, half, env, noise_analyses(), trim=trim)
     spice.run(folder, deck)
     frequency, figure = noise_spectrum(Path(folder) / "noise.txt", env["temp"] + 273.15)
     return measure.at_frequency(frequency, figure, CENTRE)

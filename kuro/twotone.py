@@ -24,14 +24,6 @@ def available_dbm(emf):
     return 10 * math.log10((emf / 2) ** 2 / 2 / 50 / 1e-3)
 
 
-def search_code(path, vdd):
-    """The code of a search record (benches/cal.sp), refused unless DONE stays above half the supply
-    through the last CAL_PERIODS, where the code is read."""
-    time, v = measure.read_wrdata(path, cal.VECTORS)
-    done_through(time, v["v(done)"], vdd, time[-1] - cal.CAL_PERIODS / cal.FREQUENCY, time[-1])
-    return measure.logic_word([v[bit][-1] for bit in cal.CODE_BITS], vdd)
-
-
 def two_tone_deck(code, vdd, levels=LEVELS):
     """The code found, driven by two tones at the first level from the start and at the second
     from LEVEL_STEP."""
@@ -53,20 +45,6 @@ def analyse(path, levels=LEVELS):
     amplitudes = [{f: measure.tone_amplitude(time, v["v(rfout)"], f, *window) for f in (F1, F2, LOWER, UPPER)}
                   for _, window in levels]
     return figures([available_dbm(emf) for emf, _ in levels], amplitudes)
-
-
-def done_through(time, done, vdd, start, stop):
-    """Refuse a record where DONE is under half the supply anywhere from start to stop."""
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise measure.MeasureError(f"supply {vdd!r} is not a positive number")
-    if start < time[0] or stop > time[-1]:
-        raise measure.MeasureError(f"DONE is not in the record from {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
-    levels = np.concatenate(([np.interp(start, time, done)], done[inside], [np.interp(stop, time, done)]))
-    lowest = float(np.min(levels))
-    if lowest < vdd / 2:
-        raise measure.MeasureError(f"DONE falls to {lowest:.4g} V, under half the {vdd:g} V supply, "
-                                   f"between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
 
 
 def side_intercepts(tone_dbm, amplitude):

@@ -134,3 +134,73 @@ def test_garbled_or_missing_record_fails(case):
 def test_cases_exist_except_the_missing_one():
     assert (CASES / "cal_garbled.txt").is_file() and (CASES / "cal_wrong_vectors.txt").is_file()
     assert not (CASES / "cal_missing.txt").exists()
+
+
+# SKIP MODE
+
+SKIP_STOP = 0.75e-6
+SKIP_DONE = 0.42e-6
+SKIP_SETTLED = 0.3e-6
+
+
+def skip_record(done=SKIP_DONE, settled=SKIP_SETTLED, code=10, loaded=10, strobe_at=None):
+    """A warm wake-up with a known answer, sampled four times a period on the period boundaries."""
+    time = np.arange(0, round(SKIP_STOP * 4 * F) + 1) / (4 * F)
+    emf = 3.557e-3 * np.sin(2 * np.pi * F * time + np.pi / 4)
+    gain = np.where(time < settled, half_emf_gain(6.0), half_emf_gain(14.05))
+    strobe = np.zeros_like(time)
+    if strobe_at is not None:
+        strobe[(time >= strobe_at) & (time < strobe_at + 100e-9)] = VDD
+    return time, {
+        "v(emf)": emf,
+        "v(rfout)": gain * emf,
+        "v(done)": np.where(time < done, 0.0, VDD),
+        **{bit: np.full_like(time, VDD if code >> k & 1 else 0.0) for k, bit in enumerate(cal.CODE_BITS)},
+        "v(xdut.strobe)": strobe,
+    }, loaded
+
+
+def analyse_skip(tmp_path, time, vectors, loaded):
+    path = tmp_path / "skip.txt"
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(cal.SKIP_VECTORS) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [vectors[name] for name in cal.SKIP_VECTORS]), fmt="%.10e")
+    return cal.analyse_skip(path, VDD, loaded)
+
+
+def test_skip_wake_is_the_later_of_done_and_the_gain(tmp_path):
+    quarter = 0.25 / F * 1e6
+    figures = analyse_skip(tmp_path, *skip_record())
+    assert figures["final_gain_db"] == pytest.approx(14.05, abs=1e-3)
+    assert figures["done_us"] == pytest.approx((SKIP_DONE - cal.SKIP_EN_TIME) * 1e6, abs=quarter)
+    assert figures["settle_us"] == pytest.approx((SKIP_SETTLED - cal.SKIP_EN_TIME) * 1e6, abs=1e-3)
+    assert figures["wake_us"] == figures["done_us"]
+    late = analyse_skip(tmp_path, *skip_record(settled=0.5e-6))
+    assert late["wake_us"] == late["settle_us"] > late["done_us"]
+
+
+@pytest.mark.parametrize("change", [{"code": 9}, {"strobe_at": 0.2e-6}, {"done": 0.72e-6}, {"done": 1e-6}])
+def test_skip_record_that_is_no_warm_wake_up_fails(tmp_path, change):
+    with pytest.raises(MeasureError):
+        analyse_skip(tmp_path, *skip_record(**change))
+
+
+# TRIM
+
+@pytest.mark.parametrize("codes, kept", [
+    ({trim: 9 for trim in range(8)}, 4),
+    ({0: 10, 1: 9, 2: 9, 3: 9, 4: 9, 5: 10, 6: 10, 7: 11}, 3),
+    ({0: 10, 1: 10, 2: 9, 3: 9, 4: 10, 5: 10, 6: 10, 7: 11}, 3),
+    ({0: 11, 1: 10, 2: 10, 3: 10, 4: 10, 5: 9, 6: 9, 7: 9}, 6),
+    ({0: 11, 1: 10, 2: 10, 3: 10, 4: 10, 5: 10, 6: 9, 7: 9}, 6),
+    ({0: 9, 1: 10, 2: 10, 3: 10, 4: 10, 5: 10, 6: 10, 7: 10}, 0),
+])
+def test_kept_trim_is_the_midpoint_of_the_tied_trims(codes, kept):
+    assert cal.kept_trim(codes) == kept
+
+
+def test_with_trim_sets_the_three_sources():
+    deck = "title\n" + cal.TRIM_LINES + ".end\n"
+    assert "Vtrim0 TRIM0 0 {vdd}\nVtrim1 TRIM1 0 0\nVtrim2 TRIM2 0 {vdd}\n" in cal.with_trim(deck, 5)
+    with pytest.raises(MeasureError):
+        cal.with_trim("title\n.end\n", 5)

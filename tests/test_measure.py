@@ -268,7 +268,7 @@ def write_cal_table(path, done, bits):
     from kuro import cal
     names = cal.VECTORS
     rows = []
-    for time in (0.0, 1e-9):
+    for time in (0.0, 50e-9):
         values = {name: 0.0 for name in names}
         values["v(done)"] = done
         for bit, level in zip(cal.CODE_BITS, bits):

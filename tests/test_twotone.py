@@ -93,13 +93,13 @@ def test_products_that_do_not_rise_three_to_one_are_refused_on_either_side(tmp_p
 def test_done_that_stays_low_fails(tmp_path):
     # a run with no SAR: DONE at nanovolts, which half its own maximum would pass
     with pytest.raises(MeasureError, match="DONE"):
-        twotone.search_code(write_search(tmp_path / "cal.txt", 4.6e-9), VDD)
+        cal.code_at_end(write_search(tmp_path / "cal.txt", 4.6e-9), VDD)
 
 
-def test_done_under_half_the_supply_fails_while_just_above_passes(tmp_path):
+def test_done_under_the_logic_high_fails_while_just_above_passes(tmp_path):
     with pytest.raises(MeasureError, match="DONE"):
-        twotone.search_code(write_search(tmp_path / "cal.txt", 0.85), VDD)
-    assert twotone.search_code(write_search(tmp_path / "cal.txt", 0.95, code=22), VDD) == 22
+        cal.code_at_end(write_search(tmp_path / "cal.txt", 0.69 * VDD), VDD)
+    assert cal.code_at_end(write_search(tmp_path / "cal.txt", 0.71 * VDD, code=22), VDD) == 22
 
 
 @pytest.mark.parametrize("drop", [1.562e-6, 1.598e-6])
@@ -107,7 +107,7 @@ def test_done_that_falls_while_the_code_is_read_fails(tmp_path, drop):
     time = np.linspace(0, 1.6e-6, 4001)
     done = np.where((time > drop) & (time < drop + 1e-9), 0.0, VDD)
     with pytest.raises(MeasureError, match="DONE"):
-        twotone.search_code(write_search(tmp_path / "cal.txt", done), VDD)
+        cal.code_at_end(write_search(tmp_path / "cal.txt", done), VDD)
 
 
 def test_record_that_ends_inside_the_last_window_fails(tmp_path, cubic):
@@ -120,7 +120,7 @@ def test_record_that_ends_inside_the_last_window_fails(tmp_path, cubic):
 @pytest.mark.parametrize("vdd", [0.0, float("nan")])
 def test_garbled_supply_fails(tmp_path, vdd):
     with pytest.raises(MeasureError):
-        twotone.search_code(write_search(tmp_path / "cal.txt", VDD), vdd)
+        cal.code_at_end(write_search(tmp_path / "cal.txt", VDD), vdd)
 
 
 # RECORDS
@@ -129,7 +129,7 @@ def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         twotone.analyse(tmp_path / "none.txt")
     with pytest.raises(MeasureError):
-        twotone.search_code(tmp_path / "none.txt", VDD)
+        cal.code_at_end(tmp_path / "none.txt", VDD)
 
 
 def test_record_with_other_vectors_fails(tmp_path):

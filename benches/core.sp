@@ -1,4 +1,4 @@
-KURO core input match at code 16, drawn core with the schematic passives and inductors
+KURO core input match at code 16 and trim 100, drawn core with the schematic passives and inductors
 
 .include $ROOT/spice/lna_pass.spice
 .include $ROOT/spice/ind_q10.spice
@@ -14,11 +14,15 @@ Vcode3 CODE3 0 0
 Vcode4 CODE4 0 {vdd}
 Vhalf HALF 0 0
 Vdeten DET_EN 0 0
+* INTERSTAGE TRIM AT ITS MIDDLE CODE
+Vtrim0 TRIM0 0 0
+Vtrim1 TRIM1 0 0
+Vtrim2 TRIM2 0 {vdd}
 
 * LNA
 XLB RFIN X ind_q10 l=7.0n
 Xpass X G VB VCAS D2 RFOUT VDD 0 lna_pass
-Xcore G_M1 S D1 S2 D2 VCAS_M2 0 lna_core
+Xcore G_M1 S D1 S2 D2 VCAS_M2 TRIM0 TRIM1 TRIM2 0 lna_core
 XLE S 0 ind_q10 l=0.68n
 XLM D1 S2 ind_q10 l=1.7n
 XLC VDD D2 ind_q10 l=7.0n

@@ -45,8 +45,11 @@ let nf = 10 * log10(1 + inoise_spectrum^2 / $source_value)
 set nf_with = "$&nf"
 
 * WITHOUT IT
-* C_M out and L_M shorted; L_M carries only DC, so the bias is unchanged
+* C_M and the trim slices out and L_M shorted; L_M carries only DC, so the bias is unchanged
 alter c.xdut.xcore.xcm.c1 = 1e-18
+alter c.xdut.xcore.xcs0.c1 = 1e-18
+alter c.xdut.xcore.xcs1.c1 = 1e-18
+alter c.xdut.xcore.xcs2.c1 = 1e-18
 alter l.xdut.xlm.l1 = 1e-15
 alter r.xdut.xlm.r1 = 1e-6
 op

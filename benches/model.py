@@ -19,7 +19,8 @@ GATE_STEPS = [step * 0.02 for step in range(-4, 5)]   # V on the M1 gate for its
 PASSIVE_PORTS = ["QX", "QG", "QVB", "QVCAS", "QD2", "QRFOUT", "QTAP", "DIN"]
 
 # LNA_CORE AND THE TOP AROUND IT
-CORE_PORTS = ["G", "S", "D1", "S2", "D2", "VCAS", "VSS"]
+CORE_PORTS = ["G", "S", "D1", "S2", "D2", "VCAS", "TRIM0", "TRIM1", "TRIM2", "VSS"]
+TRIM_PORTS = ("TRIM0", "TRIM1", "TRIM2")    # static, so AC ground like VSS
 DEVICE_NODES = {"XM1": ["D1", "G", "S", "VSS"], "XM2": ["D2", "VCAS", "S2", "VSS"]}
 GEOMETRY = ("w", "l", "m", "nf", "nrs", "nrd")
 TOP_NODES = ("G", "S", "D1", "S2", "D2", "RFOUT_TAP")   # kuro_analog nets that the model carries
@@ -140,7 +141,7 @@ def blocks_deck(env, core, q):
     passive_columns = "\n".join(
         f"alter vq{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nwrdata passives.txt {passive_i}\nalter vq{k} ac = 0"
         for k in range(1, 9))
-    parts = "\n".join(f"{name}_probe QP{k} 0 {text}" for k, (name, text) in enumerate(core.parts))
+    parts = "\n".join(probe_lines(k, lines) for k, (_, lines) in enumerate(core.parts))
     part_sources = "\n".join(f"Vpart{k} QP{k} 0 dc 0 ac 0" for k in range(len(core.parts)))
     part_columns = "\n".join(
         f"alter vpart{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nlet part = i(vpart{k})\n"
@@ -159,7 +160,7 @@ Rref CALREF 0 25
 * CORE
 * Bias tees set the DC of the circuit, with the series resistance of each inductor and the
 * gate resistors in its feed.
-Xcore G S D1 S2 D2 CAS 0 lna_core
+Xcore G S D1 S2 D2 CAS TRIM0 TRIM1 TRIM2 0 lna_core
 * Vstep moves the M1 gate alone at DC, for the cubic term of the drain current
 Vstep VB VBSTEP dc 0
 LfeedG VBSTEP FG 1m
@@ -194,7 +195,7 @@ Xpass QX QG QVB QVCAS QD2 QRFOUT VDD 0 lna_pass
 XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 {passive_sources}
 
-* PARTS OF THE CORE OTHER THAN ITS DEVICES AND WIRING, EACH TO VSS
+* PARTS OF THE CORE OTHER THAN ITS DEVICES AND WIRING, EACH FROM D1 TO VSS
 {parts}
 {part_sources}
 
@@ -312,7 +313,7 @@ def channel_noise(device, probe, kelvin):
 @dataclass(frozen=True)
 class CoreNetlist:
     wiring: dict        # (node, node): farads
-    parts: list         # (name, the instance line after its nodes) of each part to VSS
+    parts: list         # (name, its element lines) of each part from D1 to VSS
     gate_m1: float
     gate_m2: float
     loads: dict         # kuro_analog's wire loads, node: farads
@@ -349,35 +350,75 @@ def subcircuit(path, name):
 
 
 def core_netlist(path, gate_resistance):
-    """lna_core as signoff gives it: M1 and M2 where their names hold, the wiring capacitors,
-    and any other part, which must go to VSS."""
+    """lna_core as signoff gives it: M1 and M2 where their names hold, the wiring capacitors among
+    the ports, and the shunt arm at D1 (the fixed MIM, the trim slices with their switches and the
+    wiring on the switch nodes) as one part."""
     ports, body = subcircuit(path, "lna_core")
     if ports != CORE_PORTS:
         raise model.ModelError(f"{path}: lna_core ports {ports}, expected {CORE_PORTS}")
-    wiring, parts, devices = {}, [], {}
+    wiring, shunt, devices = {}, [], {}
     for line in body:
         words = line.split()
         name = words[0].upper()
-        if name.startswith("C") and len(words) == 4:
-            pair = tuple(words[1:3])
+        if name.startswith("C") and len(words) == 4 and set(words[1:3]) <= set(CORE_PORTS):
+            pair = tuple("VSS" if node in TRIM_PORTS else node for node in words[1:3])
             wiring[pair] = wiring.get(pair, 0.0) + spice_number(words[3])
-        elif name.startswith("X") and len(words) > 5 and "fet" in words[5].lower():
+        elif name in DEVICE_NODES and len(words) > 5 and "fet" in words[5].lower():
             devices[name] = words[1:5]
-        elif name.startswith("X") and len(words) > 3 and words[2] == "VSS":
-            parts.append((name, " ".join(words[3:])))
+        elif shunt_element(words):
+            shunt.append(line)
         else:
             raise model.ModelError(f"{path}: lna_core line not understood: {line}")
     for device, nodes in DEVICE_NODES.items():
         if devices.get(device) != nodes:
             raise model.ModelError(f"{path}: lna_core has no {device} on {' '.join(nodes)}")
-    if len(devices) != len(DEVICE_NODES):
-        raise model.ModelError(f"{path}: lna_core has {len(devices)} devices, expected {len(DEVICE_NODES)}")
     unknown = {node for pair in wiring for node in pair} - set(CORE_PORTS)
     if unknown:
         raise model.ModelError(f"{path}: wiring on nodes {sorted(unknown)} inside lna_core")
-    if any(name for name, _ in parts if name.upper() != "XCM"):
-        raise model.ModelError(f"{path}: lna_core parts {[name for name, _ in parts]}, expected XCM alone")
+    if not any(line.split()[0].upper() == "XCM" for line in shunt):
+        raise model.ModelError(f"{path}: lna_core has no XCM")
+    parts = [("shunt", shunt)]
     return CoreNetlist(wiring, parts, gate_resistance["M1"], gate_resistance["M2"], top_elements()["loads"])
+
+
+def shunt_element(words):
+    """True for the fixed MIM, a trim slice, a trim switch, or wiring on a switch node."""
+    name = words[0].upper()
+    if name.startswith("C"):
+        return len(words) == 4 and not set(words[1:3]) <= set(CORE_PORTS)
+    nets = [word for word in words[1:] if "=" not in word]
+    if not name.startswith("X") or len(nets) < 3:
+        return False
+    model_name = nets[-1].lower()
+    if "cap_mim" in model_name:
+        return len(nets) == 3 and nets[0] == "D1" and nets[1] not in CORE_PORTS[:-1]
+    if "fet" in model_name and len(nets) == 5:
+        drain, gate, source, body = nets[:4]
+        return gate in TRIM_PORTS and body == "VSS" and {drain, source} & {"VSS"} and not {drain, source} & set(CORE_PORTS[:-1])
+    return False
+
+
+def probe_lines(k, lines):
+    """The shunt's elements with D1 on probe node QPk. Each slice is its MIM in series with its switch,
+    which the operating point makes an on-resistance or an off capacitance. TRIM nets stay the
+    bench's own, and other ports that wiring reaches from a switch node are taken as AC ground."""
+    def node(net):
+        if net == "D1":
+            return f"QP{k}"
+        if net in TRIM_PORTS:
+            return net
+        return "0" if net in CORE_PORTS else f"QP{k}_{net}"
+
+    written = []
+    for line in lines:
+        words = line.split()
+        if words[0].upper().startswith("C"):
+            count = 2
+        else:
+            count = len([word for word in words[1:] if "=" not in word]) - 1
+        nets = [node(net) for net in words[1:1 + count]]
+        written.append(" ".join([f"{words[0]}_probe{k}", *nets, *words[1 + count:]]))
+    return "\n".join(written)
 
 
 def gate_resistances():

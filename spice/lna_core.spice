@@ -1,4 +1,4 @@
-.subckt lna_core G S D1 S2 D2 VCAS VSS
+.subckt lna_core G S D1 S2 D2 VCAS TRIM0 TRIM1 TRIM2 VSS
 
 * INPUT DEVICE
 * 128 fingers of 4 um, 4.4 uA/um at 2.8 mA puts gm/ID near 15 and fT near 9 GHz
@@ -13,8 +13,22 @@ XM2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=88 mult=88
 + ad=0.56 as=0.6 pd=4.28 ps=4.6
 
 * INTERSTAGE SHUNT
-* With L_M, transforms the M1 output resistance down to 1/gm2. The M1 drain and its wiring
-* already give most of the shunt arm, so C_M is only 0.1 pF.
-XCM D1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* With L_M, transforms the M1 output resistance down to 1/gm2. The fixed MIM, the off switches
+* and the M1 drain with its wiring give the shunt arm at TRIM = 100. Sizes as in the table of
+* tools/draw_lna_core.py.
+XCM D1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=17
+
+* TRIM BANK
+* Slice k is 2^k LSB. Each switch keeps its slice's Q over 20 at 2.44 GHz with 1.62 V on its gate,
+* and its drains sit between source fingers to keep the off capacitance low.
+XCS0 D1 SW0 sky130_fd_pr__cap_mim_m3_1 w=2 l=8.41
+XSW0 SW0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 mult=4
++ ad=0.42 as=0.63 pd=3.28 ps=4.92
+XCS1 D1 SW1 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=9.44
+XSW1 SW1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=8 mult=8
++ ad=0.42 as=0.525 pd=3.28 ps=4.1
+XCS2 D1 SW2 sky130_fd_pr__cap_mim_m3_1 w=7.16 l=10.05
+XSW2 SW2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=16 mult=16
++ ad=0.42 as=0.4725 pd=3.28 ps=3.69
 
 .ends lna_core

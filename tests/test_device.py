@@ -177,12 +177,25 @@ def test_inductor_q_sets_the_series_loss(tmp_path):
 
 # READERS OF THE BLOCK RUNS
 
-def test_core_netlist_gives_the_wiring_and_c_m():
+def test_core_netlist_gives_the_wiring_and_the_shunt():
     core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
-    assert sum(core.wiring.values()) == pytest.approx(198.773e-15, rel=1e-5)
+    assert sum(core.wiring.values()) == pytest.approx(224.85e-15, rel=1e-4)
     assert core.wiring[("D1", "G")] == pytest.approx(14.7147e-15)
-    assert [name for name, _ in core.parts] == ["XCM"]
+    # D1 to the TRIM ports counts as D1 to VSS
+    assert core.wiring[("D1", "VSS")] == pytest.approx(30.5863e-15, rel=1e-4)
+    (name, lines), = core.parts
+    names = {line.split()[0] for line in lines}
+    assert {"XCM", "XCS0", "XCS1", "XCS2", "XSW0", "XSW1", "XSW2"} <= names
+    assert not names & {"XM1", "XM2"}
     assert (core.gate_m1, core.gate_m2) == (2.0, 3.0)
+
+
+def test_the_shunt_probe_puts_d1_on_its_port_and_keeps_the_trim_nets():
+    core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
+    probe = {line.split()[0]: line.split() for line in bench().probe_lines(3, core.parts[0][1]).splitlines()}
+    assert probe["XCS2_probe3"][1:3] == ["QP3", "QP3_sw2"]
+    assert probe["XSW2_probe3"][1:5] == ["QP3_sw2", "TRIM2", "0", "0"]
+    assert probe["XCM_probe3"][1:3] == ["QP3", "0"]
 
 
 @pytest.mark.parametrize("name", ["missing.spice", "model_core_garbled.spice", "model_core_resistor.spice"])

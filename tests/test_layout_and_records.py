@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from cut_array import cut_array  # noqa: E402
-from draw_lna_core import gate_resistance  # noqa: E402
+from draw_lna_core import FIXED_CAP, SLICES, SWITCH_FINGER, gate_resistance  # noqa: E402
 
 
 def run(*args):
@@ -48,6 +48,38 @@ def test_benches_carry_the_gate_resistance(path):
         if fields and fields[0] in ("RG1", "RG2"):
             values[fields[0]] = float(fields[3])
     assert values == {"RG1": round(gate_resistance(128), 3), "RG2": round(gate_resistance(88), 3)}
+
+
+# TRIM BANK
+def schematic_sizes():
+    """{instance: {parameter: value}} of spice/lna_core.spice, continuations joined."""
+    lines = []
+    for line in (ROOT / "spice/lna_core.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return {line.split()[0]: dict(word.split("=") for word in line.split() if "=" in word) for line in lines}
+
+
+def test_schematic_bank_follows_the_drawn_table():
+    sizes = schematic_sizes()
+    assert (float(sizes["XCM"]["w"]), float(sizes["XCM"]["l"])) == (FIXED_CAP[0] / 1000, FIXED_CAP[1] / 1000)
+    for bit, (width, height, fingers) in enumerate(SLICES):
+        assert (float(sizes[f"XCS{bit}"]["w"]), float(sizes[f"XCS{bit}"]["l"])) == (width / 1000, height / 1000)
+        switch = sizes[f"XSW{bit}"]
+        assert float(switch["w"]) == SWITCH_FINGER / 1000
+        assert int(switch["m"]) == int(switch["mult"]) == fingers
+
+
+def test_slices_are_binary():
+    # switch fingers 1:2:4, and MIM areas within 10% of 1:2:4 (the perimeter term and the switch
+    # off capacitance take the rest)
+    fingers = [count for _, _, count in SLICES]
+    assert fingers == [fingers[0] * 2 ** bit for bit in range(len(SLICES))]
+    areas = [width * height for width, height, _ in SLICES]
+    for bit, area in enumerate(areas):
+        assert area / areas[0] == pytest.approx(2 ** bit, rel=0.1)
 
 
 # CORNER SUPPLY

@@ -120,6 +120,19 @@ def test_elements_take_the_schematic_name_where_their_nets_are_unique():
     assert "X6" in found and "XMTAIL1" not in found
 
 
+def test_a_renamed_device_takes_the_schematic_drain():
+    extracted = """.subckt cell D G S VSS
+X0 S G D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.56 pd=4.6 ps=4.28
+X1 D G S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.6 pd=4.28 ps=4.6
+.ends cell
+"""
+    schematic = ".subckt cell D G S VSS\nXM1 D G S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2\n.ends cell\n"
+    text, _ = merge_fingers.merge(extracted, merge_fingers.schematic_names(schematic))
+    nets, parameters = instances(text)["XM1"]
+    assert nets[:4] == ["D", "G", "S", "VSS"]
+    assert (float(parameters["ad"]), float(parameters["as"])) == (pytest.approx(0.56), pytest.approx(0.6))
+
+
 def test_no_schematic_keeps_the_extracted_names():
     text, _ = merge_fingers.merge(CASE.read_text())
     assert set(instances(text)) >= {"X0", "X3", "X6", "X8"}

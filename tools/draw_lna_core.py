@@ -41,12 +41,24 @@ CLEAR = 400  # spine to spine, and gate spine to diffusion
 
 DEVICE_FINGERS = {"M1": 128, "M2": 88}
 
-# RING AND CAPACITOR
+# INTERSTAGE SHUNT AND TRIM BANK (nm)
+# spice/lna_core.spice carries the same sizes. The fixed MIM sets the shunt arm at TRIM = 100,
+# slice k is 2^k LSB, and each switch keeps its slice's Q over 20 at 2.44 GHz.
+FIXED_CAP = (15000, 17000)  # width, height; 0.52 pF, with the bank at 100 about 0.71 pF
+SLICES = [  # MIM width, MIM height, switch fingers
+    (2000, 8410, 4),  # 1 LSB, about 31 fF at tt
+    (3720, 9440, 8),
+    (7160, 10050, 16),
+]
+SWITCH_FINGER = 3000  # Q near 25 at tt with 1.62 V on the gate, off capacitance 0.18 of the MIM
+
+# RING AND CAPACITORS
 RING = 600
 BOTTOM = 2000  # ring to the first diffusion row
-CAP_SIDE = 7000
 CAP_PLATE = 140  # met3 beyond capm
 CAP_CLEAR = 1600  # capm to met3 of another net
+SWITCH_BOTTOM = 1100  # switch diffusion above the ring's lower side
+SLICE_BOTTOM = 5000  # capm above the switch's gate bar and via2
 
 
 # GATE RESISTANCE
@@ -203,11 +215,12 @@ def transistor(cell, left, fingers, source, gate, drain):
 
 
 def capacitor(cell, x0, drain_spine):
-    """Draws C_M beside the M1 drain spine, with its top plate (met4) on D1 and its bottom plate
-    (met3) taken down to the ring. Returns its right edge."""
+    """Draws the fixed MIM beside the M1 drain spine, with its top plate (met4) on D1 and its bottom
+    plate (met3) taken down to the ring. Returns its right edge."""
+    width, height = FIXED_CAP
     middle = BOTTOM + ((ROWS - 1) * ROW + FINGER) // 2
-    y0 = middle - CAP_SIDE // 2
-    x1, y1 = x0 + CAP_SIDE, y0 + CAP_SIDE
+    y0 = middle - height // 2
+    x1, y1 = x0 + width, y0 + height
     box(cell, CAPM, x0, y0, x1, y1)
     box(cell, MET3, x0 - CAP_PLATE, 800, x1 + CAP_PLATE, y1 + CAP_PLATE)
     cuts(cell, VIA3, VIA3_CUT, x0 + 200, y0 + 200, x1 - 200, y1 - 200)
@@ -223,6 +236,75 @@ def capacitor(cell, x0, drain_spine):
     box(cell, MET4, drain_spine[0], low, x0 + 600, high)
     port(cell, MET4, "D1", drain_spine[0], low, drain_spine[1], high)
     return x1 + CAP_PLATE
+
+
+def switch(cell, x0, fingers, gate):
+    """Draws a trim switch on one row of fingers above the ring's lower side, drains between source
+    fingers. Sources run down into the ring, the gate bar on top is the gate's port, and the drains
+    meet on a met2 strap. Returns the strap's window for the via2 to the slice."""
+    y0, y1 = SWITCH_BOTTOM, SWITCH_BOTTOM + SWITCH_FINGER
+    x1 = x0 + fingers * PITCH + CONTACTED
+    box(cell, DIFF, x0, y0, x1, y1)
+    box(cell, NSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    for finger in range(fingers):
+        poly = x0 + CONTACTED + finger * PITCH
+        box(cell, POLY, poly, y0 - 130, poly + LENGTH, y1 + 410)
+
+    # SOURCES AND DRAINS
+    # Drain metal stays on the upper part of the row and source metal on the lower part, to keep
+    # the off capacitance low.
+    drain_metal = (y1 - 1300, y1 - 400)
+    for region in range(fingers + 1):
+        centre = x0 + region * PITCH + CONTACTED // 2
+        contacts = cuts(cell, LICON, LICON_CUT, centre - 85, y0 + 60, centre + 85, y1 - 60)
+        box(cell, LI, centre - 85, contacts[1] - 80, centre + 85, contacts[3] + 80)
+        if region % 2 == 0:
+            cuts(cell, MCON, MCON_CUT, centre - 85, contacts[1], centre + 85, drain_metal[0] - 260)
+            box(cell, MET1, centre - 130, RING // 2, centre + 130, drain_metal[0] - 200)
+        else:
+            cuts(cell, MCON, MCON_CUT, centre - 85, drain_metal[0] + 60, centre + 85, drain_metal[1] - 60)
+            box(cell, MET1, centre - 130, drain_metal[0], centre + 130, drain_metal[1])
+            cuts(cell, VIA1, VIA1_CUT, centre - 75, drain_metal[0] + 85, centre + 75, drain_metal[1] - 85)
+    strap = (x0 + PITCH + CONTACTED // 2 - 130, drain_metal[0], x1 - PITCH - CONTACTED // 2 + 130, drain_metal[1])
+    box(cell, MET2, *strap)
+
+    # GATE BAR
+    centre = y1 + GAP // 2
+    box(cell, POLY, x0 - 200, centre - 135, x1 + 200, centre + 135)
+    contacts = cuts(cell, LICON, LICON_CUT, x0 - 120, centre - 85, x1 + 120, centre + 85)
+    box(cell, NPC, contacts[0] - 100, centre - 185, contacts[2] + 100, centre + 185)
+    box(cell, LI, contacts[0] - 80, centre - 85, contacts[2] + 80, centre + 85)
+    cuts(cell, MCON, MCON_CUT, contacts[0] - 80, centre - 85, contacts[2] + 80, centre + 85)
+    box(cell, MET1, contacts[0] - 140, centre - 370, contacts[2] + 140, centre + 370)
+    port(cell, MET1, gate, contacts[0] - 140, centre - 370, contacts[2] + 140, centre + 370)
+    return strap
+
+
+def bank(cell, x0, fixed_right):
+    """Draws the trim slices from the largest, next to the fixed MIM, each over its own switch.
+    The top plates join the fixed MIM's on met4, and each bottom plate (met3) reaches down to its
+    switch's drain strap. Returns the right edge."""
+    bridge_top = SLICE_BOTTOM + min(height for _, height, _ in SLICES) - 60
+    left = x0
+    for bit in reversed(range(len(SLICES))):
+        width, height, fingers = SLICES[bit]
+        column = max(width, fingers * PITCH + CONTACTED)
+        capm_left = left + (column - width) // 2
+        capm = (capm_left, SLICE_BOTTOM, capm_left + width, SLICE_BOTTOM + height)
+        box(cell, CAPM, *capm)
+        cuts(cell, VIA3, VIA3_CUT, capm[0] + 200, capm[1] + 200, capm[2] - 200, capm[3] - 200)
+        box(cell, MET4, capm[0] + 60, capm[1] + 60, capm[2] - 60, capm[3] - 60)
+        box(cell, MET3, capm[0] - CAP_PLATE, capm[1] - CAP_PLATE, capm[2] + CAP_PLATE, capm[3] + CAP_PLATE)
+
+        # SWITCH
+        strap = switch(cell, left + (column - fingers * PITCH - CONTACTED) // 2, fingers, f"TRIM{bit}")
+        box(cell, MET3, strap[0], strap[1], strap[2], capm[1])
+        cuts(cell, VIA2, VIA2_CUT, strap[0] + 85, strap[1] + 85, strap[2] - 85, strap[3] - 85)
+        left += column + CAP_CLEAR
+
+    # TOP PLATES TO D1
+    box(cell, MET4, fixed_right - CAP_PLATE - 600, SLICE_BOTTOM + 60, left - CAP_CLEAR - 60, bridge_top)
+    return left - CAP_CLEAR + CAP_PLATE
 
 
 def ring(cell, width, height):
@@ -246,7 +328,8 @@ def ring(cell, width, height):
 def lna_core():
     cell = gdstk.Cell("lna_core")
     d1, _ = transistor(cell, RING + 800, DEVICE_FINGERS["M1"] // ROWS, "S", "G", None)
-    right = capacitor(cell, d1[1] + CAP_CLEAR, d1)
+    fixed = capacitor(cell, d1[1] + CAP_CLEAR, d1)
+    right = bank(cell, fixed - CAP_PLATE + CAP_CLEAR, fixed)
     d2, top = transistor(cell, right + 1400, DEVICE_FINGERS["M2"] // ROWS, "S2", "VCAS", "D2")
     ring(cell, d2[1] + 800 + RING, top + 400 + RING)
     return cell

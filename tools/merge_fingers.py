@@ -63,17 +63,19 @@ def element_key(words):
     """Model and nets of an instance line, drain and source in either order, or None for a non-instance."""
     if not words or words[0][0].lower() != "x":
         return None
-    positional = [word for word in words[1:] if "=" not in word]
+    positional = [word.lower() for word in words[1:] if "=" not in word]
     if len(positional) < 2:
         return None
-    nets, model = positional[:-1], positional[-1].lower()
+    # netgen writes the cell's inner nets in lower case
+    nets, model = positional[:-1], positional[-1]
     if len(nets) == 4 and "fet" in model:
         return model, nets[1], nets[3], tuple(sorted((nets[0], nets[2])))
     return model, tuple(nets)
 
 
 def schematic_names(text):
-    """{element key: instance name} of the schematic's instances that no other instance shares a key with."""
+    """{element key: (instance name, first net)} of the schematic's instances that no other instance
+    shares a key with."""
     names, shared = {}, set()
     for _, line in logical_lines(text):
         key = element_key(line.split())
@@ -81,16 +83,16 @@ def schematic_names(text):
             continue
         if key in names:
             shared.add(key)
-        names[key] = line.split()[0]
-    return {key: name for key, name in names.items() if key not in shared}
+        names[key] = line.split()[0], line.split()[1]
+    return {key: value for key, value in names.items() if key not in shared}
 
 
 def merge(text, names=None):
     """Returns the netlist with every group of parallel MOSFETs written as one instance.
 
-    names maps element keys to schematic instance names; an element of the result that has the key
-    of exactly one element of the result takes that name, so that probes and alters of the schematic
-    reach the extracted netlist too.
+    names maps element keys to schematic instance names and first nets; an element of the result that
+    has the key of exactly one element of the result takes that name, and a MOSFET also that drain,
+    so that probes, alters and readers of the schematic reach the extracted netlist too.
     """
     lines, groups, order = [], {}, []
     inside = False
@@ -154,16 +156,21 @@ def merge(text, names=None):
     for line, key in zip(lines, keys):
         if isinstance(line, str):
             if key in renamed:
-                line = " ".join([renamed[key]] + line.split()[1:])
+                line = " ".join([renamed[key][0]] + line.split()[1:])
             written.append(line)
             continue
         group = groups[line]
         count = group["count"]
         if count != int(count):
             raise NetlistError(f"{group['name']}: fractional device count {count}")
-        words = [renamed.get(key, group["name"]), *group["nets"], group["model"]]
+        # A renamed group takes the schematic's drain, because Magic's finger order can turn it.
+        nets, junctions = list(group["nets"]), dict(group["junctions"])
+        if key in renamed and renamed[key][1].lower() == nets[2].lower() != nets[0].lower():
+            nets[0], nets[2] = nets[2], nets[0]
+            junctions = {junction: group["junctions"][SWAPPED[junction]] for junction in JUNCTIONS}
+        words = [renamed[key][0] if key in renamed else group["name"], *nets, group["model"]]
         words += [f"{key}={value}" for key, value in group["parameters"].items() if key not in JUNCTIONS + COUNTS]
-        words += [f"{junction}={group['junctions'][junction] / count:.6g}" for junction in JUNCTIONS
+        words += [f"{junction}={junctions[junction] / count:.6g}" for junction in JUNCTIONS
                   if junction in group["parameters"]]
         words += [f"m={int(count)}", f"mult={int(count)}"]
         written.append(" ".join(words))

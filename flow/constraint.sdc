@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # LOADS AND DRIVERS
-set inputs [get_ports {en cmp}]
+set inputs [get_ports {en cmp skip code_in[*]}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.005 $outputs
@@ -29,6 +29,11 @@ set outside [at_mean_arrival clk]
 # CMP settles from the comparator within 30 ns of the strobe edge, and no sooner than 1 ns after it.
 set_input_delay {*}$outside -max 30 [get_ports cmp]
 set_input_delay {*}$outside -min 1 [get_ports cmp]
+
+# The radio holds SKIP and CODE_IN from before EN rises until DONE, so no edge of theirs meets a
+# register in use. They get the comparator's budget all the same, so that every path is timed.
+set_input_delay {*}$outside -max 30 [get_ports {skip code_in[*]}]
+set_input_delay {*}$outside -min 1 [get_ports {skip code_in[*]}]
 
 # The DAC switches, comparator clock and detector enable must settle within 20 ns of the edge.
 set_output_delay {*}$outside -max 20 $outputs

@@ -91,7 +91,7 @@ write_spice -big_endian -neg VSS -pos VDD $out/kuro_sar_gates.spice.part
 set netlist [open $out/kuro_sar_gates.spice.part]
 set text [read $netlist]
 close $netlist
-set header ".SUBCKT kuro_sar clk en cmp code.4 code.3 code.2 code.1 code.0 half strobe det_en done VDD VSS"
+set header ".SUBCKT kuro_sar clk en cmp skip code_in.4 code_in.3 code_in.2 code_in.1 code_in.0 code.4 code.3 code.2 code.1 code.0 half strobe det_en done VDD VSS"
 if {[string first "$header\n" $text] < 0} {
   error "the netlist's ports differ from: $header"
 }

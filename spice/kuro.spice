@@ -54,6 +54,6 @@ Xclkgate CLK EN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2_1
 
 * SAR
 * kuro_logic is the SAR with its output buffers, in d_cosim or as kit cells, whichever file the deck includes
-Xsar CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS kuro_logic
+Xsar CLKG EN CMP SKIP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS kuro_logic
 
 .ends kuro

@@ -1,12 +1,16 @@
-.subckt kuro_logic CLKG EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
+.subckt kuro_logic CLKG EN CMP SKIP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
++ CODE0 CODE1 CODE2 CODE3 CODE4 HALF STROBE DET_EN DONE VDD VSS
 
 * INPUT BRIDGE
-Ain [%vd(CLKG VSS) %vd(EN VSS) %vd(CMP VSS)] [clk_d en_d cmp_d] kuro_sar_in
+Ain [%vd(CLKG VSS) %vd(EN VSS) %vd(CMP VSS) %vd(SKIP VSS) %vd(CODE_IN4 VSS) %vd(CODE_IN3 VSS)
++ %vd(CODE_IN2 VSS) %vd(CODE_IN1 VSS) %vd(CODE_IN0 VSS)]
++ [clk_d en_d cmp_d skip_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d] kuro_sar_in
 .model kuro_sar_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 
 * SAR LOGIC
 * The deck defines the model, because only the deck gets its library path substituted.
-Asar [clk_d en_d cmp_d] [code4_d code3_d code2_d code1_d code0_d half_d strobe_d det_en_d done_d] kuro_sar_logic
+Asar [clk_d en_d cmp_d skip_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d]
++ [code4_d code3_d code2_d code1_d code0_d half_d strobe_d det_en_d done_d] kuro_sar_logic
 
 * OUTPUT BRIDGE
 Aout [code4_d code3_d code2_d code1_d code0_d half_d strobe_d det_en_d done_d]

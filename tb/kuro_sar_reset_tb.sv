@@ -9,6 +9,8 @@ module kuro_sar_reset_tb;
 
   logic        clk_free = 1'b0;
   logic        en;
+  logic        skip;                         // unknown until the pin cases set it
+  logic [4:0]  code_in;
   logic        clk;
   logic        cmp = 1'b0;
   logic [4:0]  code;
@@ -25,7 +27,7 @@ module kuro_sar_reset_tb;
   // the kit AND gate at the IP's port
   assign clk = clk_free & en;
 
-  kuro_sar dut (.clk, .en, .cmp, .code, .half, .strobe, .det_en, .done);
+  kuro_sar dut (.clk, .en, .cmp, .skip, .code_in, .code, .half, .strobe, .det_en, .done);
 
   always #(PERIOD / 2) clk_free = ~clk_free;
 
@@ -60,6 +62,21 @@ module kuro_sar_reset_tb;
     count_unknowns({where, ", two periods later"});
   endtask
 
+  // PIN CASES
+  // SKIP and CODE_IN each at 0, 1 and unknown. Outputs must be known in power-down whatever the
+  // pins, and while EN is high wherever the pins decide them: SKIP low, or SKIP high with a
+  // known CODE_IN.
+  task automatic set_pins(input int index);
+    logic       skip_values [3] = '{1'b0, 1'b1, 1'bx};
+    logic [4:0] code_values [3] = '{5'b00000, 5'b11111, 5'bxxxxx};
+    skip = skip_values[index / 3];
+    code_in = code_values[index % 3];
+  endtask
+
+  function automatic bit pins_decide();
+    return skip === 1'b0 || (skip === 1'b1 && !$isunknown(code_in));
+  endfunction
+
   initial begin
     // The test cannot count anything if the simulator misses an unknown.
     if (!$isunknown(5'b1x000) || !$isunknown(1'bz) || $isunknown(5'b10000)) begin
@@ -68,7 +85,8 @@ module kuro_sar_reset_tb;
     end
 
     // POWER-UP WITH EN LOW
-    // EN is driven low at time zero, an x to 0 fall that the asynchronous resets see.
+    // EN is driven low at time zero, an x to 0 fall that the asynchronous resets see, with SKIP and
+    // CODE_IN still unknown.
     en = 1'b0;
     #1;
     count_unknowns("power-up");
@@ -76,22 +94,29 @@ module kuro_sar_reset_tb;
     #1;
     count_unknowns("power-up, three periods later");
 
-    // EN LOW AT EVERY EDGE OF A SEARCH
+    // EN LOW AT EVERY EDGE OF A SEARCH OR A SKIP
     // EN rises 60 ns after a rising edge of the free clock, while it is low. It falls 20 ns (clock
     // high) or 70 ns (clock low) after the last gated edge, or 10 or 30 ns after it rose where the
     // stop is zero, before the first edge.
-    for (int stop = 0; stop <= LAST_EDGE; stop++) begin
-      for (int phase = 0; phase < 2; phase++) begin
-        @(posedge clk_free);
-        #60;
-        edges = 0;
-        en = 1'b1;
-        if (stop == 0) #(10 + 20 * phase);
-        else begin
-          wait (edges >= stop);
-          #(20 + 50 * phase);
+    for (int pins = 0; pins < 9; pins++) begin
+      set_pins(pins);
+      for (int stop = 0; stop <= LAST_EDGE; stop++) begin
+        for (int phase = 0; phase < 2; phase++) begin
+          string where;
+          where = $sformatf("SKIP %b, CODE_IN %b, EN low after edge %0d, clock %s", skip, code_in, stop,
+                            phase == 0 ? "high" : "low");
+          @(posedge clk_free);
+          #60;
+          edges = 0;
+          en = 1'b1;
+          if (stop == 0) #(10 + 20 * phase);
+          else begin
+            wait (edges >= stop);
+            #(20 + 50 * phase);
+          end
+          if (pins_decide()) count_unknowns({where, ", before EN fell"});
+          power_down(where);
         end
-        power_down($sformatf("EN low after edge %0d, clock %s", stop, phase == 0 ? "high" : "low"));
       end
     end
 

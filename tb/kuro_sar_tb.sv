@@ -5,15 +5,21 @@
 module kuro_sar_tb;
 
   localparam real PERIOD = 100.0;
+  localparam int  SAMPLE_EDGE = 3;
   localparam int  FIRST_STROBE_EDGE = 5;
   localparam int  DONE_EDGE = 14;
   localparam int  LAST_EDGE = 18;            // four edges past DONE
   localparam real DONE_LIMIT = 1500.0;       // EN to DONE in the plan's operation table
+  localparam int  SKIP_DONE_EDGE = 4;
+  localparam int  SKIP_LAST_EDGE = 8;        // four edges past DONE
+  localparam real SKIP_DONE_LIMIT = 400.0;
   localparam logic [4:0] FIRST_TRIAL = 5'b10000;
   localparam int  HOLD_EDGES [11] = '{1, 2, 3, 4, 5, 6, 9, 12, 13, 14, 16};
 
   logic       clk_free = 1'b0;
   logic       en = 1'b0;
+  logic       skip = 1'b1;                   // high in power-up, which must not matter
+  logic [4:0] code_in = 5'b01011;
   logic       clk;
   logic       cmp;
   logic [4:0] code;
@@ -23,6 +29,7 @@ module kuro_sar_tb;
   logic       done;
 
   int  held_ticks = 0;
+  bit  churn = 1'b0;                         // SKIP and CODE_IN change every cycle after the sample
   int  edges = 0;
   int  strobe_pulses = 0;
   real last_event = 0.0;
@@ -35,7 +42,7 @@ module kuro_sar_tb;
   // the kit AND gate at the IP's port
   assign clk = clk_free & en;
 
-  kuro_sar dut (.clk, .en, .cmp, .code, .half, .strobe, .det_en, .done);
+  kuro_sar dut (.clk, .en, .cmp, .skip, .code_in, .code, .half, .strobe, .det_en, .done);
   kuro_loop_model loop (.code, .half, .strobe, .cmp);
 
   // FREE-RUNNING CLOCK
@@ -52,18 +59,26 @@ module kuro_sar_tb;
     last_event = $realtime;
   end
 
-  always @(negedge en) last_event = $realtime;
-
   always @(posedge strobe) strobe_pulses++;
 
   always @(posedge done) done_time = $realtime;
 
-  // Outputs move only on a clock edge or on EN falling.
+  // Outputs move only on a clock edge or an EN edge, because SKIP and CODE_IN are held until the
+  // sample and change only on a falling clock edge after it. The tasks that move EN note the time
+  // first, so that the check never races the change.
   always @(code or half or strobe or done) begin
     checks++;
     if ($realtime != last_event) begin
       failures++;
-      $display("FAIL %s: output changed at %0.1f ns, off every clock edge and EN fall", case_name, $realtime);
+      $display("FAIL %s: output changed at %0.1f ns, off every clock edge and EN edge", case_name, $realtime);
+    end
+  end
+
+  // PINS CHANGING AFTER THE SAMPLE
+  always @(negedge clk) begin
+    if (churn && edges >= SAMPLE_EDGE) begin
+      skip = ~skip;
+      code_in = code_in * 5'd13 + 5'd7;
     end
   end
 
@@ -85,22 +100,34 @@ module kuro_sar_tb;
   endtask
 
   task automatic expect_outputs(input string where, input logic [4:0] want_code, input logic want_strobe,
-                                input logic want_done, input logic want_en);
+                                input logic want_done, input logic want_half, input logic want_en);
     compare(where, "code", code, want_code);
     compare(where, "strobe", {4'b0, strobe}, {4'b0, want_strobe});
     compare(where, "done", {4'b0, done}, {4'b0, want_done});
-    compare(where, "half", {4'b0, half}, {4'b0, want_done});
+    compare(where, "half", {4'b0, half}, {4'b0, want_half});
     compare(where, "det_en", {4'b0, det_en}, {4'b0, want_en});
   endtask
 
   // POWER-DOWN
   task automatic power_down(input int periods);
+    last_event = $realtime;
     en = 1'b0;
+    churn = 1'b0;
     #1;
-    expect_outputs("just after EN fell", FIRST_TRIAL, 1'b0, 1'b0, 1'b0);
+    expect_outputs("just after EN fell", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b0);
     repeat (periods) @(posedge clk_free);
     #1;
-    expect_outputs("with EN low", FIRST_TRIAL, 1'b0, 1'b0, 1'b0);
+    expect_outputs("with EN low", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b0);
+  endtask
+
+  // Sets the static pins 30 ns after a free clock edge with EN low, where no output may move.
+  task automatic set_pins(input logic skip_value, input logic [4:0] code_value);
+    @(posedge clk_free);
+    #30;
+    skip = skip_value;
+    code_in = code_value;
+    #1;
+    expect_outputs("pins set with EN low", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b0);
   endtask
 
   // SEARCH
@@ -109,7 +136,7 @@ module kuro_sar_tb;
   // rising for zero) and the search ends in power-down. The clock is held for hold_ticks after
   // gated edge hold_edge, at its high level or at its next low one.
   task automatic search(input int target, input real offset, input int stop_edge, input real stop_delay,
-                        input int hold_edge, input int hold_ticks, input bit hold_high);
+                        input int hold_edge, input int hold_ticks, input bit hold_high, input bit changing);
     logic [4:0] expected;
     int         pulses_before;
     real        rise_time;
@@ -125,16 +152,21 @@ module kuro_sar_tb;
       $display("FAIL %s: a code lies within the noise bound of the threshold", case_name);
     end
 
+    set_pins(1'b0, 5'(target * 7 + 3));
     @(posedge clk_free);
     #(offset);
     edges = 0;
     pulses_before = strobe_pulses;
+    churn = changing;
+    last_event = $realtime;
     en = 1'b1;
     rise_time = $realtime;
     expected = FIRST_TRIAL;
+    #0.5;
+    expect_outputs("just after EN rose", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b1);
 
     if (stop_edge == 0) begin
-      #(stop_delay);
+      #(stop_delay - 0.5);
       compare("before the first edge", "edges", 5'(edges), 5'd0);
       power_down(3);
       return;
@@ -153,7 +185,7 @@ module kuro_sar_tb;
 
       expect_outputs($sformatf("edge %0d", count), expected,
                      count >= FIRST_STROBE_EDGE && count < DONE_EDGE && (count - FIRST_STROBE_EDGE) % 2 == 0,
-                     count >= DONE_EDGE, 1'b1);
+                     count >= DONE_EDGE, count >= DONE_EDGE, 1'b1);
       compare($sformatf("edge %0d", count), "edges", 5'(edges), 5'(count));
 
       if (count == stop_edge) begin
@@ -184,15 +216,78 @@ module kuro_sar_tb;
     end
   endtask
 
+  // WARM WAKE-UP
+  // As search, with SKIP high and CODE_IN at value while EN rises. The code and the half-LSB leg
+  // must be there from EN, DONE must come at edge SKIP_DONE_EDGE, and no STROBE may come at all.
+  task automatic warm(input logic [4:0] value, input real offset, input int stop_edge, input real stop_delay,
+                      input bit changing);
+    int  pulses_before;
+    real rise_time;
+    real done_expected;
+
+    set_pins(1'b1, value);
+    @(posedge clk_free);
+    #(offset);
+    edges = 0;
+    pulses_before = strobe_pulses;
+    churn = changing;
+    last_event = $realtime;
+    en = 1'b1;
+    rise_time = $realtime;
+    #0.5;
+    expect_outputs("just after EN rose", value, 1'b0, 1'b0, 1'b1, 1'b1);
+
+    if (stop_edge == 0) begin
+      #(stop_delay - 0.5);
+      compare("before the first edge", "edges", 5'(edges), 5'd0);
+      power_down(3);
+      return;
+    end
+
+    for (int count = 1; count <= SKIP_LAST_EDGE; count++) begin
+      wait (edges >= count);
+      #1;
+      expect_outputs($sformatf("edge %0d", count), value, 1'b0, count >= SKIP_DONE_EDGE, 1'b1, 1'b1);
+      compare($sformatf("edge %0d", count), "edges", 5'(edges), 5'(count));
+
+      if (count == stop_edge) begin
+        #(stop_delay - 1.0);
+        power_down(3);
+        return;
+      end
+    end
+
+    compare("end", "strobe pulses", 5'(strobe_pulses - pulses_before), 5'd0);
+    done_expected = rise_time - offset + PERIOD * (offset < PERIOD / 2 ? SKIP_DONE_EDGE - 1 : SKIP_DONE_EDGE);
+    compare_time("DONE", done_time, done_expected);
+    checks++;
+    if (done_time - rise_time > SKIP_DONE_LIMIT) begin
+      failures++;
+      $display("FAIL %s: DONE %0.1f ns after EN", case_name, done_time - rise_time);
+    end
+  endtask
+
   // CASES
   initial begin
     #1;
-    expect_outputs("power-up", FIRST_TRIAL, 1'b0, 1'b0, 1'b0);
+    expect_outputs("power-up", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b0);
     power_down(2);
 
     for (int target = 0; target < 32; target++) begin
       case_name = $sformatf("target %0d", target);
-      search(target, 3.0 + (7 * target) % 97, -1, 0.0, 0, 0, 1'b0);
+      search(target, 3.0 + (7 * target) % 97, -1, 0.0, 0, 0, 1'b0, 1'b0);
+      power_down(2);
+      case_name = $sformatf("target %0d, SKIP and CODE_IN changing after the sample", target);
+      search(target, 97.0 - (11 * target) % 97, -1, 0.0, 0, 0, 1'b0, 1'b1);
+      power_down(2);
+    end
+
+    for (int value = 0; value < 32; value++) begin
+      case_name = $sformatf("skip to code %0d", value);
+      warm(5'(value), 3.0 + (13 * value) % 97, -1, 0.0, 1'b0);
+      power_down(2);
+      case_name = $sformatf("skip to code %0d, SKIP and CODE_IN changing after the sample", value);
+      warm(5'(value), 97.0 - (5 * value) % 97, -1, 0.0, 1'b1);
       power_down(2);
     end
 
@@ -200,13 +295,34 @@ module kuro_sar_tb;
       for (int phase = 0; phase < 2; phase++) begin
         if (stop == 0) begin
           case_name = $sformatf("EN low %0d ns after it rose, before the first edge", phase == 0 ? 10 : 35);
-          search(9 + phase, 55.0, 0, phase == 0 ? 10.0 : 35.0, 0, 0, 1'b0);
+          search(9 + phase, 55.0, 0, phase == 0 ? 10.0 : 35.0, 0, 0, 1'b0, 1'b0);
         end else begin
           case_name = $sformatf("EN low after edge %0d, clock %s", stop, phase == 0 ? "high" : "low");
-          search((11 * stop + 5) % 32, 20.0 + 40.0 * phase, stop, phase == 0 ? 20.0 : 70.0, 0, 0, 1'b0);
+          search((11 * stop + 5) % 32, 20.0 + 40.0 * phase, stop, phase == 0 ? 20.0 : 70.0, 0, 0, 1'b0, phase == 1);
         end
         case_name = {case_name, ", next search"};
-        search((7 * stop + 3 + phase) % 32, 75.0 - 40.0 * phase, -1, 0.0, 0, 0, 1'b0);
+        search((7 * stop + 3 + phase) % 32, 75.0 - 40.0 * phase, -1, 0.0, 0, 0, 1'b0, 1'b0);
+        power_down(2);
+      end
+    end
+
+    for (int stop = 0; stop <= SKIP_LAST_EDGE; stop++) begin
+      for (int phase = 0; phase < 2; phase++) begin
+        string stopped;
+        if (stop == 0) begin
+          stopped = $sformatf("skip, EN low %0d ns after it rose, before the first edge", phase == 0 ? 10 : 35);
+          case_name = stopped;
+          warm(5'(21 + phase), 55.0, 0, phase == 0 ? 10.0 : 35.0, 1'b0);
+        end else begin
+          stopped = $sformatf("skip, EN low after edge %0d, clock %s", stop, phase == 0 ? "high" : "low");
+          case_name = stopped;
+          warm(5'(13 * stop + 7 * phase), 20.0 + 40.0 * phase, stop, phase == 0 ? 20.0 : 70.0, phase == 1);
+        end
+        case_name = {stopped, ", next search"};
+        search((5 * stop + 9 + phase) % 32, 75.0 - 40.0 * phase, -1, 0.0, 0, 0, 1'b0, 1'b0);
+        power_down(2);
+        case_name = {stopped, ", next skip"};
+        warm(5'(31 - 3 * stop - phase), 35.0 + 40.0 * phase, -1, 0.0, 1'b0);
         power_down(2);
       end
     end
@@ -216,7 +332,7 @@ module kuro_sar_tb;
         case_name = $sformatf("clock held %s for %0d ticks after edge %0d", level == 0 ? "high" : "low",
                               4 + index + level, HOLD_EDGES[index]);
         search((3 * index + 17 + level) % 32, 30.0 + 40.0 * level, -1, 0.0, HOLD_EDGES[index], 4 + index + level,
-               level == 0);
+               level == 0, 1'b0);
         power_down(2);
       end
     end

@@ -18,6 +18,8 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
 
 After DONE the code holds, the half-LSB leg turns on and STROBE stops. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced (doc/notes/detector-load-after-done.md).
 
+A radio that woke a moment ago at the same temperature can skip the search. It drives CODE_IN[4:0] with the CODE[4:0] read after the last DONE and holds SKIP high, both from before EN rises until DONE. The SAR then passes CODE_IN with the half-LSB leg to the DAC as soon as EN rises, so that the bias settles while EN crosses the synchroniser, and loads it at the third clock edge, the first that sees the synchronised EN. DONE follows at the fourth edge, about 0.4 us after EN instead of 1.35 us, and no STROBE comes, so no loopback tone is needed. SKIP and CODE_IN are ignored from the third edge until EN falls, and EN low returns the SAR to its reset state in either mode. The detectors stay on as after a search, because their load on RFOUT is part of the calibrated gain.
+
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Their Q is the parameter inductor_q of spice/inductor_q.spice, which `signoff sim --at inductor_q=N` sets for the whole circuit. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
 ## Results
@@ -72,8 +74,8 @@ Every row of the design's own budget is met as well, and signoff/pending, which 
 | det_rect | spice/det_rect.spice | IN OUT ITAIL DET_EN VDD VSS |
 | sa_comp | spice/sa_comp.spice | INP INN CLK Q VDD VSS |
 | ind_q10 | spice/ind_q10.spice | A B |
-| kuro_sar | rtl/kuro_sar.sv; in d_cosim through cosim/kuro_sar_cosim.v and spice/kuro_sar_cosim.spice, or as kit cells through spice/kuro_sar_gates.spice and the Yosys netlist of flow/gates.tcl | clk en cmp code[4:0] half strobe det_en done |
-| top | spice/kuro.spice (kuro_analog and kuro) | RFIN RFOUT CALREF IREF EN CLK DONE CODE0..CODE4 VDD VSS |
+| kuro_sar | rtl/kuro_sar.sv; in d_cosim through cosim/kuro_sar_cosim.v and spice/kuro_sar_cosim.spice, or as kit cells through spice/kuro_sar_gates.spice and the Yosys netlist of flow/gates.tcl | clk en cmp skip code_in[4:0] code[4:0] half strobe det_en done |
+| top | spice/kuro.spice (kuro_analog and kuro) | RFIN RFOUT CALREF IREF EN CLK DONE CODE0..CODE4 SKIP CODE_IN0..CODE_IN4 VDD VSS |
 
 Top-level pins:
 
@@ -85,6 +87,8 @@ Top-level pins:
 | EN | enable, high for active; low is power-down |
 | CLK | 10 MHz |
 | DONE, CODE[4:0] | end of calibration and the code found |
+| SKIP | high while EN rises for a wake-up without a search, held until DONE; low for a search |
+| CODE_IN[4:0] | the code that SKIP loads, read back from CODE[4:0] after an earlier DONE and held until DONE |
 | VDD, VSS | 1.62 to 1.98 V |
 
 ## Layout
@@ -132,7 +136,7 @@ The benches that need more than one run are command benches. The whole-circuit t
 | rf | the search, then .sp from 0.1 to 10 GHz and .noise at the code found, .sp at codes 0 and 31, and .sp at the code found with the supply at 1.62 and 1.98 V |
 | iip3 | the search, then two tones of -40 and -30 dBm at the code found, with both sides and the IM3 slopes |
 | model | the operating points of M1 and M2, the bias, the passives and the detector at every code as block runs, the model built from them with the card's overlaps and lna_core's wiring, and kuro_analog's S21 at all 32 codes for its gain error |
-| logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, EN dropped at every edge of the search, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up |
+| logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, with SKIP and CODE_IN also changing every cycle after the sample, every CODE_IN in skip mode, EN dropped at every edge in both modes, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up with SKIP and CODE_IN at 0, 1 and unknown |
 | flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate |
 
 tools/gmid.py writes gm/ID tables of kit devices.

@@ -53,7 +53,7 @@ set wr_vecnames
 save v(emf) v(rfout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe)
 * The gain is read against its own value at the end of the run, at the same step, so the step's
 * amplitude error cancels and 20 ps serves.
-tran 20p 0.75u 0 20p
+tran 20p 0.55u 0 20p
 wrdata skip.txt v(emf) v(rfout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe)
 .endc
 .end

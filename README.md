@@ -75,7 +75,7 @@ Every row of the design's own budget is met as well, and signoff/pending, which 
 | sa_comp | spice/sa_comp.spice | INP INN CLK Q VDD VSS |
 | ind_q10 | spice/ind_q10.spice | A B |
 | kuro_sar | rtl/kuro_sar.sv; in d_cosim through cosim/kuro_sar_cosim.v and spice/kuro_sar_cosim.spice, or as kit cells through spice/kuro_sar_gates.spice and the Yosys netlist of flow/gates.tcl | clk en cmp skip code_in[4:0] code[4:0] half strobe det_en done |
-| top | spice/kuro.spice (kuro_analog and kuro) | RFIN RFOUT CALREF IREF EN CLK DONE CODE0..CODE4 SKIP CODE_IN0..CODE_IN4 VDD VSS |
+| top | spice/kuro.spice (kuro_analog and kuro) | RFIN RFOUT CALREF IREF EN CLK DONE CODE0..CODE4 SKIP CODE_IN0..CODE_IN4 TRIM0..TRIM2 VDD VSS |
 
 Top-level pins:
 
@@ -89,6 +89,7 @@ Top-level pins:
 | DONE, CODE[4:0] | end of calibration and the code found |
 | SKIP | high while EN rises for a wake-up without a search, held until DONE; low for a search |
 | CODE_IN[4:0] | the code that SKIP loads, read back from CODE[4:0] after an earlier DONE and held until DONE |
+| TRIM[2:0] | interstage capacitor trim, static; 100 is the middle of the range, and the radio finds its own value once (see Interstage trim) |
 | VDD, VSS | 1.62 to 1.98 V |
 
 ## Layout

@@ -100,9 +100,11 @@ sweep: venv layout
 interstage-sweep: venv layout
 	mkdir -p $(RECORDS)
 	for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/records.toml interstage_impedance --corner $$corner --out $(RECORDS)/interstage_impedance_$$corner \
+	    > $(RECORDS)/interstage_impedance_$$corner.txt || exit 1; \
 	  signoff sim tools/records.toml interstage_sweep --corner $$corner --out $(RECORDS)/interstage_$$corner \
 	    > $(RECORDS)/interstage_$$corner.txt || exit 1; \
-	  grep -h "^point\|^supply" $(RECORDS)/interstage_$$corner/spec/interstage_sweep/*/run.log \
+	  grep -h "^point\|^supply\|^reference" $(RECORDS)/interstage_$$corner/spec/interstage_sweep/*/run.log \
 	    > $(RECORDS)/interstage_$$corner.points; done
 
 # the cal bench once at tt with the synthesised SAR in place of d_cosim

@@ -16,11 +16,11 @@ Vhalf HALF 0 0
 Vdeten DET_EN 0 0
 
 * LNA
-XLB RFIN X ind_q10 l=7.0n
+XLB RFIN X ind_q10 l=6.6n
 Xpass X G VB VCAS D2 RFOUT VDD 0 lna_pass
 Xcore G_M1 S D1 S2 D2 VCAS_M2 0 lna_core
 XLE S 0 ind_q10 l=0.68n
-XLM D1 S2 ind_q10 l=1.7n
+XLM D1 S2 ind_q10 l=3.0n
 XLC VDD D2 ind_q10 l=7.0n
 * gate resistance estimates of the drawn core, as in kuro_analog
 RG1 G G_M1 2.267

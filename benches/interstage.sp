@@ -45,7 +45,8 @@ let nf = 10 * log10(1 + inoise_spectrum^2 / $source_value)
 set nf_with = "$&nf"
 
 * WITHOUT IT
-* C_M out and L_M shorted; L_M carries only DC, so the bias is unchanged
+* C_M out and L_M shorted; L_M carries only DC, so the bias is unchanged. L_B and C_B keep the values
+* centred for the match. C_M is the fixed MIM; a trim bank at D1 must be taken out here as well.
 alter c.xdut.xcore.xcm.c1 = 1e-18
 alter l.xdut.xlm.l1 = 1e-15
 alter r.xdut.xlm.r1 = 1e-6

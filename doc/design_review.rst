@@ -238,9 +238,9 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - T8
      - with 1.7 nH and 0.19 pF at D1 the interstage resonates near 8.9 GHz and acts as a series inductor, so C_M costs gain and there is no match to trim
      - moderate
-     - the interstage is resized as an L-match from measured impedances, with its trim, in the next step of the work; nothing changed here
-     - rows ``interstage_gain`` and ``interstage_noise``
-     - not addressed on this checkout
+     - R_D1 (131 to 145 ohm) and Y_S2 measured at each corner (benches/interstage_impedance.sp); the shunt arm of the L-match is already at D1 through Cgd and the tuned input, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.5 dB, so the section was swept with L_B re-centred at each point and sized for the most gain with S11 at most -10 dB and no added NF: L_M 3.0 nH, C_M 0.15 pF, L_B 6.6 nH; the PMOS mirror narrowed so the codes found stay near the middle (doc/notes/interstage-match.md, doc/notes/dac-range.md); the trim bank is not yet in
+     - ``make interstage-sweep``, rows ``interstage_gain`` and ``interstage_noise``
+     - supply current at the calibrated code at tt 2.19 mA against 2.46 mA; the trim is not addressed on this checkout
    * - T9
      - no wire loads on the nets between the blocks (G, D2, S, D1, S2, RFOUT_TAP) or inside sa_comp (DP, DN, TAIL)
      - moderate

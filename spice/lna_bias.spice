@@ -62,12 +62,12 @@ XMNCAS SUM VCAS SUMN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=0.725 a
 * lvt for headroom over VB at ss_cold, the output to diode ratio scales I0 and I_LSB
 XMPSUM SUMP SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
 * one finger more than the replica takes, for the current that MSINK pulls from VB
-XMPOUT OUTP SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1.5 m=5 mult=5 ad=1.396 as=1.396 pd=9.978 ps=9.978
-XMPSINK SINK SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1.5 ad=2.327 as=2.327 pd=16.63 ps=16.63
+XMPOUT OUTP SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1.5 m=5 mult=5 ad=1.218 as=1.218 pd=8.748 ps=8.748
+XMPSINK SINK SUM VDD_SWITCHED VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * cascodes from VPC keep both mirror devices about 0.5 V under VDD at any supply
 XMPSUMC SUM VPC SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
 * wide, so that OUTP sits low enough for the replica to track M2
-XMPOUTC VB VPC OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8.025 l=1 m=4 mult=4 ad=1.164 as=1.745 pd=8.315 ps=12.473
+XMPOUTC VB VPC OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 m=4 mult=4 ad=1.015 as=1.522 pd=7.29 ps=10.935
 
 * VB SINK
 * A copy of one mirror finger, sunk at VB, discharges VB as fast as the old replica diode did.

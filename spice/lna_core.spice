@@ -13,8 +13,8 @@ XM2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=88 mult=88
 + ad=0.56 as=0.6 pd=4.28 ps=4.6
 
 * INTERSTAGE SHUNT
-* With L_M, transforms the M1 output resistance down to 1/gm2. The M1 drain and its wiring
-* already give most of the shunt arm, so C_M is only 0.1 pF.
-XCM D1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.15 pF beside about 0.33 pF of drain, Cgd and wiring at tt. Feedback through Cgd and the tuned
+* input adds about 0.4 pF more at 2.44 GHz, so the shunt arm needs little MIM (doc/notes/interstage-match.md).
+XCM D1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .ends lna_core

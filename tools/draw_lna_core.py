@@ -44,7 +44,7 @@ DEVICE_FINGERS = {"M1": 128, "M2": 88}
 # RING AND CAPACITOR
 RING = 600
 BOTTOM = 2000  # ring to the first diffusion row
-CAP_SIDE = 7000
+CAP_SIDE = 8500
 CAP_PLATE = 140  # met3 beyond capm
 CAP_CLEAR = 1600  # capm to met3 of another net
 

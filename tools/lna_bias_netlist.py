@@ -5,7 +5,7 @@ from pathlib import Path
 SIZES = dict(reference_units=5, base_units=10, base_length=2.5, unit_width=1.0, unit_length=2.5,
              tail_units=26, tail_width=2.0, tail_length=5.0, tail_feed_units=13,
              tail_feed_diode_width=20.0, tail_feed_out_width=40.0, feed_width=5.0, sum_width=20.0,
-             out_finger_width=8.025, pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
+             out_finger_width=7.0, pmos_length=1.5, feed_diode_width=7.5, feed_out_width=60.0, cascode_top_width=16.0,
              cascode_bottom_width=2.0, cascode_bottom_length=0.8, header_width=50.0, replica_cascode_width=11.0,
              dac_cascode_width=10.0, dac_cascode_length=0.5, pmos_cascode_length=1.0,
              pmos_bias_width=1.0, pmos_bias_length=8.0, sink_width=16.0, sink_length=1.0)

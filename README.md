@@ -91,7 +91,7 @@ Top-level pins:
 
 | Cell | Size (um) | Devices drawn | Wiring capacitance (fF) | Picture |
 |---|---|---|---|---|
-| lna_core | 50.5 x 21.5 | M1 (128 fingers), M2 (88 fingers), C_M, p-tap ring | 199 | doc/layout_lna_core.png |
+| lna_core | 52.0 x 21.5 | M1 (128 fingers), M2 (88 fingers), C_M, p-tap ring | 201 | doc/layout_lna_core.png |
 | lna_bias | 192.6 x 64.9 | common-centroid array of the reference, base, DAC and half-LSB units (the half-LSB leg as two units in series), each group's centroid at the array's centre, with a ring of dummies; interleaved detector tails over a row of their diode's units; interdigitated PMOS mirrors with their cascodes | 900 | doc/layout_lna_bias.png |
 
 Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.
@@ -114,7 +114,7 @@ Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and
 | make tables | the crossing and calibration-budget tables of doc/recorded_runs.md, from the records of crossings, det-mismatch and det-noise |
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make det-noise | an estimate from .noise of the rectifiers' and the comparator's noise at the strobe, referred to the amplitude, at tt, ss_cold and ff_hot |
-| make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
+| make interstage-sweep | the impedances at D1 and S2, then gain, NF, S11 and mu against L_M and the MIM at D1 with L_B re-centred, at the calibrated code of three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, and the gain error with each element of the model taken out |
 | make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |

@@ -8,7 +8,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 
 | Pin | Direction | Use |
 |---|---|---|
-| RFIN | in | RF input, 50 ohm, through L_B (7.0 nH) to the on-chip C_B |
+| RFIN | in | RF input, 50 ohm, through L_B (6.6 nH) to the on-chip C_B |
 | RFOUT | out | RF output, 50 ohm load, with a DC bleed to VSS |
 | CALREF | in | 89.1 mV peak at 2.44 GHz during calibration: 178.2 mV EMF behind 50 ohm, with an accurate 50 ohm to VSS outside the IP |
 | IREF | in | 10 uA sourced from VDD, off while EN is low; the IP pulls the pin to VSS in power-down |
@@ -132,7 +132,7 @@ Calibrated gain over 10,000 mismatch draws a corner, from the model's long recor
 
 | Cell | Size (um) | Picture |
 |---|---|---|
-| lna_core | 50.5 x 21.5 | ![lna_core](layout_lna_core.png) |
+| lna_core | 52.0 x 21.5 | ![lna_core](layout_lna_core.png) |
 | lna_bias | 192.6 x 64.9 | ![lna_bias](layout_lna_bias.png) |
 
 The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), routed on a 70 x 70 um die with no violation, at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The kit has no fast view above 1.95 V, 30 mV below the IP's highest supply.

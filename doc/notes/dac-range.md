@@ -35,3 +35,21 @@ Figures from the sweep bench on the extracted core with the detectors on, as aft
 | ff, res and cap high, -40 C | 11.32 | 17.63 | 5 | 0.33 | 0.61 |
 
 At tt the gain spans 7.4 dB, and the largest steps sit at code 0, which no corner uses. The rf bench gives the codes 0 and 31 of the three locked corners in CI.
+
+## After the interstage L-match
+
+The L-match of doc/notes/interstage-match.md (L_M 3.0 nH, C_M 0.15 pF, L_B 6.6 nH) raised the gain at a fixed code by 0.3 to 0.9 dB. With the DAC as it was, the loop would take that gain as less current by itself, but the codes found fell to 5 at ss_cold and 7 at tt, where the steps are 0.32 to 0.37 dB, and the cold crossings, which found code 5 to 7 before, would land near code 2, where a step is about 0.5 dB. We narrowed the PMOS mirror's output fingers (MPOUT, MPSINK and MPOUTC) from 8.025 to 7.0 um, which scales I(0) and I_LSB by 0.87 together and brings the codes found back to where they were. The base units, the slot tables of the array and R_C are unchanged. Runs of `signoff sim signoff/kuro.toml sweep --corner C --at vdd=V` (S21 with HALF off and the detectors on, as during the search) on the extracted core, before and after the mirror change:
+
+| Corner | Code 0 (dB) | Code 31 (dB) | Code where 14 dB is crossed | Step there (dB) | Largest step (dB) |
+|---|---|---|---|---|---|
+| tt, 8.025 um | 10.19 | 17.41 | 7 | 0.32 | 0.71 |
+| ss_cold, 8.025 um | 11.06 | 17.91 | 5 | 0.37 | 0.68 |
+| ff_hot, 8.025 um | 8.99 | 16.21 | 12 | 0.21 | 0.71 |
+| ff_hot, 1.62 V, 8.025 um | 8.83 | 15.79 | 14 | 0.17 | 0.69 |
+| tt, 7.0 um | 9.10 | 17.05 | 10 | 0.27 | 0.76 |
+| ss_cold, 7.0 um | 10.00 | 17.56 | 8 | 0.30 | 0.73 |
+| ff_hot, 7.0 um | 7.90 | 15.88 | 15 | 0.19 | 0.77 |
+| ff_hot, 1.62 V, 7.0 um | 7.77 | 15.47 | 17 | 0.16 | 0.74 |
+
+Code 31 at ff_hot and 1.62 V keeps 0.47 dB over its 15 dB row, against 0.73 dB before the match, because the match adds least there and the gain saturates with current. A smaller mirror would leave less. The crossings were not rerun on this change, so the steps at the cold crossings and code 0 at ff with res and cap high at -40 C are estimates from the locked corners, not records.
+

@@ -1,10 +1,10 @@
 # Layout of the LNA core
 
-tools/draw_lna_core.py draws lna_core in 50.5 x 21.5 um (1088 um²), and `make layout` builds it with the merged netlist that the benches simulate. From left to right the cell holds M1, C_M and M2 inside one contacted p-tap ring on VSS:
+tools/draw_lna_core.py draws lna_core in 52.0 x 21.5 um (1120 um²), and `make layout` builds it with the merged netlist that the benches simulate. From left to right the cell holds M1, C_M and M2 inside one contacted p-tap ring on VSS:
 
 - M1 is four rows of 32 fingers and M2 four rows of 22, all 4 um wide at L = 0.15 um on shared diffusion. A contacted poly bar runs above and below every row, so that each finger is fed from both ends, and the bars between rows are shared. The bars join a met1 gate spine on the left.
 - Each device has a source spine on its left and a drain spine on its right, both 2.4 um of met2, met3 and met4.
-- C_M (7 x 7 um, 0.1 pF) sits 1.6 um from the M1 drain spine, with its top plate on D1. Its bottom plate is taken down to the ring on VSS.
+- C_M (8.5 x 8.5 um, 0.15 pF) sits 1.6 um from the M1 drain spine, with its top plate on D1. Its bottom plate is taken down to the ring on VSS.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -22,7 +22,7 @@ SkyWater gives no electromigration rules, so we use the usual estimates for its 
 
 ## Wiring capacitance
 
-In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. With the first C_M of 14.4 um Magic found 213 fF in all, with D1 to S 52 fF, D2 to S2 37 fF, D1 to VSS 24 fF and D1 to G 15 fF; with the 7 um C_M of the interstage retune it finds 199 fF, which the later changes outside the cell leave as it is. The Miller capacitance D1 to G moves the input match most.
+In a first cut, every source and drain finger had met1 over its whole width, and Magic found 103 fF from D1 to S. We now put source metal over the upper half of a row and drain metal over the lower half, with both 0.6 um short of the gate bars, and let local interconnect carry the rest of each finger. That halved D1 to S and took 3 fF from D1 to G. With the first C_M of 14.4 um Magic found 213 fF in all, with D1 to S 52 fF, D2 to S2 37 fF, D1 to VSS 24 fF and D1 to G 15 fF; with the 7 um C_M of the first interstage retune it found 199 fF, and with the 8.5 um C_M of the L-match (doc/notes/interstage-match.md) it finds 201 fF, of which D1 to VSS is 12 fF. The Miller capacitance D1 to G moves the input match most.
 
 ## Input match with the drawn core
 

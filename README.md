@@ -22,7 +22,7 @@ L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q1
 
 ## Results
 
-Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs.
+Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs. The interstage L-match and the narrower PMOS mirror of commit a5163aa came after that run, and `make check` has not been rerun on them; doc/notes/interstage-match.md gives the rf, interstage and sweep figures of that commit.
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|

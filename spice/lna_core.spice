@@ -8,7 +8,7 @@ XM1 D1 G S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=128 mult=128
 + ad=0.56 as=0.6 pd=4.28 ps=4.6
 
 * CASCODE
-* 88 fingers of 4 um, 1/gm2 near 15 ohm is the low side of the interstage match
+* 88 fingers of 4 um; 1/gm2 is about 29 ohm at tt, and the source sees 40 to 50 ohm in the match
 XM2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=88 mult=88
 + ad=0.56 as=0.6 pd=4.28 ps=4.6
 

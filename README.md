@@ -24,7 +24,7 @@ L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q1
 
 ## Results
 
-Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs.
+Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs. The interstage L-match and the narrower PMOS mirror of commit a5163aa came after that run, and `make check` has not been rerun on them; doc/notes/interstage-match.md gives the rf, interstage and sweep figures of that commit.
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and
 | make tables | the crossing and calibration-budget tables of doc/recorded_runs.md, from the records of crossings, det-mismatch and det-noise |
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make det-noise | an estimate from .noise of the rectifiers' and the comparator's noise at the strobe, referred to the amplitude, at tt, ss_cold and ff_hot |
-| make interstage-sweep | gain, NF and S11 against L_M and C_M at one current, three corners |
+| make interstage-sweep | the impedances at D1 and S2, then gain, NF, S11 and mu against L_M and the MIM at D1 with L_B re-centred, at the calibrated code of three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, and the gain error with each element of the model taken out |
 | make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the venv comes first, so that signoff's post scripts find numpy and scikit-rf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch det-noise sweep interstage-sweep leg-mismatch crossings tables model-record model-q datasheet-plots layout-plots clean
+.PHONY: all cosim gates venv layout test check cal cal-gates det-mismatch det-noise sweep interstage-sweep trim-procedure leg-mismatch crossings tables model-record model-q datasheet-plots layout-plots clean
 
 all: cosim gates
 
@@ -111,6 +111,17 @@ interstage-sweep: venv layout
 cal-gates: venv gates layout
 	mkdir -p $(RECORDS)
 	signoff sim tools/gates.toml cal_gates --corner tt --out $(RECORDS)/cal_gates | tee $(RECORDS)/cal_gates.txt
+
+# The radio's trim procedure on transistors: a search at every trim, the trim kept, and what it buys
+# against the middle trim. ss_cold, and fast and hot at 1.62 V, where the shunt capacitance at D1 is lowest.
+TRIM_CONDITIONS := ss_cold ff_hot_1v62
+TRIM_WORKERS ?= 3
+trim-procedure: $(TRIM_CONDITIONS:%=$(RECORDS)/trim_%.txt)
+
+$(RECORDS)/trim_%.txt: venv cosim layout
+	mkdir -p $(RECORDS)
+	KURO_WORKERS=$(TRIM_WORKERS) signoff sim tools/trim.toml trim --corner $* --samples 0 --out $(RECORDS)/trim_$* | tee $@.part
+	mv $@.part $@
 
 leg-mismatch: venv
 	mkdir -p $(RECORDS)

@@ -20,7 +20,7 @@ Vtrim1 TRIM1 0 0
 Vtrim2 TRIM2 0 {vdd}
 
 * LNA
-XLB RFIN X ind_q10 l=6.6n
+XLB RFIN X ind_q10 l=7.0n
 Xpass X G VB VCAS D2 RFOUT VDD 0 lna_pass
 Xcore G_M1 S D1 S2 D2 VCAS_M2 TRIM0 TRIM1 TRIM2 0 lna_core
 XLE S 0 ind_q10 l=0.68n

@@ -19,7 +19,7 @@ SHORT_SIEMENS = 1e6
 
 # The design's inductors, kept here and not read from spice/kuro.spice, so that a slip
 # in the netlist shows up as a gain error against the transistors. Their Q is a parameter.
-INDUCTORS = {"L_B": 6.6e-9, "L_E": 0.68e-9, "L_M": 3.0e-9, "L_C": 7.0e-9}
+INDUCTORS = {"L_B": 7.0e-9, "L_E": 0.68e-9, "L_M": 3.0e-9, "L_C": 7.0e-9}
 
 # node order of the passive block bench
 PASSIVE_NODES = ("X", "G", "VB", "VCAS", "D2", "RFOUT", "TAP", "DET")

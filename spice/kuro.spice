@@ -3,7 +3,7 @@
 
 * LNA
 * L_B, L_E, L_M and L_C are off-chip of the drawn core, lumped with Q = inductor_q (10, spice/inductor_q.spice)
-XLB RFIN X ind_q10 l=6.6n q={inductor_q}
+XLB RFIN X ind_q10 l=7.0n q={inductor_q}
 Xpass X G VB VCAS D2 RFOUT VDD VSS lna_pass
 Xcore G_M1 S D1 S2 D2 VCAS_M2 TRIM0 TRIM1 TRIM2 VSS lna_core
 XLE S VSS ind_q10 l=0.68n q={inductor_q}

@@ -44,13 +44,13 @@ DEVICE_FINGERS = {"M1": 128, "M2": 88}
 # INTERSTAGE SHUNT AND TRIM BANK (nm)
 # spice/lna_core.spice carries the same sizes. The fixed MIM sets the shunt arm at TRIM = 100,
 # slice k is 2^k LSB, and each switch keeps its slice's Q over 20 at 2.44 GHz.
-FIXED_CAP = (3600, 3600)  # width, height; about 29 fF, the shunt arm at TRIM = 100 as the 0.15 pF MIM alone
+FIXED_CAP = (5700, 5700)  # width, height; about 69 fF, S11 within -10 dB at TRIM = 000 fast and hot
 SLICES = [  # MIM width, MIM height, switch fingers
-    (2000, 5400, 4),  # 1 LSB, about 20 fF at tt
-    (3720, 6060, 8),
-    (7160, 6460, 16),
+    (2000, 4030, 4),  # 1 LSB, about 15 fF at tt
+    (3720, 4550, 8),
+    (7160, 4850, 16),
 ]
-SWITCH_FINGER = 2000  # Q near 25 at tt with 1.62 V on the gate, off capacitance 0.18 of the MIM
+SWITCH_FINGER = 2000  # Q over 30 at tt with 1.62 V on the gate, off capacitance about 0.24 of the MIM
 
 # RING AND CAPACITORS
 RING = 600

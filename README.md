@@ -6,19 +6,19 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
           L_B    C_B                  L_M                       VDD
  RFIN ---LLLL----||---+-- M1 gate  M1 drain --LLLL-- M2 source    |  L_C || R_C
                       |            |                              |
-                R_B --+-- VB      C_M to VSS       M2 drain ------+----||----+---- RFOUT -- 50 ohm load
+                R_B --+-- VB      C_M, TRIM bank   M2 drain ------+----||----+---- RFOUT -- 50 ohm load
                                    M1 source --L_E-- VSS               C_O   |
                                                             R_bleed to VSS, 25 ohm, det_rect (OUT)
  IREF ---> lna_bias: cascoded replica of M1 and M2, affine 5-bit DAC, half-LSB leg,
            VCAS, detector tails, power-down ---> VB, VCAS, tails
  CALREF (50 ohm to VSS outside the IP) ---> det_rect (REF)
  det_rect (OUT), det_rect (REF) ---> sa_comp ---> CMP
- CLK AND EN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
+ CLK, EN, SKIP, CODE_IN ---> kuro_sar (SystemVerilog, d_cosim) ---> CODE[4:0], HALF, STROBE, DET_EN, DONE
 ```
 
 After DONE the code holds, the half-LSB leg turns on and STROBE stops. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced (doc/notes/detector-load-after-done.md).
 
-A radio that woke a moment ago at the same temperature can skip the search. It drives CODE_IN[4:0] with the CODE[4:0] read after the last DONE and holds SKIP high, both from before EN rises until DONE. The SAR then passes CODE_IN with the half-LSB leg to the DAC as soon as EN rises, so that the bias settles while EN crosses the synchroniser, and loads it at the third clock edge, the first that sees the synchronised EN. DONE follows at the fourth edge, about 0.4 us after EN instead of 1.35 us, and no STROBE comes, so no loopback tone is needed. SKIP and CODE_IN are ignored from the third edge until EN falls, and EN low returns the SAR to its reset state in either mode. The detectors stay on as after a search, because their load on RFOUT is part of the calibrated gain.
+A radio that woke a moment ago at the same temperature can skip the search. It drives CODE_IN[4:0] with the CODE[4:0] read after the last DONE and holds SKIP high, both from before EN rises until DONE. The SAR then passes CODE_IN with the half-LSB leg to the DAC as soon as EN rises, so that the bias settles while EN crosses the synchroniser, and loads it at the third clock edge, the first that sees the synchronised EN. DONE follows at the fourth edge, 0.35 us after EN at the latest clock phase instead of 1.35 us (skip bench, row skip_wake), and no STROBE comes, so no loopback tone is needed. SKIP and CODE_IN are ignored from the third edge until EN falls, and EN low returns the SAR to its reset state in either mode. The detectors stay on as after a search, because their load on RFOUT is part of the calibrated gain.
 
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Their Q is the parameter inductor_q of spice/inductor_q.spice, which `signoff sim --at inductor_q=N` sets for the whole circuit. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 

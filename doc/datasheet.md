@@ -1,6 +1,6 @@
 # KURO datasheet
 
-KURO is a 2.4 GHz low-noise amplifier for a duty-cycled Bluetooth Low Energy receiver in SKY130. It is an inductively degenerated nfet_01v8 cascode with an LC match between the two stages, and it sets its own bias at every wake-up: a 5-bit SAR searches the bias DAC until the power gain is 14 dB, measured against an 89 mV reference by two matched rectifiers and a StrongARM comparator. After DONE the code holds and the amplifier runs at 14 dB within the window below, with no trim and no register interface.
+KURO is a 2.4 GHz low-noise amplifier for a duty-cycled Bluetooth Low Energy receiver in SKY130. It is an inductively degenerated nfet_01v8 cascode with an LC match between the two stages, and it sets its own bias at every wake-up: a 5-bit SAR searches the bias DAC until the power gain is 14 dB, measured against an 89 mV reference by two matched rectifiers and a StrongARM comparator. After DONE the code holds and the amplifier runs at 14 dB within the window below. A radio that woke a moment ago can skip the search and load the last code from pins, and three static pins trim the interstage match, which the radio sets once.
 
 L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at 2.44 GHz. lna_core (M1, M2 and C_M) and lna_bias are drawn and extracted. Every figure below says where it comes from.
 
@@ -16,6 +16,9 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | CLK | in | 10 MHz, gated with EN at the pin |
 | DONE | out | high once the search has ended |
 | CODE[4:0] | out | the code found, for read-back |
+| SKIP | in | high while EN rises for a warm wake-up without a search, held until DONE; low for a search |
+| CODE_IN[4:0] | in | the code that SKIP loads, from CODE[4:0] after an earlier DONE, held until DONE |
+| TRIM[2:0] | in | static trim of the interstage shunt capacitor, 100 at the middle of its range; set once by the radio (Interstage trim) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -45,6 +48,19 @@ Edges are rising edges of the gated clock counted from EN. If EN rises while CLK
 | 14 | DONE rises, the code holds and the half-LSB leg turns on |
 
 DONE therefore comes at most about 1.35 us after EN, and the gain is within 0.5 dB of its final value by 0.95 us at the slowest locked corner. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced. The tone and the reference may be removed after DONE. EN low at any point returns the IP to power-down, and the next rise starts a new search.
+
+### Warm wake-up
+
+A radio that woke a moment ago at the same temperature can skip the search. It holds CODE_IN[4:0] at the CODE[4:0] it read after the last DONE and SKIP high from before EN rises until DONE. No loopback tone or reference is needed.
+
+| Gated clock edge | What happens |
+|---|---|
+| EN rises | CODE_IN and the half-LSB leg reach the DAC at once, so that the bias settles through the synchroniser |
+| 1 and 2 | EN passes the two-flop synchroniser |
+| 3 | SKIP and CODE_IN are loaded; from here until EN falls they are ignored |
+| 4 | DONE rises and the code holds; no STROBE comes |
+
+The skip bench (`signoff sim signoff/kuro.toml skip --corner C`) loads the code that a search would keep at the corner, the largest whose S21 is at most 14 dB with the half-LSB leg off, and raises EN 1 ns after CLK falls, the phase that gives the latest DONE. Its wake-up, the later of DONE and the gain within 0.5 dB of final, is held to 0.45 us by the project row skip_wake (Performance).
 
 ## Performance
 

@@ -96,7 +96,7 @@ Top-level pins:
 
 | Cell | Size (um) | Devices drawn | Wiring capacitance (fF) | Picture |
 |---|---|---|---|---|
-| lna_core | 76.2 x 21.5 | M1 (128 fingers), M2 (88 fingers), the fixed MIM and three switched MIM slices of the interstage trim, p-tap ring | 254 | doc/layout_lna_core.png |
+| lna_core | 66.9 x 21.5 | M1 (128 fingers), M2 (88 fingers), the fixed MIM and three switched MIM slices of the interstage trim, p-tap ring | 224 | doc/layout_lna_core.png |
 | lna_bias | 192.6 x 64.9 | common-centroid array of the reference, base, DAC and half-LSB units (the half-LSB leg as two units in series), each group's centroid at the array's centre, with a ring of dummies; interleaved detector tails over a row of their diode's units; interdigitated PMOS mirrors with their cascodes | 900 | doc/layout_lna_bias.png |
 
 Magic extracts every finger and unit as its own device. `make layout` builds both GDS files, runs `signoff extract` and writes build/merged/CELL.spice with tools/merge_fingers.py, which gives each group of parallel fingers as one instance with m and mult and keeps every capacitor. That netlist is the cell's `extracted` key in both configurations, and signoff checks it against the schematic and Magic's capacitance. No GDS is committed.

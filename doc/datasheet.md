@@ -148,7 +148,7 @@ Calibrated gain over 10,000 mismatch draws a corner, from the model's long recor
 
 | Cell | Size (um) | Picture |
 |---|---|---|
-| lna_core | 52.0 x 21.5 | ![lna_core](layout_lna_core.png) |
+| lna_core | 66.9 x 21.5 | ![lna_core](layout_lna_core.png) |
 | lna_bias | 192.6 x 64.9 | ![lna_bias](layout_lna_bias.png) |
 
 The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), routed on a 70 x 70 um die with no violation, at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The kit has no fast view above 1.95 V, 30 mV below the IP's highest supply.

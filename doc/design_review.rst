@@ -238,9 +238,9 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - T8
      - with 1.7 nH and 0.19 pF at D1 the interstage resonates near 8.9 GHz and acts as a series inductor, so C_M costs gain and there is no match to trim
      - moderate
-     - R_D1 (131 to 145 ohm) and Y_S2 measured at each corner (benches/interstage_impedance.sp); the shunt arm of the L-match is already at D1 through Cgd and the tuned input, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.5 dB, so the section was swept with L_B re-centred at each point and sized for the most gain with S11 at most -10 dB and no added NF: L_M 3.0 nH, C_M 0.15 pF, L_B 6.6 nH; the PMOS mirror narrowed so the codes found stay near the middle (doc/notes/interstage-match.md, doc/notes/dac-range.md); the trim bank is not yet in
+     - R_D1 (131 to 145 ohm) and Y_S2 measured at each corner (benches/interstage_impedance.sp); the shunt arm of the L-match is already at D1 through Cgd and the tuned input, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.5 dB, so the section was swept with L_B re-centred at each point and sized for the most gain with S11 at most -10 dB and no added NF: L_M 3.0 nH with about 0.15 pF of shunt MIM; the PMOS mirror narrowed so the codes found stay near the middle (doc/notes/interstage-match.md, doc/notes/dac-range.md); the trim bank and L_B of 7.0 nH follow from U6
      - ``make interstage-sweep``, rows ``interstage_gain`` and ``interstage_noise``
-     - supply current at the calibrated code at tt 2.19 mA against 2.46 mA; the trim is not addressed on this checkout
+     - the match adds 1.35 (tt), 1.65 (ss_cold) and 1.00 (ff_hot) dB at TRIM = 100 against 0.69 to 1.11 dB before, with -0.05 to -0.06 dB of NF; the row rose from 0.5 to 0.8 dB; supply current at the calibrated code at tt 2.29 mA against 2.46 mA (README, section Interstage match)
    * - T9
      - no wire loads on the nets between the blocks (G, D2, S, D1, S2, RFOUT_TAP) or inside sa_comp (DP, DN, TAIL)
      - moderate
@@ -277,3 +277,39 @@ The plan was reviewed before any design work, and later cases were added from a 
      - the step chosen at ss_cold (7.1 ps) and costed; the fine-step parts in short runs of kuro_analog without the SAR; no trim search in CI; .ci/run measured against 200 core-minutes
      - ``.ci/run`` on a clean clone (README, section CPU)
      - ``make check`` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes on 8 cores, and ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores, within the 200 core-minutes by 3.5, so the next blocks need the CPU cut first
+   * - U2
+     - a trim search inside the IP would take about 5 us against the 2 us wake-up, and EN low would clear its result
+     - serious
+     - static TRIM pins that the radio holds; the radio finds the trim once over ordinary wake-ups by reading CODE[4:0] (doc/notes/interstage-trim.md)
+     - ``make trim-procedure`` outside CI; every bench drives TRIM = 100
+     - no trim search runs in the IP or in CI; see U4 for the procedure's result
+   * - U3
+     - a full L-match at the M2 source was expected to expose M2's channel noise and add about 0.2 dB of NF
+     - serious
+     - the section sized for the most gain with the NF that the match adds at most 0 dB (row ``interstage_noise``); M2's noise through the interstage is an NF term of the model
+     - ``make interstage-sweep``, rows ``interstage_noise`` and ``nf``
+     - did not bind: R_S2 is 39 to 51 ohm, 1.4 to 1.8 times 1/gm2, and the added NF falls as L_M rises; S11 limits the section instead (-7.1 to -7.9 dB at the full match); added NF -0.05 to -0.06 dB at TRIM = 100 and at most -0.026 dB at any trim
+   * - U4
+     - the trim's whole benefit is under one bias step, so several trims tie on the lowest code and a first-or-last rule keeps a trim off centre
+     - moderate
+     - the radio keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, and 100 if all tie (kuro/cal.py ``kept_trim``, with a test)
+     - ``make trim-procedure`` at ss_cold and fast and hot at 1.62 V, outside CI; tests/test_cal.py
+     - TRIMRESULT
+   * - U6
+     - with L_M at 3.0 nH the gain against the shunt capacitance has no peak that S11 allows, so a procedure led by the lowest code walks to the least capacitance: with the bank of the study's point and L_B at 6.6 nH, TRIM = 000 to 011 gave S11 of -9.35 to -9.92 dB at ff_hot and the procedure kept 010 fast and hot at 1.62 V
+     - serious
+     - a sweep of L_B and L_M against the fixed MIM gave the window in which S11 is at most -10 dB and the added NF at most 0 at all three corners; L_B back to 7.0 nH and the bank narrowed to 14 fF a step over a 69 fF fixed MIM, so that every trim lies inside it (doc/notes/interstage-trim.md)
+     - rf and interstage at TRIM = 100 in CI; S11 and the interstage rows at every trim in a scratch deck on commit 7356375, recorded in the note
+     - S11 -10.28 to -11.95 dB, match gain 0.92 to 1.73 dB and added NF -0.026 to -0.093 dB over every trim and the three corners; the nominal gain at a fixed code cost about 0.1 dB
+   * - U7
+     - the plan put the M1 drain side of D1 at about 0.09 to 0.19 pF; it measures 0.33 to 0.39 pF with the gate held and about 0.73 pF at 2.44 GHz, since Cgd carries D1 onto the tuned input
+     - moderate
+     - the first trim bank, sized for 0.9 pF from that estimate, missed both interstage rows (-0.18 dB and +0.36 dB at TRIM = 100, tt) and was resized from the impedance deck's figures
+     - benches/interstage_impedance.sp (``make interstage-sweep``), benches/trim_bank.py
+     - R_D1 131 to 170 ohm and R_S2 39 to 51 ohm against the plan's 200 to 400 and 15 ohm
+   * - U8
+     - the logic bench's check that no output moves while EN is low raced EN's fall in Verilator and passed only by process order; widened to both EN edges it failed
+     - moderate
+     - the bench's tasks record the time before they move EN (doc/notes/en-edges-in-the-logic-bench.md)
+     - logic bench, row ``logic_bench``
+     - 30600 checks, 0 failures, with SKIP at every cycle and EN dropped at every edge in both modes; the planted SAR fault gives 438 failures

@@ -137,7 +137,7 @@ tables:
 
 # The model bench and the compression deck at the three corners, then the model's long records:
 # calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code,
-# and the gain error at tt with each element of the model taken out
+# the interstage trim against the MIM spread, and the gain error at tt with each element of the model taken out
 model-record: venv layout
 	mkdir -p $(RECORDS)/model
 	signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --out $(RECORDS)/model/runs > $(RECORDS)/model/runs.txt

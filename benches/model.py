@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuro import measure, model, spice  # noqa: E402
+from kuro import cal, measure, model, spice  # noqa: E402
 
 FREQUENCY = model.FREQUENCY
 STATES = 2 * model.CODES     # every code with HALF low, then with HALF high
@@ -27,16 +27,22 @@ TOP_NODES = ("G", "S", "D1", "S2", "D2", "RFOUT_TAP")   # kuro_analog nets that 
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 DET_LEVELS = {"low": 0.080, "high": 0.098}   # V at the pin, the steps of the det bench
 
-LEVELS = """Vsupply VDD 0 {vdd}
+TRIM_COLUMNS = ["shunt"] + [f"slice{k}" for k in range(model.TRIM_SLICES)] + ["fixed"] + [
+    f"mim{k}" for k in range(model.TRIM_SLICES)]
+
+
+def levels(trim=model.MIDDLE_TRIM):
+    """Supply, reference and logic levels, with the interstage trim at a code."""
+    pins = "\n".join(f"Vtrim{k} TRIM{k} 0 {'{vdd}' if trim >> k & 1 else 0}" for k in range(model.TRIM_SLICES))
+    codes = "\n".join(f"Vcode{bit} CODE{bit} 0 0" for bit in range(5))
+    return f"""Vsupply VDD 0 {{vdd}}
 Iref VDD IREF 10u
-Ven EN 0 {vdd}
+Ven EN 0 {{vdd}}
 Vhalf HALF 0 0
-Vdeten DET_EN 0 {vdd}
-* INTERSTAGE TRIM AT ITS MIDDLE CODE
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 {vdd}
-""" + "\n".join(f"Vcode{bit} CODE{bit} 0 0" for bit in range(5))
+Vdeten DET_EN 0 {{vdd}}
+* INTERSTAGE TRIM
+{pins}
+{codes}"""
 
 
 def state_loop(body):
@@ -97,7 +103,8 @@ echo size {device} {size}"""
 
 
 def blocks_deck(env, core, q):
-    """The devices, bias and detector input at every code, then the passives and C_M once."""
+    """The devices, bias and detector input at every code, then the passives and C_M once, then the
+    interstage shunt, its slices and its MIMs at every trim code."""
     losses = {name: model.series_resistance(value, q) for name, value in model.INDUCTORS.items()}
     passive_sources = "\n".join(f"Vq{k} {node} 0 dc 0 ac 0" for k, node in enumerate(PASSIVE_PORTS, start=1))
     passive_i = " ".join(f"i(vq{k})" for k in range(1, 9))
@@ -141,14 +148,25 @@ def blocks_deck(env, core, q):
     passive_columns = "\n".join(
         f"alter vq{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nwrdata passives.txt {passive_i}\nalter vq{k} ac = 0"
         for k in range(1, 9))
-    parts = "\n".join(probe_lines(k, lines) for k, (_, lines) in enumerate(core.parts))
+    parts = "\n".join(probe_lines(f"QP{k}", lines) for k, (_, lines) in enumerate(core.parts))
     part_sources = "\n".join(f"Vpart{k} QP{k} 0 dc 0 ac 0" for k in range(len(core.parts)))
     part_columns = "\n".join(
         f"alter vpart{k} ac = 1\nac lin 1 {FREQUENCY} {FREQUENCY}\nlet part = i(vpart{k})\n"
         f"wrdata core_parts.txt part\nalter vpart{k} ac = 0" for k in range(len(core.parts)))
+    trim_probes = trim_parts(dict(core.parts)["shunt"])
+    shunt_index = [name for name, _ in core.parts].index("shunt")
+    trim_lines = "\n".join(f"V{probe} {probe} 0 dc 0 ac 0\n{lines}" for probe, lines in trim_probes.items())
+    trim_sources = [f"vpart{shunt_index}"] + [f"v{probe.lower()}" for probe in trim_probes]
+    trim_runs = []
+    for code in range(model.TRIM_CODES):
+        trim_runs += [f"alter vtrim{k} dc = {'$supply_value' if code >> k & 1 else 0}" for k in range(model.TRIM_SLICES)]
+        trim_runs += [f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
+        trim_runs += [f"let {column} = i({source})" for column, source in zip(TRIM_COLUMNS, trim_sources)]
+        trim_runs += ["wrdata trim.txt " + " ".join(TRIM_COLUMNS)]
+    trim_columns = "\n".join([f"alter {source} ac = 1" for source in trim_sources] + trim_runs)
     return spice.with_models(f"""KURO model blocks, the devices, bias and detector input at every code and the passives
 * SUPPLY, REFERENCE AND LOGIC LEVELS
-{LEVELS}
+{levels()}
 
 * BIAS AND DETECTORS
 * CALREF sees 25 ohm, as from the bench's 50 ohm source and termination
@@ -199,6 +217,9 @@ XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 {parts}
 {part_sources}
 
+* TRIM SLICES AND MIMS ALONE
+{trim_lines}
+
 {CONTROL_START}{card_lines("m1")}
 {card_lines("m2")}
 {state_loop(body)}
@@ -206,12 +227,16 @@ XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 * PASSIVES, DETECTOR INPUT AND CORE PARTS
 {passive_columns}
 {part_columns}
+
+* SHUNT AT EVERY TRIM CODE
+* The probes share no node but ground and the TRIM sources, so one run drives them all.
+{trim_columns}
 .endc
 .end
 """, env)
 
 
-def analog_deck(env):
+def analog_deck(env, trim=model.MIDDLE_TRIM):
     """Transistor S21 and S11 of kuro_analog at every code, HALF low and then high, detectors on."""
     body = f"""  op
   sp lin 1 {FREQUENCY} {FREQUENCY}
@@ -224,7 +249,7 @@ def analog_deck(env):
 .include $ROOT/spice/kuro.spice
 
 * SUPPLY, REFERENCE AND LOGIC LEVELS AFTER DONE
-{LEVELS}
+{levels(trim)}
 Vstrobe STROBE 0 0
 Rref CALREF 0 25
 
@@ -250,7 +275,7 @@ def detector_deck(env):
                          for name, end in ends.items())
     return spice.with_models(f"""KURO model bench, detector conversion gain and offset at 89 mV
 * SUPPLY, REFERENCE AND LOGIC LEVELS
-{LEVELS}
+{levels()}
 
 * BIAS
 * with the LNA's own decoupling on VB and VCAS
@@ -398,27 +423,58 @@ def shunt_element(words):
     return False
 
 
-def probe_lines(k, lines):
-    """The shunt's elements with D1 on probe node QPk. Each slice is its MIM in series with its switch,
+def probe_lines(probe, lines, grounded=()):
+    """The elements with D1 on the probe node. Each slice is its MIM in series with its switch,
     which the operating point makes an on-resistance or an off capacitance. TRIM nets stay the
-    bench's own, and other ports that wiring reaches from a switch node are taken as AC ground."""
+    bench's own, and other ports that wiring reaches from a switch node, and the nets in grounded,
+    are taken as AC ground."""
     def node(net):
         if net == "D1":
-            return f"QP{k}"
+            return probe
         if net in TRIM_PORTS:
             return net
-        return "0" if net in CORE_PORTS else f"QP{k}_{net}"
+        return "0" if net in CORE_PORTS or net in grounded else f"{probe}_{net}"
 
     written = []
     for line in lines:
         words = line.split()
-        if words[0].upper().startswith("C"):
-            count = 2
-        else:
-            count = len([word for word in words[1:] if "=" not in word]) - 1
+        count = len(element_nets(words))
         nets = [node(net) for net in words[1:1 + count]]
-        written.append(" ".join([f"{words[0]}_probe{k}", *nets, *words[1 + count:]]))
+        written.append(" ".join([f"{words[0]}_{probe.lower()}", *nets, *words[1 + count:]]))
     return "\n".join(written)
+
+
+def element_nets(words):
+    """The nets of a capacitor or a subcircuit instance, before its model and parameters."""
+    if words[0].upper().startswith("C"):
+        return words[1:3]
+    return [word for word in words[1:] if "=" not in word][:-1]
+
+
+def trim_parts(lines):
+    """Probes of the shunt's pieces: each slice alone (its MIM, its switch and the wiring on its
+    switch node, the other switch nodes grounded), the fixed MIM alone and each slice MIM alone,
+    by probe node in the order of TRIM_COLUMNS after the slices."""
+    switches, mims = {}, {}
+    for line in lines:
+        words = line.split()
+        nets = element_nets(words)
+        kind = [word for word in words[1:] if "=" not in word][-1].lower() if words[0].upper().startswith("X") else ""
+        if "fet" in kind:
+            switches[nets[1]] = next(net for net in (nets[0], nets[2]) if net != "VSS")
+        elif "cap_mim" in kind:
+            mims[nets[1]] = line
+    nodes = [switches.get(port) for port in TRIM_PORTS]
+    if None in nodes or "VSS" not in mims or any(node not in mims for node in nodes):
+        raise model.ModelError(f"the shunt has no fixed MIM, or a TRIM pin without its switch and slice: {lines}")
+    probes = {}
+    for k, node in enumerate(nodes):
+        own = [line for line in lines if node in element_nets(line.split())]
+        probes[f"QS{k}"] = probe_lines(f"QS{k}", own, grounded=set(nodes) - {node})
+    probes["QMF"] = probe_lines("QMF", [mims["VSS"]])
+    for k, node in enumerate(nodes):
+        probes[f"QM{k}"] = probe_lines(f"QM{k}", [mims[node]], grounded={node})
+    return probes
 
 
 def gate_resistances():
@@ -513,6 +569,7 @@ def block_model(folder, kelvin, vdd, detector_log, netlist):
                                  complex_values=True)[:, 0]
     core = model.Core(wiring=core_parts.wiring, c_m=model.Shunt.from_admittance(parts[0]),
                       gate_m1=core_parts.gate_m1, gate_m2=core_parts.gate_m2, loads=core_parts.loads)
+    trim = trim_table(folder / "trim.txt", parts[[name for name, _ in core_parts.parts].index("shunt")])
 
     holds = printed(detector_log, ["low", "mid", "high", "ref"], "detector")
     gain = (holds["high"] - holds["low"]) / (DET_LEVELS["high"] - DET_LEVELS["low"])
@@ -521,7 +578,24 @@ def block_model(folder, kelvin, vdd, detector_log, netlist):
     det = model.PASSIVE_NODES.index("DET")
     detector = model.Detector(model.Shunt.from_admittance(passive_y[det, det]), gain,
                               (holds["ref"] - holds["mid"]) / gain)
-    return model.Model(points[:model.CODES], points[model.CODES:], core, passives, detector, kelvin)
+    return model.Model(points[:model.CODES], points[model.CODES:], core, passives, detector, kelvin, trim)
+
+
+def trim_table(path, middle):
+    """The shunt, its slices and its MIMs from the trim runs, one run a code. Slice k is off at
+    code 0 and on at the last code. The shunt at the middle code must be the shunt part that the
+    bench's own TRIM levels gave."""
+    y = -model.read_appended(path, TRIM_COLUMNS, model.TRIM_CODES, complex_values=True)
+    column = {name: k for k, name in enumerate(TRIM_COLUMNS)}
+    shunts = tuple(model.Shunt.from_admittance(value) for value in y[:, column["shunt"]])
+    if abs(y[model.MIDDLE_TRIM, column["shunt"]] - middle) > 1e-6 * abs(middle):
+        raise model.ModelError(f"{path}: the shunt at the middle trim is {shunts[model.MIDDLE_TRIM]}, and the "
+                               f"shunt part at the bench's TRIM levels {model.Shunt.from_admittance(middle)}")
+    slices = tuple((model.Shunt.from_admittance(y[0, column[f"slice{k}"]]),
+                    model.Shunt.from_admittance(y[-1, column[f"slice{k}"]])) for k in range(model.TRIM_SLICES))
+    mims = tuple(model.Shunt.from_admittance(y[model.MIDDLE_TRIM, column[f"mim{k}"]])
+                 for k in range(model.TRIM_SLICES))
+    return model.Trim(shunts, model.Shunt.from_admittance(y[model.MIDDLE_TRIM, column["fixed"]]), mims, slices)
 
 
 def transistor_runs(folder):
@@ -547,18 +621,57 @@ def inductor_q():
     return q
 
 
+def bench_trim():
+    """The TRIM code of the transistor deck and of the model it is compared with (--at trim=N);
+    the block runs stay at the middle code."""
+    # signoff gives the value as a float, 0.0 for 0
+    text = os.environ.get("SIGNOFF_TRIM", str(model.MIDDLE_TRIM))
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise model.ModelError(f"SIGNOFF_TRIM is {text!r}") from error
+    if value not in range(model.TRIM_CODES):
+        raise model.ModelError(f"trim code {text}, expected 0 to {model.TRIM_CODES - 1}")
+    return int(value)
+
+
+def trim_figures(kuro, code, q):
+    """Search, calibrated gain, noise figure and S11 at TRIM 000, 100 and 111, the gain there at the
+    bench's calibrated code, and the trim that the radio would keep."""
+    figures, codes = {}, {}
+    for trim in range(model.TRIM_CODES):
+        trimmed = kuro.with_trim(trim)
+        calibration = trimmed.calibrate(q=q)
+        codes[trim] = calibration.code
+        if trim not in (0, model.MIDDLE_TRIM, model.TRIM_CODES - 1):
+            continue
+        name = f"trim{trim:03b}"
+        figures.update({
+            f"code_{name}": calibration.code,
+            f"cal_gain_{name}_db": calibration.gain_db,
+            f"gain_at_code_{name}_db": trimmed.gain_db(code, True, q),
+            f"nf_{name}_db": trimmed.noise_figure_db(calibration.code, True, q),
+            f"s11_{name}_db": trimmed.stages(calibration.code, True, q).s11_db,
+            f"shunt_{name}_ff": trimmed.core.c_m.c * 1e15,
+        })
+    figures["trim_kept"] = cal.kept_trim(codes)
+    return figures
+
+
 def main():
     env = spice.environment()
     folder = env["folder"]
     kelvin = env["temp"] + 273.15
     q = inductor_q()
+    trim = bench_trim()
 
     core = core_netlist(env["netlist"], gate_resistances())
     spice.run(folder / "blocks", blocks_deck(env, core, q))
     detector_log = spice.run(folder / "detector", detector_deck(env))
-    spice.run(folder / "analog", analog_deck(env))
+    spice.run(folder / "analog", analog_deck(env, trim))
 
-    kuro = block_model(folder / "blocks", kelvin, env["vdd"], detector_log, env["netlist"])
+    middle = block_model(folder / "blocks", kelvin, env["vdd"], detector_log, env["netlist"])
+    kuro = middle.with_trim(trim)
     transistor = transistor_runs(folder / "analog")
 
     # GAIN AGAINST THE TRANSISTORS
@@ -627,6 +740,8 @@ def main():
         "match_current_gain": abs(stages.match_current_gain),
     }
     figures.update({f"nf_term_{name.lower()}": value for name, value in terms.items()})
+    figures["trim"] = trim
+    figures.update(trim_figures(middle, code, q))
 
     with open(folder / "model_gain.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

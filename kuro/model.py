@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -16,6 +16,9 @@ TONE_DBM = -25.0          # loopback tone at RFIN during the search
 CASCODE_SATURATION = 0.1  # V, drain-source voltage that M2 keeps at the bottom of the D2 swing
 REFERENCE_EMF = 0.1782    # V peak at CALREF, behind 50 ohm and with 50 ohm to VSS
 SHORT_SIEMENS = 1e6
+TRIM_SLICES = 3
+TRIM_CODES = 2 ** TRIM_SLICES
+MIDDLE_TRIM = 4           # TRIM = 100, at which every block run and kuro_analog deck is held
 
 # The design's inductors, kept here and not read from spice/kuro.spice, so that a slip
 # in the netlist shows up as a gain error against the transistors. Their Q is a parameter.
@@ -236,6 +239,53 @@ class Core:
                     matrix[k, k] += y
                     matrix[k, j] -= y
         return matrix
+
+
+@dataclass(frozen=True)
+class Trim:
+    """The interstage shunt from D1 to VSS at every TRIM code, and the MIMs that make it.
+
+    shunts holds the whole shunt part at codes 0 to 7. fixed is the fixed MIM alone and mims
+    each slice's MIM alone. slices holds each slice (its MIM, its switch and the wiring on the
+    switch node) with the switch off and then on.
+    """
+    shunts: tuple
+    fixed: Shunt
+    mims: tuple
+    slices: tuple
+
+    def __post_init__(self):
+        if len(self.shunts) != TRIM_CODES or len(self.mims) != TRIM_SLICES or len(self.slices) != TRIM_SLICES:
+            raise ModelError(f"{len(self.shunts)} trim codes, {len(self.mims)} slice MIMs and {len(self.slices)} "
+                             f"slices, expected {TRIM_CODES}, {TRIM_SLICES} and {TRIM_SLICES}")
+        if any(len(pair) != 2 for pair in self.slices):
+            raise ModelError("each slice needs its switch off and on")
+        values = [self.fixed, *self.shunts, *self.mims, *(state for pair in self.slices for state in pair)]
+        finite(np.array([[shunt.g, shunt.c] for shunt in values]), "a trim admittance")
+        if min(shunt.c for shunt in [self.fixed, *self.mims]) <= 0:
+            raise ModelError("a MIM of the trim has no capacitance")
+        steps = np.diff([shunt.c for shunt in self.shunts])
+        if not np.all(steps > 0):
+            raise ModelError(f"the shunt capacitance does not rise with the trim code (steps {steps * 1e15} fF)")
+
+    def shunt(self, code, mim_factor=1.0):
+        """The shunt at a code, with every MIM of it scaled by mim_factor.
+
+        Slice k is its MIM Y_k in series with the rest of the slice, Z_k = 1/Y_slice - 1/Y_k,
+        which the switch state sets. Scaling the MIMs adds (f - 1) Y_fixed and, for each slice,
+        1/(1/(f Y_k) + Z_k) - Y_slice at the slice's state. The wiring from D1 to the switch node
+        is taken into Z_k with the switch.
+        """
+        if code not in range(TRIM_CODES):
+            raise ModelError(f"trim code {code!r}, expected 0 to {TRIM_CODES - 1}")
+        if not mim_factor > 0:
+            raise ModelError(f"a MIM factor of {mim_factor!r}")
+        y = self.shunts[code].admittance() + (mim_factor - 1) * self.fixed.admittance()
+        for bit, (mim, pair) in enumerate(zip(self.mims, self.slices)):
+            y_slice = pair[code >> bit & 1].admittance()
+            rest = 1 / y_slice - 1 / mim.admittance()
+            y += 1 / (1 / (mim_factor * mim.admittance()) + rest) - y_slice
+        return Shunt.from_admittance(y)
 
 
 @dataclass(frozen=True)
@@ -710,7 +760,7 @@ class Calibration:
 class Model:
     """Gain, noise figure and calibration of KURO from its block runs at one corner."""
 
-    def __init__(self, points, half_points, core, passives, detector, temperature):
+    def __init__(self, points, half_points, core, passives, detector, temperature, trim=None):
         if len(points) != CODES or len(half_points) != CODES:
             raise ModelError(f"{len(points)} and {len(half_points)} bias points, expected {CODES} each")
         self.points = {False: list(points), True: list(half_points)}
@@ -718,6 +768,15 @@ class Model:
         self.passives = passives
         self.detector = detector
         self.temperature = temperature
+        self.trim = trim
+
+    def with_trim(self, code, mim_factor=1.0):
+        """The same model with the interstage shunt of another TRIM code, its MIMs scaled by mim_factor."""
+        if self.trim is None:
+            raise ModelError("the model has no trim table")
+        core = replace(self.core, c_m=self.trim.shunt(code, mim_factor))
+        return Model(self.points[False], self.points[True], core, self.passives, self.detector, self.temperature,
+                     self.trim)
 
     def stages(self, code, half=False, q=Q_DESIGN):
         return small_signal(self.points[half][code], self.core, self.passives, self.detector, q)
@@ -727,6 +786,14 @@ class Model:
 
     def gains_db(self, half=False, q=Q_DESIGN):
         return np.array([self.gain_db(code, half, q) for code in range(CODES)])
+
+    def current_at_gain(self, target_db=TARGET_DB, half=False, q=Q_DESIGN):
+        """M1's current where the gain against code crosses target_db, between codes."""
+        gains = self.gains_db(half, q)
+        currents = np.array([point.current for point in self.points[half]])
+        if not np.all(np.diff(gains) > 0) or not gains[0] <= target_db <= gains[-1]:
+            raise ModelError(f"gain from {gains[0]:.3f} to {gains[-1]:.3f} dB does not rise through {target_db} dB")
+        return float(np.interp(target_db, gains, currents))
 
     def noise_terms(self, code, half=False, q=Q_DESIGN):
         return noise_terms(self.points[half][code], self.core, self.passives, self.detector, self.temperature, q)

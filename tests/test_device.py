@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -192,10 +193,80 @@ def test_core_netlist_gives_the_wiring_and_the_shunt():
 
 def test_the_shunt_probe_puts_d1_on_its_port_and_keeps_the_trim_nets():
     core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
-    probe = {line.split()[0]: line.split() for line in bench().probe_lines(3, core.parts[0][1]).splitlines()}
-    assert probe["XCS2_probe3"][1:3] == ["QP3", "QP3_sw2"]
-    assert probe["XSW2_probe3"][1:5] == ["QP3_sw2", "TRIM2", "0", "0"]
-    assert probe["XCM_probe3"][1:3] == ["QP3", "0"]
+    probe = {line.split()[0]: line.split() for line in bench().probe_lines("QP3", core.parts[0][1]).splitlines()}
+    assert probe["XCS2_qp3"][1:3] == ["QP3", "QP3_sw2"]
+    assert probe["XSW2_qp3"][1:5] == ["QP3_sw2", "TRIM2", "0", "0"]
+    assert probe["XCM_qp3"][1:3] == ["QP3", "0"]
+
+
+def test_trim_probes_take_each_slice_alone_and_each_mim_alone():
+    core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
+    probes = bench().trim_parts(core.parts[0][1])
+    assert list(probes) == ["QS0", "QS1", "QS2", "QMF", "QM0", "QM1", "QM2"]
+    slice1 = {line.split()[0]: line.split() for line in probes["QS1"].splitlines()}
+    assert slice1["XCS1_qs1"][1:3] == ["QS1", "QS1_sw1"]
+    assert slice1["XSW1_qs1"][1:5] == ["QS1_sw1", "TRIM1", "0", "0"]
+    # wiring to the other switch nodes goes to ground, and no other slice comes along
+    assert slice1["Cw41_qs1"][1:3] == ["0", "QS1_sw1"]
+    assert not {"XCS0_qs1", "XSW2_qs1", "XCM_qs1"} & set(slice1)
+    assert probes["QMF"].split()[1:4] == ["QMF", "0", "sky130_fd_pr__cap_mim_m3_1"]
+    assert probes["QM2"].split()[1:3] == ["QM2", "0"]
+
+
+def test_a_shunt_without_a_slice_switch_fails():
+    core = bench().core_netlist(CASES / "model_core.spice", {"M1": 2.0, "M2": 3.0})
+    lines = [line for line in core.parts[0][1] if not line.startswith("XSW1")]
+    with pytest.raises(model.ModelError):
+        bench().trim_parts(lines)
+
+
+def write_trim_runs(path, rows):
+    """An appended wrdata file of the trim runs, currents out of each probe."""
+    columns = " ".join(name for name in bench().TRIM_COLUMNS for _ in range(2))
+    text = ""
+    for row in rows:
+        values = " ".join(f"{value:.12e}" for y in row for value in (-y.real, -y.imag))
+        text += f" frequency {columns}\n 2.44e9 {values}\n"
+    path.write_text(text)
+
+
+def trim_rows():
+    """The ideal bank's shunt, slices, fixed MIM and slice MIMs at every code."""
+    w = model.OMEGA
+    mims = (20e-15, 40e-15, 80e-15)
+
+    def piece(mim, on):
+        return 1 / (1 / (1j * w * mim) + (30.0 if on else 1 / (1j * w * 5e-15)))
+
+    rows = []
+    for code in range(model.TRIM_CODES):
+        slices = [piece(mim, code >> k & 1) for k, mim in enumerate(mims)]
+        rows.append([1j * w * 60e-15 + sum(slices), *slices, 1j * w * 60e-15, *(1j * w * mim for mim in mims)])
+    return rows
+
+
+def test_trim_runs_are_read_into_the_table(tmp_path):
+    rows = trim_rows()
+    write_trim_runs(tmp_path / "trim.txt", rows)
+    trim = bench().trim_table(tmp_path / "trim.txt", rows[model.MIDDLE_TRIM][0])
+    assert trim.shunt(6).admittance() == pytest.approx(rows[6][0], rel=1e-9)
+    assert trim.slices[1][0].admittance() == pytest.approx(rows[0][2], rel=1e-9)
+    assert trim.slices[1][1].admittance() == pytest.approx(rows[7][2], rel=1e-9)
+    assert trim.fixed.c == pytest.approx(60e-15, rel=1e-9)
+    assert trim.mims[2].c == pytest.approx(80e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["middle", "short", "nan"])
+def test_garbled_trim_runs_fail(tmp_path, garble):
+    rows = trim_rows()
+    middle = rows[model.MIDDLE_TRIM][0] * (1.01 if garble == "middle" else 1.0)
+    if garble == "short":
+        rows = rows[:7]
+    if garble == "nan":
+        rows[2][1] = complex(math.nan, 0)
+    write_trim_runs(tmp_path / "trim.txt", rows)
+    with pytest.raises(model.ModelError):
+        bench().trim_table(tmp_path / "trim.txt", middle)
 
 
 @pytest.mark.parametrize("name", ["missing.spice", "model_core_garbled.spice", "model_core_resistor.spice"])

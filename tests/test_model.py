@@ -256,6 +256,105 @@ def test_calibrated_gain_takes_the_half_lsb_point():
     assert result.error_db == pytest.approx(result.gain_db - 14.0)
 
 
+# TRIM
+
+# an ideal bank: fixed MIM, binary slice MIMs, each switch an on-resistance or an off capacitance
+FIXED_F = 60e-15
+SLICE_F = (20e-15, 40e-15, 80e-15)
+SWITCH_ON_OHM = 30.0
+SWITCH_OFF_F = 5e-15
+
+
+def slice_admittance(mim, on, factor=1.0):
+    rest = SWITCH_ON_OHM if on else 1 / (1j * W * SWITCH_OFF_F)
+    return 1 / (1 / (1j * W * factor * mim) + rest)
+
+
+def bank(factor=1.0):
+    return [1j * W * factor * FIXED_F + sum(slice_admittance(mim, code >> k & 1, factor) for k, mim in enumerate(SLICE_F))
+            for code in range(model.TRIM_CODES)]
+
+
+def ideal_trim(shunts=None):
+    shunts = bank() if shunts is None else shunts
+    return model.Trim(shunts=tuple(Shunt.from_admittance(y) for y in shunts), fixed=Shunt(0, FIXED_F),
+                      mims=tuple(Shunt(0, mim) for mim in SLICE_F),
+                      slices=tuple((Shunt.from_admittance(slice_admittance(mim, False)),
+                                    Shunt.from_admittance(slice_admittance(mim, True))) for mim in SLICE_F))
+
+
+def test_trim_gives_the_measured_shunt_at_each_code():
+    trim = ideal_trim()
+    for code, y in enumerate(bank()):
+        assert trim.shunt(code).admittance() == pytest.approx(y, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor", [0.85, 1.11])
+def test_scaled_mims_give_the_bank_built_with_them(factor):
+    trim = ideal_trim()
+    for code, y in enumerate(bank(factor)):
+        assert trim.shunt(code, factor).admittance() == pytest.approx(y, rel=1e-9)
+
+
+def test_with_ideal_switches_the_shunt_scales_with_its_mims():
+    # a switch that shorts when on, and opens when off, leaves MIM capacitance alone
+    shunts = [1j * W * (FIXED_F + sum(mim for k, mim in enumerate(SLICE_F) if code >> k & 1))
+              for code in range(model.TRIM_CODES)]
+    trim = model.Trim(shunts=tuple(Shunt.from_admittance(y) for y in shunts), fixed=Shunt(0, FIXED_F),
+                      mims=tuple(Shunt(0, mim) for mim in SLICE_F),
+                      slices=tuple((Shunt(0, 1e-24), Shunt(0, mim)) for mim in SLICE_F))
+    assert trim.shunt(5, 1.1).c == pytest.approx(1.1 * (FIXED_F + 20e-15 + 80e-15), rel=1e-6)
+    assert trim.shunt(0, 0.9).c == pytest.approx(0.9 * FIXED_F, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda parts: {**parts, "shunts": parts["shunts"][:7]},
+    lambda parts: {**parts, "shunts": parts["shunts"][::-1]},
+    lambda parts: {**parts, "mims": parts["mims"][:2]},
+    lambda parts: {**parts, "slices": tuple(pair[:1] for pair in parts["slices"])},
+    lambda parts: {**parts, "fixed": Shunt(0, math.nan)},
+    lambda parts: {**parts, "mims": (Shunt(0, 0.0),) + parts["mims"][1:]},
+])
+def test_garbled_trim_fails(change):
+    trim = ideal_trim()
+    parts = {"shunts": trim.shunts, "fixed": trim.fixed, "mims": trim.mims, "slices": trim.slices}
+    with pytest.raises(ModelError):
+        model.Trim(**change(parts))
+
+
+@pytest.mark.parametrize("code, factor", [(8, 1.0), (-1, 1.0), (4, 0.0)])
+def test_a_trim_code_or_factor_out_of_range_fails(code, factor):
+    with pytest.raises(ModelError):
+        ideal_trim().shunt(code, factor)
+
+
+def test_less_shunt_at_d1_gives_more_gain():
+    trim = ideal_trim()
+    kuro = model.Model([POINT] * model.CODES, [POINT] * model.CODES, CORE, PASSIVES, DETECTOR, 300.0, trim)
+    gains = [kuro.with_trim(code).gain_db(0) for code in range(model.TRIM_CODES)]
+    assert np.all(np.diff(gains) < 0)
+    assert kuro.with_trim(3).core.c_m == trim.shunt(3)
+    assert kuro.with_trim(3).points == kuro.points
+
+
+def test_a_model_without_a_trim_table_fails():
+    kuro = model.Model([POINT] * model.CODES, [POINT] * model.CODES, CORE, PASSIVES, DETECTOR, 300.0)
+    with pytest.raises(ModelError):
+        kuro.with_trim(0)
+
+
+def test_current_at_14_db_is_read_between_codes():
+    points = [replace(POINT, current=1e-3 * (1 + 0.1 * code), m1=replace(M1, gm=M1.gm * (0.5 + 0.05 * code)))
+              for code in range(model.CODES)]
+    kuro = model.Model(points, points, CORE, PASSIVES, DETECTOR, 300.0)
+    gains = kuro.gains_db()
+    code = int(np.searchsorted(gains, 14.0)) - 1
+    share = (14.0 - gains[code]) / (gains[code + 1] - gains[code])
+    assert kuro.current_at_gain() == pytest.approx(points[code].current + share * 0.1e-3, rel=1e-12)
+    with pytest.raises(ModelError):
+        kuro.current_at_gain(gains[-1] + 1)
+
+
 # WORST ERROR
 
 def test_worst_error_in_either_order():

@@ -3,6 +3,7 @@ import importlib.util
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +13,18 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from crossing_records import offset_sigma, unit_sigma  # noqa: E402
-from kuro import model  # noqa: E402
+from kuro import cal, model  # noqa: E402
 
 CORNERS = {"tt": (25.0, 1.8), "ss_cold": (-40.0, 1.62), "ff_hot": (85.0, 1.98)}  # temperature and supply
 DRAWS = 10000
 SEED = 20261224
 BASE_UNITS = 10
 Q_RANGE = range(5, 21)
-PARTS = ("draws", "q", "linearity")
+PARTS = ("draws", "q", "linearity", "trim")
+# Every MIM of the interstage shunt scaled alike. The kit's cap corners move the MIM's area
+# capacitance by -11.1% and +11.6%, and with the perimeter term and the edge tolerance they
+# move the shunt's own MIMs, which are small, by 14 to 17%, so the factors reach 17%.
+MIM_FACTORS = (0.83, 0.89, 0.945, 1.0, 1.055, 1.11, 1.17)
 
 # The half-LSB leg is two units in series, 1 x 5 um in all, against the 1 x 2.5 um unit,
 # so its sigma is the unit's scaled by the root of the area.
@@ -112,6 +117,45 @@ def calibrated_gains(kuro, compression, sigma_mv, unit, rng, draws=DRAWS):
     return results
 
 
+# TRIM AGAINST THE MIM SPREAD
+
+@dataclass(frozen=True)
+class TrimRow:
+    factor: float
+    shunt_ff: float         # at the middle trim
+    codes: dict             # trim: code found
+    middle_db: float        # gain at the fixed code, middle trim
+    best: int               # trim with the most gain at the fixed code
+    best_db: float
+    kept: int               # the radio's choice
+    kept_db: float
+    currents_ma: dict       # M1's current at 14 dB with the middle, best and kept trims
+
+
+def trim_row(kuro, compression, code, factor):
+    """The search at every trim with the MIMs scaled by factor, and what each choice of trim gives at code."""
+    models = [kuro.with_trim(trim, factor) for trim in range(model.TRIM_CODES)]
+    codes = {trim: trimmed.calibrate(compression=compression).code for trim, trimmed in enumerate(models)}
+    gains = [trimmed.gain_db(code, True) for trimmed in models]
+    best = int(np.argmax(gains))
+    kept = cal.kept_trim(codes)
+    currents = {name: models[trim].current_at_gain() * 1e3
+                for name, trim in (("middle", model.MIDDLE_TRIM), ("best", best), ("kept", kept))}
+    return TrimRow(factor, models[model.MIDDLE_TRIM].core.c_m.c * 1e15, codes, gains[model.MIDDLE_TRIM], best,
+                   gains[best], kept, gains[kept], currents)
+
+
+def trim_table(rows, code):
+    lines = [f"| MIM factor | Shunt at TRIM 100 (fF) | Codes found, TRIM 000 to 111 | Gain at code {code}, TRIM 100 (dB) | "
+             f"Best trim, gain (dB) | Kept trim, gain (dB) | M1 current at 14 dB, TRIM 100 / best / kept (mA) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.factor:.3f} | {row.shunt_ff:.1f} | {' '.join(str(row.codes[t]) for t in sorted(row.codes))} | "
+                     f"{row.middle_db:.3f} | {row.best:03b}, {row.best_db:.3f} | {row.kept:03b}, {row.kept_db:.3f} | "
+                     f"{row.currents_ma['middle']:.3f} / {row.currents_ma['best']:.3f} / {row.currents_ma['kept']:.3f} |")
+    return "\n".join(lines)
+
+
 def summary(gains):
     inside = np.mean((gains >= 13) & (gains <= 15)) * 100
     return (f"{len(gains)} draws, mean {gains.mean():.3f} dB, sigma {gains.std():.3f} dB, "
@@ -169,6 +213,13 @@ def main():
                 linear = kuro.linearity(code)
                 print(f"| {code} | {kuro.gain_db(code):.2f} | {linear.iip3_dbm:.1f} | {linear.cubic_p1db_dbm:.1f} | "
                       f"{linear.swing_dbm:.1f} | {linear.compression_db:.3f} | {compression[code]:.3f} |")
+
+        # TRIM AGAINST THE MIM SPREAD
+        # The kit's cap corner already holds ss_cold's MIMs high and ff_hot's low, so only tt is scaled.
+        if "trim" in parts:
+            factors = MIM_FACTORS if corner == "tt" else (1.0,)
+            rows = [trim_row(kuro, compression, nominal.code, factor) for factor in factors]
+            print(trim_table(rows, nominal.code))
         print()
 
 

@@ -121,7 +121,7 @@ Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and
 | make det-noise | an estimate from .noise of the rectifiers' and the comparator's noise at the strobe, referred to the amplitude, at tt, ss_cold and ff_hot |
 | make interstage-sweep | the impedances at D1 and S2, then gain, NF, S11 and mu against L_M and the MIM at D1 with L_B re-centred, at the calibrated code of three corners |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
-| make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, and the gain error with each element of the model taken out |
+| make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, the interstage trim's search and kept trim against the MIM spread, and the gain error with each element of the model taken out |
 | make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |
 | make cal-gates | the cal bench at tt with the SAR as kit cells |
 | make datasheet-plots | the PNGs of doc/plots/ and the datasheet's table, from the last make check and make model-record |
@@ -136,7 +136,7 @@ The benches that need more than one run are command benches. The whole-circuit t
 | cal | the search, then 200 periods at -45 dBm at the code found for gain_db, checked to be the same mismatch sample through VB |
 | rf | the search, then .sp from 0.1 to 10 GHz and .noise at the code found, .sp at codes 0 and 31, and .sp at the code found with the supply at 1.62 and 1.98 V |
 | iip3 | the search, then two tones of -40 and -30 dBm at the code found, with both sides and the IM3 slopes |
-| model | the operating points of M1 and M2, the bias, the passives and the detector at every code as block runs, the model built from them with the card's overlaps and lna_core's wiring, and kuro_analog's S21 at all 32 codes for its gain error |
+| model | the operating points of M1 and M2, the bias, the passives and the detector at every code as block runs, the interstage shunt with its slices and MIMs at every TRIM code, the model built from them with the card's overlaps and lna_core's wiring, and kuro_analog's S21 at all 32 codes for its gain error; `--at trim=N` runs kuro_analog and the model at TRIM code N |
 | logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, with SKIP and CODE_IN also changing every cycle after the sample, every CODE_IN in skip mode, EN dropped at every edge in both modes, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up with SKIP and CODE_IN at 0, 1 and unknown |
 | flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate |
 

@@ -49,6 +49,9 @@ class Trimmed:
     def current_at_gain(self):
         return (1.7 + 0.01 * self.trim) * 1e-3
 
+    def stages(self, code, half=False):
+        return type("Stages", (), {"s11_db": -10.0 - 0.2 * self.trim})
+
 
 class Stand:
     def __init__(self, codes, gains):
@@ -67,7 +70,8 @@ def test_trim_row_keeps_the_midpoint_of_the_lowest_codes_and_the_most_gain():
     assert row.middle_db == 14.15
     assert row.shunt_ff == pytest.approx(198.0)
     assert row.currents_ma == pytest.approx({"middle": 1.74, "best": 1.73, "kept": 1.73})
-    assert "| 1.100 | 198.0 | 10 9 9 9 9 10 10 10 | 14.150 | 011, 14.200 | 011, 14.200 |" in trim_table([row], 10)
+    assert row.s11_db == pytest.approx({"middle": -10.8, "kept": -10.6})
+    assert "| 1.100 | 198.0 | 10 9 9 9 9 10 10 10 | 14.150 | 011, 14.200 | 011, 14.200 | -10.80 / -10.60 |" in trim_table([row], 10)
 
 
 def test_trim_row_keeps_the_middle_when_every_trim_ties():

@@ -129,6 +129,7 @@ class TrimRow:
     best_db: float
     kept: int               # the radio's choice
     kept_db: float
+    s11_db: dict            # at the fixed code with the middle and kept trims
     currents_ma: dict       # M1's current at 14 dB with the middle, best and kept trims
 
 
@@ -141,17 +142,20 @@ def trim_row(kuro, compression, code, factor):
     kept = cal.kept_trim(codes)
     currents = {name: models[trim].current_at_gain() * 1e3
                 for name, trim in (("middle", model.MIDDLE_TRIM), ("best", best), ("kept", kept))}
+    s11 = {name: models[trim].stages(code, True).s11_db for name, trim in (("middle", model.MIDDLE_TRIM), ("kept", kept))}
     return TrimRow(factor, models[model.MIDDLE_TRIM].core.c_m.c * 1e15, codes, gains[model.MIDDLE_TRIM], best,
-                   gains[best], kept, gains[kept], currents)
+                   gains[best], kept, gains[kept], s11, currents)
 
 
 def trim_table(rows, code):
     lines = [f"| MIM factor | Shunt at TRIM 100 (fF) | Codes found, TRIM 000 to 111 | Gain at code {code}, TRIM 100 (dB) | "
-             f"Best trim, gain (dB) | Kept trim, gain (dB) | M1 current at 14 dB, TRIM 100 / best / kept (mA) |",
-             "|---|---|---|---|---|---|---|"]
+             f"Best trim, gain (dB) | Kept trim, gain (dB) | S11, TRIM 100 / kept (dB) | "
+             f"M1 current at 14 dB, TRIM 100 / best / kept (mA) |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row.factor:.3f} | {row.shunt_ff:.1f} | {' '.join(str(row.codes[t]) for t in sorted(row.codes))} | "
                      f"{row.middle_db:.3f} | {row.best:03b}, {row.best_db:.3f} | {row.kept:03b}, {row.kept_db:.3f} | "
+                     f"{row.s11_db['middle']:.2f} / {row.s11_db['kept']:.2f} | "
                      f"{row.currents_ma['middle']:.3f} / {row.currents_ma['best']:.3f} / {row.currents_ma['kept']:.3f} |")
     return "\n".join(lines)
 

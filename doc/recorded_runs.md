@@ -339,6 +339,8 @@ The planted faults of the model were run on scratch copies of that commit with t
 
 The detector slip is not a fault of the model's row, because both rectifiers are the same cell and the OUT tap copies CALREF's source resistance, so the loop balances at the same gain. It does show in the conversion gain, which the det bench's own row holds to at least 2 mV/mV.
 
+We reran the two kept faults on commit ae6c74e (the L-match and the trim bank), on scratch copies of the worktree with the patch applied by `git apply`, and the same command. L_M at 0.3 nH in kuro_analog gives a gain error of 1.52 dB (model_gain missed), and C_O at a tenth gives a calibrated gain of -3.38 dB at code 31 (model_cal_gain missed). Before that commit the L_M patch no longer applied, because its context line still had lna_core without the TRIM ports, and its context now carries them.
+
 `make model-record` runs the model bench and the compression deck (`signoff sim tools/records.toml compression`, benches/compression.sp) at tt, ss_cold and ff_hot, and then tools/model_record.py with seed 20261224. The compression deck runs kuro_analog with the detectors on at each code, HALF low, for 150 ns at the -25 dBm tone and again at -45 dBm, and takes each gain from the RMS over the last 100 periods, as cal does. On that commit the model bench and the compression deck were run corner by corner with the commands above and `signoff sim tools/records.toml compression --corner CORNER --samples 0`, and then `python3 tools/model_record.py --parts q,linearity` and `python3 tools/model_elements.py`. The calibrated-gain draws were not run: tools/model_record.py now reads the detector offset sigma from the det-mismatch records and the DAC unit sigma from the leg-mismatch record, and it stops with "missing record build/records/det_mismatch_ff_hot.txt" because make det-mismatch (about 260 core-minutes) was not run on that commit. The last draws, from an earlier checkout with the sigmas typed into the script (1.37 and 1.05 mV, 2.77% a unit), gave means of 14.02, 14.07 and 14.00 dB with every draw within 13 to 15 dB.
 
 Gain and NF against the Q of all four inductors, with the loop searching again at each Q and the compression deck's figures (code found, calibrated gain in dB, NF in dB):
@@ -382,6 +384,56 @@ Linearity against code (IIP3 from M1's cubic term in dBm, input power at which D
 | 31 | 7.8 / -15.5 / -0.004 / 0.025 | 12.9 / -15.8 / -0.001 / 0.017 | 7.0 / -14.8 / -0.005 / 0.038 |
 
 M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB point, and the model's P1dB is the input at which D2 swings down to M2's source plus 0.1 V. The model and the transistors agree on the expansion at the low codes (0.12 dB against 0.11 dB at code 0, tt), but above code 7 the whole circuit compresses slightly (up to 0.04 dB) where M1 alone still expands, so the model misses a compressive term of 0.02 to 0.07 dB at the tone there. The model leaves out M2's distortion, the second-order products through L_E and the rectifier's own load, and it was not fitted. Against the transistors' two-tone run (tt): the model gives -1.9 dBm at cal's code 10, and the transistors give -2.57 dBm on the lower side at -40 dBm tones with a 4 ps step, while the iip3 bench refuses its own 8 ps result (section Intercept). The transistor figure is from main's record and was not rerun here.
+
+### Interstage trim in the model
+
+The model takes the interstage trim as a parameter. After its usual part runs, the blocks run of the model bench sets the bench's TRIM sources to each of the eight codes and takes the admittance at 2.44 GHz of the whole shunt part of lna_core (the fixed MIM, the three slices with their switches and the wiring on the switch nodes), of each slice alone with its switch and its node's wiring, and of each MIM alone, all in one .ac run a code. This adds eight single-point .ac runs to the blocks run. The whole bench at tt took 54.7 s of user CPU on commit 92444bb against 54.1 s on commit 124b7bc, run side by side. The shunt at the middle code must equal the shunt part that the bench's own TRIM = 100 levels gave, or the bench stops. `Model.with_trim(code)` then puts the shunt of that code at D1, so gain, NF, S11 and the search follow the trim, and `with_trim(code, factor)` scales every MIM of the shunt by the factor. Slice k is taken as its MIM Y_k in series with the rest of the slice, Z_k = 1/Y_slice - 1/Y_k at the slice's switch state, so the scaled shunt is the measured one plus (f - 1) Y_fixed plus 1/(1/(f Y_k) + Z_k) - Y_slice for each slice.
+
+Model bench on commit ae6c74e at the three corners (`signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`), extracted core. Each trim has its own search (M1's cubic term at the tone, as the bench's code figure), and NF and S11 are taken at that code with HALF on. The existing figures keep their meaning at TRIM = 100, and the trim figures are new (code_trimXXX, cal_gain_trimXXX_db, gain_at_code_trimXXX_db, nf_trimXXX_db, s11_trimXXX_db, shunt_trimXXX_ff and trim_kept).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest gain error over the 32 codes, TRIM 100, HALF low / high (dB) | 0.0033 / 0.0034 | 0.0035 / 0.0035 | 0.0065 / 0.0063 |
+| Calibrated gain at TRIM 100, model / transistors (dB) | 13.956 / 13.954 | 14.071 / 14.068 | 13.926 / 13.925 |
+| Shunt part at TRIM 000, 100, 111 (fF) | 67.4, 146.6, 205.1 | 75.1, 166.7, 235.9 | 59.4, 127.7, 177.0 |
+| Code found at TRIM 000, 100, 111 | 9, 10, 10 | 7, 8, 8 | 14, 15, 15 |
+| Calibrated gain at TRIM 000, 100, 111 (dB) | 13.807, 13.956, 13.845 | 13.877, 14.071, 13.958 | 13.834, 13.926, 13.839 |
+| Gain at the TRIM 100 code, HALF on, at TRIM 000, 100, 111 (dB) | 14.079, 13.956, 13.845 | 14.184, 14.071, 13.958 | 14.024, 13.926, 13.839 |
+| NF at the code found, TRIM 000, 100, 111 (dB) | 2.872, 2.854, 2.887 | 2.326, 2.312, 2.345 | 3.153, 3.138, 3.164 |
+| S11 at 2.44 GHz at the code found, TRIM 000, 100, 111 (dB) | -10.74, -11.62, -12.36 | -10.89, -11.77, -12.56 | -9.87, -10.66, -11.29 |
+| Trim the radio would keep, from the codes at all eight trims | 000 | 001 | 000 |
+
+Against the transistors at tt, on the same commit, we ran the bench with kuro_analog at TRIM 000 and at TRIM 111 (`signoff sim signoff/kuro.toml model --corner tt --samples 0 --at trim=0`, and `--at trim=7`). With `--at trim=N` the block runs stay at TRIM 100, and the model that the transistors are compared with is `with_trim(N)` of those runs, so the figures test the trim table and not a block run at that code.
+
+| TRIM | Largest gain error over the 32 codes, HALF low / high (dB) | Code found by the model | Calibrated gain, model / transistors at that code (dB) | NF, model / transistors (dB) | S11 at 2.44 GHz, model / transistors (dB) |
+|---|---|---|---|---|---|
+| 000 | 0.0043 / 0.0042 | 9 | 13.807 / 13.804 | 2.872 / 2.878 | -10.74 / -10.75 |
+| 100 | 0.0033 / 0.0034 | 10 | 13.956 / 13.954 | 2.854 / 2.862 | -11.62 / -11.62 |
+| 111 | 0.0036 / 0.0036 | 10 | 13.845 / 13.842 | 2.887 / 2.896 | -12.36 / -12.36 |
+
+The MIM scaling was checked once against transistors at tt, on a scratch copy of commit ae6c74e whose four shunt MIMs (schematic and merged netlist) were drawn larger so that each has 1.11 times its typical capacitance by the kit's formula. The shunt from that copy's block runs is 71.3, 160.6 and 226.6 fF at TRIM 000, 100 and 111, and the model's 1.11 scaling of the nominal runs gives 71.4, 161.8 and 228.7 fF. The model is up to 0.9% high at the top codes, because the wiring from D1 to each switch node (1.3 to 4.8 fF) sits across the slice MIM and the model folds it into Z_k. The model scaled from the nominal runs against the copy's transistors gives a largest gain error over the 32 codes of 0.0027 dB at TRIM 100 and 0.0040 dB at TRIM 000 (copy run with `--at trim=0`), and the same code (10 and 9) with calibrated gains within 0.004 dB.
+
+The record below takes a factor on every MIM of the shunt over the kit's spread. The kit's cap corners move the MIM's area capacitance by -11.1% and +11.6% (camimc), and with the perimeter term and the edge tolerance they move these small MIMs by -14 to -17% and +14 to +17% (XCS2 the least, XCS0 the most, by the kit's formula), so the factors run from 0.83 to 1.17. ss_cold and ff_hot already hold every MIM at the kit's high and low cap corner, so they are recorded at a factor of 1 only. Each trim has its own search with the compression deck's figures, which the record uses at every trim although that deck ran at TRIM 100. The fixed code is the code found at TRIM 100 with a factor of 1, and the gain there is with HALF on. "Best" is the trim with the most gain at the fixed code, and "kept" is the radio's choice (kuro/cal.py, kept_trim). The current is M1's drain current where the gain with HALF low crosses 14 dB between codes, from the model's operating points, not the supply current.
+
+Runs on commit ae6c74e as above, compression deck on the same commit (`signoff sim tools/records.toml compression --corner CORNER --samples 0`), then `python3 tools/model_record.py --parts q,linearity,trim` with those folders on commit 92444bb, which only adds the S11 column to the record's table:
+
+| Corner | MIM factor | Shunt at TRIM 100 (fF) | Codes found, TRIM 000 to 111 | Gain at the fixed code, TRIM 100 (dB) | Best trim, gain (dB) | Kept trim, gain (dB) | S11 at the fixed code, TRIM 100 / kept (dB) | M1 current at 14 dB, TRIM 100 / best / kept (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, code 10 | 0.830 | 123.1 | 10 10 10 10 10 10 10 11 | 13.997 | 000, 14.085 | 011, 14.022 | -11.34 / -11.15 | 1.762 / 1.733 / 1.754 |
+| tt | 0.890 | 131.4 | 10 10 10 10 10 10 11 11 | 13.983 | 000, 14.083 | 011, 14.011 | -11.44 / -11.23 | 1.766 / 1.733 / 1.757 |
+| tt | 0.945 | 139.0 | 10 10 10 10 10 10 11 11 | 13.970 | 000, 14.081 | 011, 14.001 | -11.53 / -11.31 | 1.770 / 1.734 / 1.760 |
+| tt | 1.000 | 146.6 | 10 10 10 10 10 11 11 11 | 13.956 | 000, 14.079 | 010, 14.021 | -11.62 / -11.16 | 1.774 / 1.735 / 1.754 |
+| tt | 1.055 | 154.2 | 10 10 10 10 10 11 11 11 | 13.942 | 000, 14.077 | 010, 14.014 | -11.72 / -11.21 | 1.779 / 1.735 / 1.756 |
+| tt | 1.110 | 161.8 | 10 10 10 10 10 11 11 11 | 13.927 | 000, 14.075 | 010, 14.006 | -11.81 / -11.27 | 1.783 / 1.736 / 1.759 |
+| tt | 1.170 | 170.2 | 10 10 10 10 11 11 11 11 | 13.911 | 000, 14.073 | 010, 13.997 | -11.92 / -11.33 | 1.789 / 1.737 / 1.761 |
+| ss_cold, code 8 | 1.000 | 166.7 | 8 8 8 8 8 8 8 9 | 14.071 | 000, 14.184 | 011, 14.101 | -11.77 / -11.54 | 1.532 / 1.501 / 1.523 |
+| ff_hot, code 15 | 1.000 | 127.7 | 15 15 15 15 15 16 16 16 | 13.926 | 000, 14.024 | 010, 13.979 | -10.66 / -10.24 | 2.300 / 2.253 / 2.275 |
+
+What the trim buys is small, as review finding U4 expected. Over the whole MIM spread at tt the gain at the fixed code with the middle trim moves by only 0.09 dB (13.911 to 13.997 dB), and the kept trim holds it within 13.997 to 14.022 dB. Over the spread at tt the kept trim saves 0.5 to 1.6% of M1's current at 14 dB against the middle trim, and the best trim 1.6 to 2.9%.
+
+The model shows that the gain falls with the shunt over the whole range of the bank at every corner and every MIM factor, so the best trim is always TRIM 000 and the lowest code is always reached at the low end of the bank. The midpoint rule then keeps TRIM 010 or 011 with the compression deck's figures, but with M1's cubic term (the bench's own search) only TRIM 000 reaches code 9 at tt and code 14 at ff_hot, so the kept trim is 000 there (001 at ss_cold). The trim does not centre a match in the sense of a gain peak. It moves along a slope that trades gain and current against S11, which is about 0.24 dB better for each step up the bank at tt. At ff_hot TRIM 000 gives -9.87 dB at 2.44 GHz in the model, inside the locked -8 dB but outside the -10 dB stretch row, and a kept trim of 010 gives -10.24 dB at the fixed code. We did not run the rf bench (worst S11 over 2.40 to 2.48 GHz) at any trim other than 100.
+
+The calibrated-gain draws of `make model-record` were not run, because they need the det-mismatch and leg-mismatch records, which were not made on this commit. The record's Q and linearity tables were printed by the same run but are not copied here, and the tables above them are still those of commit c5477d4.
 
 ## Gate-level SAR in the loop
 

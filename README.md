@@ -22,9 +22,25 @@ A radio that woke a moment ago at the same temperature can skip the search. It d
 
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Their Q is the parameter inductor_q of spice/inductor_q.spice, which `signoff sim --at inductor_q=N` sets for the whole circuit. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
+## Interstage match and trim
+
+The section from the M1 drain to the M2 source was sized from the impedances measured at D1 and S2 at each corner (benches/interstage_impedance.sp, doc/notes/interstage-match.md). D1 already carries the whole shunt arm that a full L-match asks for, through the drain, Cgd and the Miller path, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.5 dB. We took L_M = 3.0 nH with L_B at 7.0 nH and about 0.52 pF at D1 at TRIM = 100 (a 69 fF fixed MIM and the trim bank), the most gain for which S11 stays within -10 dB and the match adds no NF at every trim and corner. The match adds 1.35 (tt), 1.65 (ss_cold) and 1.00 (ff_hot) dB at the same current (interstage bench, code 01001), against 0.69 to 1.11 dB for the first section.
+
+The gain goes into lower current at 14 dB, because a duty-cycled receiver values energy per wake-up, and the NF budget (3.0 dB typical, 4.0 dB at the worst corner) has room. The DAC's PMOS output mirror was narrowed from 8.025 to 7.0 um fingers, so that the codes found stay near the middle of the DAC. rf bench at the code found, extracted core, TRIM = 100 (before: commit f8b54eb, after: this checkout, both `signoff sim signoff/kuro.toml rf --corner C --samples 0`):
+
+| Corner | Code before / after | Supply current before / after (mA) | NF before / after (dB) | S11 before / after (dB) |
+|---|---|---|---|---|
+| tt | 10 / 11 | 2.462 / 2.290 | 2.74 / 2.82 | -13.87 / -11.39 |
+| ss_cold | 8 / 9 | 2.209 / 2.057 | 2.24 / 2.29 | -14.30 / -10.96 |
+| ff_hot | 14 / 16 | 2.991 / 2.854 | 3.06 / 3.10 | -12.18 / -10.80 |
+
+The supply current at 14 dB falls by 4.6 to 7.0% for 0.04 to 0.08 dB of NF, and S11 pays for the gain.
+
+TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from -10.6% to +7.8% of the capacitance at D1 around TRIM = 100. The gain at a fixed code falls steadily as the capacitance rises, and the whole bank moves it by 0.14 to 0.17 dB, less than one bias step, so the trim buys little and several trims tie on the lowest code. The bank is placed so that every trim meets S11 and the interstage rows at every corner, because a procedure led by the code walks towards the least capacitance (doc/notes/interstage-trim.md). The radio finds its trim once over ordinary wake-ups: it steps TRIM, reads CODE[4:0] after each DONE, and keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if all tie. `make trim-procedure` runs that procedure on transistors; TRIMPROC
+
 ## Results
 
-Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs. The interstage L-match and the narrower PMOS mirror of commit a5163aa came after that run, and `make check` has not been rerun on them; doc/notes/interstage-match.md gives the rf, interstage and sweep figures of that commit.
+Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs. 
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -120,6 +136,7 @@ Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and
 | make det-mismatch | 200 mismatch seeds of the det_offset bench at ff_hot and at ss_cold |
 | make det-noise | an estimate from .noise of the rectifiers' and the comparator's noise at the strobe, referred to the amplitude, at tt, ss_cold and ff_hot |
 | make interstage-sweep | the impedances at D1 and S2, then gain, NF, S11 and mu against L_M and the MIM at D1 with L_B re-centred, at the calibrated code of three corners |
+| make trim-procedure | the radio's trim procedure on transistors (a search at every trim, the trim kept, and what it buys against TRIM = 100 in gain at a fixed code, current at 14 dB and NF) at ss_cold and fast and hot at 1.62 V |
 | make leg-mismatch | current sigma of a DAC leg drawn as units against the merged forms |
 | make model-record | the model bench and the compression deck at three corners, then the model's long records: calibrated gain over 10,000 draws a corner, gain and NF against inductor Q, linearity against code, the interstage trim's search and kept trim against the MIM spread, and the gain error with each element of the model taken out |
 | make model-q | the model, cal and rf benches with every inductor at Q = 5 at tt and at Q = 7 at ff_hot (`--at inductor_q=N`) |

@@ -294,7 +294,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - moderate
      - the radio keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, and 100 if all tie (kuro/cal.py ``kept_trim``, with a test)
      - ``make trim-procedure`` at ss_cold and fast and hot at 1.62 V, outside CI; tests/test_cal.py
-     - TRIMRESULT
+     - on commit 7356375, ss_cold: code 8 at TRIM = 000 and 9 at the other seven, so 000 is kept, 0.085 dB at a fixed code and 1.3% of supply current at 14 dB against 100, 0.020 dB more NF; fast and hot at 1.62 V: code 18 at every trim, so 100 is kept; the model's record over the MIM spread at tt keeps 000 or 001 and saves 0.9 to 2.2% of M1's current
    * - U6
      - with L_M at 3.0 nH the gain against the shunt capacitance has no peak that S11 allows, so a procedure led by the lowest code walks to the least capacitance: with the bank of the study's point and L_B at 6.6 nH, TRIM = 000 to 011 gave S11 of -9.35 to -9.92 dB at ff_hot and the procedure kept 010 fast and hot at 1.62 V
      - serious

@@ -36,7 +36,7 @@ The gain goes into lower current at 14 dB, because a duty-cycled receiver values
 
 The supply current at 14 dB falls by 4.6 to 7.0% for 0.04 to 0.08 dB of NF, and S11 pays for the gain.
 
-TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from -10.6% to +7.8% of the capacitance at D1 around TRIM = 100. The gain at a fixed code falls steadily as the capacitance rises, and the whole bank moves it by 0.14 to 0.17 dB, less than one bias step, so the trim buys little and several trims tie on the lowest code. The bank is placed so that every trim meets S11 and the interstage rows at every corner, because a procedure led by the code walks towards the least capacitance (doc/notes/interstage-trim.md). The radio finds its trim once over ordinary wake-ups: it steps TRIM, reads CODE[4:0] after each DONE, and keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if all tie. `make trim-procedure` runs that procedure on transistors; TRIMPROC
+TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from -10.6% to +7.8% of the capacitance at D1 around TRIM = 100. The gain at a fixed code falls steadily as the capacitance rises, and the whole bank moves it by 0.14 to 0.17 dB, less than one bias step, so the trim buys little and several trims tie on the lowest code. The bank is placed so that every trim meets S11 and the interstage rows at every corner, because a procedure led by the code walks towards the least capacitance (doc/notes/interstage-trim.md). The radio finds its trim once over ordinary wake-ups: it steps TRIM, reads CODE[4:0] after each DONE, and keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if all tie. `make trim-procedure` runs that procedure on transistors. On commit 7356375, at ss_cold the search found code 8 at TRIM = 000 and code 9 at every other trim, so the radio keeps 000, which buys 0.085 dB at a fixed code and 1.3% of supply current at 14 dB against TRIM = 100, for 0.020 dB more NF at the code found. Fast and hot at 1.62 V, where D1 carries the least capacitance, every trim found code 18, so the radio keeps 100 and the trim buys nothing there.
 
 ## Results
 

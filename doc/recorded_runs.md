@@ -224,6 +224,17 @@ NF that the match adds at the same L_B (dB):
 
 The least mu is 1.164 (tt), 1.153 (ss_cold) and 1.177 (ff_hot) at every point, at 0.1 GHz. Without the match and with L_B re-centred for it, the sweep gives 12.52 dB, 2.94 dB and -18.6 dB (tt), 12.33 dB, 2.41 dB and -20.1 dB (ss_cold) and 12.92 dB, 3.20 dB and -16.7 dB (ff_hot). At the chosen 3.0 nH and 0.15 pF the gain is 13.96, 14.14 and 13.89 dB, S11 -11.5, -11.4 and -10.7 dB and NF 2.86, 2.31 and 3.15 dB. The earlier record of this section, on a checkout before commit 113eae6 at code 01001 with L_B held at 7.0 nH, found 3.0 nH with 0.2 pF as the best point with S11 under -10 dB at tt and ss_cold, and is replaced by this one.
 
+## Trim procedure
+
+`make trim-procedure` on commit 7356375 (benches/trim.py through tools/trim.toml, extracted core, SAR in d_cosim): a whole search at every trim, the trim that the radio keeps, and what it buys against TRIM = 100.
+
+| Condition | Codes found, TRIM 000 to 111 | Trim kept | Gain at the code found with 100, kept against 100 (dB) | Supply current at 14 dB, kept against 100 (mA) | NF at the code found, kept against 100 (dB) |
+|---|---|---|---|---|---|
+| ss_cold | 8 9 9 9 9 9 9 9 | 000 | +0.085 | -0.026 | +0.020 |
+| ff_hot_1v62 (ff, 1.62 V, 85 C, res and cap low) | 18 18 18 18 18 18 18 18 | 100 | 0 | 0 | 0 |
+
+The search's tone gain at ff_hot_1v62 ran from 14.00 dB at TRIM = 000 to 13.86 dB at 111, all at code 18. doc/notes/interstage-trim.md has the bank's placement and the earlier procedure run on the second cut's bank.
+
 ## Merged DAC legs
 
 `make leg-mismatch` (tools/merged_leg_mismatch.py) draws 300 legs of 16 units of 1 x 2.5 um at tt with the kit's mismatch on, at 0.75 V gate and 0.9 V drain, seed 11:
@@ -389,21 +400,21 @@ M1's cubic term expands the gain at every code, so the cubic alone has no 1 dB p
 
 The model takes the interstage trim as a parameter. After its usual part runs, the blocks run of the model bench sets the bench's TRIM sources to each of the eight codes and takes the admittance at 2.44 GHz of the whole shunt part of lna_core (the fixed MIM, the three slices with their switches and the wiring on the switch nodes), of each slice alone with its switch and its node's wiring, and of each MIM alone, all in one .ac run a code. This adds eight single-point .ac runs to the blocks run. The whole bench at tt took 54.7 s of user CPU on commit 92444bb against 54.1 s on commit 124b7bc, run side by side. The shunt at the middle code must equal the shunt part that the bench's own TRIM = 100 levels gave, or the bench stops. `Model.with_trim(code)` then puts the shunt of that code at D1, so gain, NF, S11 and the search follow the trim, and `with_trim(code, factor)` scales every MIM of the shunt by the factor. Slice k is taken as its MIM Y_k in series with the rest of the slice, Z_k = 1/Y_slice - 1/Y_k at the slice's switch state, so the scaled shunt is the measured one plus (f - 1) Y_fixed plus 1/(1/(f Y_k) + Z_k) - Y_slice for each slice.
 
-Model bench on commit ae6c74e at the three corners (`signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`), extracted core. Each trim has its own search (M1's cubic term at the tone, as the bench's code figure), and NF and S11 are taken at that code with HALF on. The existing figures keep their meaning at TRIM = 100, and the trim figures are new (code_trimXXX, cal_gain_trimXXX_db, gain_at_code_trimXXX_db, nf_trimXXX_db, s11_trimXXX_db, shunt_trimXXX_ff and trim_kept).
+Model bench on commit f81940c at the three corners (`make model-record`'s first step, `signoff sim signoff/kuro.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3`), extracted core with the trim bank of doc/notes/interstage-trim.md (third cut, L_B 7.0 nH). Each trim has its own search (M1's cubic term at the tone, as the bench's code figure), and NF and S11 are taken at that code with HALF on. The existing figures keep their meaning at TRIM 100, and the trim figures are new (code_trimXXX, cal_gain_trimXXX_db, gain_at_code_trimXXX_db, nf_trimXXX_db, s11_trimXXX_db, shunt_trimXXX_ff and trim_kept).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes, TRIM 100, HALF low / high (dB) | 0.0033 / 0.0034 | 0.0035 / 0.0035 | 0.0065 / 0.0063 |
-| Calibrated gain at TRIM 100, model / transistors (dB) | 13.956 / 13.954 | 14.071 / 14.068 | 13.926 / 13.925 |
-| Shunt part at TRIM 000, 100, 111 (fF) | 67.4, 146.6, 205.1 | 75.1, 166.7, 235.9 | 59.4, 127.7, 177.0 |
-| Code found at TRIM 000, 100, 111 | 9, 10, 10 | 7, 8, 8 | 14, 15, 15 |
-| Calibrated gain at TRIM 000, 100, 111 (dB) | 13.807, 13.956, 13.845 | 13.877, 14.071, 13.958 | 13.834, 13.926, 13.839 |
-| Gain at the TRIM 100 code, HALF on, at TRIM 000, 100, 111 (dB) | 14.079, 13.956, 13.845 | 14.184, 14.071, 13.958 | 14.024, 13.926, 13.839 |
-| NF at the code found, TRIM 000, 100, 111 (dB) | 2.872, 2.854, 2.887 | 2.326, 2.312, 2.345 | 3.153, 3.138, 3.164 |
-| S11 at 2.44 GHz at the code found, TRIM 000, 100, 111 (dB) | -10.74, -11.62, -12.36 | -10.89, -11.77, -12.56 | -9.87, -10.66, -11.29 |
-| Trim the radio would keep, from the codes at all eight trims | 000 | 001 | 000 |
+| Largest gain error over the 32 codes, TRIM 100, HALF low / high (dB) | 0.0033 / 0.0034 | 0.0035 / 0.0035 | 0.0061 / 0.0059 |
+| Calibrated gain at TRIM 100, model / transistors (dB) | 13.857 / 13.855 | 13.954 / 13.951 | 13.843 / 13.842 |
+| Shunt part at TRIM 000, 100, 111 (fF) | 104.8, 161.0, 202.4 | 118.1, 183.7, 233.2 | 91.8, 139.9, 174.4 |
+| Code found at TRIM 000, 100, 111 | 10, 10, 11 | 8, 8, 8 | 15, 15, 16 |
+| Calibrated gain at TRIM 000, 100, 111 (dB) | 13.951, 13.857, 14.037 | 14.042, 13.954, 13.875 | 13.919, 13.843, 13.963 |
+| Gain at the TRIM 100 code, HALF on, at TRIM 000, 100, 111 (dB) | 13.951, 13.857, 13.779 | 14.042, 13.954, 13.875 | 13.919, 13.843, 13.781 |
+| NF at the code found, TRIM 000, 100, 111 (dB) | 2.834, 2.864, 2.830 | 2.304, 2.333, 2.356 | 3.116, 3.140, 3.111 |
+| S11 at 2.44 GHz at the code found, TRIM 000, 100, 111 (dB) | -11.24, -11.85, -12.22 | -11.07, -11.66, -12.15 | -10.52, -11.08, -11.42 |
+| Trim the radio would keep, from the codes at all eight trims | 011 | 100 | 010 |
 
-Against the transistors at tt, on the same commit, we ran the bench with kuro_analog at TRIM 000 and at TRIM 111 (`signoff sim signoff/kuro.toml model --corner tt --samples 0 --at trim=0`, and `--at trim=7`). With `--at trim=N` the block runs stay at TRIM 100, and the model that the transistors are compared with is `with_trim(N)` of those runs, so the figures test the trim table and not a block run at that code.
+Against the transistors at tt, on commit ae6c74e with the bank of the second cut (20 fF a step, L_B 6.6 nH), we ran the bench with kuro_analog at TRIM 000 and at TRIM 111 (`signoff sim signoff/kuro.toml model --corner tt --samples 0 --at trim=0`, and `--at trim=7`). With `--at trim=N` the block runs stay at TRIM 100, and the model that the transistors are compared with is `with_trim(N)` of those runs, so the figures test the trim table and not a block run at that code.
 
 | TRIM | Largest gain error over the 32 codes, HALF low / high (dB) | Code found by the model | Calibrated gain, model / transistors at that code (dB) | NF, model / transistors (dB) | S11 at 2.44 GHz, model / transistors (dB) |
 |---|---|---|---|---|---|
@@ -411,27 +422,27 @@ Against the transistors at tt, on the same commit, we ran the bench with kuro_an
 | 100 | 0.0033 / 0.0034 | 10 | 13.956 / 13.954 | 2.854 / 2.862 | -11.62 / -11.62 |
 | 111 | 0.0036 / 0.0036 | 10 | 13.845 / 13.842 | 2.887 / 2.896 | -12.36 / -12.36 |
 
-The MIM scaling was checked once against transistors at tt, on a scratch copy of commit ae6c74e whose four shunt MIMs (schematic and merged netlist) were drawn larger so that each has 1.11 times its typical capacitance by the kit's formula. The shunt from that copy's block runs is 71.3, 160.6 and 226.6 fF at TRIM 000, 100 and 111, and the model's 1.11 scaling of the nominal runs gives 71.4, 161.8 and 228.7 fF. The model is up to 0.9% high at the top codes, because the wiring from D1 to each switch node (1.3 to 4.8 fF) sits across the slice MIM and the model folds it into Z_k. The model scaled from the nominal runs against the copy's transistors gives a largest gain error over the 32 codes of 0.0027 dB at TRIM 100 and 0.0040 dB at TRIM 000 (copy run with `--at trim=0`), and the same code (10 and 9) with calibrated gains within 0.004 dB.
+The MIM scaling was checked once against transistors at tt, also with the second cut's bank, on a scratch copy of commit ae6c74e whose four shunt MIMs (schematic and merged netlist) were drawn larger so that each has 1.11 times its typical capacitance by the kit's formula. The shunt from that copy's block runs is 71.3, 160.6 and 226.6 fF at TRIM 000, 100 and 111, and the model's 1.11 scaling of the nominal runs gives 71.4, 161.8 and 228.7 fF. The model is up to 0.9% high at the top codes, because the wiring from D1 to each switch node (1.3 to 4.8 fF) sits across the slice MIM and the model folds it into Z_k. The model scaled from the nominal runs against the copy's transistors gives a largest gain error over the 32 codes of 0.0027 dB at TRIM 100 and 0.0040 dB at TRIM 000 (copy run with `--at trim=0`), and the same code (10 and 9) with calibrated gains within 0.004 dB.
 
 The record below takes a factor on every MIM of the shunt over the kit's spread. The kit's cap corners move the MIM's area capacitance by -11.1% and +11.6% (camimc), and with the perimeter term and the edge tolerance they move these small MIMs by -14 to -17% and +14 to +17% (XCS2 the least, XCS0 the most, by the kit's formula), so the factors run from 0.83 to 1.17. ss_cold and ff_hot already hold every MIM at the kit's high and low cap corner, so they are recorded at a factor of 1 only. Each trim has its own search with the compression deck's figures, which the record uses at every trim although that deck ran at TRIM 100. The fixed code is the code found at TRIM 100 with a factor of 1, and the gain there is with HALF on. "Best" is the trim with the most gain at the fixed code, and "kept" is the radio's choice (kuro/cal.py, kept_trim). The current is M1's drain current where the gain with HALF low crosses 14 dB between codes, from the model's operating points, not the supply current.
 
-Runs on commit ae6c74e as above, compression deck on the same commit (`signoff sim tools/records.toml compression --corner CORNER --samples 0`), then `python3 tools/model_record.py --parts q,linearity,trim` with those folders on commit 92444bb, which only adds the S11 column to the record's table:
+Runs on commit f81940c as above, then the compression deck (`signoff sim tools/records.toml compression --corner tt,ss_cold,ff_hot -j 3`) and `python3 tools/model_record.py --parts trim` on the same commit:
 
 | Corner | MIM factor | Shunt at TRIM 100 (fF) | Codes found, TRIM 000 to 111 | Gain at the fixed code, TRIM 100 (dB) | Best trim, gain (dB) | Kept trim, gain (dB) | S11 at the fixed code, TRIM 100 / kept (dB) | M1 current at 14 dB, TRIM 100 / best / kept (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt, code 10 | 0.830 | 123.1 | 10 10 10 10 10 10 10 11 | 13.997 | 000, 14.085 | 011, 14.022 | -11.34 / -11.15 | 1.762 / 1.733 / 1.754 |
-| tt | 0.890 | 131.4 | 10 10 10 10 10 10 11 11 | 13.983 | 000, 14.083 | 011, 14.011 | -11.44 / -11.23 | 1.766 / 1.733 / 1.757 |
-| tt | 0.945 | 139.0 | 10 10 10 10 10 10 11 11 | 13.970 | 000, 14.081 | 011, 14.001 | -11.53 / -11.31 | 1.770 / 1.734 / 1.760 |
-| tt | 1.000 | 146.6 | 10 10 10 10 10 11 11 11 | 13.956 | 000, 14.079 | 010, 14.021 | -11.62 / -11.16 | 1.774 / 1.735 / 1.754 |
-| tt | 1.055 | 154.2 | 10 10 10 10 10 11 11 11 | 13.942 | 000, 14.077 | 010, 14.014 | -11.72 / -11.21 | 1.779 / 1.735 / 1.756 |
-| tt | 1.110 | 161.8 | 10 10 10 10 10 11 11 11 | 13.927 | 000, 14.075 | 010, 14.006 | -11.81 / -11.27 | 1.783 / 1.736 / 1.759 |
-| tt | 1.170 | 170.2 | 10 10 10 10 11 11 11 11 | 13.911 | 000, 14.073 | 010, 13.997 | -11.92 / -11.33 | 1.789 / 1.737 / 1.761 |
-| ss_cold, code 8 | 1.000 | 166.7 | 8 8 8 8 8 8 8 9 | 14.071 | 000, 14.184 | 011, 14.101 | -11.77 / -11.54 | 1.532 / 1.501 / 1.523 |
-| ff_hot, code 15 | 1.000 | 127.7 | 15 15 15 15 15 16 16 16 | 13.926 | 000, 14.024 | 010, 13.979 | -10.66 / -10.24 | 2.300 / 2.253 / 2.275 |
+| tt, code 11 | 0.830 | 134.9 | 10 10 10 11 11 11 11 11 | 14.153 | 000, 14.216 | 001, 14.202 | -11.47 / -11.12 | 1.793 / 1.771 / 1.776 |
+| tt | 0.890 | 144.1 | 10 10 11 11 11 11 11 11 | 14.139 | 000, 14.211 | 001, 14.194 | -11.56 / -11.18 | 1.797 / 1.773 / 1.779 |
+| tt | 0.945 | 152.6 | 10 10 11 11 11 11 11 11 | 14.126 | 000, 14.206 | 001, 14.187 | -11.66 / -11.24 | 1.802 / 1.775 / 1.781 |
+| tt | 1.000 | 161.0 | 10 10 11 11 11 11 11 11 | 14.112 | 000, 14.201 | 001, 14.180 | -11.75 / -11.29 | 1.806 / 1.777 / 1.784 |
+| tt | 1.055 | 169.5 | 10 11 11 11 11 11 11 11 | 14.098 | 000, 14.196 | 000, 14.196 | -11.84 / -11.19 | 1.811 / 1.778 / 1.778 |
+| tt | 1.110 | 177.9 | 10 11 11 11 11 11 11 11 | 14.083 | 000, 14.190 | 000, 14.190 | -11.94 / -11.24 | 1.817 / 1.780 / 1.780 |
+| tt | 1.170 | 187.2 | 10 11 11 11 11 11 11 11 | 14.067 | 000, 14.185 | 000, 14.185 | -12.04 / -11.28 | 1.822 / 1.782 / 1.782 |
+| ss_cold, code 9 | 1.000 | 183.7 | 8 8 8 9 9 9 9 9 | 14.240 | 000, 14.322 | 001, 14.303 | -11.54 / -11.11 | 1.564 / 1.539 / 1.545 |
+| ff_hot, code 16 | 1.000 | 139.9 | 16 16 16 16 16 16 16 16 | 14.023 | 000, 14.096 | 100, 14.023 | -11.01 / -11.01 | 2.344 / 2.305 / 2.344 |
 
-What the trim buys is small, as review finding U4 expected. Over the whole MIM spread at tt the gain at the fixed code with the middle trim moves by only 0.09 dB (13.911 to 13.997 dB), and the kept trim holds it within 13.997 to 14.022 dB. Over the spread at tt the kept trim saves 0.5 to 1.6% of M1's current at 14 dB against the middle trim, and the best trim 1.6 to 2.9%.
+What the trim buys is small, as review finding U4 expected. Over the whole MIM spread at tt the gain at the fixed code with the middle trim moves by 0.09 dB (14.067 to 14.153 dB), and the kept trim holds it within 14.180 to 14.202 dB. The kept trim saves 0.9 to 2.2% of M1's current at 14 dB against the middle trim over that spread, and the best trim 1.2 to 2.2%.
 
-The model shows that the gain falls with the shunt over the whole range of the bank at every corner and every MIM factor, so the best trim is always TRIM 000 and the lowest code is always reached at the low end of the bank. The midpoint rule then keeps TRIM 010 or 011 with the compression deck's figures, but with M1's cubic term (the bench's own search) only TRIM 000 reaches code 9 at tt and code 14 at ff_hot, so the kept trim is 000 there (001 at ss_cold). The trim does not centre a match in the sense of a gain peak. It moves along a slope that trades gain and current against S11, which is about 0.24 dB better for each step up the bank at tt. At ff_hot TRIM 000 gives -9.87 dB at 2.44 GHz in the model, inside the locked -8 dB but outside the -10 dB stretch row, and a kept trim of 010 gives -10.24 dB at the fixed code. We did not run the rf bench (worst S11 over 2.40 to 2.48 GHz) at any trim other than 100.
+The gain falls with the shunt over the whole range of the bank at every corner and every MIM factor, so the best trim is always TRIM 000. The trim does not centre a match in the sense of a gain peak. It moves along a slope that trades gain and current against S11 and the NF that the match adds, and the bank is placed so that both hold at every trim (doc/notes/interstage-trim.md). With the second cut's bank (commit ae6c74e) TRIM 000 gave -9.87 dB at ff_hot in the model, and the third cut's TRIM 000 gives -10.52 dB there, with -10.28 dB for the worst S11 from 2.40 to 2.48 GHz on transistors (the note's table).
 
 The calibrated-gain draws of `make model-record` were not run, because they need the det-mismatch and leg-mismatch records, which were not made on this commit. The record's Q and linearity tables were printed by the same run but are not copied here, and the tables above them are still those of commit c5477d4.
 

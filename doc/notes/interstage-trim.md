@@ -55,4 +55,11 @@ Every trim meets S11, interstage_gain and interstage_noise at every corner. The 
 
 ## The procedure on transistors
 
-PROCEDURE
+`make trim-procedure` on commit 7356375 runs benches/trim.py through tools/trim.toml: a whole search of the cal bench at every trim, the trim kept by the rule above, then S21 and the supply current at every code (sweep bench) and the noise figure at the code found, at the kept trim and at TRIM = 100. The current at 14 dB is interpolated between codes.
+
+| Condition | Codes found, TRIM 000 to 111 | Trim kept | Gain at the code found with 100, kept against 100 (dB) | Supply current at 14 dB, kept against 100 (mA) | NF at the code found, kept against 100 (dB) |
+|---|---|---|---|---|---|
+| ss_cold | 8 9 9 9 9 9 9 9 | 000 | +0.085 | -0.026 (-1.3%) | +0.020 |
+| ff, 1.62 V, 85 C, res and cap low | 18 18 18 18 18 18 18 18 | 100 | 0 | 0 | 0 |
+
+At ss_cold, where the MIMs and the drain junction are high, TRIM = 000 alone reaches a lower code, so the radio keeps the end of the bank, and its slightly lower current raises the NF at the code found by 0.020 dB. Fast and hot at 1.62 V, where D1 carries the least capacitance, the whole bank moves the tone gain by 0.14 dB without crossing a code boundary, so every trim ties and the radio keeps 100. Both outcomes are what the bank is placed for: the trim never takes S11 or the added NF out of their limits, and buys at most about a tenth of a dB. The model's record of the trim over the MIM spread is in doc/recorded_runs.md (section Interstage trim in the model).

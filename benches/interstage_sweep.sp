@@ -92,8 +92,11 @@ foreach inductance 1.7n 2.5n 3.0n 3.5n 4.0n 4.5n 5.0n 5.5n 6.0n
     destroy all
 
 * WITHOUT THE MATCH AT THE SAME L_B
-* C_M out and L_M shorted, as the interstage bench takes it
+* C_M and the trim slices out and L_M shorted, as the interstage bench takes it
     alter c.xdut.xcore.xcm.c1 = 1e-18
+    alter c.xdut.xcore.xcs0.c1 = 1e-18
+    alter c.xdut.xcore.xcs1.c1 = 1e-18
+    alter c.xdut.xcore.xcs2.c1 = 1e-18
     alter l.xdut.xlm.l1 = 1e-15
     alter r.xdut.xlm.r1 = 1e-6
     sp lin 1 2.44e9 2.44e9

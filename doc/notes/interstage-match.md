@@ -1,6 +1,6 @@
 # Interstage match
 
-The section between the M1 drain (D1) and the M2 source (S2) is L_M = 3.0 nH in series (off the drawn core, Q = 10) and C_M = 0.15 pF of cap_mim_m3_1 (8.5 x 8.5 um) from D1 to VSS, beside about 0.34 pF that D1 already carries at tt (drain junction, Cgd overlap and wiring). The input is re-centred with it: L_B is 6.6 nH and C_B stays at 1.9 pF. The interstage bench runs the whole analog part at code 01001 with the half-LSB leg on, takes gain and noise figure at 2.44 GHz from a noiseless 50 ohm source and load, then removes C_M and shorts L_M with `alter` and takes both again, with L_B and C_B as they are. L_M carries only DC, so the bias does not move.
+The section between the M1 drain (D1) and the M2 source (S2) is L_M = 3.0 nH in series (off the drawn core, Q = 10) and a shunt arm at D1 of a 69 fF fixed MIM and the switched trim bank, beside about 0.34 pF that D1 already carries at tt (drain junction, Cgd overlap and wiring). The input is re-centred with it: L_B is 7.0 nH and C_B stays at 1.9 pF. The study below chose 3.0 nH with 0.15 pF of MIM and L_B at 6.6 nH; the trim bank then took the place of that MIM, and L_B went back to 7.0 nH so that every trim keeps S11 within -10 dB (section With the trim bank, and doc/notes/interstage-trim.md). The interstage bench runs the whole analog part at code 01001 with the half-LSB leg on, takes gain and noise figure at 2.44 GHz from a noiseless 50 ohm source and load, then removes C_M and shorts L_M with `alter` and takes both again, with L_B and C_B as they are. L_M carries only DC, so the bias does not move.
 
 ## Impedances at D1 and S2
 
@@ -96,6 +96,20 @@ Without the match the Miller path changes, so the input is no longer centred, an
 The supply current at 14 dB falls by 11% at tt and ss_cold and 8% at ff_hot. NF rises 0.08 to 0.12 dB, because M1 runs at less current, and stays inside the budget (3.0 dB typical, 4.0 dB at the worst corner). S11 keeps 0.21 dB of its -10 dB at ff_hot, where L_B of 6.6 nH is 0.15 nH under the centre that the sweep finds for that corner. Code 31 at ff_hot and 1.62 V gives 15.47 dB (sweep bench).
 
 One cal run at tt on commit a5163aa (`signoff sim signoff/kuro.toml cal --corner tt --samples 0`) found code 10 and gave 13.97 dB, settle 0.76 us and 4.07 mW of active power, against 4.58 mW in the last `make check` before the change.
+
+## With the trim bank
+
+The bank of doc/notes/interstage-trim.md replaced the 0.15 pF MIM, and L_B went back to 7.0 nH (commit 7356375). At TRIM = 100 the interstage bench gives a match gain of 1.352 (tt), 1.653 (ss_cold) and 0.995 (ff_hot) dB and a match NF of -0.060, -0.056 and -0.052 dB, and over every trim and corner the match gain stays within 0.92 to 1.73 dB and the added NF within -0.026 to -0.093 dB. The rf bench at the code found (`signoff sim signoff/kuro.toml rf --corner C --samples 0`, commit 7356375):
+
+| Corner | Code | Supply (mA) | S21 (dB) | NF (dB) | Worst S11 (dB) | Least mu | Code 0 / 31 (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 2.290 | 14.11 | 2.82 | -11.39 | 1.164 | 9.05 / 16.90 |
+| ss_cold | 9 | 2.057 | 14.24 | 2.29 | -10.96 | 1.153 | 9.91 / 17.38 |
+| ff_hot | 16 | 2.854 | 14.02 | 3.10 | -10.80 | 1.177 | 7.88 / 15.75 |
+
+Against the first section (commit 6610c1c) the supply current at 14 dB falls by 7.0% at tt, 6.9% at ss_cold and 4.6% at ff_hot, for 0.04 to 0.08 dB of NF. Code 31 at ff_hot and 1.62 V gives 15.34 dB (sweep bench). One cal run at tt found code 11 and gave 14.11 dB and 4.23 mW of active power.
+
+The sweep of `make interstage-sweep` was run on commit a5163aa, before the bank. With the bank, its XCM is the fixed MIM with the bank at TRIM = 100 on top, and its run without the match now removes the slices too.
 
 ## First section
 

@@ -130,6 +130,21 @@ module kuro_sar_tb;
     expect_outputs("pins set with EN low", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b0);
   endtask
 
+  // EN RISE
+  // The pins are set first, and EN rises offset after a free clock edge with the edge count cleared.
+  task automatic raise_en(input logic skip_value, input logic [4:0] code_value, input real offset,
+                          input bit changing, output int pulses_before, output real rise_time);
+    set_pins(skip_value, code_value);
+    @(posedge clk_free);
+    #(offset);
+    edges = 0;
+    pulses_before = strobe_pulses;
+    churn = changing;
+    last_event = $realtime;
+    en = 1'b1;
+    rise_time = $realtime;
+  endtask
+
   // SEARCH
   // EN rises offset ns after a rising edge of the free clock, so below 50 ns the gated clock rises
   // with EN. With stop_edge at zero or above, EN falls stop_delay ns after that gated edge (after EN
@@ -152,15 +167,7 @@ module kuro_sar_tb;
       $display("FAIL %s: a code lies within the noise bound of the threshold", case_name);
     end
 
-    set_pins(1'b0, 5'(target * 7 + 3));
-    @(posedge clk_free);
-    #(offset);
-    edges = 0;
-    pulses_before = strobe_pulses;
-    churn = changing;
-    last_event = $realtime;
-    en = 1'b1;
-    rise_time = $realtime;
+    raise_en(1'b0, 5'(target * 7 + 3), offset, changing, pulses_before, rise_time);
     expected = FIRST_TRIAL;
     #0.5;
     expect_outputs("just after EN rose", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b1);
@@ -225,15 +232,7 @@ module kuro_sar_tb;
     real rise_time;
     real done_expected;
 
-    set_pins(1'b1, value);
-    @(posedge clk_free);
-    #(offset);
-    edges = 0;
-    pulses_before = strobe_pulses;
-    churn = changing;
-    last_event = $realtime;
-    en = 1'b1;
-    rise_time = $realtime;
+    raise_en(1'b1, value, offset, changing, pulses_before, rise_time);
     #0.5;
     expect_outputs("just after EN rose", value, 1'b0, 1'b0, 1'b1, 1'b1);
 

@@ -17,40 +17,40 @@ Runs too long for CI are made by make targets, and their results are kept here, 
 | ff_rchigh_hot | ff | 1.98 | 85 | high |
 | ff_rchigh_cold | ff | 1.98 | -40 | high |
 
-LNA and loop, on commit e5f299c (cal and rf each run their own search at 7.1 ps, and cal's gain comes from its 4 ps window run; the detectors stay on after DONE, so S21, S11 and NF are taken with them on):
+LNA and loop, on commit 2d9051f (the L-match with the trim bank at TRIM = 100; cal and rf each run their own search at 7.1 ps, and cal's gain comes from its 4 ps window run; the detectors stay on after DONE, so S21, S11 and NF are taken with them on):
 
 | Corner | Code 0 / 31 (dB) | Code found | Calibrated gain (dB) | Settle (us) | Power (mW) | S21 / S11 / NF (dB) | Least mu |
 |---|---|---|---|---|---|---|---|
-| tt | 9.69 / 17.11 | 10 | 14.14 | 0.76 | 4.58 | 14.14 / -13.9 / 2.74 | 1.164 |
-| ff_hot | 8.65 / 16.16 | 14 | 14.06 | 0.96 | 5.97 | 14.06 / -12.2 / 3.06 | 1.177 |
-| ss_cold | 10.39 / 17.48 | 8 | 14.13 | 0.87 | 3.74 | 14.13 / -14.3 / 2.24 | 1.153 |
-| ff_hot_1v62 | 8.50 / 15.73 | 15 | 13.90 | 0.96 | 5.09 | 13.90 / -12.9 / 3.04 | 1.173 |
-| ss_rclow_hot | 8.43 / 16.87 | 12 | 13.98 | 0.67 | 4.43 | 13.98 / -14.1 / 3.43 | 1.175 |
-| ss_rclow_cold | 10.68 / 17.42 | 7 | 14.01 | 0.89 | 3.56 | 14.01 / -14.0 / 2.37 | 1.180 |
-| ff_rchigh_hot | 8.49 / 16.38 | 14 | 14.10 | 0.96 | 5.99 | 14.10 / -12.9 / 2.96 | 1.147 |
-| ff_rchigh_cold | 11.32 / 17.63 | 6 | 14.17 | 0.97 | 4.24 | 14.18 / -12.0 / 2.11 | 1.154 |
+| tt | 9.05 / 16.90 | 11 | 14.11 | 0.76 | 4.23 | 14.11 / -11.4 / 2.82 | 1.164 |
+| ff_hot | 7.88 / 15.75 | 16 | 14.02 | 0.96 | 5.68 | 14.02 / -10.8 / 3.10 | 1.177 |
+| ss_cold | 9.91 / 17.38 | 9 | 14.23 | 0.86 | 3.47 | 14.24 / -11.0 / 2.29 | 1.153 |
+| ff_hot_1v62 | 7.75 / 15.34 | 18 | 13.99 | 0.76 | 4.98 | 13.99 / -11.4 / 3.04 | 1.173 |
+| ss_rclow_hot | 7.65 / 16.69 | 13 | 13.92 | 0.68 | 4.09 | 13.92 / -13.0 / 3.51 | 1.175 |
+| ss_rclow_cold | 10.14 / 17.23 | 8 | 14.03 | 0.87 | 3.31 | 14.03 / -12.6 / 2.42 | 1.180 |
+| ff_rchigh_hot | 7.76 / 16.07 | 16 | 14.18 | 0.96 | 5.70 | 14.18 / -10.0 / 3.01 | 1.147 |
+| ff_rchigh_cold | 10.84 / 17.24 | 7 | 14.18 | 1.17 | 3.94 | 14.19 / -9.4 / 2.17 | 1.154 |
 
 Blocks (interstage holds the detectors off, because it judges the LNA alone):
 
 | Corner | Hold residual at the strobes (mV) | Detector gain (mV/mV) | Hold ripple (mV) | Offset, no mismatch (mV) | Power-down at 85 C (uA) | Match gain / NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.22 | 2.87 | 0.146 | -0.012 | 0.007 | 0.91 / -0.024 |
-| ff_hot | 0.20 | 2.20 | 0.218 | -0.011 | 0.037 | 0.69 / -0.019 |
-| ss_cold | 0.59 | 3.60 | 0.112 | -0.012 | 0.003 | 1.11 / -0.024 |
-| ff_hot_1v62 | 0.29 | 2.11 | 0.234 | -0.011 | 0.031 | 0.64 / -0.022 |
-| ss_rclow_hot | 0.06 | 2.08 | 0.213 | 0.001 | 0.003 | 0.90 / -0.052 |
-| ss_rclow_cold | 0.20 | 2.72 | 0.269 | -0.012 | 0.003 | 0.95 / -0.031 |
-| ff_rchigh_hot | 0.91 | 2.95 | 0.084 | -0.011 | 0.037 | 0.82 / -0.007 |
-| ff_rchigh_cold | 0.83 | 3.77 | 0.108 | -0.013 | 0.037 | 0.96 / -0.004 |
+| tt | 0.36 | 2.87 | 0.146 | -0.012 | 0.008 | 1.35 / -0.060 |
+| ff_hot | 0.23 | 2.20 | 0.218 | -0.011 | 0.038 | 1.00 / -0.052 |
+| ss_cold | 0.62 | 3.60 | 0.112 | -0.012 | 0.003 | 1.65 / -0.056 |
+| ff_hot_1v62 | 0.07 | 2.11 | 0.234 | 0.000 | 0.032 | 0.94 / -0.057 |
+| ss_rclow_hot | 0.20 | 2.08 | 0.213 | 0.001 | 0.003 | 1.36 / -0.124 |
+| ss_rclow_cold | 0.23 | 2.72 | 0.269 | -0.012 | 0.003 | 1.40 / -0.069 |
+| ff_rchigh_hot | 0.34 | 2.95 | 0.084 | -0.011 | 0.038 | 1.21 / -0.031 |
+| ff_rchigh_cold | 1.00 | 3.77 | 0.108 | -0.013 | 0.038 | 1.33 / -0.013 |
 
-Every block works and every row of signoff/kuro.toml that these benches feed is met at every corner and crossing, so no crossing is kept as a row beyond reach_code31_low_supply. The misses met on the way, each mended at the cause:
+Every block works at every corner and crossing, and every row of signoff/kuro.toml that these benches feed is met, with one exception: the stretch row on S11 (at most -10 dB) gives -9.45 dB fast with res and cap high at -40 C and -10.0 dB at 85 C, against -12.0 and -12.9 dB on commit e5f299c, before the L-match. The locked -8 dB holds there. At L_M = 3.0 nH no shunt capacitance meets both that S11 and the interstage_noise row at those two crossings, and 2.2 nH would, at 0.14 to 0.28 dB less gain (doc/notes/interstage-trim.md). The miss stands in signoff/pending. The misses met on the way, each mended at the cause:
 
 - Before the DAC and output load were changed (doc/notes/dac-range.md), code 31 gave 14.2 dB fast and hot at 1.62 V and code 0 gave 14.2 dB at ff with res and cap high at -40 C. The first is now the project row reach_code31_low_supply (sweep at ff_hot and 1.62 V). The second involves the passives' corner, which signoff's `at` cannot set (it only sets parameters), so it is held by this record.
 - After that change, cal at ss_cold missed hold_settling with 1.05 mV (doc/notes/hold-settling-at-ss-cold.md); R_B was cut to 3.5 kohm.
 - With the larger detector coupling capacitor, the loop calibrated 14.06 to 14.34 dB, because the gain rose when the detectors turned off at DONE (doc/notes/detector-load-after-done.md). With the detectors kept on and C_O still at 15 um, code 31 gave 14.96 dB at ff_hot and 1.62 V, which missed reach_code31 and reach_code31_low_supply. C_O went to 16 um, which gives 15.32 dB there.
 - With the detector tails on their own gate bias (doc/notes/detector-offset-spread.md), cal missed hold_settling at ff with res and cap high, with 1.16 mV hot and 1.10 mV cold (doc/notes/hold-settling-with-tail-bias.md). The rectifiers' gate feed resistors were halved and XCT doubled. After both changes the loop balanced one code higher there, and the gain at code 31 fast and hot at 1.62 V was 15.19 dB against 15.32 dB before.
 - With the gate resistance estimates in every RF bench, code 31 fast and hot at 1.62 V fell to 14.91 dB. R_C went from 4.6 to 7.5 squares (doc/notes/gate-resistance.md), and the cascoded DAC sum and PMOS mirror of the supply-step fix (doc/notes/supply-step.md) raised it to 15.73 dB.
-- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.22 mV at the worst locked corner. The hold residual at the strobes is at most 0.91 mV, against 1 mV, at ff with res and cap high and 85 C, the crossing closest to a row.
+- The hold ripple comes within 0.03 mV of its 0.3 mV row at ss with res and cap low at -40 C, against 0.22 mV at the worst locked corner. The hold residual at the strobes is 0.998 mV, against its 1 mV row, at ff with res and cap high at -40 C, where the loop now balances at code 7 (0.83 mV at code 6 on commit e5f299c), the crossing closest to a row.
 
 ## Calibration budget
 
@@ -58,16 +58,16 @@ The whole worst error of the calibrated gain at each corner and crossing is the 
 
 | Corner | Code found | 3 sigma of the offset and noise (dB) | Half the largest step used (dB) | Residual settling (dB) | Compression (dB) | Worst total (dB) | Nominal calibrated gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 0.43 | 0.14 | 0.007 | 0.038 | 0.61 | 14.14 |
-| ff_hot | 14 | 0.43 | 0.10 | 0.009 | 0.049 | 0.59 | 14.06 |
-| ss_cold | 8 | 0.43 | 0.15 | 0.016 | 0.030 | 0.63 | 14.13 |
-| ff_hot_1v62 | 15 | 0.43 | 0.09 | 0.014 | 0.055 | 0.59 | 13.90 |
-| ss_rclow_hot | 12 | 0.43 | 0.13 | 0.003 | 0.020 | 0.59 | 13.98 |
-| ss_rclow_cold | 7 | 0.43 | 0.16 | 0.007 | 0.027 | 0.63 | 14.01 |
-| ff_rchigh_hot | 14 | 0.43 | 0.11 | 0.030 | 0.050 | 0.62 | 14.10 |
-| ff_rchigh_cold | 6 | 0.43 | 0.17 | 0.021 | 0.100 | 0.72 | 14.17 |
+| tt | 11 | 0.43 | 0.13 | 0.012 | 0.080 | 0.66 | 14.11 |
+| ff_hot | 16 | 0.43 | 0.09 | 0.010 | 0.071 | 0.61 | 14.02 |
+| ss_cold | 9 | 0.43 | 0.15 | 0.017 | 0.106 | 0.71 | 14.23 |
+| ff_hot_1v62 | 18 | 0.43 | 0.08 | 0.003 | 0.069 | 0.58 | 13.99 |
+| ss_rclow_hot | 13 | 0.43 | 0.13 | 0.009 | 0.042 | 0.62 | 13.92 |
+| ss_rclow_cold | 8 | 0.43 | 0.15 | 0.008 | 0.075 | 0.67 | 14.03 |
+| ff_rchigh_hot | 16 | 0.43 | 0.10 | 0.011 | 0.084 | 0.63 | 14.18 |
+| ff_rchigh_cold | 7 | 0.43 | 0.16 | 0.026 | 0.204 | 0.82 | 14.18 |
 
-The table is `make tables` on commit e5f299c, from the records of `make crossings`, `make det-mismatch` (1.42 mV at ff_hot, 1.11 mV at ss_cold) and `make det-noise` (0.41 mV at ff_hot, the largest) of that commit. The worst total is 0.72 dB, at ff with res and cap high at -40 C, where the largest step used (0.33 dB from code 5 to 6) and the compression (0.100 dB) add to the random term of 0.43 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.10 dB below to 0.17 dB above 14 dB, within the quantisation and the half-LSB leg.
+The table is `make tables` on commit 2d9051f, from the records of `make crossings` on that commit and of `make det-mismatch` (1.42 mV at ff_hot, 1.11 mV at ss_cold) and `make det-noise` (0.41 mV at ff_hot, the largest) on commit e5f299c, whose detectors and detector tails this checkout keeps unchanged. The worst total is 0.82 dB, at ff with res and cap high at -40 C, where the compression (0.204 dB at code 7, against 0.100 dB at code 6 before the L-match) and the largest step used (0.32 dB) add to the random term of 0.43 dB. Every corner and crossing is under the 0.9 dB that the review set. The nominal calibrated gains lie from 0.08 dB below to 0.23 dB above 14 dB, within the quantisation and the half-LSB leg.
 
 ### Noise at the strobe, an estimate
 

@@ -60,9 +60,9 @@ Every trim meets S11, interstage_gain and interstage_noise at every corner. The 
 | Condition, L_B 7.0 nH | L_M 2.2 nH | L_M 2.5 nH | L_M 2.8 nH | L_M 3.0 nH |
 |---|---|---|---|---|
 | ff, res and cap high, -40 C: S11 at 0 / 150 fF (dB) | -10.24 / -11.16 | -9.55 / -10.47 | -8.93 / -9.84 | -8.54 / -9.46 |
-| same, fixed MIM where the added NF reaches 0 (fF) | 145 | 155 | 170 | 190 |
+| same, fixed MIM where the added NF reaches 0 (fF) | 140 | 161 | 180 | 193 |
 | ff, res and cap high, 85 C: S11 at 0 / 150 fF (dB) | -10.89 / -11.88 | -10.14 / -11.11 | -9.47 / -10.42 | -9.05 / -10.00 |
-| gain at 0 fF, -40 C (dB) | 14.05 | 14.15 | 14.23 | about 14.3 |
+| gain at 0 fF, -40 C, code 7 (dB) | 14.05 | 14.15 | 14.23 | 14.27 |
 
 At 3.0 nH, S11 reaches -10 dB at -40 C only above about 200 fF, where the match already adds NF, so no shunt capacitance and no trim meets both there. 2.2 nH with no fixed MIM would hold S11 and the added NF at every corner and crossing over the whole bank, at 0.14 (ff_hot) to 0.28 dB (tt) less gain at a fixed code, about 3 to 6% more current at 14 dB. We kept 3.0 nH, because the stretch row is met at the three locked corners with 0.8 dB to spare, the limit of -8 dB is met at every crossing with 1.4 dB to spare, and the current is what the radio values. The miss at the two crossings stands in signoff/pending.
 

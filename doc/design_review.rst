@@ -156,7 +156,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - the SAR drives det_en from EN alone, so the detectors stay on after DONE; C_O from 15 to 16 um for the reach with that load (doc/notes/detector-load-after-done.md)
      - cal and rf at every corner and crossing; rows ``reach_code31`` and ``reach_code31_low_supply``
-     - calibrated gain 13.90 to 14.17 dB over the corners and crossings; gain settled 0.67 to 0.97 us after EN, against up to 1.40 us before; 0.1 mA more while EN is high; IIP3 at tt -3.00 dBm with the rectifier on RFOUT (see S1)
+     - calibrated gain 13.92 to 14.23 dB over the corners and crossings on commit 2d9051f; gain settled 0.68 to 1.17 us after EN, against up to 1.40 us before the change; 0.1 mA more while EN is high; IIP3 with the rectifier on RFOUT in S1
    * - D9
      - with the detector tails on a gate bias of their own (D3), the hold difference at the second strobe was 1.16 mV short of its settled value at ff with res and cap high and 85 C, and 1.10 mV at -40 C
      - medium
@@ -202,8 +202,8 @@ The plan was reviewed before any design work, and later cases were added from a 
    * - T3
      - the IIP3 DONE guard compared DONE with half its own maximum, so a run with no SAR (DONE at 4.6 nV) passed at an uncalibrated code
      - moderate
-     - DONE must stay above half the supply through the last 100 periods of the search, where the code is read
-     - tests/test_twotone.py (DONE at 4.6 nV, 0.85 V and a 1 ns drop fail; 0.95 V passes)
+     - one search helper (kuro/cal.py ``search``) serves cal, rf and iip3, and DONE must stay above 0.7 of the supply through the last 100 periods of the search, where the code is read
+     - tests/test_twotone.py (DONE at 4.6 nV, 0.69 of the supply and a 1 ns drop fail; 0.71 of the supply passes)
      - every case as expected
    * - T4
      - the planted model fault (L_M at a tenth in spice/kuro.spice) moved no model figure; only the transistor reference moved
@@ -234,7 +234,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - moderate
      - rf prints the mirror ratio at codes 0 and 31 and the gain change for a supply step to 1.62 and 1.98 V at the code found. The step was -0.29 and +0.26 dB at tt, of which the DAC sum, the PMOS mirror and the replica gave similar shares and M2's drain at VDD about 0.16 dB. MNCAS cascodes the DAC sum at VCAS, MPSUMC and MPOUTC cascode the PMOS mirror, and MR2's drain moved to the mirror's cascode node so that the replica sees the supply as M2 does (doc/notes/supply-step.md)
      - rf at every corner (printed, no row); rf at ff_hot with the code found at 1.80 V outside CI
-     - -0.141 and +0.120 dB at tt, -0.192 and +0.152 dB at ff_hot from 1.80 V, +0.223 dB at ss_cold from 1.62 to 1.98 V; mirror ratios 29.6 to 32.7; what remains is the part at M2's drain (-0.22 dB at ff_hot with M1's current held), so ff_hot has almost no margin, and no row holds it
+     - -0.140 and +0.118 dB at tt, +0.223 dB at ss_cold from 1.62 to 1.98 V and -0.345 dB at ff_hot from 1.98 to 1.62 V (rf on commit 7356375); -0.192 and +0.152 dB at ff_hot from 1.80 V on commit e5f299c; mirror ratios 29.7 to 32.6; what remains is the part at M2's drain (-0.22 dB at ff_hot with M1's current held), so ff_hot has almost no margin, and no row holds it
    * - T8
      - with 1.7 nH and 0.19 pF at D1 the interstage resonates near 8.9 GHz and acts as a series inductor, so C_M costs gain and there is no match to trim
      - moderate

@@ -130,16 +130,18 @@ The gate resistances of M1 and M2 (2.27 and 3.05 ohm) are estimates from the dra
 
 kuro/model.py gives gain, S11, NF, IIP3, the 1 dB point and the calibration against code, inductor Q and comparator offset. Its stages are the degenerated input stage with L_B, C_B, R_B and the gate resistor, the interstage L-match from the M1 drain to the M2 source, the cascode, and the output tank with its L-match into 50 ohm and the detector tap. Each device enters as its operating point at each code from the extracted core's block run, with the model card's overlaps times the width, the junctions and the diffusion resistances, and the merged netlist's wiring on its nodes. Passive and detector values come from block runs of the schematic blocks at the corner, and the inductors stay in the model's own table, so that a slip in the netlist shows as a gain error.
 
-| Figure (model against the transistors, model bench of `make check` on commit e5f299c) | tt | ss_cold | ff_hot |
+| Figure (model against the transistors, model bench of `make model-record` on commit f81940c, TRIM = 100) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0033 | 0.0019 |
-| The model's calibrated code and gain (dB), cal's code after the slash | 9, 13.88 / 10 | 8, 14.13 / 8 | 13, 13.86 / 14 |
-| NF at the model's calibrated code (dB), model / transistors | 2.79 / 2.80 | 2.23 / 2.24 | 3.10 / 3.11 |
+| Largest gain error over the 32 codes (dB) | 0.0033 | 0.0035 | 0.0061 |
+| The model's calibrated code and gain (dB), cal's code after the slash | 10, 13.86 / 11 | 8, 13.95 / 9 | 15, 13.84 / 16 |
+| NF at the model's calibrated code (dB), model / transistors | 2.86 / 2.87 | 2.33 / 2.34 | 3.14 / 3.15 |
+
+The model takes the interstage trim as a parameter, from the shunt's admittance at every TRIM code in its block run, and agrees with the transistors within 0.005 dB over the 32 codes at TRIM 000 and 111 at tt (doc/recorded_runs.md, section Interstage trim in the model, on the bank before its last resizing).
 
 The model's long records (doc/recorded_runs.md, section Model records) give:
 
-- Inductor Q: the inductors must keep Q of at least 7. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 7 at ff_hot calibrates at code 25 to 13.94 dB, while Q = 5 at tt ends at code 31 with 13.41 dB, out of reach. In the model's Q record the DAC reaches 14 dB below code 31 at every corner for Q of 7 and more, and runs out at Q = 6 at ff_hot. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.75 to 3.11 dB at tt as Q falls from 10 to 5 in the record.
-- Linearity: the input 1 dB point, where the D2 swing reaches M2's headroom, falls from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). The model's IIP3 from M1's cubic term is -1.9 dBm at cal's code 10 at tt. The transistors' iip3 bench at tt gives -3.00 dBm on the lower side at -40 dBm tones (Recorded runs outside CI, section Intercept).
+- Inductor Q, on commit c5477d4 before the L-match and not rerun: the inductors must keep Q of at least 7. The loop does not calibrate for every Q from 5 to 20. On transistors, with every inductor's Q set for the whole circuit, Q = 7 at ff_hot calibrates at code 25 to 13.94 dB, while Q = 5 at tt ends at code 31 with 13.41 dB, out of reach. In the model's Q record the DAC reaches 14 dB below code 31 at every corner for Q of 7 and more, and runs out at Q = 6 at ff_hot. The record keeps the operating points of Q = 10 and is 0.35 dB optimistic at Q = 5 (tt), because the inductors' series resistance also lowers the bias. NF rises from 2.75 to 3.11 dB at tt as Q falls from 10 to 5 in the record.
+- Linearity: on commit c5477d4 the input 1 dB point, where the D2 swing reaches M2's headroom, fell from -9.0 dBm at code 0 to -15.5 dBm at code 31 (tt). On commit f81940c the model's IIP3 from M1's cubic term is -2.1 dBm at its code 10 at tt, while the transistors' iip3 bench gives -5.48 dBm on the lower side at -40 dBm tones at code 11 (-3.00 dBm before the L-match). The model misses the distortion that the larger swing at D1 brings through Cgd and M2, which the L-match raised.
 - Calibrated gain with the detector offset and DAC unit spread: not rerun on this checkout, because the draws now take their sigmas from the det-mismatch records, which were not made here. On an earlier checkout the draws gave means of 14.00 to 14.07 dB, every draw within 13 to 15 dB.
 
 ## Typical curves
@@ -177,4 +179,4 @@ The SAR goes through the kit's OpenROAD flow on sky130hd at 10 MHz (flow/), rout
 
 ## Limits of the model
 
-With M1's cubic term alone, the model's search ends one code below cal's at tt and ff_hot and at cal's code at ss_cold (9, 8 and 13 against 10, 8 and 14 in `make check` on commit e5f299c), because the cubic term misses a compression of up to 0.07 dB at the tone above code 7. With the compression deck's figures the model finds cal's code at tt and ff_hot and stays one code below at ss_cold. The model's Q record keeps the operating points of Q = 10, which is 0.35 dB optimistic at Q = 5 (tt). The first four plots above were drawn by tools/datasheet_plots.py from this checkout's `make check`. The histogram of calibrated gain is from the model's record on an earlier checkout, before the model was rebuilt from the operating points, and was not redrawn, because the model's long records need the det-mismatch records, which were not made on this checkout.
+With M1's cubic term alone, the model's search ends one code below cal's at every locked corner (10, 8 and 15 against 11, 9 and 16 on commit f81940c), because the cubic term misses part of the compression at the tone, which the L-match raised to up to 0.2 dB at the crossings. Its IIP3 from that term is 3.4 dB optimistic at tt. The model's Q record keeps the operating points of Q = 10, which was 0.35 dB optimistic at Q = 5 (tt) on commit c5477d4. The first four plots above were drawn by tools/datasheet_plots.py from this checkout's clean-clone `.ci/run`. The histogram of calibrated gain is from the model's record on an earlier checkout, before the model was rebuilt from the operating points, and was not redrawn, because the model's long records need the det-mismatch and leg-mismatch records, which were not made on this checkout.

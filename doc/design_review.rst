@@ -72,7 +72,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - medium
      - cal takes gain_db at -45 dBm from a run at the code found after the search (finding T1); the -25 dBm gain and the compression are printed; project row ``gain_small_signal`` holds rf.gain_db to 13 to 15 dB
      - cal, rf, iip3
-     - compression at -25 dBm 0.038 (tt), 0.030 (ss_cold), 0.049 (ff_hot) dB, each carrying the search step's 0.014 to 0.018 dB; IIP3 at tt -3.00 dBm on the lower side at -40 dBm tones, IM3 slope 2.99 dB/dB to -30 dBm (the upper side +10.4 dBm, slope 4.39, printed)
+     - compression at -25 dBm 0.080 (tt), 0.106 (ss_cold), 0.071 (ff_hot) dB, each carrying the search step's 0.014 to 0.018 dB, against 0.038, 0.030 and 0.049 dB before the L-match; IIP3 at tt -5.48 dBm on the lower side at -40 dBm tones, IM3 slope 2.97 dB/dB to -30 dBm (the upper side -2.72 dBm, slope 3.03), against -3.00 dBm before the L-match, whose larger swing at D1 and lower current cost linearity
    * - S2
      - an on-chip res_high_po termination at CALREF turns its spread of +-15% into -0.7 to +0.6 dB of gain
      - medium
@@ -276,7 +276,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - moderate
      - the step chosen at ss_cold (7.1 ps) and costed; the fine-step parts in short runs of kuro_analog without the SAR; no trim search in CI; .ci/run measured against 200 core-minutes
      - ``.ci/run`` on a clean clone (README, section CPU)
-     - ``make check`` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes on 8 cores, and ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores, within the 200 core-minutes by 3.5, so the next blocks need the CPU cut first
+     - ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores; with the shorter search deck, the skip bench and the trim bank, ``.ci/run`` on a clean clone of commit 4178058 took 157.7 core-minutes and 26.0 minutes on 8 cores
    * - U2
      - a trim search inside the IP would take about 5 us against the 2 us wake-up, and EN low would clear its result
      - serious

@@ -103,7 +103,9 @@ def calibration(spec, vdd=1.8):
     time, v = measure.read_wrdata(need(spec / "cal" / "tt" / "search" / "cal.txt"), cal.VECTORS)
     search = measure.gain_envelope_db(time, v["v(emf)"], v["v(rfout)"], cal.FREQUENCY, cal.EN_TIME, time[-1])
     step = max(1, len(time) // 2000)
-    codes = [measure.logic_word([v[bit][k] for bit in cal.CODE_BITS], vdd) for k in range(0, len(time), step)]
+    # a sample may fall on a code edge, so each bit is read against half the supply
+    codes = [sum(int(v[bit][k] > vdd / 2) << place for place, bit in enumerate(cal.CODE_BITS))
+             for k in range(0, len(time), step)]
     fig, axis = figure()
     axis.plot(search[0] * 1e6, search[1], color="tab:blue")
     axis.set_xlabel("time (us)")

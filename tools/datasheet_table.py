@@ -13,6 +13,7 @@ SOURCES = {
     "sweep": "extracted core, whole circuit",
     "pd": "extracted core, whole circuit",
     "iip3": "extracted core, whole circuit",
+    "skip": "extracted core, whole circuit",
     "interstage": "extracted core",
     "det": "schematic detectors, extracted bias",
     "model": "model against the extracted core",
@@ -22,6 +23,12 @@ SOURCES = {
 
 
 NO_CORNERS = {"logic", "flow"}
+
+
+def source(bench):
+    if bench not in SOURCES:
+        raise SystemExit(f"no source is given for bench {bench} in tools/datasheet_table.py")
+    return SOURCES[bench]
 
 
 def rows_of(config):
@@ -70,7 +77,7 @@ def table(rows, values):
         found = values.get(row["name"])
         if not found:
             lines.append(f"| {row['about']} | {row.get('unit', '')} | {limit_text(row)} | not run | | | | "
-                         f"{SOURCES.get(bench, '')} | {bench} |")
+                         f"{source(bench)} | {bench} |")
             continue
         numbers = [value for _, value in found]
         corners = list(dict.fromkeys(where.split()[0] for where, _ in found))
@@ -81,7 +88,7 @@ def table(rows, values):
         typical = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         lines.append(f"| {row['about']} | {row.get('unit', '')} | {limit_text(row)} | {number(min(numbers))} | "
                      f"{number(typical[0]) if typical else ''} | {number(max(numbers))} | {runs} | "
-                     f"{SOURCES.get(bench, '')} | {bench} |")
+                     f"{source(bench)} | {bench} |")
     return "\n".join(lines)
 
 

@@ -40,45 +40,46 @@ TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from
 
 ## Results
 
-Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `make check` on this checkout, written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs. 
+Every locked row is met, and `signoff run signoff/kuro.toml` ends SIGNOFF PASS, as does `signoff run signoff/kuro_core.toml`. The table is the datasheet's (doc/datasheet.md): figures from `.ci/run` on a clean clone of commit 4178058 (the circuit, benches and rows of this checkout), written by tools/datasheet_table.py from signoff's spec/values.csv, at the three locked corners without mismatch unless the row says otherwise. "Extracted core" means lna_core and lna_bias from their extracted layout, with lna_pass, the inductors, det_rect, sa_comp and the kit cells from their schematics. CI repeats these runs.
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.239 | 2.743 | 3.057 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.02 | 14.11 | 14.24 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.29 | 2.816 | 3.101 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -11.39 | -11.39 | -10.8 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
 | Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.58 |  | 14.32 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.14 | 14.14 | 14.14 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7582 | 0.7582 | 0.9574 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.577 | 4.577 | 4.577 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002999 | 0.007236 | 0.03725 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003303 | 0.003303 | 0.003303 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -3.004 | -3.004 | -3.004 | tt | extracted core, whole circuit | iip3 |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.72 |  | 14.39 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.11 | 14.11 | 14.11 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.02 | 14.11 | 14.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7631 | 0.7631 | 0.957 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.231 | 4.231 | 4.231 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.003189 | 0.007507 | 0.03833 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003252 | 0.003252 | 0.003252 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -11.39 | -11.39 | -10.8 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -5.484 | -5.484 | -5.484 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
-| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
-| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
+| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.671 | 8.671 | 8.671 | once, no analog corner | routed layout | flow |
+| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1601 | 0.1601 | 0.1601 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 8.652 | 9.686 | 10.39 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 16.16 | 17.11 | 17.48 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.73 |  | 15.73 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.6877 | 0.9093 | 1.111 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.0238 | -0.0238 | -0.01924 | tt, ss_cold, ff_hot | extracted core | interstage |
-| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.88 | 13.88 | 13.88 | tt | model against the extracted core | model |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.001873 | 0.003303 | 0.003303 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.598 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.02 | 14.11 | 14.24 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 7.884 | 9.052 | 9.907 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.9 | 17.38 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.34 |  | 15.34 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.8 | 0.9952 | 1.351 | 1.653 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.05966 | -0.05966 | -0.0519 | tt, ss_cold, ff_hot | extracted core | interstage |
+| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.86 | 13.86 | 13.86 | tt | model against the extracted core | model |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.003252 | 0.003252 | 0.006058 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Enable to DONE and to gain within 0.5 dB of final in skip mode, with the code of the last calibration at CODE_IN | us | at most 0.45 | 0.3497 | 0.3498 | 0.3499 | tt, ss_cold, ff_hot | extracted core, whole circuit | skip |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
 | RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1116 | 0.146 | 0.2185 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0122 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002006 | 0.01316 | 0.04425 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2 | 0.2205 | 0.5933 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0118 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00184 | 0.01195 | 0.03977 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2261 | 0.3623 | 0.6211 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
 The four planted faults of this configuration are caught: the comparator inputs swapped (function_tt), a SAR that keeps the LSB on a drop decision (logic_bench), L_M at a tenth in the top netlist (model_gain), and C_O at a tenth in lna_pass, which the model reads from its block runs (model_cal_gain, the model's own calibrated gain at tt). A fifth, a DAC unit left open in the layout, is refused by LVS in kuro_core. The model's long records, the crossings, the calibrated-gain budget, the detector mismatch records and the gate-level SAR's calibration are in doc/recorded_runs.md.
 
-Every row of the design's own budget is met as well, and signoff/pending, which CI prints, holds no row. The detector chain's offset spread (1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 seeds of `make det-mismatch` on commit e5f299c, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 350 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
+Every row of the design's own budget is met at the locked corners as well. signoff/pending, which CI prints, holds no row of signoff's configurations. It holds one figure outside CI, the stretch S11 at two fast crossings with res and cap high (-9.45 dB at -40 C and -10.0 dB at 85 C against -10 dB; doc/notes/interstage-trim.md, section Crossings), and three facts of the plan that the design found stale. The detector chain's offset spread (1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 seeds of `make det-mismatch` on commit e5f299c, schematic detectors with the extracted bias block, against 1.5 mV) is a record outside CI, because its 400 runs take about 350 core-minutes, and doc/notes/detector-offset-spread.md keeps the six attempts that led to it.
 
 ## Blocks
 
@@ -121,7 +122,7 @@ Extraction gives capacitance only and the kit's nfet_01v8 card has rgatemod = 0,
 
 ## Running it
 
-The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No row stands there on this checkout, and `make check` prints the list. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
+The project needs the `signoff` command, which is its sign-off: only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending turns the verdict into SIGNOFF OPEN. No row of signoff's configurations stands there on this checkout, and `make check` prints the list. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), Magic, netgen, KLayout, the SKY130 kit ($PDK_ROOT) and Python 3.
 
     make cal      # one calibration at tt on the extracted core: prints gain_db, code, settle_us and the other cal figures
     make check    # unit tests, the drawn core, signoff/pending printed, then signoff run on each configuration in signoff/
@@ -161,6 +162,6 @@ tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 
-The whole-circuit transients dominate. The search runs at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1), and one cal run at tt took 251.8 s of user CPU beside 99.8 s for commit 77a747b's 20 ps run on the same machine, a ratio of 2.52 (doc/recorded_runs.md, section CPU of one cal run). The fine-step parts are short runs of kuro_analog at the code found, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `make check` on commit e5f299c took 179 core-minutes of user CPU and 28 minutes of wall time on 8 cores, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. That includes the model bench at three corners, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, and it ended with SIGNOFF PASS for kuro and for kuro_core. `.ci/run` on a clean clone of commit e39e0a8 (the same circuit and benches as this one), with an empty HOME, took 196.5 core-minutes of user CPU and 31.8 minutes of wall time on 8 cores, with nothing else running, and ended SIGNOFF PASS for both configurations. That is within the 200 core-minutes by 3.5, so the blocks still to come need the CPU cut first, for example by a shorter search deck or a coarser step at the corners where the balance error is smaller.
+The whole-circuit transients dominate: 28 cal runs (three corners with eight mismatch samples each, and the swapped-comparator fault), three rf runs and one iip3 run each make a whole search at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1). The search deck raises EN at 20 ns and ends 110 ns after the latest DONE, once VB has settled after the half-LSB leg, which is 210k steps against 226k before. The fine-step parts are short runs of kuro_analog at the code found, the skip bench runs 0.55 us at 20 ps, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of commit 4178058, with an empty HOME and nothing else running, took 157.7 core-minutes of user CPU and 26.0 minutes of wall time on 8 cores and ended SIGNOFF PASS for kuro and for kuro_core. That includes the model bench at three corners, the skip bench, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. The same run on commit e39e0a8 took 196.5 core-minutes on this machine.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

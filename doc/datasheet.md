@@ -86,43 +86,44 @@ The LC section from the M1 drain to the M2 source raises the gain at the same cu
 
 ## Performance
 
-Figures from `make check` on this checkout (`signoff run signoff/kuro.toml`, printed into spec/values.csv and turned into this table by tools/datasheet_table.py), at the three locked corners without mismatch unless the row says otherwise: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Typical is tt. "Extracted core" means lna_core and lna_bias from their extracted layout with the passives, inductors, detectors and comparator from their schematics; "whole circuit" includes the SAR (d_cosim in cal, rf and iip3, kit cells in pd). CI repeats every row and fails when one is missed.
+Figures from `.ci/run` on a clean clone of commit 4178058, the circuit and benches of this checkout (`signoff run signoff/kuro.toml`, printed into spec/values.csv and turned into this table by tools/datasheet_table.py), at the three locked corners without mismatch unless the row says otherwise: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Typical is tt. "Extracted core" means lna_core and lna_bias from their extracted layout with the passives, inductors, detectors and comparator from their schematics; "whole circuit" includes the SAR (d_cosim in cal, rf and iip3, kit cells in pd). CI repeats every row and fails when one is missed.
 
 | Figure | Unit | Limit | Min | Typical | Max | Runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.239 | 2.743 | 3.057 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Power gain at 2.44 GHz after calibration | dB | at least 12 | 14.02 | 14.11 | 14.24 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Noise figure at 2.44 GHz after calibration | dB | at most 4.5 | 2.29 | 2.816 | 3.101 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Worst S11 from 2.40 to 2.48 GHz after calibration | dB | at most -8 | -11.39 | -11.39 | -10.8 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
 | Least mu factor from 0.1 to 10 GHz at codes 0, 31 and the calibrated code |  | at least 1 | 1.153 | 1.164 | 1.177 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.58 |  | 14.32 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.14 | 14.14 | 14.14 | tt | extracted core, whole circuit | cal |
-| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7582 | 0.7582 | 0.9574 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Supply power while active | mW | at most 12 | 4.577 | 4.577 | 4.577 | tt | extracted core, whole circuit | cal |
-| Supply current in power-down at 85 C | uA | at most 1 | 0.002999 | 0.007236 | 0.03725 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
-| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003303 | 0.003303 | 0.003303 | tt | model against the extracted core | model |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -14.3 | -13.87 | -12.18 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Input third-order intercept, stretch | dBm | at least -10, stretch | -3.004 | -3.004 | -3.004 | tt | extracted core, whole circuit | iip3 |
+| Calibrated gain with mismatch, whole circuit | dB | 13 to 15 | 13.72 |  | 14.39 | tt, ss_cold, ff_hot, 8 seeds each | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, typical | dB | 13 to 15 | 14.11 | 14.11 | 14.11 | tt | extracted core, whole circuit | cal |
+| Calibrated gain, whole circuit, every corner | dB | 13 to 15 | 14.02 | 14.11 | 14.23 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Enable to gain within 0.5 dB of final | us | at most 2 | 0.7631 | 0.7631 | 0.957 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Supply power while active | mW | at most 12 | 4.231 | 4.231 | 4.231 | tt | extracted core, whole circuit | cal |
+| Supply current in power-down at 85 C | uA | at most 1 | 0.003189 | 0.007507 | 0.03833 | tt, ss_cold, ff_hot | extracted core, whole circuit | pd |
+| Largest model gain error over all 32 codes | dB | at most 0.5 | 0.003252 | 0.003252 | 0.003252 | tt | model against the extracted core | model |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | dB | at most -10, stretch | -11.39 | -11.39 | -10.8 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Input third-order intercept, stretch | dBm | at least -10, stretch | -5.484 | -5.484 | -5.484 | tt | extracted core, whole circuit | iip3 |
 | Failed checks in the self-checking SAR bench |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
 | Unknown outputs after reset in Icarus |  | at most 0 | 0 | 0 | 0 | once, no analog corner | RTL | logic |
-| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.824 | 8.824 | 8.824 | once, no analog corner | routed layout | flow |
-| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1575 | 0.1575 | 0.1575 | once, no analog corner | routed layout | flow |
+| Worst setup slack at the slow and fast corners | ns | at least 0 | 8.671 | 8.671 | 8.671 | once, no analog corner | routed layout | flow |
+| Worst hold slack at the slow and fast corners | ns | at least 0 | 0.1601 | 0.1601 | 0.1601 | once, no analog corner | routed layout | flow |
 | Routing, DRC and antenna violations of the routed SAR |  | at most 0 | 0 | 0 | 0 | once, no analog corner | routed layout | flow |
-| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.06 | 14.14 | 14.14 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 8.652 | 9.686 | 10.39 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 16.16 | 17.11 | 17.48 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
-| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.73 |  | 15.73 | ff_hot | extracted core, whole circuit | sweep |
-| Gain that the interstage match adds at the same current | dB | at least 0.5 | 0.6877 | 0.9093 | 1.111 | tt, ss_cold, ff_hot | extracted core | interstage |
-| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.0238 | -0.0238 | -0.01924 | tt, ss_cold, ff_hot | extracted core | interstage |
-| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.88 | 13.88 | 13.88 | tt | model against the extracted core | model |
-| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.001873 | 0.003303 | 0.003303 | tt, ss_cold, ff_hot | model against the extracted core | model |
-| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.598 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| Small-signal S21 at 2.44 GHz after calibration, held to the calibrated window | dB | 13 to 15 | 14.02 | 14.11 | 14.24 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 0, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at most 13 | 7.884 | 9.052 | 9.907 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, so that 14 dB sits at least 1 dB inside the DAC's reach | dB | at least 15 | 15.75 | 16.9 | 17.38 | tt, ss_cold, ff_hot | extracted core, whole circuit | rf |
+| Gain at code 31, fast and hot at 1.62 V | dB | at least 15 | 15.34 |  | 15.34 | ff_hot | extracted core, whole circuit | sweep |
+| Gain that the interstage match adds at the same current | dB | at least 0.8 | 0.9952 | 1.351 | 1.653 | tt, ss_cold, ff_hot | extracted core | interstage |
+| Noise figure that the interstage match adds at the same current | dB | at most 0 | -0.05966 | -0.05966 | -0.0519 | tt, ss_cold, ff_hot | extracted core | interstage |
+| The model's calibrated gain, from the block runs, typical | dB | 13 to 15 | 13.86 | 13.86 | 13.86 | tt | model against the extracted core | model |
+| Largest model gain error over all 32 codes, every corner | dB | at most 0.5, stretch | 0.003252 | 0.003252 | 0.006058 | tt, ss_cold, ff_hot | model against the extracted core | model |
+| Enable to DONE and to gain within 0.5 dB of final in skip mode, with the code of the last calibration at CODE_IN | us | at most 0.45 | 0.3497 | 0.3498 | 0.3499 | tt, ss_cold, ff_hot | extracted core, whole circuit | skip |
+| Detector conversion gain at 89 mV, held source | mV/mV | at least 2 | 2.202 | 2.874 | 3.599 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
 | RF ripple on either hold at 89 mV | mV | at most 0.3 | 0.1116 | 0.146 | 0.2185 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0122 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
-| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.002006 | 0.01316 | 0.04425 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
-| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2 | 0.2205 | 0.5933 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Offset of the detectors and comparator referred to the amplitude, equal loading, no mismatch | mV | -1 to 1 | -0.0122 | -0.0118 | -0.0113 | tt, ss_cold, ff_hot | schematic detectors, extracted bias | det |
+| VCAS error at the first strobe, at the clock phase of EN that gives the earliest strobe | % | at most 1 | 0.00184 | 0.01195 | 0.03977 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
+| Hold difference at each strobe against its value 95 ns later | mV | at most 1 | 0.2261 | 0.3623 | 0.6211 | tt, ss_cold, ff_hot | extracted core, whole circuit | cal |
 
-The power-down figure includes the synthesised SAR's 64 kit cells as transistors. The worst S11 at ff_hot (-12.2 dB) is the stretch row's tightest point. cal's gain_db is read at the code found from a fine-step run of kuro_analog and agrees with rf's S21 within 0.003 dB at each corner (doc/notes/transient-step.md). The intercept is the lower side at -40 dBm tones, whose IM3 product rises 2.99 dB/dB to -30 dBm; the upper side's product sits 13 dB under it and gives +10.4 dBm. With the code held after DONE, a supply step to 1.62 or 1.98 V moves the gain -0.14 and +0.12 dB at tt, and -0.34 dB at ff_hot from its own 1.98 V (-0.19 and +0.15 dB from 1.80 V, doc/notes/supply-step.md). The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` outside CI, with the SAR in d_cosim in pd. The detector chain's offset spread is 1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 mismatch seeds (`make det-mismatch` on commit e5f299c, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16 and TRIM = 100, is -10.45 (tt), -9.81 (ss_cold) and -10.60 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
+The power-down figure includes the synthesised SAR's 64 kit cells as transistors. The worst S11 at ff_hot (-10.8 dB) is the stretch row's tightest point. cal's gain_db is read at the code found from a fine-step run of kuro_analog and agrees with rf's S21 within 0.004 dB at each corner (doc/notes/transient-step.md). The intercept is the lower side at -40 dBm tones, whose IM3 product rises 2.97 dB/dB to -30 dBm; the upper side gives -2.72 dBm (slope 3.03). With the code held after DONE, a supply step to 1.62 or 1.98 V moves the gain -0.14 and +0.12 dB at tt, +0.22 dB at ss_cold from its own 1.62 V and -0.34 dB at ff_hot from its own 1.98 V (doc/notes/supply-step.md). The crossings of the supply, temperature and passives ranges (doc/recorded_runs.md, section Crossings) were run with `make crossings` on commit 2d9051f outside CI, with the SAR in d_cosim in pd. Every row holds there except the stretch S11, which gives -9.45 dB fast with res and cap high at -40 C (the locked -8 dB holds; signoff/pending). The detector chain's offset spread is 1.42 mV sigma at ff_hot and 1.11 mV at ss_cold over 200 mismatch seeds (`make det-mismatch` on commit e5f299c, outside CI, schematic detectors with the extracted bias block), against the 1.5 mV of the design's random budget. The drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS, and its own row, the LNA's worst S11 at code 16 and TRIM = 100, is -10.45 (tt), -9.81 (ss_cold) and -10.60 (ff_hot) dB (`signoff run signoff/kuro_core.toml`).
 
 The gate resistances of M1 and M2 (2.27 and 3.05 ohm) are estimates from the drawn geometry, carried in every RF figure, since the extraction gives capacitance only.
 

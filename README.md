@@ -147,13 +147,14 @@ Both build the SAR library (`ngspice vlnggen`), a Python virtual environment and
 
 The Python in kuro/ turns ngspice output into figures (gain over whole periods, settling, Touchstone S-parameters and mu, noise figure at 290 K, intercept) and holds the model (kuro/model.py). It is tested in tests/ with tools/merge_fingers.py, the record, datasheet and layout helpers, and the logic bench's reader.
 
-The benches that need more than one run are command benches. The whole-circuit transients share one search deck, benches/cal.sp, which runs at 7.1 ps and ends 100 periods after DONE, and the fine-step parts run kuro_analog at the code found, as after DONE, at 4 ps (doc/notes/transient-step.md):
+The benches that need more than one run are command benches. The whole-circuit transients share one search deck, benches/cal.sp, which runs at 7.1 ps and ends 110 ns after the latest DONE, and the fine-step parts run kuro_analog at the code found, as after DONE, at 4 ps (doc/notes/transient-step.md):
 
 | Bench | What it runs |
 |---|---|
 | cal | the search, then 200 periods at -45 dBm at the code found for gain_db, checked to be the same mismatch sample through VB |
 | rf | the search, then .sp from 0.1 to 10 GHz and .noise at the code found, .sp at codes 0 and 31, and .sp at the code found with the supply at 1.62 and 1.98 V |
 | iip3 | the search, then two tones of -40 and -30 dBm at the code found, with both sides and the IM3 slopes |
+| skip | S21 at every code for the code that a search keeps, then a warm wake-up with SKIP high and that code at CODE_IN, at 20 ps, for DONE and the gain's settling |
 | model | the operating points of M1 and M2, the bias, the passives and the detector at every code as block runs, the interstage shunt with its slices and MIMs at every TRIM code, the model built from them with the card's overlaps and lna_core's wiring, and kuro_analog's S21 at all 32 codes for its gain error; `--at trim=N` runs kuro_analog and the model at TRIM code N |
 | logic | tb/kuro_sar_tb.sv in Verilator around a behavioural loop (tb/kuro_loop_model.sv): every target code, with SKIP and CODE_IN also changing every cycle after the sample, every CODE_IN in skip mode, EN dropped at every edge in both modes, CLK held high and low; and tb/kuro_sar_reset_tb.sv in Icarus, which counts unknown outputs after EN falls at every edge and at power-up with SKIP and CODE_IN at 0, 1 and unknown |
 | flow | the kit's stock OpenROAD flow on kuro_sar (flow/config.mk, flow/constraint.sdc), routed on sky130hd at 10 MHz, then OpenSTA on the routed database at the slow and fast Liberty corners with a 5% derate |

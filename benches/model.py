@@ -31,9 +31,8 @@ TRIM_COLUMNS = ["shunt"] + [f"slice{k}" for k in range(model.TRIM_SLICES)] + ["f
     f"mim{k}" for k in range(model.TRIM_SLICES)]
 
 
-def levels(trim=model.MIDDLE_TRIM):
+def levels(trim=cal.MIDDLE_TRIM):
     """Supply, reference and logic levels, with the interstage trim at a code."""
-    pins = "\n".join(f"Vtrim{k} TRIM{k} 0 {'{vdd}' if trim >> k & 1 else 0}" for k in range(model.TRIM_SLICES))
     codes = "\n".join(f"Vcode{bit} CODE{bit} 0 0" for bit in range(5))
     return f"""Vsupply VDD 0 {{vdd}}
 Iref VDD IREF 10u
@@ -41,8 +40,7 @@ Ven EN 0 {{vdd}}
 Vhalf HALF 0 0
 Vdeten DET_EN 0 {{vdd}}
 * INTERSTAGE TRIM
-{pins}
-{codes}"""
+{cal.trim_sources(trim)}{codes}"""
 
 
 def state_loop(body):
@@ -236,7 +234,7 @@ XRT QTAP 0 sky130_fd_pr__res_generic_po w=2 l=1
 """, env)
 
 
-def analog_deck(env, trim=model.MIDDLE_TRIM):
+def analog_deck(env, trim=cal.MIDDLE_TRIM):
     """Transistor S21 and S11 of kuro_analog at every code, HALF low and then high, detectors on."""
     body = f"""  op
   sp lin 1 {FREQUENCY} {FREQUENCY}
@@ -588,14 +586,14 @@ def trim_table(path, middle):
     y = -model.read_appended(path, TRIM_COLUMNS, model.TRIM_CODES, complex_values=True)
     column = {name: k for k, name in enumerate(TRIM_COLUMNS)}
     shunts = tuple(model.Shunt.from_admittance(value) for value in y[:, column["shunt"]])
-    if abs(y[model.MIDDLE_TRIM, column["shunt"]] - middle) > 1e-6 * abs(middle):
-        raise model.ModelError(f"{path}: the shunt at the middle trim is {shunts[model.MIDDLE_TRIM]}, and the "
+    if abs(y[cal.MIDDLE_TRIM, column["shunt"]] - middle) > 1e-6 * abs(middle):
+        raise model.ModelError(f"{path}: the shunt at the middle trim is {shunts[cal.MIDDLE_TRIM]}, and the "
                                f"shunt part at the bench's TRIM levels {model.Shunt.from_admittance(middle)}")
     slices = tuple((model.Shunt.from_admittance(y[0, column[f"slice{k}"]]),
                     model.Shunt.from_admittance(y[-1, column[f"slice{k}"]])) for k in range(model.TRIM_SLICES))
-    mims = tuple(model.Shunt.from_admittance(y[model.MIDDLE_TRIM, column[f"mim{k}"]])
+    mims = tuple(model.Shunt.from_admittance(y[cal.MIDDLE_TRIM, column[f"mim{k}"]])
                  for k in range(model.TRIM_SLICES))
-    return model.Trim(shunts, model.Shunt.from_admittance(y[model.MIDDLE_TRIM, column["fixed"]]), mims, slices)
+    return model.Trim(shunts, model.Shunt.from_admittance(y[cal.MIDDLE_TRIM, column["fixed"]]), mims, slices)
 
 
 def transistor_runs(folder):
@@ -625,7 +623,7 @@ def bench_trim():
     """The TRIM code of the transistor deck and of the model it is compared with (--at trim=N);
     the block runs stay at the middle code."""
     # signoff gives the value as a float, 0.0 for 0
-    text = os.environ.get("SIGNOFF_TRIM", str(model.MIDDLE_TRIM))
+    text = os.environ.get("SIGNOFF_TRIM", str(cal.MIDDLE_TRIM))
     try:
         value = float(text)
     except ValueError as error:
@@ -643,7 +641,7 @@ def trim_figures(kuro, code, q):
         trimmed = kuro.with_trim(trim)
         calibration = trimmed.calibrate(q=q)
         codes[trim] = calibration.code
-        if trim not in (0, model.MIDDLE_TRIM, model.TRIM_CODES - 1):
+        if trim not in (0, cal.MIDDLE_TRIM, model.TRIM_CODES - 1):
             continue
         name = f"trim{trim:03b}"
         figures.update({

@@ -18,8 +18,8 @@ SMALL_PERIODS = 200    # at -45 dBm, ending with the window run
 CAL_PERIODS = 100      # at -25 dBm, ending with the search run
 SETTLE_DB = 0.5
 DONE_HIGH = 0.7
-MIDDLE_TRIM = 4
-TRIM_LINES = "Vtrim0 TRIM0 0 0\nVtrim1 TRIM1 0 0\nVtrim2 TRIM2 0 {vdd}\n"  # the middle trim, as every deck has it
+TRIM_BITS = 3
+MIDDLE_TRIM = 4        # TRIM = 100, at which every deck of the project holds the trim
 SAME_SAMPLE_V = 0.1e-3  # VB of the two runs, far under the spread of one mismatch draw to the next
 
 
@@ -128,10 +128,7 @@ Ven EN 0 {vdd}
 Vhalf HALF 0 {vdd}
 Vdeten DET_EN 0 {vdd}
 * INTERSTAGE TRIM AT ITS MIDDLE CODE
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 {vdd}
-Vstrobe STROBE 0 0
+{trim_sources(MIDDLE_TRIM, vdd)}Vstrobe STROBE 0 0
 {bits}
 
 {source}
@@ -207,12 +204,17 @@ def search(env, folder, deck=spice.ROOT / "benches" / "cal.sp"):
     return record, code_at_end(record, env["vdd"])
 
 
+def trim_sources(trim, high="{vdd}"):
+    """The TRIM sources of a deck at a trim code, with the high pins at high."""
+    return "".join(f"Vtrim{bit} TRIM{bit} 0 {high if trim >> bit & 1 else 0}\n" for bit in range(TRIM_BITS))
+
+
 def with_trim(deck, trim):
     """A deck of the project, which holds TRIM at the middle code, with TRIM at trim instead."""
-    if deck.count(TRIM_LINES) != 1:
+    middle = trim_sources(MIDDLE_TRIM)
+    if deck.count(middle) != 1:
         raise measure.MeasureError("the deck has no single set of TRIM sources at the middle code")
-    lines = "".join(f"Vtrim{bit} TRIM{bit} 0 {'{vdd}' if trim >> bit & 1 else 0}\n" for bit in range(3))
-    return deck.replace(TRIM_LINES, lines)
+    return deck.replace(middle, trim_sources(trim))
 
 
 def kept_trim(codes):

@@ -18,7 +18,6 @@ REFERENCE_EMF = 0.1782    # V peak at CALREF, behind 50 ohm and with 50 ohm to V
 SHORT_SIEMENS = 1e6
 TRIM_SLICES = 3
 TRIM_CODES = 2 ** TRIM_SLICES
-MIDDLE_TRIM = 4           # TRIM = 100, at which every block run and kuro_analog deck is held
 
 # The design's inductors, kept here and not read from spice/kuro.spice, so that a slip
 # in the netlist shows up as a gain error against the transistors. Their Q is a parameter.

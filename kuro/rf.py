@@ -3,18 +3,17 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from kuro import measure, spice
+from kuro import cal, measure, spice
 
 BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 
-def analog_deck(title, code, half, env, analyses, supply=None, trim=4):
+def analog_deck(title, code, half, env, analyses, supply=None, trim=cal.MIDDLE_TRIM):
     """kuro_analog held at a code with the detectors on, as after DONE, ports at RFIN and RFOUT.
     A supply other than the corner's moves the logic levels with it."""
     vdd = env["vdd"] if supply is None else supply
     bits = "\n".join(f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    trims = "\n".join(f"Vtrim{bit} TRIM{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(3))
     return spice.with_models(f"""{title}
 .include $ROOT/spice/kuro.spice
 
@@ -24,8 +23,7 @@ Iref VDD IREF 10u
 Ven EN 0 {vdd}
 Vhalf HALF 0 {vdd if half else 0}
 Vdeten DET_EN 0 {vdd}
-{trims}
-Vstrobe STROBE 0 0
+{cal.trim_sources(trim, vdd)}Vstrobe STROBE 0 0
 {bits}
 
 * CALIBRATION REFERENCE PORT, IDLE
@@ -142,7 +140,7 @@ def noise_spectrum(path, source_kelvin):
     return frequency, np.array(figure)
 
 
-def noise_figure(code, half, env, folder, trim=4):
+def noise_figure(code, half, env, folder, trim=cal.MIDDLE_TRIM):
     """Noise figure at the centre of the band, from a sweep across it."""
     deck = analog_deck(f"KURO noise at code {code}", code, half, env, noise_analyses(), trim=trim)
     spice.run(folder, deck)

@@ -1,7 +1,5 @@
 import math
 
-import numpy as np
-
 from kuro import cal, measure
 
 F1, F2 = 2.43e9, 2.45e9

@@ -200,7 +200,7 @@ def test_kept_trim_is_the_midpoint_of_the_tied_trims(codes, kept):
 
 
 def test_with_trim_sets_the_three_sources():
-    deck = "title\n" + cal.TRIM_LINES + ".end\n"
+    deck = "title\nVtrim0 TRIM0 0 0\nVtrim1 TRIM1 0 0\nVtrim2 TRIM2 0 {vdd}\n.end\n"
     assert "Vtrim0 TRIM0 0 {vdd}\nVtrim1 TRIM1 0 0\nVtrim2 TRIM2 0 {vdd}\n" in cal.with_trim(deck, 5)
     with pytest.raises(MeasureError):
         cal.with_trim("title\n.end\n", 5)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kuro import model
+from kuro import cal, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -248,7 +248,7 @@ def trim_rows():
 def test_trim_runs_are_read_into_the_table(tmp_path):
     rows = trim_rows()
     write_trim_runs(tmp_path / "trim.txt", rows)
-    trim = bench().trim_table(tmp_path / "trim.txt", rows[model.MIDDLE_TRIM][0])
+    trim = bench().trim_table(tmp_path / "trim.txt", rows[cal.MIDDLE_TRIM][0])
     assert trim.shunt(6).admittance() == pytest.approx(rows[6][0], rel=1e-9)
     assert trim.slices[1][0].admittance() == pytest.approx(rows[0][2], rel=1e-9)
     assert trim.slices[1][1].admittance() == pytest.approx(rows[7][2], rel=1e-9)
@@ -259,7 +259,7 @@ def test_trim_runs_are_read_into_the_table(tmp_path):
 @pytest.mark.parametrize("garble", ["middle", "short", "nan"])
 def test_garbled_trim_runs_fail(tmp_path, garble):
     rows = trim_rows()
-    middle = rows[model.MIDDLE_TRIM][0] * (1.01 if garble == "middle" else 1.0)
+    middle = rows[cal.MIDDLE_TRIM][0] * (1.01 if garble == "middle" else 1.0)
     if garble == "short":
         rows = rows[:7]
     if garble == "nan":

@@ -141,9 +141,9 @@ def trim_row(kuro, compression, code, factor):
     best = int(np.argmax(gains))
     kept = cal.kept_trim(codes)
     currents = {name: models[trim].current_at_gain() * 1e3
-                for name, trim in (("middle", model.MIDDLE_TRIM), ("best", best), ("kept", kept))}
-    s11 = {name: models[trim].stages(code, True).s11_db for name, trim in (("middle", model.MIDDLE_TRIM), ("kept", kept))}
-    return TrimRow(factor, models[model.MIDDLE_TRIM].core.c_m.c * 1e15, codes, gains[model.MIDDLE_TRIM], best,
+                for name, trim in (("middle", cal.MIDDLE_TRIM), ("best", best), ("kept", kept))}
+    s11 = {name: models[trim].stages(code, True).s11_db for name, trim in (("middle", cal.MIDDLE_TRIM), ("kept", kept))}
+    return TrimRow(factor, models[cal.MIDDLE_TRIM].core.c_m.c * 1e15, codes, gains[cal.MIDDLE_TRIM], best,
                    gains[best], kept, gains[kept], s11, currents)
 
 

@@ -145,6 +145,20 @@ module kuro_sar_tb;
     rise_time = $realtime;
   endtask
 
+  // Checks the outputs just after EN rose, and ends the case in power-down where EN falls before
+  // the first gated edge (stop_edge at zero).
+  task automatic after_rise(input logic [4:0] code_value, input logic half_value, input int stop_edge,
+                            input real stop_delay, output bit stopped);
+    #0.5;
+    expect_outputs("just after EN rose", code_value, 1'b0, 1'b0, half_value, 1'b1);
+    stopped = stop_edge == 0;
+    if (stopped) begin
+      #(stop_delay - 0.5);
+      compare("before the first edge", "edges", 5'(edges), 5'd0);
+      power_down(3);
+    end
+  endtask
+
   // SEARCH
   // EN rises offset ns after a rising edge of the free clock, so below 50 ns the gated clock rises
   // with EN. With stop_edge at zero or above, EN falls stop_delay ns after that gated edge (after EN
@@ -156,6 +170,7 @@ module kuro_sar_tb;
     int         pulses_before;
     real        rise_time;
     real        done_expected;
+    bit         stopped;
 
     // A case whose threshold lies within the noise bound of a code has no exact expected code,
     // so it counts as a failure.
@@ -169,15 +184,8 @@ module kuro_sar_tb;
 
     raise_en(1'b0, 5'(target * 7 + 3), offset, changing, pulses_before, rise_time);
     expected = FIRST_TRIAL;
-    #0.5;
-    expect_outputs("just after EN rose", FIRST_TRIAL, 1'b0, 1'b0, 1'b0, 1'b1);
-
-    if (stop_edge == 0) begin
-      #(stop_delay - 0.5);
-      compare("before the first edge", "edges", 5'(edges), 5'd0);
-      power_down(3);
-      return;
-    end
+    after_rise(FIRST_TRIAL, 1'b0, stop_edge, stop_delay, stopped);
+    if (stopped) return;
 
     for (int count = 1; count <= LAST_EDGE; count++) begin
       wait (edges >= count);
@@ -231,17 +239,11 @@ module kuro_sar_tb;
     int  pulses_before;
     real rise_time;
     real done_expected;
+    bit  stopped;
 
     raise_en(1'b1, value, offset, changing, pulses_before, rise_time);
-    #0.5;
-    expect_outputs("just after EN rose", value, 1'b0, 1'b0, 1'b1, 1'b1);
-
-    if (stop_edge == 0) begin
-      #(stop_delay - 0.5);
-      compare("before the first edge", "edges", 5'(edges), 5'd0);
-      power_down(3);
-      return;
-    end
+    after_rise(value, 1'b1, stop_edge, stop_delay, stopped);
+    if (stopped) return;
 
     for (int count = 1; count <= SKIP_LAST_EDGE; count++) begin
       wait (edges >= count);

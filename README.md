@@ -18,13 +18,13 @@ KURO is a self-calibrating 2.4 GHz low-noise amplifier for a duty-cycled Bluetoo
 
 After DONE the code holds, the half-LSB leg turns on and STROBE stops. The detectors stay on while EN is high, so that RFOUT keeps the load under which the search balanced (doc/notes/detector-load-after-done.md).
 
-A radio that woke a moment ago at the same temperature can skip the search. It drives CODE_IN[4:0] with the CODE[4:0] read after the last DONE and holds SKIP high, both from before EN rises until DONE. The SAR then passes CODE_IN with the half-LSB leg to the DAC as soon as EN rises, so that the bias settles while EN crosses the synchroniser, and loads it at the third clock edge, the first that sees the synchronised EN. DONE follows at the fourth edge, 0.35 us after EN at the latest clock phase instead of 1.35 us (skip bench, row skip_wake), and no STROBE comes, so no loopback tone is needed. SKIP and CODE_IN are ignored from the third edge until EN falls, and EN low returns the SAR to its reset state in either mode. The detectors stay on as after a search, because their load on RFOUT is part of the calibrated gain.
+A radio that woke a moment ago at the same temperature can skip the search. It drives CODE_IN[4:0] with the CODE[4:0] read after the last DONE and holds SKIP high, both from before EN rises until DONE. The SAR then passes CODE_IN with the half-LSB leg to the DAC as soon as EN rises, so that the bias settles while EN crosses the synchroniser, and loads it at the third clock edge, the first that sees the synchronised EN. DONE follows at the fourth edge, 0.35 us after EN at the latest clock phase instead of 1.35 us (skip bench of the clean-clone `.ci/run` of commit 20e9683, extracted core, whole circuit, row skip_wake), and no STROBE comes, so no loopback tone is needed. SKIP and CODE_IN are ignored from the third edge until EN falls, and EN low returns the SAR to its reset state in either mode. The detectors stay on as after a search, because their load on RFOUT is part of the calibrated gain.
 
 L_B, L_E, L_M and L_C are lumped inductors with Q = 10 at 2.44 GHz (spice/ind_q10.spice), outside the core. Their Q is the parameter inductor_q of spice/inductor_q.spice, which `signoff sim --at inductor_q=N` sets for the whole circuit. Every other part is a kit device. lna_core (M1, M2 and C_M) and lna_bias are drawn by gdstk scripts, and every bench simulates them from their extracted layout.
 
 ## Interstage match and trim
 
-The section from the M1 drain to the M2 source was sized from the impedances measured at D1 and S2 at each corner (benches/interstage_impedance.sp, doc/notes/interstage-match.md). D1 already carries the whole shunt arm that a full L-match asks for, through the drain, Cgd and the Miller path, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.5 dB. We took L_M = 3.0 nH with L_B at 7.0 nH and about 0.52 pF at D1 at TRIM = 100 (a 69 fF fixed MIM and the trim bank), the most gain for which S11 stays within -10 dB and the match adds no NF at every trim and corner. The match adds 1.35 (tt), 1.65 (ss_cold) and 1.00 (ff_hot) dB at the same current (interstage bench, code 01001), against 0.69 to 1.11 dB for the first section.
+The section from the M1 drain to the M2 source was sized from the impedances measured at D1 and S2 at each corner (benches/interstage_impedance.sp, doc/notes/interstage-match.md). D1 already carries the whole shunt arm that a full L-match asks for, through the drain, Cgd and the Miller path, and the full match (about 4.5 nH, no MIM) leaves S11 at -7.1 to -7.9 dB (sweep of `make interstage-sweep`'s benches on commit a5163aa, extracted core). We took L_M = 3.0 nH with L_B at 7.0 nH and about 0.52 pF at D1 at TRIM = 100 (a 69 fF fixed MIM and the trim bank), the most gain for which S11 stays within -10 dB and the match adds no NF at every trim and corner. The match adds 1.35 (tt), 1.65 (ss_cold) and 1.00 (ff_hot) dB at the same current (interstage bench of the clean-clone `.ci/run` of commit 20e9683, extracted core, code 01001), against 0.69 to 1.11 dB for the first section.
 
 The gain goes into lower current at 14 dB, because a duty-cycled receiver values energy per wake-up, and the NF budget (3.0 dB typical, 4.0 dB at the worst corner) has room. The DAC's PMOS output mirror was narrowed from 8.025 to 7.0 um fingers, so that the codes found stay near the middle of the DAC. rf bench at the code found, extracted core, TRIM = 100 (before: commit f8b54eb, after: this checkout, both `signoff sim signoff/kuro.toml rf --corner C --samples 0`):
 
@@ -36,7 +36,7 @@ The gain goes into lower current at 14 dB, because a duty-cycled receiver values
 
 The supply current at 14 dB falls by 4.6 to 7.0% for 0.04 to 0.08 dB of NF, and S11 pays for the gain.
 
-TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from -10.6% to +7.8% of the capacitance at D1 around TRIM = 100. The gain at a fixed code falls steadily as the capacitance rises, and the whole bank moves it by 0.14 to 0.17 dB, less than one bias step, so the trim buys little and several trims tie on the lowest code. The bank is placed so that every trim meets S11 and the interstage rows at every corner, because a procedure led by the code walks towards the least capacitance (doc/notes/interstage-trim.md). The radio finds its trim once over ordinary wake-ups: it steps TRIM, reads CODE[4:0] after each DONE, and keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if all tie. `make trim-procedure` runs that procedure on transistors. On commit 7356375, at ss_cold the search found code 8 at TRIM = 000 and code 9 at every other trim, so the radio keeps 000, which buys 0.085 dB at a fixed code and 1.3% of supply current at 14 dB against TRIM = 100, for 0.020 dB more NF at the code found. Fast and hot at 1.62 V, where D1 carries the least capacitance, every trim found code 18, so the radio keeps 100 and the trim buys nothing there.
+TRIM[2:0] switches three binary MIM slices in lna_core, 14 fF a step at tt, from -10.6% to +7.8% of the capacitance at D1 around TRIM = 100 (benches/trim_bank.py on commit 7356375, kit devices at the schematic's sizes and the extracted core). The gain at a fixed code falls steadily as the capacitance rises, and the whole bank moves it by 0.14 to 0.17 dB (kuro_analog .sp at every trim on commit 7356375, extracted core), less than one bias step, so the trim buys little and several trims tie on the lowest code. The bank is placed so that every trim meets S11 and the interstage rows at every corner, because a procedure led by the code walks towards the least capacitance (doc/notes/interstage-trim.md). The radio finds its trim once over ordinary wake-ups: it steps TRIM, reads CODE[4:0] after each DONE, and keeps the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if all tie. `make trim-procedure` runs that procedure on transistors (extracted core, whole circuit). On commit 7356375, at ss_cold the search found code 8 at TRIM = 000 and code 9 at every other trim, so the radio keeps 000, which buys 0.085 dB at a fixed code and 1.3% of supply current at 14 dB against TRIM = 100, for 0.020 dB more NF at the code found. Fast and hot at 1.62 V, where D1 carries the least capacitance, every trim found code 18, so the radio keeps 100 and the trim buys nothing there.
 
 ## Results
 

@@ -60,11 +60,11 @@ A radio that woke a moment ago at the same temperature can skip the search. It h
 | 3 | SKIP and CODE_IN are loaded; from here until EN falls they are ignored |
 | 4 | DONE rises and the code holds; no STROBE comes |
 
-The skip bench (`signoff sim signoff/kuro.toml skip --corner C`) loads the code that a search would keep at the corner, the largest whose S21 is at most 14 dB with the half-LSB leg off, and raises EN 1 ns after CLK falls, the phase that gives the latest DONE. Its wake-up, the later of DONE and the gain within 0.5 dB of final, is held to 0.45 us by the project row skip_wake (Performance).
+The skip bench (`signoff sim signoff/kuro.toml skip --corner C`) loads the code that a search would keep at the corner, the largest whose S21 is at most 14 dB with the half-LSB leg off, and raises EN 1 ns after CLK falls, the phase that gives the latest DONE. Its wake-up, the later of DONE and the gain within 0.5 dB of final, is held to 0.45 us by the project row skip_wake, and measures 0.350 us at every locked corner (Performance, extracted core, whole circuit).
 
 ## Interstage trim
 
-TRIM[2:0] switches three binary MIM slices at the M1 drain, 14 fF a step at tt (11.4 fF at ff_hot, 16.5 fF at ss_cold), from -10.6% to +7.8% of the capacitance there around TRIM = 100. Every trim meets S11 within -10 dB and the interstage rows at every locked corner, so any value is safe. The gain at a fixed code falls as the capacitance rises, by 0.14 to 0.17 dB over the whole bank, so the trim buys little. The radio may leave TRIM at 100, or find its own value once over ordinary wake-ups:
+TRIM[2:0] switches three binary MIM slices at the M1 drain, 14 fF a step at tt (11.4 fF at ff_hot, 16.5 fF at ss_cold), from -10.6% to +7.8% of the capacitance there around TRIM = 100 (benches/trim_bank.py on commit 7356375, kit devices at the schematic's sizes and the extracted core). Every trim meets S11 within -10 dB and the interstage rows at every locked corner, so any value is safe. The gain at a fixed code falls as the capacitance rises, by 0.14 to 0.17 dB over the whole bank, so the trim buys little (kuro_analog .sp and the interstage bench at every trim on commit 7356375, extracted core, doc/notes/interstage-trim.md). The radio may leave TRIM at 100, or find its own value once over ordinary wake-ups:
 
 1. For each TRIM from 000 to 111, wake with a search and read CODE[4:0] after DONE.
 2. Keep the midpoint of the first and last trims that reach the lowest code, rounded towards 100, or 100 if every trim gives the same code.
@@ -76,7 +76,7 @@ TRIM[2:0] switches three binary MIM slices at the M1 drain, 14 fF a step at tt (
 
 ## Interstage match
 
-The LC section from the M1 drain to the M2 source raises the gain at the same current by 1.35 dB at tt, 1.65 dB at ss_cold and 1.00 dB at ff_hot (interstage bench, TRIM = 100). The gain is spent on current at 14 dB. rf bench at the code found, extracted core, against the first section of commit f8b54eb:
+The LC section from the M1 drain to the M2 source raises the gain at the same current by 1.35 dB at tt, 1.65 dB at ss_cold and 1.00 dB at ff_hot (interstage bench of the clean-clone `.ci/run` of commit 20e9683, extracted core, TRIM = 100). The gain is spent on current at 14 dB. rf bench at the code found, extracted core, against the first section of commit f8b54eb:
 
 | Corner | Supply current at the calibrated code, before / after (mA) | NF, before / after (dB) |
 |---|---|---|

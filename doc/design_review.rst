@@ -276,7 +276,7 @@ The plan was reviewed before any design work, and later cases were added from a 
      - moderate
      - the step chosen at ss_cold (7.1 ps) and costed; the fine-step parts in short runs of kuro_analog without the SAR; no trim search in CI; .ci/run measured against 200 core-minutes
      - ``.ci/run`` on a clean clone (README, section CPU)
-     - ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores; with the shorter search deck, the skip bench and the trim bank, ``.ci/run`` on a clean clone of commit 4178058 took 157.7 core-minutes and 26.0 minutes on 8 cores
+     - ``.ci/run`` on a clean clone of commit e39e0a8 with an empty HOME took 196.5 core-minutes and 31.8 minutes on 8 cores; with the shorter search deck, the skip bench and the trim bank, ``.ci/run`` on a clean clone of commit 0337b66 took 153.4 core-minutes and 25.0 minutes on 8 cores
    * - U2
      - a trim search inside the IP would take about 5 us against the 2 us wake-up, and EN low would clear its result
      - serious

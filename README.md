@@ -163,6 +163,6 @@ tools/gmid.py writes gm/ID tables of kit devices.
 
 ## CPU
 
-The whole-circuit transients dominate: 28 cal runs (three corners with eight mismatch samples each, and the swapped-comparator fault), three rf runs and one iip3 run each make a whole search at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1). The search deck raises EN at 20 ns and ends 110 ns after the latest DONE, once VB has settled after the half-LSB leg, which is 210k steps against 226k before. The fine-step parts are short runs of kuro_analog at the code found, the skip bench runs 0.55 us at 20 ps, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of commit 4178058, with an empty HOME and nothing else running, took 157.7 core-minutes of user CPU and 26.0 minutes of wall time on 8 cores and ended SIGNOFF PASS for kuro and for kuro_core. That includes the model bench at three corners, the skip bench, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. The same run on commit e39e0a8 took 196.5 core-minutes on this machine.
+The whole-circuit transients dominate: 28 cal runs (three corners with eight mismatch samples each, and the swapped-comparator fault), three rf runs and one iip3 run each make a whole search at 7.1 ps, so that the loop balances within 0.02 dB at ss_cold (finding T1). The search deck raises EN at 20 ns and ends 110 ns after the latest DONE, once VB has settled after the half-LSB leg, which is 210k steps against 226k before. The fine-step parts are short runs of kuro_analog at the code found, the skip bench runs 0.55 us at 20 ps, identical units and fingers are one instance with m and mult, and the extracted core is simulated from the merged netlist. `.ci/run` on a clean clone of commit 0337b66, with an empty HOME and nothing else running, took 153.4 core-minutes of user CPU and 25.0 minutes of wall time on 8 cores and ended SIGNOFF PASS for kuro and for kuro_core (157.7 and 157.9 core-minutes on commits 4178058 and 20e9683 of the same circuit). That includes the model bench at three corners, the skip bench, the logic bench, the OpenROAD flow, pd with the SAR as kit cells and four planted faults, against the budget of 200 core-minutes that lets a 2-core machine finish within CI's 120 minutes. The same run on commit e39e0a8 took 196.5 core-minutes on this machine.
 
 Design notes are in doc/notes/, and the review findings with the runs that cover them in doc/design_review.rst.

@@ -8,7 +8,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 
 | Pin | Direction | Use |
 |---|---|---|
-| RFIN | in | RF input, 50 ohm, through L_B (6.6 nH) to the on-chip C_B |
+| RFIN | in | RF input, 50 ohm, through L_B (7.0 nH) to the on-chip C_B |
 | RFOUT | out | RF output, 50 ohm load, with a DC bleed to VSS |
 | CALREF | in | 89.1 mV peak at 2.44 GHz during calibration: 178.2 mV EMF behind 50 ohm, with an accurate 50 ohm to VSS outside the IP |
 | IREF | in | 10 uA sourced from VDD, off while EN is low; the IP pulls the pin to VSS in power-down |

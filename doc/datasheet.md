@@ -12,7 +12,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | RFOUT | out | RF output, 50 ohm load, with a DC bleed to VSS |
 | CALREF | in | 89.1 mV peak at 2.44 GHz during calibration: 178.2 mV EMF behind 50 ohm, with an accurate 50 ohm to VSS outside the IP |
 | IREF | in | 10 uA sourced from VDD, off while EN is low; the IP pulls the pin to VSS in power-down |
-| EN | in | high for active, low for power-down; low resets the SAR at any time |
+| EN | in | high for active, low for power-down. Low resets the SAR at any time and is its only reset, so EN must be low while VDD comes up and until VDD is within 1.62 to 1.98 V |
 | CLK | in | 10 MHz, gated with EN at the pin |
 | DONE | out | high once the search has ended |
 | CODE[4:0] | out | the code found, for read-back |
@@ -34,7 +34,11 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | Reference at CALREF from EN to DONE | | 89.1 | | mV peak |
 | Inductor Q at 2.44 GHz | 7 (see the model records) | 10 | | |
 
+The calibrated-gain figures hold with the tone and the reference at exactly these values. The search balances the OUT rectifier, which sees RFOUT, against the REF rectifier, which sees CALREF, so the calibrated gain moves dB for dB against the tone's available power and with the CALREF amplitude in dB, to within the step of one code. An error of the CALREF amplitude can come from the EMF or from the 50 ohm to VSS outside the IP. The calibration budget takes up to 0.82 dB of the 1 dB window, at ff with res and cap high at -40 C (doc/recorded_runs.md, section Calibration budget, `make tables` on commit 2d9051f), which leaves about 0.18 dB for the errors of the tone and the reference together.
+
 ## Calibration sequence
+
+Each wake-up starts at a rising EN. EN must be low while VDD comes up and until VDD is within 1.62 to 1.98 V, because EN low is the SAR's only reset. With EN high at power-up the flops keep the state they power up in, which can be DONE high at any code with no search.
 
 Edges are rising edges of the gated clock counted from EN. If EN rises while CLK is high, the gate passes a first edge at EN itself; otherwise the first edge is the next CLK rise.
 

@@ -314,8 +314,8 @@ The plan was reviewed before any design work, and later cases were added from a 
      - logic bench, row ``logic_bench``
      - 30600 checks, 0 failures, with SKIP at every cycle and EN dropped at every edge in both modes; the planted SAR fault gives 438 failures
    * - U9
-     - tone and CALREF typical only; EN at power-up unstated
+     - tone, CALREF typical only; EN at power-up unstated
      - moderate
-     - datasheet: gain follows both dB for dB, 0.18 dB left; EN low until VDD in range
+     - datasheet: gain moves dB for dB with both, 0.18 dB left; EN low until VDD in range
      - calibration budget, reset test
      - 0.82 dB worst; 0 unknowns at power-up, EN low

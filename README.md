@@ -99,7 +99,7 @@ Top-level pins:
 | Pin | Use |
 |---|---|
 | RFIN, RFOUT | RF input and output, 50 ohm |
-| CALREF | 89 mV peak at 2.44 GHz during calibration, from 178.2 mV EMF behind 50 ohm, with 50 ohm to ground outside the IP. The calibrated gain follows this amplitude and the tone's power dB for dB (datasheet, Operating conditions) |
+| CALREF | 89 mV peak at 2.44 GHz during calibration, from 178.2 mV EMF behind 50 ohm, with 50 ohm to ground outside the IP. The calibrated gain rises dB for dB with this amplitude and falls dB for dB with the tone's power (datasheet, Operating conditions) |
 | IREF | 10 uA sourced from VDD, off while EN is low |
 | EN | enable, high for active, low for power-down. Low is the SAR's only reset, so EN must be low while VDD comes up and until VDD is within 1.62 to 1.98 V, and each wake-up starts at a rising EN |
 | CLK | 10 MHz |

@@ -34,7 +34,7 @@ L_B, L_E, L_M and L_C are off the drawn core, as lumped inductors with Q = 10 at
 | Reference at CALREF from EN to DONE | | 89.1 | | mV peak |
 | Inductor Q at 2.44 GHz | 7 (see the model records) | 10 | | |
 
-The calibrated-gain figures hold with the tone and the reference at exactly these values. The search balances the OUT rectifier, which sees RFOUT, against the REF rectifier, which sees CALREF, so the calibrated gain moves dB for dB against the tone's available power and with the CALREF amplitude in dB, to within the step of one code. An error of the CALREF amplitude can come from the EMF or from the 50 ohm to VSS outside the IP. The calibration budget takes up to 0.82 dB of the 1 dB window, at ff with res and cap high at -40 C (doc/recorded_runs.md, section Calibration budget, `make tables` on commit 2d9051f), which leaves about 0.18 dB for the errors of the tone and the reference together.
+The calibrated-gain figures hold with the tone and the reference at exactly these values. The search balances the OUT rectifier, which sees RFOUT, against the REF rectifier, which sees CALREF, so the calibrated gain moves dB for dB against the tone's available power and with the CALREF amplitude in dB, to within the step of one code. An error of the CALREF amplitude can come from the EMF or from the 50 ohm to VSS outside the IP. The calibration budget takes up to 0.82 dB of the 1 dB window, at ff with res and cap high at -40 C (doc/recorded_runs.md, section Calibration budget, `make tables` on commit 2d9051f of the same circuit, extracted core with schematic detectors), which leaves about 0.18 dB for the errors of the tone and the reference together.
 
 ## Calibration sequence
 
